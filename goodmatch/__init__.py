@@ -1,0 +1,1 @@
+"""Design and measurement code for the ba24 gain block."""
