@@ -1,0 +1,30 @@
+* ba24 S-parameters, branch A alone between 50-ohm ports
+.include netlist/inductor.sp
+.include netlist/tanks.sp
+.include benches/supply.inc
+
+xcore ain aout bin bout
++ a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s
++ b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s
++ iref enable enable vcc 0 core
+xtanka a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s tanks
+xtankb b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s tanks
+
+* Branch B runs biased into 50-ohm terminations
+rterminate_in bin 0 50
+rterminate_out bout 0 50
+
+vport1 ain 0 dc 0 ac 1 portnum 1 z0 50
+vport2 aout 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+sp lin 11 24.0g 24.25g
+wrs2p band.s2p
+
+* Both ports are nearly open and lossless at 0.1 GHz, where B1 needs full precision
+sp lin 600 0.1g 60g
+set filetype=ascii
+write wide.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
