@@ -2,6 +2,7 @@
 .include netlist/inductor.sp
 .include netlist/tanks.sp
 .include netlist/ba24.sp
+.option method=gear reltol=1e-4
 
 * Supply, IREF and enables ramp up together in 1 ns
 vsupply vdd 0 pwl(0 0 1n {vdd})
@@ -14,13 +15,40 @@ xdut rfin rfout iref enable enable vcc 0 ba24
 rport1 rfin 0 50
 rport2 rfout 0 50
 
-.tran 10p 40n
-
 .control
-run
+save v(vdd) i(vsupply) v(iref) v(xdut.a1c) v(xdut.a2c) v(xdut.b1c) v(xdut.b2c)
+save @n.xdut.xcore.xmirror.xmouta0.nsg13_lv_pmos[vsat] @n.xdut.xcore.xmirror.xmoutb0.nsg13_lv_pmos[vsat]
+save @l.xdut.xtanka.xce1.lcore[i] @l.xdut.xtanka.xce2.lcore[i] @l.xdut.xtankb.xce1.lcore[i] @l.xdut.xtankb.xce2.lcore[i]
 
-* Average over the last 5 ns
+* The mirror gate charges its PMOS array from 100 uA, so the bias takes about 1 us
+tran 2n 3u
+
+* Average over the last 200 ns
 let supply_mw = -v(vdd)*i(vsupply)*1e3
-meas tran pdc_mw avg supply_mw from=35n to=40n
+meas tran pdc_mw avg supply_mw from=2.8u to=3u
+
+* Stage currents through each L_ce, which flow from sup to col
+let stage_a1 = -1e3*@l.xdut.xtanka.xce1.lcore[i]
+let stage_a2 = -1e3*@l.xdut.xtanka.xce2.lcore[i]
+let stage_b1 = -1e3*@l.xdut.xtankb.xce1.lcore[i]
+let stage_b2 = -1e3*@l.xdut.xtankb.xce2.lcore[i]
+meas tran i_a1_ma avg stage_a1 from=2.8u to=3u
+meas tran i_a2_ma avg stage_a2 from=2.8u to=3u
+meas tran i_b1_ma avg stage_b1 from=2.8u to=3u
+meas tran i_b2_ma avg stage_b2 from=2.8u to=3u
+
+* Collector DC voltages
+meas tran vc_a1_v avg v(xdut.a1c) from=2.8u to=3u
+meas tran vc_a2_v avg v(xdut.a2c) from=2.8u to=3u
+meas tran vc_b1_v avg v(xdut.b1c) from=2.8u to=3u
+meas tran vc_b2_v avg v(xdut.b2c) from=2.8u to=3u
+
+* IREF headroom and mirror PMOS margin above saturation (PSP vsat = vds - vdss)
+let headroom = v(vdd) - v(iref)
+meas tran iref_headroom_v avg headroom from=2.8u to=3u
+meas tran margin_a avg @n.xdut.xcore.xmirror.xmouta0.nsg13_lv_pmos[vsat] from=2.8u to=3u
+meas tran margin_b avg @n.xdut.xcore.xmirror.xmoutb0.nsg13_lv_pmos[vsat] from=2.8u to=3u
+let pmos_margin_v = min(margin_a, margin_b)
+echo pmos_margin_v = $&pmos_margin_v
 .endc
 .end

@@ -1,0 +1,60 @@
+* ba24 core, both branches and the bias mirror
+.include stage.sp
+.include mirror.sp
+
+.subckt core ain aout bin bout a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s
++ b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s iref ena enb vcc vss
+
+* Branch A
+xa1 ain a1b a1bb a1d a1c a1s biasa vss stage nx=6 win=14.1u wbd=20u lbd=0.5u  $ 0.3 pF input block and 10 ohm bb damping, for K above 1 from 10 to 14 GHz
+xa2 a1c a2b a2bb a2d a2c a2s biasa vss stage nx=6  $ 6 mA into 45 ohm, so the collector swings 0.2 V peak at -6 dBm out
+xdqa a1c a1s vss rppd w=5u l=0.55u  $ de-Q, 42 ohm holds the interstage node at Q 3 (measured -3 dB width)
+xoa a2c aout cap_cmim w=25.8u l=25.8u  $ output DC block, 1.0 pF
+xfa1 vcc a1s vss rppd w=20u l=0.5u  $ 10 ohm feed, 64 mV drop, isolates the stage from the supply lead
+xfa2 vcc a2s vss rppd w=20u l=0.5u  $ 10 ohm feed
+
+* Branch B
+xb1 bin b1b b1bb b1d b1c b1s biasb vss stage nx=6 win=14.1u wbd=20u lbd=0.5u
+xb2 b1c b2b b2bb b2d b2c b2s biasb vss stage nx=6
+xdqb b1c b1s vss rppd w=5u l=0.55u
+xob b2c bout cap_cmim w=25.8u l=25.8u
+xfb1 vcc b1s vss rppd w=20u l=0.5u
+xfb2 vcc b2s vss rppd w=20u l=0.5u
+
+* Supply decoupling
+xcvcc vcc vss cap_cmim w=57.7u l=57.7u  $ 5.0 pF
+
+* Bias
+xmirror iref ena enb biasa biasb vcc vss mirror
+
+* Wire loads, RF ports and inductor pins at the core edge
+xwain ain vss cparasitic c=10f
+xwaout aout vss cparasitic c=10f
+xwbin bin vss cparasitic c=10f
+xwbout bout vss cparasitic c=10f
+xwa1b a1b vss cparasitic c=5f
+xwa1bb a1bb vss cparasitic c=5f
+xwa1d a1d vss cparasitic c=5f
+xwa1c a1c vss cparasitic c=5f
+xwa1s a1s vss cparasitic c=5f
+xwa2b a2b vss cparasitic c=5f
+xwa2bb a2bb vss cparasitic c=5f
+xwa2d a2d vss cparasitic c=5f
+xwa2c a2c vss cparasitic c=5f
+xwa2s a2s vss cparasitic c=5f
+xwb1b b1b vss cparasitic c=5f
+xwb1bb b1bb vss cparasitic c=5f
+xwb1d b1d vss cparasitic c=5f
+xwb1c b1c vss cparasitic c=5f
+xwb1s b1s vss cparasitic c=5f
+xwb2b b2b vss cparasitic c=5f
+xwb2bb b2bb vss cparasitic c=5f
+xwb2d b2d vss cparasitic c=5f
+xwb2c b2c vss cparasitic c=5f
+xwb2s b2s vss cparasitic c=5f
+
+* Wire loads, bias and supply
+xwbiasa biasa vss cparasitic c=10f
+xwbiasb biasb vss cparasitic c=10f
+xwvcc vcc vss cparasitic c=20f
+.ends core
