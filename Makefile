@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ slow_hot slow_cold fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias enable crossings
+.PHONY: install benches test check review hybrid stage bias power
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -28,7 +28,7 @@ check: test
 	done
 
 # Review benches at every corner, recorded in doc/runs/
-review: hybrid stage bias enable
+review: hybrid stage bias power
 
-hybrid stage bias enable:
+hybrid stage bias power:
 	@sh tools/record.sh doc/runs/$@.txt $(foreach corner,$(REVIEW_CORNERS),"signoff sim $(CONFIG) $@ --corner $(corner)")
