@@ -10,7 +10,7 @@ xcore ain aout bin bout
 xtanka a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s tanks
 xtankb b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s tanks
 
-* Branch B runs biased into 50-ohm terminations
+* Terminate branch B, still biased, in 50 ohm
 rterminate_in bin 0 50
 rterminate_out bout 0 50
 
@@ -22,7 +22,8 @@ vport2 aout 0 dc 0 ac 0 portnum 2 z0 50
 sp lin 11 24.0g 24.25g
 wrs2p band.s2p
 
-* Both ports are nearly open and lossless at 0.1 GHz, where B1 needs full precision
+* Write the stability span at full precision, because both ports are nearly
+* open and lossless at 0.1 GHz and B1 is small there
 sp lin 600 0.1g 60g
 set filetype=ascii
 write wide.raw S_1_1 S_2_1 S_1_2 S_2_2

@@ -6,7 +6,7 @@
 
 xdut rfin rfout iref enable enable vcc 0 ba24
 
-* Source resistor at 290 K at every corner, load left silent
+* Hold the source resistor at 290 K at every corner and leave the load silent
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 temp=16.85
 rload rfout 0 50 noisy=0

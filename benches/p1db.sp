@@ -6,7 +6,7 @@
 
 xdut rfin rfout iref enable enable vcc 0 ba24
 
-* Input steps of 1 dB from -50 to -15 dBm after the bias has settled
+* Step the input by 1 dB from -50 to -15 dBm once the bias has settled
 .param f0=24.125g settle=3n dwell=1n first=-50 increment=1
 .csparam settle=3n dwell=1n
 bdrive drive 0 v = time < settle ? 0 :
@@ -15,7 +15,7 @@ bdrive drive 0 v = time < settle ? 0 :
 rsource drive rfin 50
 rload rfout 0 50
 
-* 40 samples a period, stopping just short of a 37th step
+* Sample 40 points a period and stop just short of a 37th step
 .tran 1.03627p 38.995n 0 1.03627p
 
 .control

@@ -4,7 +4,7 @@
 .include netlist/ba24.sp
 .option method=gear reltol=1e-4
 
-* Supply, IREF and enables ramp up together in 1 ns
+* Ramp the supply, IREF and enables up together in 1 ns
 vsupply vdd 0 pwl(0 0 1n {vdd})
 lsupply vdd lead 0.3n
 rsupply lead vcc 0.2
@@ -20,14 +20,15 @@ save v(vdd) i(vsupply) v(iref) v(xdut.a1c) v(xdut.a2c) v(xdut.b1c) v(xdut.b2c)
 save @n.xdut.xcore.xmirror.xmouta0.nsg13_lv_pmos[vsat] @n.xdut.xcore.xmirror.xmoutb0.nsg13_lv_pmos[vsat]
 save @l.xdut.xtanka.xce1.lcore[i] @l.xdut.xtanka.xce2.lcore[i] @l.xdut.xtankb.xce1.lcore[i] @l.xdut.xtankb.xce2.lcore[i]
 
-* The mirror gate charges its PMOS array from 100 uA, so the bias takes about 1 us
+* Run 3 us, because the mirror gate charges its PMOS array from 100 uA and the
+* bias takes about 1 us to settle
 tran 2n 3u
 
-* Average over the last 200 ns
+* Average the supply power over the last 200 ns
 let supply_mw = -v(vdd)*i(vsupply)*1e3
 meas tran pdc_mw avg supply_mw from=2.8u to=3u
 
-* Stage currents through each L_ce, which flow from sup to col
+* Read each stage current in its L_ce, where it flows from sup to col
 let stage_a1 = -1e3*@l.xdut.xtanka.xce1.lcore[i]
 let stage_a2 = -1e3*@l.xdut.xtanka.xce2.lcore[i]
 let stage_b1 = -1e3*@l.xdut.xtankb.xce1.lcore[i]
@@ -37,13 +38,14 @@ meas tran i_a2_ma avg stage_a2 from=2.8u to=3u
 meas tran i_b1_ma avg stage_b1 from=2.8u to=3u
 meas tran i_b2_ma avg stage_b2 from=2.8u to=3u
 
-* Collector DC voltages
+* Average the collector DC voltages
 meas tran vc_a1_v avg v(xdut.a1c) from=2.8u to=3u
 meas tran vc_a2_v avg v(xdut.a2c) from=2.8u to=3u
 meas tran vc_b1_v avg v(xdut.b1c) from=2.8u to=3u
 meas tran vc_b2_v avg v(xdut.b2c) from=2.8u to=3u
 
-* IREF headroom and mirror PMOS margin above saturation (PSP vsat = vds - vdss)
+* Take the IREF headroom and the mirror PMOS margin above saturation
+* (PSP vsat = vds - vdss)
 let headroom = v(vdd) - v(iref)
 meas tran iref_headroom_v avg headroom from=2.8u to=3u
 meas tran margin_a avg @n.xdut.xcore.xmirror.xmouta0.nsg13_lv_pmos[vsat] from=2.8u to=3u

@@ -10,11 +10,11 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
 .control
-* Band in 25 MHz steps, 24.125 GHz included
+* Sweep the band in 25 MHz steps, 24.125 GHz included
 sp lin 11 24.0g 24.25g
 wrs2p band.s2p
 
-* Stability span in 100 MHz steps, written at full precision
+* Sweep the stability span in 100 MHz steps and write it at full precision
 sp lin 600 0.1g 60g
 set filetype=ascii
 write wide.raw S_1_1 S_2_1 S_1_2 S_2_2

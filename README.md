@@ -37,6 +37,8 @@ The figures below come from the schematic, with estimated wire loads and the lum
 | Supply power, typical | 40 mW or less | 32.2 mW | typ | power | met |
 | Model against transistors, S21 | 1 dB or less | | | model | not built |
 
+The P1dB sweep holds each 1 dB step for 1 ns. A copy of the bench that held each step for 3 ns gave +2.7 dBm at typical (`signoff sim signoff/ba24.toml p1db --corner typ` on that copy), so the shorter step costs about 0.1 dB.
+
 The project's own rows hold the branch enables at every corner: with ENA or ENB low that branch's stage current falls below 2e-9 of its on value, the other branch holds within 0.12%, both recover exactly, and the mirror gate stays within 15 mV of VCC. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Using it
