@@ -18,36 +18,23 @@ venb enbdrive 0 pwl(0 0 1n {vdd} 30u {vdd} 30.0001u 0 40u 0 40.0001u {vdd})
 renable_b enbdrive enb 1k
 
 * Core, tanks and 50-ohm ports
-xcore ain aout bin bout
-+ a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s
-+ b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s
-+ iref ena enb vcc 0 core
-xtanka a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s tanks
-xtankb b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s tanks
+.include benches/core.inc
 rain ain 0 50
 raout aout 0 50
 rbin bin 0 50
 rbout bout 0 50
 
 .control
-save v(a1c) v(a1s) v(a2c) v(a2s) v(b1c) v(b1s) v(b2c) v(b2s) v(vcc)
+save v(vcc) @l.xtanka.xce1.lcore[i] @l.xtanka.xce2.lcore[i] @l.xtankb.xce1.lcore[i] @l.xtankb.xce2.lcore[i]
 save v(xcore.xmirror.gatea) v(xcore.xmirror.gateb)
 echo enable: power-up, ENA low at 10 us, ENB low at 30 us
 tran 5n 50u
 
-* Convert each L_ce drop to its stage current
-* DC resistance of the inductor model is R_s in parallel with R_p. The L_ce
-* instance names (xce1, xce2) must match the tanks netlist.
-let rs1 = @r.xtanka.xce1.rseries[resistance]
-let rp1 = @r.xtanka.xce1.rparallel[resistance]
-let rs2 = @r.xtanka.xce2.rseries[resistance]
-let rp2 = @r.xtanka.xce2.rparallel[resistance]
-let r1 = rs1*rp1/(rs1 + rp1)
-let r2 = rs2*rp2/(rs2 + rp2)
-let ia1 = (v(a1s) - v(a1c))/r1
-let ia2 = (v(a2s) - v(a2c))/r2
-let ib1 = (v(b1s) - v(b1c))/r1
-let ib2 = (v(b2s) - v(b2c))/r2
+* Read each stage current in its L_ce, where it flows from sup to col
+let ia1 = -@l.xtanka.xce1.lcore[i]
+let ia2 = -@l.xtanka.xce2.lcore[i]
+let ib1 = -@l.xtankb.xce1.lcore[i]
+let ib2 = -@l.xtankb.xce2.lcore[i]
 let ia = ia1 + ia2
 let ib = ib1 + ib2
 

@@ -9,9 +9,10 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 lsupply vdd lead 0.3n
 rsupply lead vcc 0.2
 iiref vdd iref pwl(0 0 1n 100u)
-renable vdd enable 1k
+renable_a vdd ena 1k
+renable_b vdd enb 1k
 
-xdut rfin rfout iref enable enable vcc 0 ba24
+xdut rfin rfout iref ena enb vcc 0 ba24
 rport1 rfin 0 50
 rport2 rfout 0 50
 

@@ -9,4 +9,5 @@ rsupply lead vcc 0.2
 iiref vdd iref 100u
 
 * Enable both branches through a driver's output resistance
-renable vdd enable 1k
+renable_a vdd ena 1k
+renable_b vdd enb 1k

@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from goodmatch.values import F0_HZ, T0_K, positive
+from goodmatch.values import F0_HZ, T0_K, Z0_OHM, positive
 
 BOLTZMANN = 1.380649e-23
-Z0_OHM = 50.0
 BAND_HZ = (24.0e9, 24.25e9)
 STABILITY_HZ = (0.1e9, 60e9)
 

@@ -4,6 +4,7 @@ import math
 
 F0_HZ = 24.125e9
 W0 = 2 * math.pi * F0_HZ
+Z0_OHM = 50.0
 
 # Reference temperature of the noise figure
 T0_K = 290.0
@@ -22,3 +23,8 @@ def positive(name, value):
     if number <= 0:
         raise ValueError(f"{name} must be positive, got {number}")
     return number
+
+
+def angular(f0):
+    """Angular frequency of the design frequency f0 in Hz."""
+    return 2 * math.pi * positive("f0", f0)

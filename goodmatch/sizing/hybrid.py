@@ -4,11 +4,10 @@ import math
 
 import numpy as np
 
-from goodmatch.values import F0_HZ, positive
+from goodmatch.values import F0_HZ, Z0_OHM, angular, positive
 
 Z_SERIES_OHM = 35.4
 Z_SHUNT_OHM = 50.0
-Z0_OHM = 50.0
 
 # Each inductor resistor alone is a Q of 24 at f0, so together they give 12
 HALF_Q = 24.0
@@ -32,7 +31,7 @@ def ideal_values(z_series=Z_SERIES_OHM, z_shunt=Z_SHUNT_OHM, f0=F0_HZ):
     """Lossless pi-section values: L_r, L_p and the corner capacitance."""
     z_series = positive("z_series", z_series)
     z_shunt = positive("z_shunt", z_shunt)
-    w0 = 2 * math.pi * positive("f0", f0)
+    w0 = angular(f0)
     return {
         "l_r": z_series / w0,
         "l_p": z_shunt / w0,
@@ -44,7 +43,7 @@ def inductor_impedance(l, f, f0=F0_HZ):
     """Impedance of the project's lumped inductor (R_s in series, R_p across) at f."""
     l = positive("l", l)
     f = positive("f", f)
-    reactance_f0 = 2 * math.pi * positive("f0", f0) * l
+    reactance_f0 = angular(f0) * l
     series = reactance_f0 / HALF_Q + 2j * math.pi * f * l
     parallel = HALF_Q * reactance_f0
     return series * parallel / (series + parallel)

@@ -2,20 +2,16 @@
 
 import math
 
-from goodmatch.values import F0_HZ, positive
+from goodmatch.values import F0_HZ, angular, positive
 
 # Loaded Q held at every resonant node, Miller image included
 Q_TARGET = 3.0
 
 
-def _w0(f0):
-    return 2 * math.pi * positive("f0", f0)
-
-
 def resonant_inductance(capacitance, f0=F0_HZ):
     """Inductance that resonates a node capacitance at f0."""
     capacitance = positive("capacitance", capacitance)
-    return 1 / (_w0(f0) ** 2 * capacitance)
+    return 1 / (angular(f0) ** 2 * capacitance)
 
 
 def miller_capacitance(l_bc, c_bc, c_block, f0=F0_HZ):
@@ -27,7 +23,7 @@ def miller_capacitance(l_bc, c_bc, c_block, f0=F0_HZ):
     l_bc = positive("l_bc", l_bc)
     c_bc = positive("c_bc", c_bc)
     c_block = positive("c_block", c_block)
-    w0 = _w0(f0)
+    w0 = angular(f0)
     reactance = w0 * l_bc - 1 / (w0 * c_block)
     if reactance <= 0:
         raise ValueError(f"c_block of {c_block:.3g} F cancels l_bc of {l_bc:.3g} H at f0")
@@ -52,7 +48,7 @@ def loaded_q(resistance, c_slope, f0=F0_HZ):
     """Loaded Q of a parallel node from its resistance and slope capacitance."""
     resistance = positive("resistance", resistance)
     c_slope = positive("c_slope", c_slope)
-    return _w0(f0) * resistance * c_slope
+    return angular(f0) * resistance * c_slope
 
 
 def deq_resistor(r_node, c_slope, q=Q_TARGET, f0=F0_HZ):
@@ -61,7 +57,7 @@ def deq_resistor(r_node, c_slope, q=Q_TARGET, f0=F0_HZ):
     Returns infinity when the node already sits at or below q.
     """
     r_node = positive("r_node", r_node)
-    r_target = positive("q", q) / (_w0(f0) * positive("c_slope", c_slope))
+    r_target = positive("q", q) / (angular(f0) * positive("c_slope", c_slope))
     if r_node <= r_target:
         return math.inf
     return 1 / (1 / r_target - 1 / r_node)
