@@ -9,6 +9,7 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 lsupply vdd lead 0.3n
 rsupply lead vcc 0.2
 iiref vdd iref pwl(0 0 1n 100u)
+.include benches/ground.inc
 
 * Enables through a driver's output resistance, 100 ps edges
 * ENA is low from 10 us to 20 us, ENB from 30 us to 40 us.

@@ -4,7 +4,7 @@
 .include netlist/ba24.sp
 .include benches/supply.inc
 
-xdut rfin rfout iref ena enb vcc 0 ba24
+xdut rfin rfout iref ena enb vcc vss ba24
 
 * Hold the source resistor at 290 K at every corner and leave the load silent
 vsource source 0 dc 0 ac 1

@@ -4,7 +4,7 @@
 .include netlist/ba24.sp
 .include benches/supply.inc
 
-xdut rfin rfout iref ena enb vcc 0 ba24
+xdut rfin rfout iref ena enb vcc vss ba24
 
 * Step the input by 1 dB from -50 to -15 dBm once the bias has settled
 .param f0=24.125g settle=3n dwell=1n first=-50 increment=1

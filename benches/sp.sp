@@ -4,7 +4,7 @@
 .include netlist/ba24.sp
 .include benches/supply.inc
 
-xdut rfin rfout iref ena enb vcc 0 ba24
+xdut rfin rfout iref ena enb vcc vss ba24
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50

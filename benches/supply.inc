@@ -5,6 +5,8 @@ vsupply vdd 0 {vdd}
 lsupply vdd lead 0.3n
 rsupply lead vcc 0.2
 
+.include benches/ground.inc
+
 * Draw IREF from the supply into the macro
 iiref vdd iref 100u
 
