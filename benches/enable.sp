@@ -60,6 +60,13 @@ meas tran b2_on find ib2 at=29.9u
 meas tran b2_off find ib2 at=39.9u
 
 * Time each branch to fall below 1% and to return within 1%
+* The times start at -1, so that a branch that never switches still leaves
+* its current ratios to be judged instead of voiding the run.
+let a_fall_at = -1
+let a_rise_at = -1
+let b_fall_at = -1
+let b_rise_at = -1
+let up_at = -1
 let a_fall = ia/a_on - 0.01
 let a_rise = abs(ia/a_back - 1) - 0.01
 let b_fall = ib/b_back - 0.01
@@ -85,14 +92,18 @@ if a2_off/a2_on > ena_off_ratio
 end
 let ena_other_ratio = b_aoff/b_on
 let ena_recover_ratio = a_back/a_on
-let ena_off_ns = (a_fall_at - 10u)*1e9
-let ena_settle_ns = (a_rise_at - 20u)*1e9
 echo ena_on_ma = $&ena_on_ma
 echo ena_off_ratio = $&ena_off_ratio
 echo ena_other_ratio = $&ena_other_ratio
 echo ena_recover_ratio = $&ena_recover_ratio
-echo ena_off_ns = $&ena_off_ns
-echo ena_settle_ns = $&ena_settle_ns
+if a_fall_at > 0
+  let ena_off_ns = (a_fall_at - 10u)*1e9
+  echo ena_off_ns = $&ena_off_ns
+end
+if a_rise_at > 0
+  let ena_settle_ns = (a_rise_at - 20u)*1e9
+  echo ena_settle_ns = $&ena_settle_ns
+end
 let ena_gate_drop_mv = a_drop*1e3
 echo ena_gate_drop_mv = $&ena_gate_drop_mv
 
@@ -104,20 +115,26 @@ if b2_off/b2_on > enb_off_ratio
 end
 let enb_other_ratio = a_boff/a_back
 let enb_recover_ratio = b_end/b_back
-let enb_off_ns = (b_fall_at - 30u)*1e9
-let enb_settle_ns = (b_rise_at - 40u)*1e9
 echo enb_on_ma = $&enb_on_ma
 echo enb_off_ratio = $&enb_off_ratio
 echo enb_other_ratio = $&enb_other_ratio
 echo enb_recover_ratio = $&enb_recover_ratio
-echo enb_off_ns = $&enb_off_ns
-echo enb_settle_ns = $&enb_settle_ns
+if b_fall_at > 0
+  let enb_off_ns = (b_fall_at - 30u)*1e9
+  echo enb_off_ns = $&enb_off_ns
+end
+if b_rise_at > 0
+  let enb_settle_ns = (b_rise_at - 40u)*1e9
+  echo enb_settle_ns = $&enb_settle_ns
+end
 let enb_gate_drop_mv = b_drop*1e3
 echo enb_gate_drop_mv = $&enb_gate_drop_mv
 
 * Report the power-up settling
-let powerup_settle_ns = up_at*1e9
-echo powerup_settle_ns = $&powerup_settle_ns
+if up_at > 0
+  let powerup_settle_ns = up_at*1e9
+  echo powerup_settle_ns = $&powerup_settle_ns
+end
 .endc
 
 .end
