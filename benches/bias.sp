@@ -16,34 +16,39 @@ xdut iref ena enb biasa biasb vccm 0 mirror
 
 * Stage loads of branch A
 vstagea vcc vcca 0
-xqa1 vcca bba1 0 0 npn13G2 Nx=5
-xra1 biasa bba1 0 rppd w=1u l=3.62u
+xqa1 vcca bba1 0 0 npn13G2 Nx=9
+xra1 biasa bba1 0 rppd w=1u l=2.97u
 xca1 bba1 0 cap_cmim w=25u l=25u
-xqa2 vcca bba2 0 0 npn13G2 Nx=8
-xra2 biasa bba2 0 rppd w=1u l=2.16u
+xqa2 vcca bba2 0 0 npn13G2 Nx=9
+xra2 biasa bba2 0 rppd w=1u l=2.97u
 xca2 bba2 0 cap_cmim w=25u l=25u
 
 * Stage loads of branch B
 vstageb vcc vccb 0
-xqb1 vccb bbb1 0 0 npn13G2 Nx=5
-xrb1 biasb bbb1 0 rppd w=1u l=3.62u
+xqb1 vccb bbb1 0 0 npn13G2 Nx=9
+xrb1 biasb bbb1 0 rppd w=1u l=2.97u
 xcb1 bbb1 0 cap_cmim w=25u l=25u
-xqb2 vccb bbb2 0 0 npn13G2 Nx=8
-xrb2 biasb bbb2 0 rppd w=1u l=2.16u
+xqb2 vccb bbb2 0 0 npn13G2 Nx=9
+xrb2 biasb bbb2 0 rppd w=1u l=2.97u
 xcb2 bbb2 0 cap_cmim w=25u l=25u
 
 .control
 save v(vcc) v(iref) i(vmirror) i(vstagea) i(vstageb)
-save @q.xdut.xqrepa.qnpn13g2[ic] @q.xdut.xqrepb.qnpn13g2[ic]
+save @q.xdut.xqrepa0.qnpn13g2[ic] @q.xdut.xqrepa1.qnpn13g2[ic]
+save @q.xdut.xqrepb0.qnpn13g2[ic] @q.xdut.xqrepb1.qnpn13g2[ic]
 save @n.xdut.xmouta0.nsg13_lv_pmos[vsat] @n.xdut.xmoutb0.nsg13_lv_pmos[vsat]
 save @n.xdut.xmouta0.nsg13_lv_pmos[vdss] @n.xdut.xmouta0.nsg13_lv_pmos[vds]
 
 * Settle from power-up
 echo bias: power-up, then 1.08 V and 1.32 V
 tran 20n 80u
-meas tran repa find @q.xdut.xqrepa.qnpn13g2[ic] at=30u
-meas tran repb find @q.xdut.xqrepb.qnpn13g2[ic] at=30u
-meas tran repa_early find @q.xdut.xqrepa.qnpn13g2[ic] at=20u
+
+* Sum the replica units
+let replica_a = @q.xdut.xqrepa0.qnpn13g2[ic] + @q.xdut.xqrepa1.qnpn13g2[ic]
+let replica_b = @q.xdut.xqrepb0.qnpn13g2[ic] + @q.xdut.xqrepb1.qnpn13g2[ic]
+meas tran repa find replica_a at=30u
+meas tran repb find replica_b at=30u
+meas tran repa_early find replica_a at=20u
 meas tran vsup find v(vcc) at=30u
 meas tran vref find v(iref) at=30u
 meas tran imir find i(vmirror) at=30u
@@ -81,10 +86,10 @@ echo istage_b_ma = $&istage_b_ma
 echo settle_error_pct = $&settle_error_pct
 
 * Compare the replica at both supply ends
-meas tran lowa find @q.xdut.xqrepa.qnpn13g2[ic] at=50u
-meas tran lowb find @q.xdut.xqrepb.qnpn13g2[ic] at=50u
-meas tran higha find @q.xdut.xqrepa.qnpn13g2[ic] at=79.5u
-meas tran highb find @q.xdut.xqrepb.qnpn13g2[ic] at=79.5u
+meas tran lowa find replica_a at=50u
+meas tran lowb find replica_b at=50u
+meas tran higha find replica_a at=79.5u
+meas tran highb find replica_b at=79.5u
 let span_a = 100*abs(higha/lowa - 1)
 let span_b = 100*abs(highb/lowb - 1)
 let ireplica_span_pct = span_a

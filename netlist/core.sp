@@ -6,20 +6,20 @@
 + b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s iref ena enb vcc vss
 
 * Branch A
-xa1 ain a1b a1bb a1d a1c a1s biasa vss stage nx=6 win=14.1u wbd=20u lbd=0.5u  $ 0.3 pF input block and 10 ohm bb damping, for K above 1 from 10 to 14 GHz
-xa2 a1c a2b a2bb a2d a2c a2s biasa vss stage nx=6  $ 6 mA into 45 ohm, so the collector swings 0.2 V peak at -6 dBm out
-xdqa a1c a1s vss rppd w=5u l=0.55u  $ de-Q, 42 ohm holds the interstage node at Q 3 (measured -3 dB width)
+xa1 ain a1b a1bb a1d a1c a1s biasa vss stage win=14.1u wbd=20u lbd=0.5u  $ 0.3 pF input block and 10 ohm bb damping, for K above 1 from 10 to 14 GHz
+xa2 a1c a2b a2bb a2d a2c a2s biasa vss stage
+xdqa a1c a1s vss rppd w=5u l=0.55u  $ de-Q, 41 ohm holds the interstage node at Q 3 or less (measured -3 dB width)
 xoa a2c aout cap_cmim w=25.8u l=25.8u  $ output DC block, 1.0 pF
-xfa1 vcc a1s vss rppd w=20u l=0.5u  $ 10 ohm feed, 64 mV drop, isolates the stage from the supply lead
-xfa2 vcc a2s vss rppd w=20u l=0.5u  $ 10 ohm feed
+xfa1 vcc a1s vss rppd w=20u l=0.5u  $ 10 ohm feed isolates the stage from the supply lead
+xfa2 vcc a2s vss rppd w=20u l=1.304u  $ 20 ohm, 0.13 V drop keeps the last collector's peak under 1.5 V at 1.32 V
 
 * Branch B
-xb1 bin b1b b1bb b1d b1c b1s biasb vss stage nx=6 win=14.1u wbd=20u lbd=0.5u
-xb2 b1c b2b b2bb b2d b2c b2s biasb vss stage nx=6
+xb1 bin b1b b1bb b1d b1c b1s biasb vss stage win=14.1u wbd=20u lbd=0.5u
+xb2 b1c b2b b2bb b2d b2c b2s biasb vss stage
 xdqb b1c b1s vss rppd w=5u l=0.55u
 xob b2c bout cap_cmim w=25.8u l=25.8u
 xfb1 vcc b1s vss rppd w=20u l=0.5u
-xfb2 vcc b2s vss rppd w=20u l=0.5u
+xfb2 vcc b2s vss rppd w=20u l=1.304u
 
 * Supply decoupling
 xcvcc vcc vss cap_cmim w=57.7u l=57.7u  $ 5.0 pF

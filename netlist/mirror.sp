@@ -2,14 +2,22 @@
 
 .subckt mirror iref ena enb biasa biasb vcc vss
 
-* Reference
-xqref iref iref vss vss npn13G2 Nx=1  $ one unit at 100 uA keeps IREF 0.22 V below VCC at slow_cold
+* Reference, four units at 25 uA each
+* Reference, mirror and replica units are separate instances, so that the
+* kit's area draw of each averages down over the group.
+xqref0 iref iref vss vss npn13G2 Nx=1  $ 25 uA a unit keeps IREF 0.25 V below VCC at slow_cold
+xqref1 iref iref vss vss npn13G2 Nx=1
+xqref2 iref iref vss vss npn13G2 Nx=1
+xqref3 iref iref vss vss npn13G2 Nx=1
 xwiref iref vss cparasitic c=10f
 
 * Branch A mirror
-xqmira gatea iref vss vss npn13G2 Nx=1  $ copies IREF into the PMOS diode
+xqmira0 gatea iref vss vss npn13G2 Nx=1  $ four units like the reference copy IREF into the PMOS diode
+xqmira1 gatea iref vss vss npn13G2 Nx=1
+xqmira2 gatea iref vss vss npn13G2 Nx=1
+xqmira3 gatea iref vss vss npn13G2 Nx=1
 xmdioa gatea gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ one unit, weak inversion at 100 uA
-xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ ten units for 1:10; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
+xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
 xmouta1 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmouta2 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmouta3 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
@@ -19,11 +27,16 @@ xmouta6 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.
 xmouta7 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmouta8 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmouta9 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xwgatea gatea vss cparasitic c=20f
 
-* Branch A replica
-xqrepa biasa basea vss vss npn13G2 Nx=1  $ 1 mA per emitter sets the stage density
-xrrepa biasa basea vss rppd w=1u l=19.2u  $ R_rep = 5.0 kohm, matches the stage feeds of R_rep / Nx
+* Branch A replica, two units at 0.7 mA each
+xqrepa0 biasa basea vss vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
+xqrepa1 biasa basea vss vss npn13G2 Nx=1
+xrrepa biasa basea vss rppd w=1u l=14.19u  $ R_rep = 3.75 kohm, matches the stage feeds of R_rep x 2 / 9
 xwbiasa biasa vss cparasitic c=20f
 
 * Branch A enable
@@ -31,14 +44,17 @@ xminvna offa ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xminvpa offa ena vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbufna pulla offa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbufpa pulla offa vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the pull-up gate rail to rail at any enable level
-xmpulla gatea pulla vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of xqmira with 13 mV drop at slow_cold, 10x stronger than needed
+xmpulla gatea pulla vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of the mirror units with 13 mV drop at slow_cold, 10x stronger than needed
 xmclampa biasa offa vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ discharges the stage base-bias nodes
 xwena ena vss cparasitic c=5f
 
 * Branch B mirror
-xqmirb gateb iref vss vss npn13G2 Nx=1  $ copies IREF into the PMOS diode
+xqmirb0 gateb iref vss vss npn13G2 Nx=1  $ four units like the reference copy IREF into the PMOS diode
+xqmirb1 gateb iref vss vss npn13G2 Nx=1
+xqmirb2 gateb iref vss vss npn13G2 Nx=1
+xqmirb3 gateb iref vss vss npn13G2 Nx=1
 xmdiob gateb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ one unit, weak inversion at 100 uA
-xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ ten units for 1:10; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
+xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
 xmoutb1 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmoutb2 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmoutb3 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
@@ -48,11 +64,16 @@ xmoutb6 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.
 xmoutb7 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmoutb8 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xmoutb9 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
 xwgateb gateb vss cparasitic c=20f
 
-* Branch B replica
-xqrepb biasb baseb vss vss npn13G2 Nx=1  $ 1 mA per emitter sets the stage density
-xrrepb biasb baseb vss rppd w=1u l=19.2u  $ R_rep = 5.0 kohm, matches the stage feeds of R_rep / Nx
+* Branch B replica, two units at 0.7 mA each
+xqrepb0 biasb baseb vss vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
+xqrepb1 biasb baseb vss vss npn13G2 Nx=1
+xrrepb biasb baseb vss rppd w=1u l=14.19u  $ R_rep = 3.75 kohm, matches the stage feeds of R_rep x 2 / 9
 xwbiasb biasb vss cparasitic c=20f
 
 * Branch B enable
@@ -60,7 +81,7 @@ xminvnb offb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xminvpb offb enb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbufnb pullb offb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbufpb pullb offb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the pull-up gate rail to rail at any enable level
-xmpullb gateb pullb vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of xqmirb with 13 mV drop at slow_cold, 10x stronger than needed
+xmpullb gateb pullb vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of the mirror units with 13 mV drop at slow_cold, 10x stronger than needed
 xmclampb biasb offb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ discharges the stage base-bias nodes
 xwenb enb vss cparasitic c=5f
 

@@ -1,18 +1,32 @@
 * Common-emitter stage with pi-type parallel resonance
 
 * L_be (base to bb), L_bc (base to dcb) and L_ce (col to sup) are off-core.
-* The feed rppd must be R_rep / nx, so that the stage runs at nx times the
+* The device is nine separate unit instances, as the layout draws them, so
+* that each keeps its own mismatch draw. The feed rppd must be R_rep times
+* the replica's unit count over nine, so that the stage runs at 4.5 times the
 * replica current and its base-current drop matches the replica's.
-.subckt stage in base bb dcb col sup bias vss nx=6 win=25.8u wm=4.17u wd=25.8u lf=2.97u
+.subckt stage in base bb dcb col sup bias vss win=36.1u wm=3.4u wd=25.8u lf=2.97u
 + wbd=10u lbd=0.9u
-xcin in base cap_cmim w={win} l={win}  $ input DC block, 1.0 pF (a1 uses 0.3 pF, see core)
-xq col base vss vss npn13G2 Nx={nx}  $ 6 emitters at 1 mA each, Cbc 10.8 fF at 24.125 GHz
-xcm base col cap_cmim w={wm} l={wm}  $ C_M 26.8 fF: with Cbc it is the 37.6 fF that 1.2 nH less the DC block resonates
-xcd dcb col cap_cmim w={wd} l={wd}  $ L_bc DC block, 1.0 pF = 27 x (C_M + Cbc); the larger block raised K at fast_cold
+xcin in base cap_cmim w={win} l={win}  $ 2.0 pF interstage block (a1 uses 0.3 pF, see core); 1 pF let K fall below 1 near 9 GHz
+xcm base col cap_cmim w={wm} l={wm}  $ C_M 17.9 fF: with the larger Cbc of nine units it is what 1.2 nH less the DC block resonates
+
+* Unit devices, 0.7 mA each
+xq1 col base vss vss npn13G2 Nx=1
+xq2 col base vss vss npn13G2 Nx=1
+xq3 col base vss vss npn13G2 Nx=1
+xq4 col base vss vss npn13G2 Nx=1
+xq5 col base vss vss npn13G2 Nx=1
+xq6 col base vss vss npn13G2 Nx=1
+xq7 col base vss vss npn13G2 Nx=1
+xq8 col base vss vss npn13G2 Nx=1
+xq9 col base vss vss npn13G2 Nx=1
+
+* L_bc DC block
+xcd dcb col cap_cmim w={wd} l={wd}  $ 1.0 pF, 28 x (C_M + Cbc)
 
 * Base bias
-xrf bias bb vss rppd w=1u l={lf}  $ 833 ohm = 5 kohm / 6
-xrbd bb bbd vss rppd w={wbd} l={lbd}  $ 30 ohm (10 ohm in a1) damps the L_be return below the band for K above 1
+xrf bias bb vss rppd w=1u l={lf}  $ 833 ohm = 3.75 kohm x 2 / 9
+xrbd bb bbd vss rppd w={wbd} l={lbd}  $ 30 ohm (10 ohm in a1) damps the L_be return below the band
 xcbb bbd vss cap_cmim w=25.8u l=25.8u  $ 1.0 pF, 6.6 ohm at 24.125 GHz
 
 * Supply return
