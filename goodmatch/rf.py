@@ -305,7 +305,29 @@ def value_at(level, levels, values):
     return float(np.interp(level, levels, values))
 
 
-def compression_figures(path, periods=8, frequency=F0_HZ, vc_at_dbm=-6.0):
+def threshold_level(levels, peaks, threshold):
+    """Level at which peaks first reach threshold, interpolated between steps.
+
+    levels and peaks are in step order. Returns the level and whether the
+    threshold was reached; when it was not, the level is the highest swept.
+    """
+    levels = np.asarray(levels, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if levels.size < 2 or levels.size != peaks.size:
+        raise DataError("a threshold search needs two steps or more, each with a peak")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(peaks))):
+        raise DataError("levels and peaks must be finite")
+    if peaks[0] >= threshold:
+        raise DataError(f"the peak is already {peaks[0]:.3f} V at the lowest step, at or above {threshold:g} V")
+    above = np.flatnonzero(peaks >= threshold)
+    if above.size == 0:
+        return float(np.max(levels)), False
+    step = int(above[0])
+    share = (threshold - peaks[step - 1]) / (peaks[step] - peaks[step - 1])
+    return float(levels[step - 1] + share * (levels[step] - levels[step - 1])), True
+
+
+def compression_figures(path, periods=8, frequency=F0_HZ, vc_at_dbm=-6.0, vc_limit_v=1.5):
     """P1dB and collector peaks from a stepped-power transient.
 
     The raw file holds time, stepindex (negative before the first step),
@@ -342,6 +364,11 @@ def compression_figures(path, periods=8, frequency=F0_HZ, vc_at_dbm=-6.0):
     falls = np.flatnonzero(np.diff(output_dbm) <= 0)
     rising = falls[0] + 1 if falls.size else len(output_dbm)
     figures["vc_peak_v"] = value_at(vc_at_dbm, output_dbm[:rising], peaks[:rising])
+
+    # Find the output level where any collector first reaches the limit
+    level, reached = threshold_level(output_dbm, peaks, vc_limit_v)
+    figures["vc_limit_dbm"] = level
+    figures["vc_limit_reached"] = 1.0 if reached else 0.0
     return figures
 
 

@@ -159,6 +159,42 @@ def test_compression_figures_from_a_known_record(tmp_path):
     assert figures["op1db_dbm"] == pytest.approx(-8.5, abs=0.05)
     assert figures["vc_peak_v"] == pytest.approx(1.35, abs=0.005)
 
+    # The default record never reaches 1.5 V, so the highest output is given
+    assert figures["vc_limit_reached"] == 0
+    assert figures["vc_limit_dbm"] == pytest.approx(-4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_collector_limit_level_from_a_known_record(tmp_path, swap):
+    p1db_case.write(tmp_path / "p1db.raw", peak_at_minus_6=1.46, slope=0.05, swap=swap)
+    figures = rf.compression_figures(tmp_path / "p1db.raw")
+    print("collector limit:", figures["vc_limit_dbm"], "dBm out, peak at -6 dBm:", figures["vc_peak_v"])
+    assert figures["vc_limit_reached"] == 1
+    assert figures["vc_limit_dbm"] == pytest.approx(-5.2, abs=0.05)
+    assert figures["vc_peak_v"] == pytest.approx(1.46, abs=0.005)
+
+
+def test_threshold_level_interpolates_between_steps():
+    level, reached = rf.threshold_level([-10.0, -8.0, -6.0], [1.30, 1.40, 1.60], 1.5)
+    assert reached
+    assert level == pytest.approx(-7.0)
+
+    # A falling peak must not be read as a crossing
+    level, reached = rf.threshold_level([-10.0, -8.0, -6.0], [1.45, 1.40, 1.35], 1.5)
+    assert not reached
+    assert level == pytest.approx(-6.0)
+
+
+@pytest.mark.parametrize("levels, peaks", [
+    ([-10.0, -8.0], [1.55, 1.60]),
+    ([-10.0], [1.2]),
+    ([-10.0, -8.0], [1.2]),
+    ([-10.0, float("nan")], [1.2, 1.3]),
+])
+def test_threshold_level_rejects_bad_input(levels, peaks):
+    with pytest.raises(rf.DataError):
+        rf.threshold_level(levels, peaks, 1.5)
+
 
 # Missing or garbled data
 

@@ -3,6 +3,7 @@
 import cmath
 import math
 
+import numpy as np
 import pytest
 
 from goodmatch.sizing import hybrid
@@ -85,3 +86,43 @@ def test_bad_component(bad):
         hybrid.cmim_side(bad)
     with pytest.raises(ValueError, match="f0"):
         hybrid.ideal_values(f0=bad)
+
+
+def test_arm_matrix_with_equal_values_is_the_symmetric_one():
+    symmetric = hybrid.s_matrix(0.264e-9, 0.365e-9, 0.29e-12)
+    arms = hybrid.s_matrix_arms((0.264e-9,) * 2, (0.365e-9,) * 2, (0.29e-12,) * 4)
+    assert np.allclose(arms, symmetric, atol=1e-12)
+
+    # Check that each corner lands on its own node
+    shifted = hybrid.s_matrix_arms((0.264e-9,) * 2, (0.365e-9,) * 2, (0.29e-12, 0.29e-12, 0.35e-12, 0.29e-12))
+    print("S33 with and without the larger p3 corner:", abs(shifted[2, 2]), abs(symmetric[2, 2]))
+    assert abs(shifted[2, 2]) > abs(symmetric[2, 2]) + 0.05
+    assert abs(shifted[0, 0] - symmetric[0, 0]) < abs(shifted[2, 2] - symmetric[2, 2])
+
+
+def test_combiner_retune_isolates_and_matches_the_branch_ports():
+    result = hybrid.retune_combiner()
+    before, after = result["balanced"], result["figures"]
+    print("balanced retune:", before)
+    print("combiner retune:", after)
+    assert before["isolation_db"] > -20
+    assert after["isolation_db"] < -28
+    assert after["s22_db"] < -25
+    assert after["s33_db"] < -25
+
+    # Balance is given up, but the output stays matched and no arm collapses
+    assert after["s11_db"] < -15
+    for value in result["series"] + result["shunt"]:
+        assert 0.1e-9 < value < 1.2e-9
+
+
+@pytest.mark.parametrize("series, shunt, corners", [
+    ((0.26e-9,), (0.36e-9,) * 2, (0.29e-12,) * 4),
+    ((0.26e-9,) * 2, (0.36e-9,) * 2, (0.29e-12,) * 3),
+    ((0.26e-9, -0.26e-9), (0.36e-9,) * 2, (0.29e-12,) * 4),
+    ((0.26e-9,) * 2, (0.36e-9, float("nan")), (0.29e-12,) * 4),
+    (None, (0.36e-9,) * 2, (0.29e-12,) * 4),
+])
+def test_arm_matrix_rejects_bad_values(series, shunt, corners):
+    with pytest.raises(ValueError):
+        hybrid.s_matrix_arms(series, shunt, corners)

@@ -18,6 +18,10 @@ CMIM_SERIES_OHM = 0.055
 
 BALANCE_WEIGHT = 10.0
 LOSS_WEIGHT = 1.5
+ISOLATION_WEIGHT = 3.0
+OUTPUT_MATCH_WEIGHT = 0.5
+QUADRATURE_WEIGHT = 1.0
+TIE_WEIGHT = 0.05
 
 # Estimated wire load on every corner node, taken off the cap_cmim
 WIRE_LOAD_F = 5e-15
@@ -62,30 +66,53 @@ def _arm_impedance(l, f, lossy):
 
 
 def s_matrix(l_r, l_p, c, f=F0_HZ, lossy=True, z0=Z0_OHM):
-    """Four-port S matrix of the hybrid by nodal analysis, every port at z0."""
+    """Four-port S matrix of the symmetric hybrid by nodal analysis, every port at z0."""
     l_r = positive("l_r", l_r)
     l_p = positive("l_p", l_p)
     c = positive("c", c)
+    return s_matrix_arms((l_r, l_r), (l_p, l_p), (c, c, c, c), f, lossy, z0)
+
+
+def s_matrix_arms(series, shunt, corners, f=F0_HZ, lossy=True, z0=Z0_OHM):
+    """Four-port S matrix with its own value on every arm and corner.
+
+    series holds L_r of the arms p1-p2 and p4-p3, shunt L_p of p1-p4 and
+    p2-p3, and corners the capacitance at p1 to p4.
+    """
+    series = [positive("series inductance", value) for value in _four(series, 2, "series")]
+    shunt = [positive("shunt inductance", value) for value in _four(shunt, 2, "shunt")]
+    corners = [positive("corner capacitance", value) for value in _four(corners, 4, "corners")]
     f = positive("f", f)
     z0 = positive("z0", z0)
 
     # Stamp arms and corner capacitors
     y = np.zeros((4, 4), dtype=complex)
-    for arms, l in ((SERIES_ARMS, l_r), (SHUNT_ARMS, l_p)):
-        admittance = 1 / _arm_impedance(l, f, lossy)
-        for a, b in arms:
+    for arms, values in ((SERIES_ARMS, series), (SHUNT_ARMS, shunt)):
+        for (a, b), l in zip(arms, values):
+            admittance = 1 / _arm_impedance(l, f, lossy)
             y[a, a] += admittance
             y[b, b] += admittance
             y[a, b] -= admittance
             y[b, a] -= admittance
-    corner = 1 / (2j * math.pi * f * c)
-    if lossy:
-        corner += CMIM_SERIES_OHM
-    y += np.eye(4) / corner
+    for node, c in enumerate(corners):
+        corner = 1 / (2j * math.pi * f * c)
+        if lossy:
+            corner += CMIM_SERIES_OHM
+        y[node, node] += 1 / corner
 
     # Convert to S
     identity = np.eye(4)
     return (identity - z0 * y) @ np.linalg.inv(identity + z0 * y)
+
+
+def _four(values, count, name):
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"{name} must hold {count} values, got {values!r}") from None
+    if len(values) != count:
+        raise ValueError(f"{name} must hold {count} values, got {len(values)}")
+    return values
 
 
 def _db(value):
@@ -125,19 +152,12 @@ def _residuals(values, f0):
     ])
 
 
-def retune(z_series=Z_SERIES_OHM, z_shunt=Z_SHUNT_OHM, f0=F0_HZ, iterations=60):
-    """Adjust L_r, L_p and C so that the lossy hybrid is balanced and matched at f0.
-
-    The search is a damped Gauss-Newton fit in log space, starting from the
-    lossless values. Loss stays, because no reactance can cancel it.
-    """
-    f0 = positive("f0", f0)
-    start = ideal_values(z_series, z_shunt, f0)
-    x = np.log([start["l_r"], start["l_p"], start["c"]])
+def _fit(residuals, x, iterations):
+    """Damped Gauss-Newton fit of log-space values x to zero residuals."""
     damping = 1e-3
 
     def cost(point):
-        r = _residuals(np.exp(point), f0)
+        r = residuals(np.exp(point))
         return float(r @ r), r
 
     current, r = cost(x)
@@ -148,13 +168,14 @@ def retune(z_series=Z_SERIES_OHM, z_shunt=Z_SHUNT_OHM, f0=F0_HZ, iterations=60):
         for k in range(x.size):
             shifted = x.copy()
             shifted[k] += step
-            jacobian[:, k] = (_residuals(np.exp(shifted), f0) - r) / step
+            jacobian[:, k] = (residuals(np.exp(shifted)) - r) / step
 
         # Take a damped step, widening the damping on a failed one
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ r
         while damping < 1e6:
-            delta = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+            scale = np.diag(np.diag(normal)) + 1e-12 * np.eye(x.size)
+            delta = -np.linalg.solve(normal + damping * scale, gradient)
             trial, trial_r = cost(x + delta)
             if trial < current:
                 x, current, r = x + delta, trial, trial_r
@@ -165,14 +186,65 @@ def retune(z_series=Z_SERIES_OHM, z_shunt=Z_SHUNT_OHM, f0=F0_HZ, iterations=60):
             break
         if np.max(np.abs(delta)) < 1e-10:
             break
+    return np.exp(x)
 
-    l_r, l_p, c = np.exp(x)
+
+def retune(z_series=Z_SERIES_OHM, z_shunt=Z_SHUNT_OHM, f0=F0_HZ, iterations=60):
+    """Adjust L_r, L_p and C so that the lossy hybrid is balanced and matched at f0.
+
+    The search is a damped Gauss-Newton fit in log space, starting from the
+    lossless values. Loss stays, because no reactance can cancel it.
+    """
+    f0 = positive("f0", f0)
+    start = ideal_values(z_series, z_shunt, f0)
+    x = np.log([start["l_r"], start["l_p"], start["c"]])
+    l_r, l_p, c = _fit(lambda values: _residuals(values, f0), x, iterations)
     return {
         "l_r": float(l_r),
         "l_p": float(l_p),
         "c": float(c),
         "figures": figures(s_matrix(l_r, l_p, c, f=f0)),
         "unretuned": figures(s_matrix(start["l_r"], start["l_p"], start["c"], f=f0)),
+    }
+
+
+def combiner_figures(s):
+    """Figures of a hybrid used as a combiner: inputs at p2 and p3, output at p1."""
+    result = figures(s)
+    result["s22_db"] = _db(s[1, 1])
+    result["s33_db"] = _db(s[2, 2])
+    return result
+
+
+def _combiner_residuals(values, start, f0):
+    # Hold p2 and p3 matched and isolated from each other, so that each branch
+    # sees z0 whatever the other branch does. Quadrature and balance are kept
+    # loosely, and every value is tied to its start so that the fit cannot
+    # collapse an arm.
+    s = s_matrix_arms(values[0:2], values[2:4], values[4:8], f=f0)
+    lost = math.sqrt(max(1 - abs(s[1, 0]) ** 2 - abs(s[2, 0]) ** 2, 0.0))
+    quadrature = QUADRATURE_WEIGHT * (s[1, 0] ** 2 + s[2, 0] ** 2)
+    terms = [ISOLATION_WEIGHT * s[2, 1], s[1, 1], s[2, 2], OUTPUT_MATCH_WEIGHT * s[0, 0], quadrature]
+    tie = TIE_WEIGHT * np.log(np.asarray(values) / start)
+    return np.concatenate([[part for term in terms for part in (term.real, term.imag)], [LOSS_WEIGHT * lost], tie])
+
+
+def retune_combiner(z_series=Z_SERIES_OHM, z_shunt=Z_SHUNT_OHM, f0=F0_HZ, iterations=80):
+    """Values of every arm and corner that isolate p2 from p3 and match both.
+
+    The fit starts from the balanced retune and gives each arm and corner its
+    own value. Amplitude balance from p1 is given up where isolation needs it.
+    """
+    f0 = positive("f0", f0)
+    start = retune(z_series, z_shunt, f0)
+    first = np.array([start["l_r"]] * 2 + [start["l_p"]] * 2 + [start["c"]] * 4)
+    values = _fit(lambda point: _combiner_residuals(point, first, f0), np.log(first), iterations)
+    return {
+        "series": tuple(float(v) for v in values[0:2]),
+        "shunt": tuple(float(v) for v in values[2:4]),
+        "corners": tuple(float(v) for v in values[4:8]),
+        "figures": combiner_figures(s_matrix_arms(values[0:2], values[2:4], values[4:8], f=f0)),
+        "balanced": combiner_figures(s_matrix(start["l_r"], start["l_p"], start["c"], f=f0)),
     }
 
 
@@ -192,3 +264,9 @@ if __name__ == "__main__":
     for label in ("unretuned", "figures"):
         print(label, {k: round(v, 3) for k, v in result[label].items()})
     print(f"cap_cmim side: {cmim_side(result['c'] - WIRE_LOAD_F):.3f} um")
+    combiner = retune_combiner()
+    print("combiner series", [f"{v:.4g}" for v in combiner["series"]], "shunt", [f"{v:.4g}" for v in combiner["shunt"]])
+    print("combiner corners", [f"{v:.4g}" for v in combiner["corners"]])
+    print("combiner sides", [f"{cmim_side(v - WIRE_LOAD_F):.3f}" for v in combiner["corners"]])
+    for label in ("balanced", "figures"):
+        print("combiner", label, {k: round(v, 3) for k, v in combiner[label].items()})

@@ -2,8 +2,11 @@
 
 Writes an ASCII raw file in the form the p1db bench writes. The gain is
 20 dB up to -30 dBm in and then falls 0.4 dB for every dB more, so the
-1 dB point lies at -27.5 dBm in and -8.5 dBm out. The highest collector
-peak is 1.35 V at -6 dBm out and moves 10 mV for each dB of output.
+1 dB point lies at -27.5 dBm in and -8.5 dBm out. By default the highest
+collector peak is 1.35 V at -6 dBm out and moves 10 mV for each dB of
+output, so it never reaches 1.5 V in the sweep. With peak_at_minus_6 of
+1.46 V and slope of 0.05 V/dB it reaches 1.5 V at -5.2 dBm out, which is
+exactly the step at -22 dBm in. swap puts the higher peak on vc_a1.
 """
 
 import math
@@ -24,7 +27,7 @@ def peak_volts(power_dbm):
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def write(path):
+def write(path, peak_at_minus_6=1.35, slope=0.01, swap=False):
     step_samples = SAMPLES_PER_PERIOD * PERIODS_PER_STEP
     time = np.arange(step_samples * INPUT_DBM.size) / (SAMPLES_PER_PERIOD * F0_HZ)
     phase = 2 * np.pi * F0_HZ * time
@@ -35,9 +38,11 @@ def write(path):
     # Available power is drive^2 / 8 Z0
     drive = np.array([2 * peak_volts(value) for value in power_in]) * np.sin(phase)
     out = np.array([peak_volts(value) for value in power_out]) * np.sin(phase + 1.0)
-    collector_peak = 1.35 + 0.01 * (power_out + 6.0)
+    collector_peak = peak_at_minus_6 + slope * (power_out + 6.0)
     vc_a2 = 1.2 + (collector_peak - 1.2) * np.cos(phase)
     vc_a1 = 1.2 + 0.5 * (collector_peak - 1.2) * np.cos(phase)
+    if swap:
+        vc_a1, vc_a2 = vc_a2, vc_a1
 
     vectors = {"time": time, "stepindex": step, "drive": drive, "out": out, "vc_a1": vc_a1, "vc_a2": vc_a2}
     lines = [
