@@ -17,19 +17,23 @@ xdut iref ena enb biasa biasb vccm 0 mirror
 * Stage loads of branch A
 vstagea vcc vcca 0
 xqa1 vcca bba1 0 0 npn13G2 Nx=9
-xra1 biasa bba1 0 rppd w=1u l=2.97u
+xra10 biasa feeda1 0 rppd w=1u l=1.485u
+xra11 feeda1 bba1 0 rppd w=1u l=1.485u
 xca1 bba1 0 cap_cmim w=25u l=25u
 xqa2 vcca bba2 0 0 npn13G2 Nx=9
-xra2 biasa bba2 0 rppd w=1u l=2.97u
+xra20 biasa feeda2 0 rppd w=1u l=1.485u
+xra21 feeda2 bba2 0 rppd w=1u l=1.485u
 xca2 bba2 0 cap_cmim w=25u l=25u
 
 * Stage loads of branch B
 vstageb vcc vccb 0
 xqb1 vccb bbb1 0 0 npn13G2 Nx=9
-xrb1 biasb bbb1 0 rppd w=1u l=2.97u
+xrb10 biasb feedb1 0 rppd w=1u l=1.485u
+xrb11 feedb1 bbb1 0 rppd w=1u l=1.485u
 xcb1 bbb1 0 cap_cmim w=25u l=25u
 xqb2 vccb bbb2 0 0 npn13G2 Nx=9
-xrb2 biasb bbb2 0 rppd w=1u l=2.97u
+xrb20 biasb feedb2 0 rppd w=1u l=1.485u
+xrb21 feedb2 bbb2 0 rppd w=1u l=1.485u
 xcb2 bbb2 0 cap_cmim w=25u l=25u
 
 .control

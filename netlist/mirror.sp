@@ -36,7 +36,15 @@ xwgatea gatea vss cparasitic c=20f
 * Branch A replica, two units at 0.7 mA each
 xqrepa0 biasa basea vss vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
 xqrepa1 biasa basea vss vss npn13G2 Nx=1
-xrrepa biasa basea vss rppd w=1u l=14.19u  $ R_rep = 3.75 kohm, matches the stage feeds of R_rep x 2 / 9
+xrrepa0 biasa repa1 vss rppd w=1u l=1.485u  $ nine segments, 4.02 kohm, against the two of each stage feed
+xrrepa1 repa1 repa2 vss rppd w=1u l=1.485u
+xrrepa2 repa2 repa3 vss rppd w=1u l=1.485u
+xrrepa3 repa3 repa4 vss rppd w=1u l=1.485u
+xrrepa4 repa4 repa5 vss rppd w=1u l=1.485u
+xrrepa5 repa5 repa6 vss rppd w=1u l=1.485u
+xrrepa6 repa6 repa7 vss rppd w=1u l=1.485u
+xrrepa7 repa7 repa8 vss rppd w=1u l=1.485u
+xrrepa8 repa8 basea vss rppd w=1u l=1.485u
 xwbiasa biasa vss cparasitic c=20f
 
 * Branch A enable
@@ -73,7 +81,15 @@ xwgateb gateb vss cparasitic c=20f
 * Branch B replica, two units at 0.7 mA each
 xqrepb0 biasb baseb vss vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
 xqrepb1 biasb baseb vss vss npn13G2 Nx=1
-xrrepb biasb baseb vss rppd w=1u l=14.19u  $ R_rep = 3.75 kohm, matches the stage feeds of R_rep x 2 / 9
+xrrepb0 biasb repb1 vss rppd w=1u l=1.485u  $ nine segments, 4.02 kohm, against the two of each stage feed
+xrrepb1 repb1 repb2 vss rppd w=1u l=1.485u
+xrrepb2 repb2 repb3 vss rppd w=1u l=1.485u
+xrrepb3 repb3 repb4 vss rppd w=1u l=1.485u
+xrrepb4 repb4 repb5 vss rppd w=1u l=1.485u
+xrrepb5 repb5 repb6 vss rppd w=1u l=1.485u
+xrrepb6 repb6 repb7 vss rppd w=1u l=1.485u
+xrrepb7 repb7 repb8 vss rppd w=1u l=1.485u
+xrrepb8 repb8 baseb vss rppd w=1u l=1.485u
 xwbiasb biasb vss cparasitic c=20f
 
 * Branch B enable

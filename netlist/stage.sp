@@ -2,10 +2,11 @@
 
 * L_be (base to bb), L_bc (base to dcb) and L_ce (col to sup) are off-core.
 * The device is nine separate unit instances, as the layout draws them, so
-* that each keeps its own mismatch draw. The feed rppd must be R_rep times
-* the replica's unit count over nine, so that the stage runs at 4.5 times the
-* replica current and its base-current drop matches the replica's.
-.subckt stage in base bb dcb col sup bias vss win=36.1u wm=3.4u wd=25.8u lf=2.97u
+* that each keeps its own mismatch draw. The feed is two rppd segments and
+* the replica's base resistor nine of the same, so that the stage runs at
+* 4.5 times the replica current and its base-current drop matches the
+* replica's, heads included.
+.subckt stage in base bb dcb col sup bias vss win=36.1u wm=3.4u wd=25.8u
 + wbd=10u lbd=0.9u
 xcin in base cap_cmim w={win} l={win}  $ 2.0 pF interstage block (a1 uses 0.3 pF, see core); 1 pF let K fall below 1 near 9 GHz
 xcm base col cap_cmim w={wm} l={wm}  $ C_M 17.9 fF: with the larger Cbc of nine units it is what 1.2 nH less the DC block resonates
@@ -25,7 +26,8 @@ xq9 col base vss vss npn13G2 Nx=1
 xcd dcb col cap_cmim w={wd} l={wd}  $ 1.0 pF, 28 x (C_M + Cbc)
 
 * Base bias
-xrf bias bb vss rppd w=1u l={lf}  $ 833 ohm = 3.75 kohm x 2 / 9
+xrf0 bias feed vss rppd w=1u l=1.485u  $ 447 ohm a segment, 894 ohm in all
+xrf1 feed bb vss rppd w=1u l=1.485u
 xrbd bb bbd vss rppd w={wbd} l={lbd}  $ 30 ohm (10 ohm in a1) damps the L_be return below the band
 xcbb bbd vss cap_cmim w=25.8u l=25.8u  $ 1.0 pF, 6.6 ohm at 24.125 GHz
 
