@@ -25,10 +25,41 @@ Stage current over budget
    Stages of 7 and 6 emitters drew 27.6 mA for the four stages, over the 27 mA budget, because each device runs at 1.06 mA per emitter. Its collector sits higher than the replica's and it self-heats. Both stages now have 6 emitters, and the four stages draw 22.9 mA at typical (``make power``).
 
 Branch gain below the plan
-   One branch gives 27.9 dB at typical against the plan's 31.5 dB. With the loaded Q held at 3, the interstage node is set by the Miller image of the second stage, about (1 + 4.5) times 37.6 fF, and no sizing at 1 mA per emitter passed about 28.4 dB in the linear model while keeping that Q and K above 1. The whole amplifier gives 24.4 dB at typical and 19.2 dB at slow_hot on the schematic. A current density of about 0.7 mA per emitter with 9 emitters a stage would give about 2.3 dB more in the linear model, at the same current, but it changes the mirror ratio and is not yet simulated.
+   One branch gives 27.9 dB at typical against the plan's 31.5 dB. With the loaded Q held at 3, the interstage node is set by the Miller image of the second stage, about (1 + 4.5) times 37.6 fF, and no sizing at 1 mA per emitter passed about 28.4 dB in the linear model while keeping that Q and K above 1. The whole amplifier gives 24.4 dB at typical and 19.2 dB at slow_hot on the schematic. A current density of about 0.7 mA per emitter with 9 emitters a stage was predicted to give about 2.3 dB more in the linear model at the same current. The entry "Worst-corner gain below 21 dB" records how it was taken up.
 
 Three measures of loaded Q
-   The sizing formula, node capacitance plus (1 + Av)(C_M + Cbc), gives a Q of about 1.8 at the interstage node, the slope of the simulated admittance about 0.9 and the -3 dB width of the simulated impedance 2.9. The stage bench reports the -3 dB width, the most conservative of the three, and the de-Q resistor is sized on it (42 ohm, where the formula alone asks for 137 ohm).
+   The sizing formula, node capacitance plus (1 + Av)(C_M + Cbc), gives a Q of about 1.8 at the interstage node, the slope of the simulated admittance about 0.9 and the -3 dB width of the simulated impedance 2.9. The stage bench reports the -3 dB width, the most conservative of the three, and the de-Q resistor is sized on it (42 ohm in the first cut, 36 ohm now, where the formula alone asks for 137 ohm).
+
+Worst-corner gain below 21 dB
+   The first cut gave 19.07 dB of whole S21 at slow_hot, against the 21 dB that the schematic must reach before the core is drawn. Three attempts were recorded, each run with ``signoff sim signoff/ba24.toml BENCH --corner CORNER --samples 0`` on a copy of the netlists, with the 2 pH drawn ground in the benches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Whole S21, slow_hot
+        - One branch's K, fast_cold
+      * - 1
+        - Nine unit devices a stage at 0.7 mA each, first-cut tanks
+        - 19.54 dB
+        - 0.79 at 8.3 GHz
+      * - 2
+        - Tanks retuned for the most branch gain at slow_hot
+        - 20.73 dB
+        - 0.33 at 9 GHz
+      * - 3
+        - 2 pF interstage block, C_M cut from 26.8 to 17.9 fF with L_bc at 1.2 nH, tanks retuned at slow_hot with K held at 1.15
+        - 22.57 dB
+        - 1.15 at 14.2 GHz
+
+   The third attempt meets the target and was kept. The hybrid retune for branch balance then added 0.8 dB, and the 36 ohm de-Q resistor took 0.4 dB back, which leaves 22.7 dB at slow_hot (see the entries below). In 30 mismatch samples at slow_hot the whole S21 lies between 21.8 and 23.4 dB, against 17.6 dB at worst in the first cut (a copy of the configuration with a 30-sample S21 row at slow_hot, ``signoff sim ... sp --corner slow_hot --samples 30``).
+
+Negative output conductance below the band
+   With nine units a stage, the last collector of one branch showed a reflection above 1 (S22 of 1.04 at 10 GHz at fast_cold). Below the band the L_bc branch is inductive, while the second base, loaded by the first collector through a 1 pF block, looked capacitive. The feedback then returns the collector voltage to the base with a negative real part, and gm turns it into a negative conductance. A sweep of every core part showed the interstage block as the lever, so it is now 2.0 pF (K of 1.20 at fast_cold before the C_M change). A larger base-bias damping resistor made K worse, because it weakens the inductive return of L_be.
+
+Interstage Q at slow_cold
+   After the hybrid retune the interstage node reached a loaded Q of 3.08 at slow_cold (stage bench), because the cold HBT has more gain and a larger Miller image. The de-Q resistor went from 42 to 36 ohm, which holds the node at 2.91 or less at the four corners and costs about 0.4 dB at slow_hot.
 
 Bias mirror
 -----------
@@ -43,7 +74,65 @@ Slow bias settling
    The mirror gate of each branch carries several hundred pF of PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias therefore settles about 0.8 us after power-up or an enable edge. The power bench runs 3 us from power-up, and the enable bench holds each state for 10 us.
 
 Large bias spread under mismatch
-   Every npn13G2 instance of the kit's mismatch model draws its own area factor with a sigma of 10%, whatever its emitter count. The reference and mirror device pair alone spreads the replica current by about 14%, and 30 samples at slow_cold gave replica currents from 0.67 to 1.34 mA. The 30 mismatch samples of the sp bench at typical spread the whole S21 from 22.7 to 26.7 dB. Building the matched devices from several unit instances would average this down, and is left to the mismatch work.
+   Every npn13G2 instance of the kit's mismatch model draws its own area factor with a sigma of 10%, whatever its emitter count. The reference and mirror device pair alone spreads the replica current by about 14%, and 30 samples at slow_cold gave replica currents from 0.67 to 1.34 mA. The 30 mismatch samples of the sp bench at typical spread the whole S21 from 22.7 to 26.7 dB. The entry "Branch unstable in a mismatch sample" records the fix.
+
+Branch unstable in a mismatch sample
+   In the first cut one branch's K fell to 0.873 at 8.3 GHz at fast_cold in one of 30 mismatch samples. The kit draws one area factor with a sigma of 10% for each npn13G2 instance, and the reference, mirror device and replica were one instance each, so the stage current spread by about 20%. Each of them is now a group of unit instances: the reference four units at 25 uA, each branch's mirror device four units, and each replica two units at 0.7 mA, with the PMOS mirror at 1:14. The stages are nine units each. The estimated spread of the stage current falls to about 10%. One branch's K in 30 samples at fast_cold is held by the row ``branch_k_mismatch``.
+
+Feed and replica resistors from equal segments
+   Each stage feed is two rppd segments of 1.485 um and each replica base resistor nine of the same, so that their ratio is exactly 9 to 2, heads included, and the layout draws equal straight segments. The feed is 894 ohm and the replica resistor 4.02 kohm.
 
 Measure name shadowing a node
    A ``meas`` result named ``vcc`` shadowed the node of the same name in later ``let`` lines of the bias bench. The measure is now named ``vsup``.
+
+Branch balance
+--------------
+
+Branches sharing the load unequally
+   In the first cut branch B's last collector swung 4.9 dB more than branch A's at typical (balance bench, 5.0 dB once the stages had nine units). The combiner's port-2 to port-3 isolation was -17.7 dB, so each branch saw the other's wave reflected into its load. The last stage is a current source, so its swing follows the load: with the combiner retuned to -32 dB isolation, the active loads were still 46.7 + j3.5 and 52.9 - j3.0 ohm, enough for 1.1 dB. The splitter added about 1.1 dB more, because each branch input reflects about -8 dB back into it.
+
+   The combiner is now fitted in the sizing module for isolation and match at its branch ports, with a value of its own on every arm and corner, and amplitude balance from RFOUT left free (``retune_combiner``, -32 dB isolation and 3 dB of balance in the model). Both hybrids were then searched together on the balance bench at typ, slow_hot and fast_cold, for the smallest collector ratio with S11 and S22 of the whole amplifier at -15 dB or better. The last collectors now agree within 0.52 dB at every corner (row ``branch_balance``). Because the active load no longer depends on the other branch, the collector peak and the gain improve as well.
+
+Collector swing at 1.32 V
+   In the first cut a collector passed 1.5 V at -0.8 dBm output at typ and at 1.32 V, and with ENA low the peak at -6 dBm output was 1.504 V. The last-stage feed is now 20 ohm, which drops 0.13 V and lowers the last collector's operating point, and the balanced load keeps branch B from compressing first. The table gives the collector peak at -6 dBm output and the output level at which any collector first reaches 1.5 V (``vc_limit_dbm``), from ``signoff sim signoff/ba24.toml p1db p1db_ena p1db_enb --corner typ,slow_hot,slow_cold,fast_cold --at vdd=1.32 --samples 0`` on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner at 1.32 V
+        - Peak, both on
+        - 1.5 V reached, both on
+        - Output P1dB, both on
+        - Peak, ENA low
+        - Peak, ENB low
+        - 1.5 V reached, ENB low
+      * - typ
+        - 1.289 V
+        - +2.1 dBm
+        - +3.7 dBm
+        - 1.386 V
+        - 1.459 V
+        - -4.9 dBm
+      * - slow_hot
+        - 1.296 V
+        - +1.4 dBm
+        - +2.3 dBm
+        - 1.396 V
+        - 1.447 V
+        - -4.5 dBm
+      * - slow_cold
+        - 1.292 V
+        - +1.5 dBm
+        - +2.9 dBm
+        - 1.394 V
+        - 1.446 V
+        - -4.5 dBm
+      * - fast_cold
+        - 1.291 V
+        - +2.0 dBm
+        - +4.5 dBm
+        - 1.393 V
+        - 1.456 V
+        - -4.8 dBm
+
+   With both branches on, the 1.5 V level now lies 0.8 to 2.6 dB below P1dB, against 3.4 to 5.2 dB in the first cut. ENB low is the worse single-branch case, because the combiner gives up about 3 dB of balance from RFOUT for its isolation, so branch A alone must swing harder for the same output. A search that held the combiner's balance within 1 dB in the model moved it only from 2.7 to 2.5 dB without losing collector balance, so it was not kept.
