@@ -22,7 +22,7 @@ Small L_bc block unstable at fast_cold
    With a 0.4 pF DC block in series with L_bc, K of one branch fell to 0.87 at 10.9 GHz at fast_cold. A 1 pF block, 27 times C_M plus Cbc, raised it to 1.16. The linear model had predicted the opposite trend, so the simulation on the kit models decided.
 
 Stage current over budget
-   Stages of 7 and 6 emitters drew 27.6 mA for the four stages, over the 27 mA budget, because each device runs at 1.06 mA per emitter. Its collector sits higher than the replica's and it self-heats. Both stages now have 6 emitters, and the four stages draw 22.9 mA at typical (``make power``).
+   Stages of 7 and 6 emitters drew 27.6 mA for the four stages, over the 27 mA budget, because each device runs at 1.06 mA per emitter. Its collector sits higher than the replica's and it self-heats. Both stages then had 6 emitters, and the four stages drew 22.9 mA at typical (``make power``). The stages now have nine units at 0.7 mA, and the four draw 23.2 mA at typical (power bench).
 
 Branch gain below the plan
    One branch gives 27.9 dB at typical against the plan's 31.5 dB. With the loaded Q held at 3, the interstage node is set by the Miller image of the second stage, about (1 + 4.5) times 37.6 fF, and no sizing at 1 mA per emitter passed about 28.4 dB in the linear model while keeping that Q and K above 1. The whole amplifier gives 24.4 dB at typical and 19.2 dB at slow_hot on the schematic. A current density of about 0.7 mA per emitter with 9 emitters a stage was predicted to give about 2.3 dB more in the linear model at the same current. The entry "Worst-corner gain below 21 dB" records how it was taken up.
@@ -53,13 +53,13 @@ Worst-corner gain below 21 dB
         - 22.57 dB
         - 1.15 at 14.2 GHz
 
-   The third attempt meets the target and was kept. The hybrid retune for branch balance then added 0.8 dB, and the 36 ohm de-Q resistor took 0.4 dB back, which leaves 22.7 dB at slow_hot (see the entries below). In 30 mismatch samples at slow_hot the whole S21 lies between 21.8 and 23.4 dB, against 17.6 dB at worst in the first cut (a copy of the configuration with a 30-sample S21 row at slow_hot, ``signoff sim ... sp --corner slow_hot --samples 30``).
+   The third attempt meets the target and was kept. The hybrid retune for branch balance then added 0.8 dB, and the 36 ohm de-Q resistor took 0.6 dB back, which leaves 22.7 dB at slow_hot (see the entries below). In 30 mismatch samples at slow_hot the whole S21 lies between 21.8 and 23.4 dB, against 17.6 dB at worst in the first cut (a copy of the configuration with a 30-sample S21 row at slow_hot, ``signoff sim ... sp --corner slow_hot --samples 30``).
 
 Negative output conductance below the band
    With nine units a stage, the last collector of one branch showed a reflection above 1 (S22 of 1.04 at 10 GHz at fast_cold). Below the band the L_bc branch is inductive, while the second base, loaded by the first collector through a 1 pF block, looked capacitive. The feedback then returns the collector voltage to the base with a negative real part, and gm turns it into a negative conductance. A sweep of every core part showed the interstage block as the lever, so it is now 2.0 pF (K of 1.20 at fast_cold before the C_M change). A larger base-bias damping resistor made K worse, because it weakens the inductive return of L_be.
 
 Interstage Q at slow_cold
-   After the hybrid retune the interstage node reached a loaded Q of 3.08 at slow_cold (stage bench), because the cold HBT has more gain and a larger Miller image. The de-Q resistor went from 42 to 36 ohm, which holds the node at 2.91 or less at the four corners and costs about 0.4 dB at slow_hot.
+   After the hybrid retune the interstage node reached a loaded Q of 3.08 at slow_cold (stage bench), because the cold HBT has more gain and a larger Miller image. The de-Q resistor went from 42 to 36 ohm, which holds the node at 2.91 or less at the four corners and costs about 0.6 dB at slow_hot.
 
 Bias mirror
 -----------
@@ -68,16 +68,16 @@ Saturation margin against supply span
    A mirror PMOS with L of 1 to 1.5 um keeps its margin above saturation at slow_cold but lets the replica current move 5.3 to 5.9% between 1.08 and 1.32 V, because of drain-induced barrier lowering at a drain-source voltage of 0.13 V. At L of 3 um the span passes and the margin fails. L of 2.5 um with 12.8 mm of width per output unit passes both (``make bias``).
 
 Saturation voltage floor
-   The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, is met with 37 mV.
+   The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, was met with 37 mV in the first cut and is 49 mV with the present mirror (power bench at slow_cold).
 
 Slow bias settling
-   The mirror gate of each branch carries several hundred pF of PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias therefore settles about 0.8 us after power-up or an enable edge. The power bench runs 3 us from power-up, and the enable bench holds each state for 10 us.
+   The mirror gate of each branch carries several hundred pF of PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias therefore settled about 0.8 us after power-up or an enable edge in the first cut, and settles in 1.0 to 1.26 us with the fifteen PMOS units a branch of the present mirror (enable bench, within 1%). The power bench runs 3 us from power-up, and the enable bench holds each state for 10 us.
 
 Large bias spread under mismatch
    Every npn13G2 instance of the kit's mismatch model draws its own area factor with a sigma of 10%, whatever its emitter count. The reference and mirror device pair alone spreads the replica current by about 14%, and 30 samples at slow_cold gave replica currents from 0.67 to 1.34 mA. The 30 mismatch samples of the sp bench at typical spread the whole S21 from 22.7 to 26.7 dB. The entry "Branch unstable in a mismatch sample" records the fix.
 
 Branch unstable in a mismatch sample
-   In the first cut one branch's K fell to 0.873 at 8.3 GHz at fast_cold in one of 30 mismatch samples. The kit draws one area factor with a sigma of 10% for each npn13G2 instance, and the reference, mirror device and replica were one instance each, so the stage current spread by about 20%. Each of them is now a group of unit instances: the reference four units at 25 uA, each branch's mirror device four units, and each replica two units at 0.7 mA, with the PMOS mirror at 1:14. The stages are nine units each. The estimated spread of the stage current falls to about 10%. One branch's K in 30 samples at fast_cold is held by the row ``branch_k_mismatch``.
+   In the first cut one branch's K fell to 0.873 at 8.3 GHz at fast_cold in one of 30 mismatch samples. The kit draws one area factor with a sigma of 10% for each npn13G2 instance, and the reference, mirror device and replica were one instance each, so the stage current spread by about 20%. Each of them is now a group of unit instances: the reference four units at 25 uA, each branch's mirror device four units, and each replica two units at 0.7 mA, with the PMOS mirror at 1:14. The stages are nine units each. The spread of the stage current, estimated from the unit counts, falls to about 10%. One branch's K in 30 samples at fast_cold is held by the row ``branch_k_mismatch``.
 
 Feed and replica resistors from equal segments
    Each stage feed is two rppd segments of 1.485 um and each replica base resistor nine of the same, so that their ratio is exactly 9 to 2, heads included, and the layout draws equal straight segments. The feed is 894 ohm and the replica resistor 4.02 kohm.

@@ -9,7 +9,7 @@
 .subckt stage in base bb dcb col sup bias vss win=36.1u wm=3.4u wd=25.8u
 + wbd=10u lbd=0.9u
 xcin in base cap_cmim w={win} l={win}  $ 2.0 pF interstage block (a1 uses 0.3 pF, see core); 1 pF let K fall below 1 near 9 GHz
-xcm base col cap_cmim w={wm} l={wm}  $ C_M 17.9 fF: with the larger Cbc of nine units it is what 1.2 nH less the DC block resonates
+xcm base col cap_cmim w={wm} l={wm}  $ C_M 17.9 fF, cut from 26.8 fF once nine units brought more Cbc; L_bc stays at 1.2 nH
 
 * Unit devices, 0.7 mA each
 xq1 col base vss vss npn13G2 Nx=1
@@ -23,7 +23,7 @@ xq8 col base vss vss npn13G2 Nx=1
 xq9 col base vss vss npn13G2 Nx=1
 
 * L_bc DC block
-xcd dcb col cap_cmim w={wd} l={wd}  $ 1.0 pF, 28 x (C_M + Cbc)
+xcd dcb col cap_cmim w={wd} l={wd}  $ 1.0 pF, well above 5 x (C_M + Cbc); a smaller block lowered K at fast_cold
 
 * Base bias
 xrf0 bias feed vss rppd w=1u l=1.485u  $ 447 ohm a segment, 894 ohm in all
