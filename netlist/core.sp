@@ -8,7 +8,7 @@
 * Branch A
 xa1 ain a1b a1bb a1d a1c a1s biasa vss stage win=14.1u wbd=20u lbd=0.5u  $ 0.3 pF input block and 10 ohm bb damping, for K above 1 from 10 to 14 GHz
 xa2 a1c a2b a2bb a2d a2c a2s biasa vss stage
-xdqa a1c a1s vss rppd w=5u l=0.45u  $ de-Q, 36 ohm holds the interstage node at Q 3 or less at slow_cold (measured -3 dB width)
+xdqa a1c a1s vss rppd w=5.5u l=0.5u  $ de-Q, 35 ohm holds the interstage node at Q 3 or less at slow_cold (measured -3 dB width)
 xoa a2c aout cap_cmim w=25.8u l=25.8u  $ output DC block, 1.0 pF
 xfa1 vcc a1s vss rppd w=20u l=0.5u  $ 10 ohm feed isolates the stage from the supply lead
 xfa2 vcc a2s vss rppd w=20u l=1.305u  $ 20 ohm, 0.13 V drop keeps the last collector's peak under 1.5 V at 1.32 V
@@ -16,7 +16,7 @@ xfa2 vcc a2s vss rppd w=20u l=1.305u  $ 20 ohm, 0.13 V drop keeps the last colle
 * Branch B
 xb1 bin b1b b1bb b1d b1c b1s biasb vss stage win=14.1u wbd=20u lbd=0.5u
 xb2 b1c b2b b2bb b2d b2c b2s biasb vss stage
-xdqb b1c b1s vss rppd w=5u l=0.45u
+xdqb b1c b1s vss rppd w=5.5u l=0.5u
 xob b2c bout cap_cmim w=25.8u l=25.8u
 xfb1 vcc b1s vss rppd w=20u l=0.5u
 xfb2 vcc b2s vss rppd w=20u l=1.305u

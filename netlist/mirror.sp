@@ -12,25 +12,27 @@ xqref3 iref iref vss vss npn13G2 Nx=1
 xwiref iref vss cparasitic c=10f
 
 * Branch A mirror
+* Each PMOS unit has four fingers of 320 um, because every finger becomes its
+* own device in the extracted netlist and 128 fingers made it too slow.
 xqmira0 gatea iref vss vss npn13G2 Nx=1  $ four units like the reference copy IREF into the PMOS diode
 xqmira1 gatea iref vss vss npn13G2 Nx=1
 xqmira2 gatea iref vss vss npn13G2 Nx=1
 xqmira3 gatea iref vss vss npn13G2 Nx=1
-xmdioa gatea gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ one unit, weak inversion at 100 uA
-xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
-xmouta1 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta2 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta3 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta4 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta5 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta6 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta7 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta8 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta9 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmdioa gatea gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ one unit, weak inversion at 100 uA
+xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
+xmouta1 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta2 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta3 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta4 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta5 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta6 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta7 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta8 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta9 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
 xwgatea gatea vss cparasitic c=20f
 
 * Branch A replica, two units at 0.7 mA each
@@ -61,21 +63,21 @@ xqmirb0 gateb iref vss vss npn13G2 Nx=1  $ four units like the reference copy IR
 xqmirb1 gateb iref vss vss npn13G2 Nx=1
 xqmirb2 gateb iref vss vss npn13G2 Nx=1
 xqmirb3 gateb iref vss vss npn13G2 Nx=1
-xmdiob gateb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ one unit, weak inversion at 100 uA
-xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
-xmoutb1 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb2 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb3 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb4 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb5 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb6 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb7 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb8 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb9 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
-xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=128 as=246.2p ad=243.2p ps=1349u pd=1329u
+xmdiob gateb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ one unit, weak inversion at 100 uA
+xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
+xmoutb1 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb2 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb3 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb4 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb5 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb6 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb7 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb8 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb9 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
 xwgateb gateb vss cparasitic c=20f
 
 * Branch B replica, two units at 0.7 mA each
