@@ -12,7 +12,7 @@ iref vccm iref dc 100u
 vena ena 0 pwl(0 0 1u {vdd} 30u {vdd} 31u 1.08 60u 1.08 61u 1.32)
 venb enb 0 pwl(0 0 1u {vdd} 30u {vdd} 31u 1.08 60u 1.08 61u 1.32)
 
-xdut iref ena enb biasa biasb vccm 0 mirror
+xdut iref ena enb biasa biasb 0 0 vccm 0 mirror
 
 * Stage loads of branch A
 vstagea vcc vcca 0

@@ -11,8 +11,9 @@ rsupply lead vcc 0.2
 iiref vdd iref pwl(0 0 1n 100u)
 renable_a vdd ena 1k
 renable_b vdd enb 1k
+.include benches/ground.inc
 
-xdut rfin rfout iref ena enb vcc 0 ba24
+xdut rfin rfout iref ena enb vcc vss ba24
 rport1 rfin 0 50
 rport2 rfout 0 50
 

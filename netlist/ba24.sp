@@ -14,7 +14,13 @@ xcombine rfout bout aout vss hybrid lr12=0.2843n lr43=0.2794n lp14=0.3948n lp23=
 xcore ain aout bin bout
 + a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s
 + b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s
-+ iref ena enb vcc vss core
++ a1e a2e b1e b2e iref ena enb vcc vss core
 xtanka a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s tanks
 xtankb b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s tanks
+
+* Drawn ground strap of each stage, from its emitters to the VSS pads
+lreturna1 a1e vss {lreturn}
+lreturna2 a2e vss {lreturn}
+lreturnb1 b1e vss {lreturn}
+lreturnb2 b2e vss {lreturn}
 .ends ba24

@@ -1,6 +1,6 @@
 * Bias mirror with branch enables
 
-.subckt mirror iref ena enb biasa biasb vcc vss
+.subckt mirror iref ena enb biasa biasb returna returnb vcc vss
 
 * Reference, four units at 25 uA each
 * Reference, mirror and replica units are separate instances, so that the
@@ -36,8 +36,8 @@ xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2
 xwgatea gatea vss cparasitic c=20f
 
 * Branch A replica, two units at 0.7 mA each
-xqrepa0 biasa basea vss vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
-xqrepa1 biasa basea vss vss npn13G2 Nx=1
+xqrepa0 biasa basea returna vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
+xqrepa1 biasa basea returna vss npn13G2 Nx=1
 xrrepa0 biasa repa1 vss rppd w=1u l=1.485u  $ nine segments, 4.02 kohm, against the two of each stage feed
 xrrepa1 repa1 repa2 vss rppd w=1u l=1.485u
 xrrepa2 repa2 repa3 vss rppd w=1u l=1.485u
@@ -81,8 +81,8 @@ xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2
 xwgateb gateb vss cparasitic c=20f
 
 * Branch B replica, two units at 0.7 mA each
-xqrepb0 biasb baseb vss vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
-xqrepb1 biasb baseb vss vss npn13G2 Nx=1
+xqrepb0 biasb baseb returnb vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
+xqrepb1 biasb baseb returnb vss npn13G2 Nx=1
 xrrepb0 biasb repb1 vss rppd w=1u l=1.485u  $ nine segments, 4.02 kohm, against the two of each stage feed
 xrrepb1 repb1 repb2 vss rppd w=1u l=1.485u
 xrrepb2 repb2 repb3 vss rppd w=1u l=1.485u
