@@ -28,7 +28,7 @@ Branch gain below the plan
    One branch gives 27.9 dB at typical against the plan's 31.5 dB. With the loaded Q held at 3, the interstage node is set by the Miller image of the second stage, about (1 + 4.5) times 37.6 fF, and no sizing at 1 mA per emitter passed about 28.4 dB in the linear model while keeping that Q and K above 1. The whole amplifier gives 24.4 dB at typical and 19.2 dB at slow_hot on the schematic. A current density of about 0.7 mA per emitter with 9 emitters a stage was predicted to give about 2.3 dB more in the linear model at the same current. The entry "Worst-corner gain below 21 dB" records how it was taken up.
 
 Three measures of loaded Q
-   The sizing formula, node capacitance plus (1 + Av)(C_M + Cbc), gives a Q of about 1.8 at the interstage node, the slope of the simulated admittance about 0.9 and the -3 dB width of the simulated impedance 2.9. The stage bench reports the -3 dB width, the most conservative of the three, and the de-Q resistor is sized on it (42 ohm in the first cut, 36 ohm now, where the formula alone asks for 137 ohm).
+   The sizing formula, node capacitance plus (1 + Av)(C_M + Cbc), gives a Q of about 1.8 at the interstage node, the slope of the simulated admittance about 0.9 and the -3 dB width of the simulated impedance 2.9. The stage bench reports the -3 dB width, the most conservative of the three, and the de-Q resistor is sized on it (42 ohm in the first cut, 35 ohm now, where the formula alone asks for 137 ohm).
 
 Worst-corner gain below 21 dB
    The first cut gave 19.07 dB of whole S21 at slow_hot, against the 21 dB that the schematic must reach before the core is drawn. Three attempts were recorded, each run with ``signoff sim signoff/ba24.toml BENCH --corner CORNER --samples 0`` on a copy of the netlists, with the 2 pH drawn ground in the benches.
@@ -53,13 +53,13 @@ Worst-corner gain below 21 dB
         - 22.57 dB
         - 1.15 at 14.2 GHz
 
-   The third attempt meets the target and was kept. The hybrid retune for branch balance then added 0.8 dB, and the 36 ohm de-Q resistor took 0.6 dB back, which leaves 22.7 dB at slow_hot (see the entries below). In 30 mismatch samples at slow_hot the whole S21 lies between 21.8 and 23.4 dB, against 17.6 dB at worst in the first cut (a copy of the configuration with a 30-sample S21 row at slow_hot, ``signoff sim ... sp --corner slow_hot --samples 30``).
+   The third attempt meets the target and was kept. The hybrid retune for branch balance then added 0.8 dB, and the 35 ohm de-Q resistor and the four-finger mirror PMOS (1.6% less stage current) took 0.8 dB back, which leaves 22.5 dB at slow_hot (see the entries below). In 30 mismatch samples at slow_hot the whole S21 lies between 21.6 and 23.2 dB, against 17.6 dB at worst in the first cut (a copy of the configuration with a 30-sample S21 row at slow_hot, ``signoff sim ... sp --corner slow_hot --samples 30``).
 
 Negative output conductance below the band
    With nine units a stage, the last collector of one branch showed a reflection above 1 (S22 of 1.04 at 10 GHz at fast_cold). Below the band the L_bc branch is inductive, while the second base, loaded by the first collector through a 1 pF block, looked capacitive. The feedback then returns the collector voltage to the base with a negative real part, and gm turns it into a negative conductance. A sweep of every core part showed the interstage block as the lever, so it is now 2.0 pF (K of 1.20 at fast_cold before the C_M change). A larger base-bias damping resistor made K worse, because it weakens the inductive return of L_be.
 
 Interstage Q at slow_cold
-   After the hybrid retune the interstage node reached a loaded Q of 3.08 at slow_cold (stage bench), because the cold HBT has more gain and a larger Miller image. The de-Q resistor went from 42 to 36 ohm, which holds the node at 2.91 or less at the four corners and costs about 0.6 dB at slow_hot.
+   After the hybrid retune the interstage node reached a loaded Q of 3.08 at slow_cold (stage bench), because the cold HBT has more gain and a larger Miller image. The de-Q resistor went from 42 to 35 ohm (w = 5.5 um at the PCell's least length of 0.5 um), which holds the node at 2.87 or less at the four corners and costs about 0.6 dB at slow_hot.
 
 Bias mirror
 -----------
@@ -68,7 +68,7 @@ Saturation margin against supply span
    A mirror PMOS with L of 1 to 1.5 um keeps its margin above saturation at slow_cold but lets the replica current move 5.3 to 5.9% between 1.08 and 1.32 V, because of drain-induced barrier lowering at a drain-source voltage of 0.13 V. At L of 3 um the span passes and the margin fails. L of 2.5 um with 12.8 mm of width per output unit passes both (``make bias``).
 
 Saturation voltage floor
-   The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, was met with 37 mV in the first cut and is 49 mV with the present mirror (power bench at slow_cold).
+   The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, was met with 37 mV in the first cut and is 46 mV with the present mirror (power bench at slow_cold).
 
 Slow bias settling
    The mirror gate of each branch carries several hundred pF of PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias therefore settled about 0.8 us after power-up or an enable edge in the first cut, and settles in 1.0 to 1.26 us with the fifteen PMOS units a branch of the present mirror (enable bench, within 1%). The power bench runs 3 us from power-up, and the enable bench holds each state for 10 us.
@@ -91,10 +91,10 @@ Branch balance
 Branches sharing the load unequally
    In the first cut branch B's last collector swung 4.9 dB more than branch A's at typical (balance bench, 5.0 dB once the stages had nine units). The combiner's port-2 to port-3 isolation was -17.7 dB, so each branch saw the other's wave reflected into its load. The last stage is a current source, so its swing follows the load: with the combiner retuned to -32 dB isolation, the active loads were still 46.7 + j3.5 and 52.9 - j3.0 ohm, enough for 1.1 dB. The splitter added about 1.1 dB more, because each branch input reflects about -8 dB back into it.
 
-   The combiner is now fitted in the sizing module for isolation and match at its branch ports, with a value of its own on every arm and corner, and amplitude balance from RFOUT left free (``retune_combiner``, -32 dB isolation and 3 dB of balance in the model). Both hybrids were then searched together on the balance bench at typ, slow_hot and fast_cold, for the smallest collector ratio with S11 and S22 of the whole amplifier at -15 dB or better. The last collectors now agree within 0.52 dB at every corner (row ``branch_balance``). Because the active load no longer depends on the other branch, the collector peak and the gain improve as well.
+   The combiner is now fitted in the sizing module for isolation and match at its branch ports, with a value of its own on every arm and corner, and amplitude balance from RFOUT left free (``retune_combiner``, -32 dB isolation and 3 dB of balance in the model). Both hybrids were then searched together on the balance bench at typ, slow_hot and fast_cold, for the smallest collector ratio with S11 and S22 of the whole amplifier at -15 dB or better. The last collectors now agree within 0.55 dB at every corner (row ``branch_balance``). Because the active load no longer depends on the other branch, the collector peak and the gain improve as well.
 
 Collector swing at 1.32 V
-   In the first cut a collector passed 1.5 V at -0.8 dBm output at typ and at 1.32 V, and with ENA low the peak at -6 dBm output was 1.504 V. The last-stage feed is now 20 ohm, which drops 0.13 V and lowers the last collector's operating point, and the balanced load keeps branch B from compressing first. The table gives the collector peak at -6 dBm output and the output level at which any collector first reaches 1.5 V (``vc_limit_dbm``), from ``signoff sim signoff/ba24.toml p1db p1db_ena p1db_enb --corner typ,slow_hot,slow_cold,fast_cold --at vdd=1.32 --samples 0`` on the schematic.
+   In the first cut a collector passed 1.5 V at -0.8 dBm output at typ and at 1.32 V, and with ENA low the peak at -6 dBm output was 1.504 V. The last-stage feed is now 20 ohm, which drops 0.13 V and lowers the last collector's operating point, and the balanced load keeps branch B from compressing first. The table gives the collector peak at -6 dBm output and the output level at which any collector first reaches 1.5 V (``vc_limit_dbm``), from the whole ``signoff run signoff/ba24.toml`` of this revision on the schematic, whose P1dB benches run at 1.32 V at every corner.
 
    .. list-table::
       :header-rows: 1
@@ -107,32 +107,32 @@ Collector swing at 1.32 V
         - Peak, ENB low
         - 1.5 V reached, ENB low
       * - typ
-        - 1.289 V
+        - 1.291 V
         - +2.1 dBm
-        - +3.7 dBm
-        - 1.386 V
-        - 1.459 V
+        - +3.6 dBm
+        - 1.388 V
+        - 1.461 V
         - -4.9 dBm
       * - slow_hot
-        - 1.296 V
+        - 1.299 V
         - +1.4 dBm
-        - +2.3 dBm
-        - 1.396 V
-        - 1.447 V
+        - +2.1 dBm
+        - 1.398 V
+        - 1.449 V
         - -4.5 dBm
       * - slow_cold
-        - 1.292 V
-        - +1.5 dBm
-        - +2.9 dBm
-        - 1.394 V
-        - 1.446 V
+        - 1.295 V
+        - +1.4 dBm
+        - +2.7 dBm
+        - 1.396 V
+        - 1.448 V
         - -4.5 dBm
       * - fast_cold
-        - 1.291 V
-        - +2.0 dBm
-        - +4.5 dBm
-        - 1.393 V
-        - 1.456 V
-        - -4.8 dBm
+        - 1.295 V
+        - +1.9 dBm
+        - +4.3 dBm
+        - 1.395 V
+        - 1.458 V
+        - -4.9 dBm
 
-   With both branches on, the 1.5 V level now lies 0.8 to 2.6 dB below P1dB, against 3.4 to 5.2 dB in the first cut. ENB low is the worse single-branch case, because the combiner gives up about 3 dB of balance from RFOUT for its isolation, so branch A alone must swing harder for the same output. A search that held the combiner's balance within 1 dB in the model moved it only from 2.7 to 2.5 dB without losing collector balance, so it was not kept.
+   With both branches on, the 1.5 V level now lies 0.8 to 2.5 dB below P1dB, against 3.4 to 5.2 dB in the first cut. ENB low is the worse single-branch case, because the combiner gives up about 3 dB of balance from RFOUT for its isolation, so branch A alone must swing harder for the same output. A search that held the combiner's balance within 1 dB in the model moved it only from 2.7 to 2.5 dB without losing collector balance, so it was not kept.
