@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ slow_hot slow_cold fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias power
+.PHONY: install benches test check review hybrid stage bias power layout plot
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -16,6 +16,16 @@ benches:
 	  signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	  cat build/signoff/ba24.sim.$$bench/spec/table.md; echo; \
 	done
+
+# Core layout, build/core.gds, and its picture in doc/
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	@mkdir -p build
+	$(KLAYOUT) -r layout/core.py
+
+plot: layout
+	$(KLAYOUT) -r layout/plot.py
 
 # Unit tests, then sign-off of every configuration
 test:

@@ -1,0 +1,844 @@
+# ba24 core layout
+import os
+
+import pya
+
+# Device sizes, um, from netlist/core.sp, stage.sp and mirror.sp
+# Lengths sit on the kit's 5 nm grid (the schematic's 1.304u feed is drawn 1.305u)
+STAGES = {
+    "1": dict(units=9, cin=14.1, cm=3.4, cd=25.8, cbb=25.8, cs=36.5,
+              rbd=(20.0, 0.5), rsd=(10.0, 0.9), feed=(20.0, 0.5)),
+    "2": dict(units=9, cin=36.1, cm=3.4, cd=25.8, cbb=25.8, cs=36.5,
+              rbd=(10.0, 0.9), rsd=(10.0, 0.9), feed=(20.0, 1.305)),
+}
+BASE_FEED = (1.0, 2.97)
+BASE_FEED_SEGMENTS = 1
+REPLICA_FEED = (1.0, 14.19)
+REPLICA_FEED_SEGMENTS = 1
+DEQ = (5.0, 0.55)
+OUT_BLOCK = 25.8
+VCC_DECOUPLING = 57.7
+
+REFERENCE_UNITS = 4
+MIRROR_UNITS = 4
+REPLICA_UNITS = 2
+DUMMY_COLUMNS = 1
+
+PMOS_FINGER_W = 10.0
+PMOS_L = 2.5
+PMOS_FINGERS = 128
+PMOS_OUTPUTS = 14
+PMOS_UNIT_FINGERS = 4
+
+INVERTER_N = 1.0
+INVERTER_P = 2.0
+PULL_UP = (20.0, 4)
+CLAMP = 4.0
+SHORT_L = 0.13
+
+# Layers
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+
+L = {name: ly.layer(*ld) for name, ld in dict(
+    activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), psd=(14, 0), nwell=(31, 0),
+    v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0),
+    v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0), tv2=(133, 0),
+    tm2=(134, 0)).items()}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+PIN = {m: ly.layer(ly.get_info(L[m]).layer, 2) for m in METALS}
+# cut layer, size, space, enclosure below, enclosure above
+CUTS = {"m1": ("v1", 0.19, 0.29, 0.05, 0.05), "m2": ("v2", 0.19, 0.29, 0.05, 0.05),
+        "m3": ("v3", 0.19, 0.29, 0.05, 0.05), "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
+        "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
+GRID = 0.005
+
+
+# Primitives
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                          snap(max(x1, x2)), snap(max(y1, y2))))
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    pitch = size + space
+    nx = max(1, int((x2 - x1 + space + 1e-6) // pitch))
+    ny = max(1, int((y2 - y1 + space + 1e-6) // pitch))
+    x0 = snap((x1 + x2) / 2 - (nx * pitch - space) / 2)
+    y0 = snap((y1 + y2) / 2 - (ny * pitch - space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(cell, layer, x0 + i * pitch, y0 + j * pitch,
+                x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def stack(cell, x1, y1, x2, y2, low, high):
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        box(cell, metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        cut, size, space, below, above = CUTS[metal]
+        enclosure = max(below, above)
+        cuts(cell, cut, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure,
+             size, space)
+    return (x1, y1, x2, y2)
+
+
+def contacts(cell, x1, y1, x2, y2):
+    box(cell, "m1", x1, y1, x2, y2)
+    cuts(cell, "cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.2)
+
+
+def ptap(cell, x1, y1, x2, y2):
+    box(cell, "activ", x1, y1, x2, y2)
+    box(cell, "psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    contacts(cell, x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+
+
+def ntap(cell, x1, y1, x2, y2):
+    box(cell, "activ", x1, y1, x2, y2)
+    contacts(cell, x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+
+
+def place(cell, child, x, y, rotation=0, mirror=False):
+    trans = pya.DTrans(rotation, mirror, pya.DVector(snap(x), snap(y)))
+    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+    return trans
+
+
+def pcell(name, **params):
+    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+
+
+def um(value):
+    return "%gu" % value
+
+
+def layer_boxes(cell, layer, trans):
+    region = pya.Region(cell.begin_shapes_rec(layer)).merged()
+    return sorted([p.bbox().to_dtype(ly.dbu).transformed(trans) for p in region.each()],
+                  key=lambda b: (b.left, b.bottom))
+
+
+# Devices
+kit = pya.Layout()
+kit.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+npn_cell = ly.create_cell("npn13G2")
+npn_cell.copy_tree(kit.cell("npn13G2"))
+NPN_PITCH = 5.8
+NPN_HALF_HEIGHT = (3.33, 3.78)
+
+cmim_cells = {}
+rppd_cells = {}
+mos_cells = {}
+
+
+def npn(cell, x, y):
+    """Place one unit npn13G2 with its substrate ring contacted on both sides."""
+    place(cell, npn_cell, x, y)
+    for side in (-1, 1):
+        contacts(cell, x + side * 2.9 - 0.2, y - 2.9, x + side * 2.9 + 0.2, y + 3.35)
+        stack(cell, x + side * 2.9 - 0.2, y - 2.6, x + side * 2.9 + 0.2, y + 3.05, "m1", "m3")
+    stack(cell, x - 0.9, y - 0.76, x + 0.9, y + 0.745, "m2", "m3")
+
+
+def cmim(cell, side, x, y):
+    """Place a square cap_cmim with its MIM corner at (x, y); return the MIM box."""
+    if side not in cmim_cells:
+        cmim_cells[side] = pcell("cmim", w=um(side), l=um(side))
+    place(cell, cmim_cells[side], x, y)
+    return (x, y, x + side, y + side)
+
+
+def rppd(cell, w, l, x, y, rotation=0):
+    """Place a straight rppd; return its two head boxes (Metal1) in cell coordinates."""
+    key = (w, l)
+    if key not in rppd_cells:
+        rppd_cells[key] = pcell("rppd", w=um(w), l=um(l), b="0")
+    trans = place(cell, rppd_cells[key], x, y, rotation)
+    heads = layer_boxes(rppd_cells[key], ly.layer(8, 2), trans)
+    return [(b.left, b.bottom, b.right, b.top) for b in heads]
+
+
+def mos(cell, kind, w, l, ng, x, y):
+    """Place a MOS PCell; return source/drain strips and gate fingers."""
+    key = (kind, w, l, ng)
+    if key not in mos_cells:
+        mos_cells[key] = pcell(kind, w=um(w), l=um(l), ng=ng)
+    trans = place(cell, mos_cells[key], x, y)
+    strips = layer_boxes(mos_cells[key], L["m1"], trans)
+    gates = layer_boxes(mos_cells[key], L["poly"], trans)
+    active = layer_boxes(mos_cells[key], L["activ"], trans)[0]
+    return dict(strips=strips, gates=gates, active=active)
+
+
+def gate_bar(cell, device, top=True):
+    """Join the gate fingers with a contacted poly bar beyond the active; return its M1 box."""
+    active = device["active"]
+    x1 = min(g.left for g in device["gates"])
+    x2 = max(g.right for g in device["gates"])
+    if x2 - x1 < 0.4:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - 0.2, middle + 0.2
+    if top:
+        y1, y2 = active.top + 0.1, active.top + 0.6
+    else:
+        y1, y2 = active.bottom - 0.6, active.bottom - 0.1
+    box(cell, "poly", x1, y1, x2, y2)
+    middle = (y1 + y2) / 2
+    cuts(cell, "cont", x1 + 0.07, middle - 0.08, x2 - 0.07, middle + 0.08, 0.16, 0.2)
+    return box(cell, "m1", x1, middle - 0.155, x2, middle + 0.155)
+
+
+def via1_pad(cell, x, y):
+    box(cell, "m1", x - 0.145, y - 0.155, x + 0.145, y + 0.155)
+    box(cell, "v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "m2", x - 0.145, y - 0.155, x + 0.145, y + 0.155)
+
+
+def label(cell, metal, name, x, y, size=1.0):
+    cell.shapes(PIN[metal]).insert(pya.DBox(snap(x - size / 2), snap(y - size / 2),
+                                            snap(x + size / 2), snap(y + size / 2)))
+    cell.shapes(PIN[metal]).insert(pya.DText(name, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+
+# Keep-outs of the Metal3 ground plane, per cell
+keepouts = {}
+
+
+def riser(cell, x1, y1, x2, y2, low, high):
+    """Stack from low to high metal; cut the ground plane round it when it passes Metal3."""
+    stack(cell, x1, y1, x2, y2, low, high)
+    if METALS.index(low) < 2 < METALS.index(high):
+        keepouts.setdefault(cell.name, []).append(
+            tuple(snap(v) for v in (x1 - 1.0, y1 - 1.0, x2 + 1.0, y2 + 1.0)))
+    return (x1, y1, x2, y2)
+
+
+def keep_out(cell, x1, y1, x2, y2, margin):
+    keepouts.setdefault(cell.name, []).append(
+        tuple(snap(v) for v in (x1 - margin, y1 - margin, x2 + margin, y2 + margin)))
+
+
+def strap_link(cell, strap_x, y, x_end, flip=1):
+    """Reach the strap whose left edge is strap_x of the PMOS array from a Metal2 end at x_end, over the array's bands on Metal4."""
+    inner = x_end - flip * 1.6
+    riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
+    box(cell, "m4", strap_x, y - 0.5, inner, y + 0.5)
+    stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
+
+
+def resistor(cell, w, l, x, y, segments=1):
+    """Straight rppd segments in series, bodies along x, left end at x, centred on y."""
+    ends = []
+    cursor = x
+    previous = None
+    for k in range(segments):
+        key = (w, l)
+        if key not in rppd_cells:
+            rppd_cells[key] = pcell("rppd", w=um(w), l=um(l), b="0")
+        # rotate so the body runs along x
+        trans = pya.DTrans(1, False, pya.DVector(0, 0))
+        heads = layer_boxes(rppd_cells[key], ly.layer(8, 2), trans)
+        left = min(b.left for b in heads)
+        bottom = min(b.bottom for b in heads)
+        top = max(b.top for b in heads)
+        dx = cursor - left
+        dy = y - (bottom + top) / 2
+        heads = rppd(cell, w, l, dx, dy, 1)
+        heads.sort()
+        if previous is not None:
+            box(cell, "m1", previous[0], previous[1], heads[0][2], heads[0][3])
+        else:
+            ends.append(heads[0])
+        previous = heads[1]
+        cursor = heads[1][2] + 0.9
+    ends.append(previous)
+    return ends
+
+
+# Branch column: both stages of one branch, pins on the outer edge at x = 0
+PAD = 4.5
+RES_X = 6.5
+CAP_X = 16.0
+ROW_GAP = 4.0
+
+
+def pad(cell, pins, name, y, low):
+    """Pin pad on TopMetal2 at the outer edge, centred on y, stacked down to low."""
+    riser(cell, 0, y - PAD / 2, PAD, y + PAD / 2, low, "tm2")
+    pins[name] = (PAD / 2, y)
+
+
+def vss_ring(cell, mim, side):
+    """Return a decoupling cap's bottom plate to the plane along its lower and upper edges."""
+    x1, y1, x2, y2 = mim
+    for ya, yb in ((y1 - 2.2, y1 - 0.4), (y2 + 0.4, y2 + 2.2)):
+        box(cell, "m5", x1 - 0.6, ya, x2 + 0.6, yb)
+        stack(cell, x1, ya, x2, yb, "m3", "m5")
+
+
+def npn_row(cell, units, y):
+    """Unit npn13G2 cells in a row; return (first centre, last centre)."""
+    first = 9.0
+    centres = [first + k * NPN_PITCH for k in range(units)]
+    for x in centres:
+        npn(cell, x, y)
+        box(cell, "m1", x - 0.975, y - 3.7, x + 0.975, y - 1.02)
+        box(cell, "m1", x - 0.925, y + 1.25, x + 0.925, y + 4.1)
+    return centres
+
+
+def stage(cell, pins, sizes, name, y, order, link_x):
+    """Draw one stage's rows from y upwards; return the next free y and attach points."""
+    points = {}
+    units = sizes["units"]
+    row_right = 9.0 + (units - 1) * NPN_PITCH + 3.15
+    cm = sizes["cm"]
+    for row in order:
+        if row == "cbb":
+            side = sizes["cbb"]
+            mim = cmim(cell, side, CAP_X, y)
+            vss_ring(cell, mim, side)
+            middle = y + side / 2
+            w, l = sizes["rbd"]
+            left, right = resistor(cell, w, l, RES_X + 0.5, middle)
+            box(cell, "m1", 0, middle - 1.0, left[2], middle + 1.0)
+            pad(cell, pins, name + "bb", middle, "m1")
+            riser(cell, right[0], middle - 1.5, right[0] + 2.5, middle + 1.5, "m1", "tm1")
+            box(cell, "tm1", right[0], middle - 1.5, CAP_X + 1.0, middle + 1.5)
+            # base feed from the bias bus, joined to the bb pin under the plane
+            feed = resistor(cell, BASE_FEED[0], BASE_FEED[1], CAP_X + side + 2.0,
+                            y + 3.0, BASE_FEED_SEGMENTS)
+            fx = feed[0][0]
+            stack(cell, fx, y + 2.0, fx + 0.6, y + 4.0, "m1", "m2")
+            box(cell, "m2", 1.0, y + 2.0, fx + 0.6, y + 2.8)
+            box(cell, "m2", 1.0, y + 2.0, 2.0, middle)
+            gx = feed[-1][2]
+            points["bias"] = riser(cell, gx - 0.6, y + 1.5, gx + 1.4, y + 4.5, "m1", "m4")
+            y += side + ROW_GAP + 2.0
+        elif row == "cin":
+            side = sizes["cin"]
+            mim = cmim(cell, side, CAP_X, y)
+            keep_out(cell, *mim, 2.0)
+            middle = y + side / 2
+            if name.endswith("1"):
+                box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
+                pad(cell, pins, "in", middle, "tm1")
+            else:
+                box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
+                stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
+                points["in"] = (link_x, middle)
+            # bottom plate reaches the base riser of the row above
+            points["base_tab"] = (y + side + 0.6)
+            y += side + 0.6 + 10.0
+        elif row == "npn":
+            centres = npn_row(cell, units, y)
+            base_top = y - 4.5
+            box(cell, "m1", 0, y - 4.7, row_right + cm + 6.0, y - 3.7)
+            box(cell, "m1", 0, y + 4.1, link_x + PAD, y + 5.1)
+            pad(cell, pins, name + "b", y - 6.75, "m1")
+            pad(cell, pins, name + "c", y + 6.75, "m1")
+            riser(cell, 0, y - 2.25, PAD, y + 2.25, "m3", "tm2")
+            pins["vss" + name] = (PAD / 2, y)
+            if "base_tab" in points:
+                box(cell, "m5", 0.5, points["base_tab"] - 0.6, CAP_X + 6.0, y - 7.5)
+            # C_M: base on its top plate, collector on its bottom plate
+            xm = row_right + 2.0
+            mim = cmim(cell, cm, xm, y - cm / 2)
+            keep_out(cell, *mim, 2.0)
+            riser(cell, xm + 0.8, y - 9.0, xm + 3.3, y - 6.0, "m1", "tm1")
+            box(cell, "m1", xm + 0.8, y - 9.0, xm + 3.3, y - 3.7)
+            box(cell, "tm1", xm + 0.3, y - 9.0, xm + cm - 0.3, y)
+            box(cell, "m5", xm - 0.6, y + cm / 2, link_x + PAD, y + 5.1)
+            riser(cell, link_x, y + 4.1, link_x + PAD, y + 8.6, "m1", "tm2")
+            points["col"] = (link_x, y + 6.35)
+            points["cd_tab"] = y + 7.5
+            y += 10.4 + 0.6
+        elif row == "cd":
+            side = sizes["cd"]
+            mim = cmim(cell, side, CAP_X, y)
+            keep_out(cell, *mim, 2.0)
+            box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            middle = y + side / 2
+            box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
+            pad(cell, pins, name + "d", middle, "tm1")
+            y += side + ROW_GAP
+        elif row == "out":
+            side = OUT_BLOCK
+            mim = cmim(cell, side, CAP_X, y)
+            keep_out(cell, *mim, 2.0)
+            middle = y + side / 2
+            box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
+            stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
+            points["out"] = (link_x, middle)
+            box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
+            pad(cell, pins, "out", middle, "m5")
+            y += side + ROW_GAP
+        elif row == "cs":
+            side = sizes["cs"]
+            mim = cmim(cell, side, CAP_X, y)
+            vss_ring(cell, mim, side)
+            upper = y + side - 6.0
+            w, l = sizes["rsd"]
+            left, right = resistor(cell, w, l, RES_X + 0.5, upper)
+            box(cell, "m1", 0, upper - 1.0, left[2], upper + 1.0)
+            pad(cell, pins, name + "s", upper, "m1")
+            riser(cell, right[0], upper - 1.5, right[0] + 2.5, upper + 1.5, "m1", "tm1")
+            box(cell, "tm1", right[0], upper - 1.5, CAP_X + 1.0, upper + 1.5)
+            # supply feed from the VCC bus, under the decoupling cap
+            lower = y + 12.0
+            w, l = sizes["feed"]
+            left, right = resistor(cell, w, l, RES_X + 0.5, lower)
+            box(cell, "m1", left[0], upper - 1.0, left[2], lower)
+            points["vcc"] = riser(cell, right[0], lower - 1.5, right[0] + 2.5, lower + 1.5,
+                                  "m1", "m4")
+            points["sup"] = (left[0], upper)
+            y += side + ROW_GAP + 2.0
+    return y, points
+
+
+def branch():
+    """One branch column, drawn for branch A; branch B is its mirror image."""
+    cell = ly.create_cell("branch")
+    pins = {}
+    first, second = STAGES["1"], STAGES["2"]
+    widest = max(CAP_X + max(first["cs"], second["cs"], OUT_BLOCK) + 0.6,
+                 9.0 + (max(first["units"], second["units"]) - 1) * NPN_PITCH + 3.15 + 2.0
+                 + max(first["cm"], second["cm"]) + 0.6,
+                 CAP_X + max(first["cbb"], second["cbb"]) + 9.0)
+    link_x = widest + 2.0
+    vcc_x = link_x + 6.5
+    bias_x = link_x + 11.0
+    width = bias_x + 1.5 + 1.0
+
+    y = 10.0
+    y, one = stage(cell, pins, first, "1", y, ["cbb", "cin", "npn", "cd", "cs"], link_x)
+    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
+    top = y
+
+    # interstage and output links on TopMetal2
+    box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, two["in"][1])
+    box(cell, "tm2", link_x + 1.0, two["col"][1] - 2.25, link_x + 3.5, two["out"][1])
+
+    # de-Q resistor from the first collector link to the first supply node
+    sup_x, sup_y = one["sup"]
+    ydq = sup_y + 3.0
+    w, l = DEQ
+    left, right = resistor(cell, w, l, link_x - 1.2, ydq)
+    riser(cell, right[0], ydq - 1.2, link_x + PAD, ydq + 1.2, "m1", "tm2")
+    stack(cell, left[0], ydq - 0.4, left[2], ydq + 0.4, "m1", "m2")
+    box(cell, "m2", sup_x, ydq - 0.4, left[2], ydq + 0.4)
+    stack(cell, sup_x, ydq - 0.4, sup_x + 0.3, ydq + 0.4, "m1", "m2")
+
+    # supply and bias buses in the channel
+    vcc_rises = [one["vcc"], two["vcc"]]
+    for x1, y1, x2, y2 in vcc_rises:
+        box(cell, "m4", x1, y1, vcc_x + 3.0, y2)
+        stack(cell, vcc_x, y1, vcc_x + 3.0, y2, "m4", "tm1")
+    box(cell, "tm1", vcc_x, min(r[1] for r in vcc_rises), vcc_x + 3.0, top)
+    for x1, y1, x2, y2 in (one["bias"], two["bias"]):
+        box(cell, "m4", x1, y1, bias_x + 1.5, y2)
+    box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
+
+    return cell, pins, width, top, dict(vcc=(vcc_x, vcc_x + 3.0), bias=(bias_x, bias_x + 1.5))
+
+
+def plane(cell, x1, y1, x2, y2):
+    """Metal3 ground plane over a cell's area, less its keep-outs."""
+    region = pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(ly.dbu))
+    for k in keepouts.get(cell.name, []):
+        region -= pya.Region(pya.DBox(*k).to_itype(ly.dbu))
+    # drop slivers the cuts leave between close keep-outs
+    region = region.sized(-500).sized(500)
+    cell.shapes(L["m3"]).insert(slotted(region, x1, y1, x2, y2))
+
+
+def slotted(region, x1, y1, x2, y2):
+    """Cut slots into a plane so that no part of it is wider than 30 um."""
+    slots = pya.Region()
+    x = x1 + 24.0
+    while x < x2 - 4.0:
+        y = y1 + 2.0
+        while y < y2 - 4.0:
+            slots.insert(pya.DBox(x, y, x + 1.0, min(y + 20.0, y2 - 2.0)).to_itype(ly.dbu))
+            y += 24.0
+        x += 25.0
+    return region - slots
+
+
+# Mirror PMOS array of one branch: rows of unit devices, the diode unit in the middle of each
+ROW_PITCH = 12.6
+STRAP_W = 3.0
+
+
+def pmos_array(cell, x0, y0):
+    """Draw branch A's PMOS array with its left edge at x0 and first row at y0; return straps."""
+    units = 1 + PMOS_OUTPUTS
+    rows = PMOS_FINGERS // PMOS_UNIT_FINGERS
+    diode = PMOS_OUTPUTS // 2
+    unit_w = PMOS_FINGER_W * PMOS_UNIT_FINGERS
+    right = x0
+    for row in range(rows):
+        oy = y0 + row * ROW_PITCH
+        x = x0
+        for k in range(units):
+            device = mos(cell, "pmos", unit_w, PMOS_L, PMOS_UNIT_FINGERS, x, oy)
+            bar = gate_bar(cell, device)
+            middle = (bar[1] + bar[3]) / 2
+            for g in device["gates"]:
+                via1_pad(cell, g.center().x, middle)
+            for index, strip in enumerate(device["strips"]):
+                sx = strip.center().x
+                if index % 2 == 0:
+                    levels = (0.6, 1.6)
+                elif k == diode:
+                    levels = (7.0, 8.5)
+                else:
+                    levels = (3.6, 4.6)
+                for level in levels:
+                    via1_pad(cell, sx, oy + level)
+            right = device["active"].right
+            x = right + 0.8
+        # well tap under the row, joined to the supply band
+        box(cell, "activ", x0, oy - 1.3, right, oy - 0.8)
+        contacts(cell, x0 + 0.1, oy - 1.27, right - 0.1, oy - 0.83)
+        cuts(cell, "v1", x0 + 0.2, oy - 1.145, right - 0.2, oy - 0.955, 0.19, 0.29)
+    strap_x = right + 1.5
+    straps = dict(vcc=strap_x, gate=strap_x + 4.0, bias=strap_x + 8.0)
+    bands = dict(vcc=(-1.45, 2.4), bias=(2.9, 5.4), gate=(5.9, 10.55))
+    for row in range(rows):
+        oy = y0 + row * ROW_PITCH
+        for net, (b1, b2) in bands.items():
+            box(cell, "m2", x0 - 0.5, oy + b1, strap_x + 11.0, oy + b2)
+            sx = straps[net]
+            cuts(cell, "v2", sx + 0.05, oy + b1 + 0.05, sx + STRAP_W - 0.05, oy + b2 - 0.05,
+                 0.19, 0.29)
+    top = y0 + (rows - 1) * ROW_PITCH + 10.9
+    box(cell, "nwell", x0 - 0.8, y0 - 1.8, right + 0.8, top)
+    return straps, right, top
+
+
+# Reference, mirror and replica npn13G2 units with dummies at the row ends
+COLLECTOR_TRACKS = ["gatea", "gateb", "biasa", "biasb"]
+BASE_TRACKS = ["iref", "basea", "baseb"]
+TRACK_PITCH = 1.1
+GROUP_ROW_PITCH = 19.0
+
+
+def group_plan():
+    """Common-centroid grid of unit names, dummies in the outer columns."""
+    counts = {"ref": REFERENCE_UNITS, "mira": MIRROR_UNITS, "mirb": MIRROR_UNITS,
+              "repa": REPLICA_UNITS, "repb": REPLICA_UNITS}
+    total = sum(counts.values())
+    rows = 1 if total <= 7 else 2
+    columns = -(-total // rows)
+    if rows == 1:
+        # one unit each: branch A left of the reference, branch B its mirror image
+        order = ["repa", "mira", "ref", "mirb", "repb"]
+        grid = [[name for name in order if counts[name]]]
+        for name in counts:
+            for extra in range(counts[name] - 1):
+                grid[0].append(name)
+        columns = len(grid[0])
+    else:
+        grid = [[None] * columns for _ in range(rows)]
+        cells = sorted(((r, c) for r in range(rows) for c in range(columns)),
+                       key=lambda rc: (abs(rc[1] - (columns - 1) / 2), rc[0]))
+        pending = dict(counts)
+        names = ["ref", "mira", "mirb", "repa", "repb"]
+        for r, c in cells:
+            if grid[r][c] is not None:
+                continue
+            partner = (rows - 1 - r, columns - 1 - c)
+            for name in sorted(names, key=lambda n: -pending[n]):
+                if partner != (r, c) and pending[name] >= 2:
+                    grid[r][c] = grid[partner[0]][partner[1]] = name
+                    pending[name] -= 2
+                    break
+                if partner == (r, c) and pending[name] % 2 == 1:
+                    grid[r][c] = name
+                    pending[name] -= 1
+                    break
+            else:
+                name = max(names, key=lambda n: pending[n])
+                if pending[name]:
+                    grid[r][c] = name
+                    pending[name] -= 1
+        for row in grid:
+            for c, name in enumerate(row):
+                if name is None:
+                    row[c] = "dummy"
+    return [["dummy"] * DUMMY_COLUMNS + row + ["dummy"] * DUMMY_COLUMNS for row in grid]
+
+
+UNIT_NETS = {"ref": ("iref", "iref"), "mira": ("gatea", "iref"), "mirb": ("gateb", "iref"),
+             "repa": ("biasa", "basea"), "repb": ("biasb", "baseb")}
+
+
+def npn_group(cell, y_top, straps_a, straps_b):
+    """Draw the group below y_top, centred on x = 0; return track ends and its bottom."""
+    plan = group_plan()
+    columns = len(plan[0])
+    width = columns * NPN_PITCH
+    x_left = -width / 2 + NPN_PITCH / 2
+    group_left = -width / 2 - 0.35
+    group_right = width / 2 + 0.35
+    ends = {}
+    y = y_top - 4.6 - len(COLLECTOR_TRACKS) * TRACK_PITCH - 3.78
+    rows_y = []
+    for r, row in enumerate(plan):
+        rows_y.append(y)
+        collector_y = {net: y + 4.9 + k * TRACK_PITCH for k, net in enumerate(COLLECTOR_TRACKS)}
+        base_y = {net: y - 4.9 - k * TRACK_PITCH for k, net in enumerate(BASE_TRACKS)}
+        for c, name in enumerate(row):
+            x = x_left + c * NPN_PITCH
+            npn(cell, x, y)
+            if name == "dummy":
+                box(cell, "m1", x - 3.1, y + 1.01, x + 3.1, y + 1.25)
+                box(cell, "m1", x - 3.1, y - 1.26, x + 3.1, y - 1.02)
+                continue
+            collector, base = UNIT_NETS[name]
+            if name == "ref":
+                # diode connection beside the emitter
+                box(cell, "m1", x + 0.9, y - 1.26, x + 1.6, y + 1.25)
+            else:
+                cy = collector_y[collector]
+                box(cell, "m1", x - 0.925, y + 1.25, x + 0.925, cy + 0.155)
+                via1_pad(cell, x, cy)
+            by = base_y[base]
+            box(cell, "m1", x - 0.975, by - 0.155, x + 0.975, y - 1.02)
+            via1_pad(cell, x, by)
+        # tracks run out to the straps of their branch
+        for net, ty in list(collector_y.items()) + list(base_y.items()):
+            if net == "iref":
+                x1, x2 = group_left - 1.5, group_right
+            elif net.endswith("a"):
+                x1, x2 = group_left - 3.4, group_right
+            else:
+                x1, x2 = group_left, group_right + 3.4
+            if net in ("gatea", "biasa"):
+                x1 = -CENTRE_HALF + 1.0
+                strap_link(cell, straps_a[net[:-1]], ty, x1, -1)
+            if net in ("gateb", "biasb"):
+                x2 = CENTRE_HALF - 1.0
+                strap_link(cell, straps_b[net[:-1]], ty, x2, 1)
+            box(cell, "m2", x1, ty - 0.3, x2, ty + 0.3)
+            ends.setdefault(net, []).append((x1, x2, ty))
+        y -= GROUP_ROW_PITCH
+    return ends, rows_y, (group_left, group_right)
+
+
+# Branch enable: inverter, buffer, mirror gate pull-up and replica clamp
+def enable_block(cell, x0, y0, straps):
+    """Draw branch A's enable logic with its lower left corner near (x0, y0); return pin stub."""
+    yn = y0 + 6.0
+    yp = yn + 3.0
+    columns = {}
+    x = x0 + 2.0
+    # inverter, pull-up and clamp, buffer from left to right
+    for key, pw, png, nw in (("inv", INVERTER_P, 1, INVERTER_N), ("pull", PULL_UP[0], PULL_UP[1], CLAMP),
+                             ("buf", INVERTER_P, 1, INVERTER_N)):
+        p = mos(cell, "pmos", pw, SHORT_L, png, x, yp)
+        n = mos(cell, "nmos", nw, SHORT_L, 1, x, yn - nw)
+        columns[key] = (p, n, gate_bar(cell, p, top=False), gate_bar(cell, n, top=True))
+        x = max(p["active"].right, n["active"].right) + 3.0
+    right = x - 3.0
+    p_top = max(c[0]["active"].top for c in columns.values())
+    n_bottom = min(c[1]["active"].bottom for c in columns.values())
+
+    # supply rails and well and substrate taps
+    ntap(cell, x0 + 1.0, p_top + 0.6, right + 1.0, p_top + 1.1)
+    cuts(cell, "v1", x0 + 1.2, p_top + 0.755, right + 0.8, p_top + 0.945, 0.19, 0.29)
+    box(cell, "m2", x0 - 1.0, p_top + 0.35, right + 1.0, p_top + 1.35)
+    strap_link(cell, straps["vcc"], p_top + 0.85, x0 - 1.0, -1)
+    box(cell, "nwell", x0 + 0.5, yp - 0.75, right + 1.5, p_top + 1.5)
+    ptap(cell, x0 + 1.0, n_bottom - 1.6, right + 1.0, n_bottom - 1.1)
+    cuts(cell, "v1", x0 + 1.2, n_bottom - 1.445, right + 0.8, n_bottom - 1.255, 0.19, 0.29)
+    box(cell, "m2", x0 + 1.0, n_bottom - 1.75, right + 1.0, n_bottom - 0.95)
+    stack(cell, right - 1.0, n_bottom - 1.75, right + 1.0, n_bottom - 0.95, "m2", "m3")
+
+    # sources to the rails
+    for key, (p, n, pbar, nbar) in columns.items():
+        for index, strip in enumerate(p["strips"]):
+            if index % 2 == 0:
+                box(cell, "m1", strip.left, strip.top, strip.right, p_top + 0.9)
+        for index, strip in enumerate(n["strips"]):
+            if index % 2 == 0:
+                box(cell, "m1", strip.left, n_bottom - 1.3, strip.right, strip.bottom)
+
+    def drains(device, level):
+        xs = [s.center().x for i, s in enumerate(device["strips"]) if i % 2 == 1]
+        for sx in xs:
+            via1_pad(cell, sx, level)
+        return xs
+
+    # inverter and buffer outputs joined by Metal2 beside the devices
+    outputs = {}
+    for key in ("inv", "buf"):
+        p, n, pbar, nbar = columns[key]
+        box(cell, "m1", pbar[0], nbar[1], pbar[2], pbar[3])
+        px = drains(p, yp + 0.35)[0]
+        nx = drains(n, yn - 0.35)[0]
+        lane = px + 0.8
+        box(cell, "m2", px - 0.145, yp + 0.2, lane + 0.3, yp + 0.5)
+        box(cell, "m2", nx - 0.145, yn - 0.5, lane + 0.3, yn - 0.2)
+        box(cell, "m2", lane, yn - 0.5, lane + 0.3, yp + 0.5)
+        outputs[key] = lane
+
+    gap = (yn + yp) / 2
+    inv_p, inv_n, inv_pbar, inv_nbar = columns["inv"]
+    pull_p, pull_n, pull_pbar, pull_nbar = columns["pull"]
+    buf_p, buf_n, buf_pbar, buf_nbar = columns["buf"]
+    # off signal to the buffer gate and the clamp gate
+    box(cell, "m2", outputs["inv"], inv_nbar[1], buf_pbar[0] + 0.3, inv_nbar[3])
+    via1_pad(cell, (pull_nbar[0] + pull_nbar[2]) / 2, (pull_nbar[1] + pull_nbar[3]) / 2)
+    via1_pad(cell, buf_pbar[0] + 0.15, (inv_nbar[1] + inv_nbar[3]) / 2)
+    box(cell, "m1", buf_pbar[0], inv_nbar[1], buf_pbar[2], inv_nbar[3])
+    # buffer output to the pull-up gate
+    box(cell, "m2", (pull_pbar[0] + pull_pbar[2]) / 2 - 0.2, pull_pbar[1], outputs["buf"] + 0.3,
+        pull_pbar[3])
+    via1_pad(cell, (pull_pbar[0] + pull_pbar[2]) / 2, (pull_pbar[1] + pull_pbar[3]) / 2)
+
+    # pull-up drains to the gate strap, clamp drain to the bias strap
+    level = yp + pull_p["active"].height() - 0.6
+    xs = drains(pull_p, level)
+    box(cell, "m2", x0 - 1.0, level - 0.3, max(xs) + 0.145, level + 0.3)
+    strap_link(cell, straps["gate"], level, x0 - 1.0, -1)
+    level = yn - pull_n["active"].height() + 0.6
+    xs = drains(pull_n, level)
+    box(cell, "m2", x0 - 1.0, level - 0.3, max(xs) + 0.145, level + 0.3)
+    strap_link(cell, straps["bias"], level, x0 - 1.0, -1)
+
+    # enable input from the inverter gate, down on Metal4
+    gx = (inv_pbar[0] + inv_pbar[2]) / 2
+    box(cell, "m1", inv_pbar[0], inv_nbar[1], inv_pbar[2], inv_pbar[3])
+    box(cell, "m1", x0 - 1.5, gap - 0.3, gx, gap + 0.3)
+    riser(cell, x0 - 2.5, gap - 1.0, x0 - 0.5, gap + 1.0, "m1", "m5")
+    return (x0 - 2.5, x0 - 0.5, gap - 1.0), (n_bottom - 1.75, p_top + 1.5), right + 1.5
+
+
+# Floorplan: branch A on the left, its mirror half, the shared centre, then the mirror images
+CENTRE_HALF = 40.0
+RAIL = 6.0
+STRAP_BOTTOM = 8.5
+
+branch_cell, branch_pins, COLUMN_W, COLUMN_TOP, branch_buses = branch()
+half = ly.create_cell("mirror_half")
+centre = ly.create_cell("centre")
+top = ly.create_cell("core")
+
+# PMOS array of branch A, its straps ending at the centre region
+rows = PMOS_FINGERS // PMOS_UNIT_FINGERS
+row_width = (1 + PMOS_OUTPUTS) * (PMOS_UNIT_FINGERS * 2.88 + 0.3) + PMOS_OUTPUTS * 0.8
+array_x0 = -CENTRE_HALF - 12.5 - row_width
+straps_a, array_right, array_top = pmos_array(half, array_x0, 12.0)
+straps_b = {net: -(x + STRAP_W) for net, x in straps_a.items()}
+HEIGHT = max(array_top, COLUMN_TOP) + 2.0 + RAIL
+HALF_W = -(array_x0 - 0.8 - 3.0 - COLUMN_W)
+column_x = -HALF_W
+
+# npn group and supply decoupling in the centre
+side = VCC_DECOUPLING
+cvcc = cmim(centre, side, -side / 2, HEIGHT - RAIL - 2.0 - side)
+vss_ring(centre, cvcc, side)
+for k in range(3):
+    x = -side / 2 + 2.0 + k * (side - 4.0) / 3
+    box(centre, "tm1", x, cvcc[3] - 1.0, x + (side - 4.0) / 3 - 2.0, HEIGHT)
+    cuts(centre, "tv2", x + 0.5, HEIGHT - RAIL + 0.5, x + (side - 4.0) / 3 - 2.5, HEIGHT - 0.5,
+         0.9, 1.06)
+ends, group_rows, (group_left, group_right) = npn_group(centre, cvcc[1] - 4.0, straps_a, straps_b)
+iref_y = ends["iref"][-1][2]
+riser(centre, -1.0, iref_y - 0.3, 1.0, iref_y + 0.3, "m2", "m4")
+box(centre, "m4", -1.0, 9.0, 1.0, iref_y + 0.3)
+if len(ends["iref"]) > 1:
+    x = group_left - 1.35
+    for x1, x2, ty in ends["iref"]:
+        via1_pad(centre, x, ty)
+    box(centre, "m1", x - 0.15, iref_y, x + 0.15, ends["iref"][0][2])
+
+# replica resistor from the bias strap to the replica base tracks
+basea_y = ends["basea"][-1][2]
+rep_y = basea_y - 5.0
+left, right = resistor(half, REPLICA_FEED[0], REPLICA_FEED[1], group_left - 3.3, rep_y,
+                       REPLICA_FEED_SEGMENTS)
+for net, flip in (("basea", 1), ("baseb", -1)):
+    for x1, x2, ty in ends[net]:
+        via1_pad(centre, flip * (left[0] + 0.15), ty)
+    x = flip * (left[0] + 0.15)
+    box(centre, "m1", x - 0.15, rep_y, x + 0.15, max(e[2] for e in ends[net]))
+stack(half, right[0], rep_y - 0.3, right[2], rep_y + 0.3, "m1", "m2")
+box(half, "m2", -CENTRE_HALF + 1.0, rep_y - 0.3, right[2], rep_y + 0.3)
+strap_link(half, straps_a["bias"], rep_y, -CENTRE_HALF + 1.0, -1)
+
+# enable logic of branch A
+ena_riser, enable_span, enable_right = enable_block(half, -CENTRE_HALF + 3.0, 16.0, straps_a)
+ex1, ex2, ey = ena_riser
+ena_x = (ex1 + ex2) / 2
+box(half, "m5", ex1, 9.0, ex2, ey + 2.0)
+
+# straps of branch A's array
+for net, bottom in (("vcc", 10.3), ("gate", 10.3), ("bias", STRAP_BOTTOM)):
+    box(half, "m3", straps_a[net], bottom, straps_a[net] + STRAP_W,
+        HEIGHT if net == "vcc" else array_top)
+stack(half, straps_a["bias"], STRAP_BOTTOM, straps_a["bias"] + STRAP_W, STRAP_BOTTOM + 1.5, "m3", "m4")
+box(half, "m4", column_x + branch_buses["bias"][0], STRAP_BOTTOM, straps_a["bias"] + STRAP_W,
+    STRAP_BOTTOM + 1.5)
+stack(half, straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT, "m3", "tm2")
+
+# ground: branch plane, centre plane, bottom strap
+plane(branch_cell, 0, 4.0, COLUMN_W, COLUMN_TOP)
+centre_plane = pya.Region(pya.DBox(-CENTRE_HALF + 0.7, 2.0, CENTRE_HALF - 0.7,
+                                   cvcc[1] - 0.4).to_itype(ly.dbu))
+mirror = pya.DTrans(2, True, pya.DVector(0, 0))
+for k in keepouts.get("centre", []) + keepouts.get("mirror_half", []):
+    b = pya.DBox(*k)
+    centre_plane -= pya.Region(b.to_itype(ly.dbu))
+    if k in keepouts.get("mirror_half", []):
+        centre_plane -= pya.Region(b.transformed(mirror).to_itype(ly.dbu))
+centre_plane = centre_plane.sized(-500).sized(500)
+top.shapes(L["m3"]).insert(slotted(centre_plane, -CENTRE_HALF + 0.7, 2.0, CENTRE_HALF - 0.7,
+                                   cvcc[1] - 0.4))
+box(top, "m3", -HALF_W, 2.0, HALF_W, 8.0)
+
+# supply rail
+box(top, "tm2", -HALF_W, HEIGHT - RAIL, HALF_W, HEIGHT)
+vx1, vx2 = branch_buses["vcc"]
+box(branch_cell, "tm1", vx1, COLUMN_TOP - 2.0, vx2, HEIGHT)
+cuts(branch_cell, "tv2", vx1 + 0.5, HEIGHT - RAIL + 0.5, vx2 - 0.5, HEIGHT - 0.5, 0.9, 1.06)
+
+# place both branches
+place(top, branch_cell, column_x, 0)
+place(top, branch_cell, HALF_W, 0, 2, True)
+place(top, half, 0, 0)
+place(top, half, 0, 0, 2, True)
+place(top, centre, 0, 0)
+
+# pins
+names = {"in": "in", "out": "out"}
+for side_name, flip in (("a", 1), ("b", -1)):
+    for name, (x, y) in branch_pins.items():
+        net = "vss" if name.startswith("vss") else side_name + name
+        label(top, "tm2", net, flip * (column_x + x), y)
+for net, x in (("ena", ena_x), ("enb", -ena_x), ("iref", 0.0)):
+    stack(top, x - 2.25, 9.0, x + 2.25, 13.5, "m4" if net == "iref" else "m5", "tm2")
+    box(top, "tm2", x - 2.25, 0, x + 2.25, 13.5)
+    label(top, "tm2", net, x, 2.25)
+for x in (column_x + 30.0, -column_x - 30.0):
+    stack(top, x - 2.25, 2.0, x + 2.25, 7.0, "m3", "tm2")
+    box(top, "tm2", x - 2.25, 0, x + 2.25, 7.0)
+    label(top, "tm2", "vss", x, 2.25)
+label(top, "tm2", "vcc", 0, HEIGHT - RAIL / 2)
+
+ly.write(os.environ.get("GDS", "build/core.gds"))
+area = 2 * HALF_W * HEIGHT
+mirror_area = (2 * (-column_x - COLUMN_W - 3.0)) * HEIGHT
+print("core %.1f x %.1f um, %.0f um2; mirror %.0f um2 (%.0f%%)"
+      % (2 * HALF_W, HEIGHT, area, mirror_area, 100 * mirror_area / area))
