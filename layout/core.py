@@ -140,13 +140,19 @@ rppd_cells = {}
 mos_cells = {}
 
 
-def npn(cell, x, y):
-    """Place one unit npn13G2 with its substrate ring contacted on both sides."""
+def npn(cell, x, y, emitter="m3"):
+    """Place one unit npn13G2 with its substrate ring contacted on both sides.
+
+    The emitter's own via stack ends on the Metal3 plane, or on a top metal strap.
+    """
     place(cell, npn_cell, x, y)
     for side in (-1, 1):
         contacts(cell, x + side * 2.9 - 0.2, y - 2.9, x + side * 2.9 + 0.2, y + 3.35)
         stack(cell, x + side * 2.9 - 0.2, y - 2.6, x + side * 2.9 + 0.2, y + 3.05, "m1", "m3")
-    stack(cell, x - 0.9, y - 0.76, x + 0.9, y + 0.745, "m2", "m3")
+    if emitter == "m3":
+        stack(cell, x - 0.9, y - 0.76, x + 0.9, y + 0.745, "m2", "m3")
+    else:
+        riser(cell, x - 1.0, y - 1.0, x + 1.0, y + 1.0, "m2", emitter)
 
 
 def cmim(cell, side, x, y):
@@ -266,6 +272,9 @@ def resistor(cell, w, l, x, y, segments=1):
 
 # Branch column: both stages of one branch, pins on the outer edge at x = 0
 PAD = 4.5
+STRAP_LOW = 16.0
+STRAP_HIGH = 2.0
+STRAP_W = 3.0
 RES_X = 6.5
 CAP_X = 16.0
 ROW_GAP = 4.0
@@ -360,6 +369,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "m5", xm - 0.6, y + cm / 2, link_x + PAD, y + 5.1)
             riser(cell, link_x, y + 4.1, link_x + PAD, y + 8.6, "m1", "tm2")
             points["col"] = (link_x, y + 6.35)
+            # landing of the replica's ground strap, beside the emitter row
+            points["landing"] = (xm + cm + 1.7, y)
             points["cd_tab"] = y + 7.5
             y += 10.4 + 0.6
         elif row == "cd":
@@ -448,7 +459,13 @@ def branch():
         box(cell, "m4", x1, y1, bias_x + 1.5, y2)
     box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
 
-    return cell, pins, width, top, dict(vcc=(vcc_x, vcc_x + 3.0), bias=(bias_x, bias_x + 1.5))
+    # replica ground strap lands on the plane at the last stage's emitter row
+    lx, ly0 = two["landing"]
+    stack(cell, lx, ly0 - 3.0, link_x + PAD, ly0 + 1.2, "m3", "tm2")
+    box(cell, "tm2", lx, ly0 - STRAP_LOW, width, ly0 + STRAP_HIGH)
+
+    return cell, pins, width, top, dict(vcc=(vcc_x, vcc_x + 3.0), bias=(bias_x, bias_x + 1.5),
+                                        landing=(lx, ly0))
 
 
 def plane(cell, x1, y1, x2, y2):
@@ -476,7 +493,6 @@ def slotted(region, x1, y1, x2, y2):
 
 # Mirror PMOS array of one branch: rows of unit devices, the diode unit in the middle of each
 ROW_PITCH = 12.6
-STRAP_W = 3.0
 
 
 def pmos_array(cell, x0, y0):
@@ -584,7 +600,7 @@ UNIT_NETS = {"ref": ("iref", "iref"), "mira": ("gatea", "iref"), "mirb": ("gateb
 
 
 def npn_group(cell, y_top, straps_a, straps_b):
-    """Draw the group below y_top, centred on x = 0; return track ends and its bottom."""
+    """Draw the group with its first row at y_top, centred on x = 0; return track ends and units."""
     plan = group_plan()
     columns = len(plan[0])
     width = columns * NPN_PITCH
@@ -592,7 +608,8 @@ def npn_group(cell, y_top, straps_a, straps_b):
     group_left = -width / 2 - 0.35
     group_right = width / 2 + 0.35
     ends = {}
-    y = y_top - 4.6 - len(COLLECTOR_TRACKS) * TRACK_PITCH - 3.78
+    replicas = {}
+    y = y_top
     rows_y = []
     for r, row in enumerate(plan):
         rows_y.append(y)
@@ -600,7 +617,13 @@ def npn_group(cell, y_top, straps_a, straps_b):
         base_y = {net: y - 4.9 - k * TRACK_PITCH for k, net in enumerate(BASE_TRACKS)}
         for c, name in enumerate(row):
             x = x_left + c * NPN_PITCH
-            npn(cell, x, y)
+            if name in ("repa", "repb"):
+                # lower row's branch-B replicas rise to TopMetal1 only, to pass under branch A's strap
+                layer = "tm1" if (name == "repb" and r % 2 == 1) else "tm2"
+                npn(cell, x, y, layer)
+                replicas.setdefault(name, []).append((x, y, r))
+            else:
+                npn(cell, x, y)
             if name == "dummy":
                 box(cell, "m1", x - 3.1, y + 1.01, x + 3.1, y + 1.25)
                 box(cell, "m1", x - 3.1, y - 1.26, x + 3.1, y - 1.02)
@@ -633,7 +656,7 @@ def npn_group(cell, y_top, straps_a, straps_b):
             box(cell, "m2", x1, ty - 0.3, x2, ty + 0.3)
             ends.setdefault(net, []).append((x1, x2, ty))
         y -= GROUP_ROW_PITCH
-    return ends, rows_y, (group_left, group_right)
+    return ends, rows_y, (group_left, group_right), replicas
 
 
 # Branch enable: inverter, buffer, mirror gate pull-up and replica clamp
@@ -754,7 +777,32 @@ for k in range(3):
     box(centre, "tm1", x, cvcc[3] - 1.0, x + (side - 4.0) / 3 - 2.0, HEIGHT)
     cuts(centre, "tv2", x + 0.5, HEIGHT - RAIL + 0.5, x + (side - 4.0) / 3 - 2.5, HEIGHT - 0.5,
          0.9, 1.06)
-ends, group_rows, (group_left, group_right) = npn_group(centre, cvcc[1] - 4.0, straps_a, straps_b)
+landing_y = branch_buses["landing"][1]
+ends, group_rows, (group_left, group_right), replicas = npn_group(centre, landing_y + 5.0,
+                                                                  straps_a, straps_b)
+
+# replica ground straps: top rows up, lower rows down, out to a vertical on each side
+upper = group_rows[0] + 10.5
+lower = group_rows[-1] - 9.5
+spine = CENTRE_HALF - 5.0
+for name, flip in (("repa", -1), ("repb", 1)):
+    bottom = upper
+    for x, y, r in replicas[name]:
+        if r == 0:
+            box(centre, "tm2", x - 1.1, y, x + 1.1, upper + 1.1)
+            box(centre, "tm2", x, upper - 1.1, flip * (spine + 3.0), upper + 1.1)
+        elif name == "repa":
+            box(centre, "tm2", x - 1.1, lower - 1.1, x + 1.1, y)
+            box(centre, "tm2", x, lower - 1.1, flip * (spine + 3.0), lower + 1.1)
+            bottom = min(bottom, lower)
+        else:
+            box(centre, "tm1", x - 1.0, lower - 5.0, x + 1.0, y)
+            stack(centre, x - 1.1, lower - 6.1, x + 1.1, lower - 3.9, "tm1", "tm2")
+            box(centre, "tm2", x, lower - 6.1, flip * (spine + 3.0), lower - 3.9)
+            bottom = min(bottom, lower - 5.0)
+    box(centre, "tm2", flip * spine, bottom - 1.1, flip * (spine + 3.0), upper + 1.1)
+    box(centre, "tm2", flip * (spine + 1.5), landing_y - STRAP_LOW, flip * (HALF_W - COLUMN_W),
+        landing_y + STRAP_HIGH)
 iref_y = ends["iref"][-1][2]
 riser(centre, -1.0, iref_y - 0.3, 1.0, iref_y + 0.3, "m2", "m4")
 box(centre, "m4", -1.0, 9.0, 1.0, iref_y + 0.3)
