@@ -140,17 +140,21 @@ rppd_cells = {}
 mos_cells = {}
 
 
-def npn(cell, x, y, emitter="m3"):
+def npn(cell, x, y, emitter="m3", flipped=False):
     """Place one unit npn13G2 with its substrate ring contacted on both sides.
 
     The emitter's own via stack ends on the Metal3 plane, or on a top metal strap.
+    A flipped unit is mirrored about its centre line, base towards +y.
     """
-    place(cell, npn_cell, x, y)
+    place(cell, npn_cell, x, y, 0, flipped)
+    low, high = (-3.35, 2.9) if flipped else (-2.9, 3.35)
     for side in (-1, 1):
-        contacts(cell, x + side * 2.9 - 0.2, y - 2.9, x + side * 2.9 + 0.2, y + 3.35)
-        stack(cell, x + side * 2.9 - 0.2, y - 2.6, x + side * 2.9 + 0.2, y + 3.05, "m1", "m3")
+        contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
+        stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
+              "m1", "m3")
     if emitter == "m3":
-        stack(cell, x - 0.9, y - 0.76, x + 0.9, y + 0.745, "m2", "m3")
+        e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
+        stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
     else:
         riser(cell, x - 1.0, y - 1.0, x + 1.0, y + 1.0, "m2", emitter)
 
@@ -272,8 +276,8 @@ def resistor(cell, w, l, x, y, segments=1):
 
 # Branch column: both stages of one branch, pins on the outer edge at x = 0
 PAD = 4.5
-STRAP_LOW = 16.0
-STRAP_HIGH = 2.0
+STRAP_LOW = 12.0
+STRAP_HIGH = 6.0
 STRAP_W = 3.0
 RES_X = 6.5
 CAP_X = 16.0
@@ -294,15 +298,27 @@ def vss_ring(cell, mim, side):
         stack(cell, x1, ya, x2, yb, "m3", "m5")
 
 
+NPN_FIRST = 10.0
+ROW_OFFSET = 4.15
+
+
 def npn_row(cell, units, y):
-    """Unit npn13G2 cells in a row; return (first centre, last centre)."""
-    first = 9.0
-    centres = [first + k * NPN_PITCH for k in range(units)]
-    for x in centres:
-        npn(cell, x, y)
-        box(cell, "m1", x - 0.975, y - 3.7, x + 0.975, y - 1.02)
-        box(cell, "m1", x - 0.925, y + 1.25, x + 0.925, y + 4.1)
-    return centres
+    """Unit npn13G2 cells in two rows about a shared base bus at y; return the rows' right end."""
+    upper = -(-units // 2)
+    for k in range(units):
+        row = k % 2
+        x = NPN_FIRST + (k // 2) * NPN_PITCH
+        if row == 0:
+            yu = y + ROW_OFFSET
+            npn(cell, x, yu)
+            box(cell, "m1", x - 0.975, y + 0.5, x + 0.975, yu - 1.02)
+            box(cell, "m1", x - 0.925, yu + 1.25, x + 0.925, yu + 4.1)
+        else:
+            yl = y - ROW_OFFSET
+            npn(cell, x, yl, flipped=True)
+            box(cell, "m1", x - 0.975, yl + 1.02, x + 0.975, y - 0.5)
+            box(cell, "m1", x - 0.925, yl - 4.1, x + 0.925, yl - 1.25)
+    return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
 
 
 def stage(cell, pins, sizes, name, y, order, link_x):
@@ -345,34 +361,53 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
                 stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
                 points["in"] = (link_x, middle)
-            # bottom plate reaches the base riser of the row above
-            points["base_tab"] = (y + side + 0.6)
+            # bottom plate reaches the C_M riser of the row above
+            points["base_tab"] = y + side + 0.6
+            points["cin_right"] = CAP_X + side
             y += side + 0.6 + 10.0
         elif row == "npn":
-            centres = npn_row(cell, units, y)
-            base_top = y - 4.5
-            box(cell, "m1", 0, y - 4.7, row_right + cm + 6.0, y - 3.7)
-            box(cell, "m1", 0, y + 4.1, link_x + PAD, y + 5.1)
-            pad(cell, pins, name + "b", y - 6.75, "m1")
-            pad(cell, pins, name + "c", y + 6.75, "m1")
-            riser(cell, 0, y - 2.25, PAD, y + 2.25, "m3", "tm2")
-            pins["vss" + name] = (PAD / 2, y)
-            if "base_tab" in points:
-                box(cell, "m5", 0.5, points["base_tab"] - 0.6, CAP_X + 6.0, y - 7.5)
-            # C_M: base on its top plate, collector on its bottom plate
-            xm = row_right + 2.0
+            # two rows of units about a shared base bus; collector buses outside
+            y += 10.85 - 10.6
+            row_right = npn_row(cell, units, y)
+            lower_right = NPN_FIRST + (units // 2 - 1) * NPN_PITCH + 3.15
+            top_bus = y + ROW_OFFSET + 4.1
+            bottom_bus = y - ROW_OFFSET - 4.1
+            # C_M's base riser sits past the shorter lower row
+            xm = row_right + (2.0 if units % 2 else 5.0)
+            box(cell, "m1", 0, y - 0.5, xm - 0.5, y + 0.5)
+            box(cell, "m1", 5.2, top_bus, link_x + PAD, top_bus + 1.0)
+            box(cell, "m1", 5.2, bottom_bus - 1.0, lower_right, bottom_bus)
+            box(cell, "m2", 5.2, bottom_bus - 1.0, 6.2, top_bus + 1.0)
+            for by in (bottom_bus - 1.0, top_bus):
+                cuts(cell, "v1", 5.25, by + 0.05, 6.15, by + 0.95, 0.19, 0.29)
+            pad(cell, pins, name + "b", y, "m1")
+            box(cell, "m1", 0.5, top_bus, 5.2, y + 10.5)
+            pad(cell, pins, name + "c", y + 12.0, "m1")
+            for vy in (y + 5.875, y - 5.875):
+                stack(cell, 0, vy - 1.625, PAD, vy + 1.625, "m3", "tm2")
+            pins["vss" + name] = (PAD / 2, y + 5.875)
+            pins["vss" + name + "l"] = (PAD / 2, y - 5.875)
+            # C_M: base on its top plate from the lower left, collector on its bottom plate
+            # straight down from the collector bus, so no base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
             keep_out(cell, *mim, 2.0)
-            riser(cell, xm + 0.8, y - 9.0, xm + 3.3, y - 6.0, "m1", "tm1")
-            box(cell, "m1", xm + 0.8, y - 9.0, xm + 3.3, y - 3.7)
-            box(cell, "tm1", xm + 0.3, y - 9.0, xm + cm - 0.3, y)
-            box(cell, "m5", xm - 0.6, y + cm / 2, link_x + PAD, y + 5.1)
-            riser(cell, link_x, y + 4.1, link_x + PAD, y + 8.6, "m1", "tm2")
-            points["col"] = (link_x, y + 6.35)
-            # landing of the replica's ground strap, beside the emitter row
-            points["landing"] = (xm + cm + 1.7, y)
-            points["cd_tab"] = y + 7.5
-            y += 10.4 + 0.6
+            riser(cell, xm - 2.5, y - 7.0, xm, y - 4.5, "m1", "tm1")
+            box(cell, "m1", xm - 2.0, y - 7.0, xm - 0.5, y + 0.5)
+            box(cell, "tm1", xm - 2.5, y - 7.0, xm + cm - 0.3, y - 4.5)
+            box(cell, "tm1", xm + 0.3, y - 7.0, xm + cm - 0.3, y)
+            riser(cell, xm + 0.6, top_bus, xm + cm - 0.6, top_bus + 1.0, "m1", "m5")
+            box(cell, "m5", xm + 0.6, y + cm / 2, xm + cm - 0.6, top_bus + 1.0)
+            riser(cell, link_x, top_bus, link_x + PAD, top_bus + 4.5, "m1", "tm2")
+            points["col"] = (link_x, top_bus + 2.25)
+            # input block's bottom plate up to the C_M riser
+            if "base_tab" in points:
+                box(cell, "m5", xm - 2.5, points["base_tab"] - 0.6, xm, y - 4.5)
+                box(cell, "m5", min(points["cin_right"] - 1.0, xm - 2.5), points["base_tab"] - 0.6,
+                    xm, points["base_tab"])
+            # landing of the replica's ground strap, beside the emitter rows
+            points["landing"] = (xm + cm + 1.7, y - 8.0, link_x + PAD, y - 3.0)
+            points["cd_tab"] = y + 13.0
+            y += 16.25
         elif row == "cd":
             side = sizes["cd"]
             mim = cmim(cell, side, CAP_X, y)
@@ -422,8 +457,8 @@ def branch():
     pins = {}
     first, second = STAGES["1"], STAGES["2"]
     widest = max(CAP_X + max(first["cs"], second["cs"], OUT_BLOCK) + 0.6,
-                 9.0 + (max(first["units"], second["units"]) - 1) * NPN_PITCH + 3.15 + 2.0
-                 + max(first["cm"], second["cm"]) + 0.6,
+                 NPN_FIRST + (-(-max(first["units"], second["units"]) // 2) - 1) * NPN_PITCH
+                 + 3.15 + 5.0 + max(first["cm"], second["cm"]) + 0.6,
                  CAP_X + max(first["cbb"], second["cbb"]) + 9.0)
     link_x = widest + 2.0
     vcc_x = link_x + 6.5
@@ -460,12 +495,13 @@ def branch():
     box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
 
     # replica ground strap lands on the plane at the last stage's emitter row
-    lx, ly0 = two["landing"]
-    stack(cell, lx, ly0 - 3.0, link_x + PAD, ly0 + 1.2, "m3", "tm2")
-    box(cell, "tm2", lx, ly0 - STRAP_LOW, width, ly0 + STRAP_HIGH)
+    lx1, ly1, lx2, ly2 = two["landing"]
+    stack(cell, lx1, ly1, lx2, ly2, "m3", "tm2")
+    ly0 = (ly1 + ly2) / 2
+    box(cell, "tm2", lx1, ly0 - STRAP_LOW, width, ly0 + STRAP_HIGH)
 
     return cell, pins, width, top, dict(vcc=(vcc_x, vcc_x + 3.0), bias=(bias_x, bias_x + 1.5),
-                                        landing=(lx, ly0))
+                                        landing=(lx1, ly0))
 
 
 def plane(cell, x1, y1, x2, y2):
@@ -479,13 +515,16 @@ def plane(cell, x1, y1, x2, y2):
 
 
 def slotted(region, x1, y1, x2, y2):
-    """Cut slots into a plane so that no part of it is wider than 30 um."""
+    """Cut slots into a plane where it is wider than 30 um, and only there."""
+    fat = region.sized(-14900).sized(14900)
     slots = pya.Region()
     x = x1 + 24.0
     while x < x2 - 4.0:
         y = y1 + 2.0
         while y < y2 - 4.0:
-            slots.insert(pya.DBox(x, y, x + 1.0, min(y + 20.0, y2 - 2.0)).to_itype(ly.dbu))
+            slot = pya.Region(pya.DBox(x, y, x + 1.0, min(y + 20.0, y2 - 2.0)).to_itype(ly.dbu))
+            if (slot - fat.sized(-1000)).is_empty():
+                slots += slot
             y += 24.0
         x += 25.0
     return region - slots
@@ -789,18 +828,18 @@ for name, flip in (("repa", -1), ("repb", 1)):
     bottom = upper
     for x, y, r in replicas[name]:
         if r == 0:
-            box(centre, "tm2", x - 1.1, y, x + 1.1, upper + 1.1)
-            box(centre, "tm2", x, upper - 1.1, flip * (spine + 3.0), upper + 1.1)
+            box(centre, "tm2", x - 1.1, y, x + 1.1, upper + 2.0)
+            box(centre, "tm2", x, upper - 2.0, flip * (spine + 3.0), upper + 2.0)
         elif name == "repa":
-            box(centre, "tm2", x - 1.1, lower - 1.1, x + 1.1, y)
-            box(centre, "tm2", x, lower - 1.1, flip * (spine + 3.0), lower + 1.1)
-            bottom = min(bottom, lower)
+            box(centre, "tm2", x - 1.1, lower - 2.0, x + 1.1, y)
+            box(centre, "tm2", x, lower - 2.0, flip * (spine + 3.0), lower + 2.0)
+            bottom = min(bottom, lower - 2.0)
         else:
-            box(centre, "tm1", x - 1.0, lower - 5.0, x + 1.0, y)
-            stack(centre, x - 1.1, lower - 6.1, x + 1.1, lower - 3.9, "tm1", "tm2")
-            box(centre, "tm2", x, lower - 6.1, flip * (spine + 3.0), lower - 3.9)
-            bottom = min(bottom, lower - 5.0)
-    box(centre, "tm2", flip * spine, bottom - 1.1, flip * (spine + 3.0), upper + 1.1)
+            box(centre, "tm1", x - 1.0, lower - 7.5, x + 1.0, y)
+            stack(centre, x - 2.0, lower - 9.5, x + 2.0, lower - 5.5, "tm1", "tm2")
+            box(centre, "tm2", x, lower - 9.5, flip * (spine + 3.0), lower - 5.5)
+            bottom = min(bottom, lower - 9.5)
+    box(centre, "tm2", flip * spine, bottom, flip * (spine + 3.0), upper + 2.0)
     box(centre, "tm2", flip * (spine + 1.5), landing_y - STRAP_LOW, flip * (HALF_W - COLUMN_W),
         landing_y + STRAP_HIGH)
 iref_y = ends["iref"][-1][2]
