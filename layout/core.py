@@ -133,7 +133,6 @@ kit.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn_cell = ly.create_cell("npn13G2")
 npn_cell.copy_tree(kit.cell("npn13G2"))
 NPN_PITCH = 5.8
-NPN_HALF_HEIGHT = (3.33, 3.78)
 
 cmim_cells = {}
 rppd_cells = {}
@@ -238,7 +237,7 @@ def keep_out(cell, x1, y1, x2, y2, margin):
 
 
 def strap_link(cell, strap_x, y, x_end, flip=1):
-    """Reach the strap whose left edge is strap_x of the PMOS array from a Metal2 end at x_end, over the array's bands on Metal4."""
+    """Join a Metal2 end at x_end to a PMOS array strap, crossing the array's bands on Metal4."""
     inner = x_end - flip * 1.6
     riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
     box(cell, "m4", strap_x, y - 0.5, inner, y + 0.5)
@@ -325,7 +324,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
     """Draw one stage's rows from y upwards; return the next free y and attach points."""
     points = {}
     units = sizes["units"]
-    row_right = 9.0 + (units - 1) * NPN_PITCH + 3.15
     cm = sizes["cm"]
     for row in order:
         if row == "cbb":
@@ -364,10 +362,9 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # bottom plate reaches the C_M riser of the row above
             points["base_tab"] = y + side + 0.6
             points["cin_right"] = CAP_X + side
-            y += side + 0.6 + 10.0
+            y += side + 0.6 + 10.25
         elif row == "npn":
-            # two rows of units about a shared base bus; collector buses outside
-            y += 10.85 - 10.6
+            # two rows of units about a shared base bus
             row_right = npn_row(cell, units, y)
             lower_right = NPN_FIRST + (units // 2 - 1) * NPN_PITCH + 3.15
             top_bus = y + ROW_OFFSET + 4.1
@@ -387,8 +384,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 stack(cell, 0, vy - 1.625, PAD, vy + 1.625, "m3", "tm2")
             pins["vss" + name] = (PAD / 2, y + 5.875)
             pins["vss" + name + "l"] = (PAD / 2, y - 5.875)
-            # C_M: base on its top plate from the lower left, collector on its bottom plate
-            # straight down from the collector bus, so no base wire runs under the cap
+            # C_M: the collector drops onto its bottom plate from the bus above, so no
+            # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
             keep_out(cell, *mim, 2.0)
             riser(cell, xm - 2.5, y - 7.0, xm, y - 4.5, "m1", "tm1")
@@ -792,12 +789,14 @@ CENTRE_HALF = 40.0
 RAIL = 6.0
 STRAP_BOTTOM = 8.5
 
+print("Drawing the branch column")
 branch_cell, branch_pins, COLUMN_W, COLUMN_TOP, branch_buses = branch()
 half = ly.create_cell("mirror_half")
 centre = ly.create_cell("centre")
 top = ly.create_cell("core")
 
 # PMOS array of branch A, its straps ending at the centre region
+print("Drawing the PMOS mirror array")
 rows = PMOS_FINGERS // PMOS_UNIT_FINGERS
 row_width = (1 + PMOS_OUTPUTS) * (PMOS_UNIT_FINGERS * 2.88 + 0.3) + PMOS_OUTPUTS * 0.8
 array_x0 = -CENTRE_HALF - 12.5 - row_width
@@ -808,6 +807,7 @@ HALF_W = -(array_x0 - 0.8 - 3.0 - COLUMN_W)
 column_x = -HALF_W
 
 # npn group and supply decoupling in the centre
+print("Drawing the npn group, replica straps and enable logic")
 side = VCC_DECOUPLING
 cvcc = cmim(centre, side, -side / 2, HEIGHT - RAIL - 2.0 - side)
 vss_ring(centre, cvcc, side)
@@ -866,7 +866,7 @@ box(half, "m2", -CENTRE_HALF + 1.0, rep_y - 0.3, right[2], rep_y + 0.3)
 strap_link(half, straps_a["bias"], rep_y, -CENTRE_HALF + 1.0, -1)
 
 # enable logic of branch A
-ena_riser, enable_span, enable_right = enable_block(half, -CENTRE_HALF + 3.0, 16.0, straps_a)
+ena_riser, enable_span, _ = enable_block(half, -CENTRE_HALF + 3.0, 16.0, straps_a)
 ex1, ex2, ey = ena_riser
 ena_x = (ex1 + ex2) / 2
 box(half, "m5", ex1, 9.0, ex2, ey + 2.0)
@@ -909,7 +909,6 @@ place(top, half, 0, 0, 2, True)
 place(top, centre, 0, 0)
 
 # pins
-names = {"in": "in", "out": "out"}
 for side_name, flip in (("a", 1), ("b", -1)):
     for name, (x, y) in branch_pins.items():
         net = "vss" if name.startswith("vss") else side_name + name
@@ -924,8 +923,12 @@ for x in (column_x + 30.0, -column_x - 30.0):
     label(top, "tm2", "vss", x, 2.25)
 label(top, "tm2", "vcc", 0, HEIGHT - RAIL / 2)
 
-ly.write(os.environ.get("GDS", "build/core.gds"))
+target = os.environ.get("GDS", "build/core.gds")
+ly.write(target)
+print("Wrote %s" % target)
+
+# area, with the mirror counted as everything between the branch columns
 area = 2 * HALF_W * HEIGHT
 mirror_area = (2 * (-column_x - COLUMN_W - 3.0)) * HEIGHT
-print("core %.1f x %.1f um, %.0f um2; mirror %.0f um2 (%.0f%%)"
+print("Core %.1f x %.1f um = %.0f um2, mirror %.0f um2 (%.0f%% of the core)"
       % (2 * HALF_W, HEIGHT, area, mirror_area, 100 * mirror_area / area))
