@@ -4,18 +4,17 @@ import os
 import pya
 
 # Device sizes, um, from netlist/core.sp, stage.sp and mirror.sp
-# Lengths sit on the kit's 5 nm grid (the schematic's 1.304u feed is drawn 1.305u)
 STAGES = {
     "1": dict(units=9, cin=14.1, cm=3.4, cd=25.8, cbb=25.8, cs=36.5,
               rbd=(20.0, 0.5), rsd=(10.0, 0.9), feed=(20.0, 0.5)),
     "2": dict(units=9, cin=36.1, cm=3.4, cd=25.8, cbb=25.8, cs=36.5,
               rbd=(10.0, 0.9), rsd=(10.0, 0.9), feed=(20.0, 1.305)),
 }
-BASE_FEED = (1.0, 2.97)
-BASE_FEED_SEGMENTS = 1
-REPLICA_FEED = (1.0, 14.19)
-REPLICA_FEED_SEGMENTS = 1
-DEQ = (5.0, 0.55)
+BASE_FEED = (1.0, 1.485)
+BASE_FEED_SEGMENTS = 2
+REPLICA_FEED = (1.0, 1.485)
+REPLICA_FEED_SEGMENTS = 9
+DEQ = (5.5, 0.5)
 OUT_BLOCK = 25.8
 VCC_DECOUPLING = 57.7
 
@@ -24,9 +23,9 @@ MIRROR_UNITS = 4
 REPLICA_UNITS = 2
 DUMMY_COLUMNS = 1
 
-PMOS_FINGER_W = 10.0
+PMOS_FINGER_W = 320.0
 PMOS_L = 2.5
-PMOS_FINGERS = 128
+PMOS_FINGERS = 4
 PMOS_OUTPUTS = 14
 PMOS_UNIT_FINGERS = 4
 
@@ -527,8 +526,9 @@ def slotted(region, x1, y1, x2, y2):
     return region - slots
 
 
-# Mirror PMOS array of one branch: rows of unit devices, the diode unit in the middle of each
-ROW_PITCH = 12.6
+# Mirror PMOS array of one branch: tall units side by side, the diode unit in the middle
+BAND_PITCH = 40.0
+TAP_GAP = 0.6
 
 
 def pmos_array(cell, x0, y0):
@@ -537,44 +537,57 @@ def pmos_array(cell, x0, y0):
     rows = PMOS_FINGERS // PMOS_UNIT_FINGERS
     diode = PMOS_OUTPUTS // 2
     unit_w = PMOS_FINGER_W * PMOS_UNIT_FINGERS
+    row_pitch = PMOS_FINGER_W + 6.0
+    bands = []
     right = x0
     for row in range(rows):
-        oy = y0 + row * ROW_PITCH
+        oy = y0 + row * row_pitch
+        # supply, bias and gate bands every BAND_PITCH along the fingers
+        levels = [oy + BAND_PITCH / 2 + k * BAND_PITCH
+                  for k in range(max(1, int(PMOS_FINGER_W // BAND_PITCH)))]
         x = x0
         for k in range(units):
+            # well tie beside every unit keeps LU.a
+            box(cell, "activ", x, oy, x + 0.5, oy + PMOS_FINGER_W)
+            contacts(cell, x + 0.09, oy + 0.1, x + 0.41, oy + PMOS_FINGER_W - 0.1)
+            for level in levels:
+                via1_pad(cell, x + 0.25, level - 3.0)
+            x += 0.5 + TAP_GAP
             device = mos(cell, "pmos", unit_w, PMOS_L, PMOS_UNIT_FINGERS, x, oy)
-            bar = gate_bar(cell, device)
-            middle = (bar[1] + bar[3]) / 2
-            for g in device["gates"]:
-                via1_pad(cell, g.center().x, middle)
+            for end in (True, False):
+                bar = gate_bar(cell, device, top=end)
+                middle = (bar[1] + bar[3]) / 2
+                for g in device["gates"]:
+                    via1_pad(cell, g.center().x, middle)
             for index, strip in enumerate(device["strips"]):
                 sx = strip.center().x
-                if index % 2 == 0:
-                    levels = (0.6, 1.6)
-                elif k == diode:
-                    levels = (7.0, 8.5)
-                else:
-                    levels = (3.6, 4.6)
                 for level in levels:
-                    via1_pad(cell, sx, oy + level)
+                    if index % 2 == 0:
+                        via1_pad(cell, sx, level - 3.0)
+                    elif k == diode:
+                        via1_pad(cell, sx, level + 3.0)
+                    else:
+                        via1_pad(cell, sx, level)
             right = device["active"].right
-            x = right + 0.8
-        # well tap under the row, joined to the supply band
-        box(cell, "activ", x0, oy - 1.3, right, oy - 0.8)
-        contacts(cell, x0 + 0.1, oy - 1.27, right - 0.1, oy - 0.83)
-        cuts(cell, "v1", x0 + 0.2, oy - 1.145, right - 0.2, oy - 0.955, 0.19, 0.29)
+            x = right + TAP_GAP
+        box(cell, "activ", x, oy, x + 0.5, oy + PMOS_FINGER_W)
+        contacts(cell, x + 0.09, oy + 0.1, x + 0.41, oy + PMOS_FINGER_W - 0.1)
+        for level in levels:
+            via1_pad(cell, x + 0.25, level - 3.0)
+        right = x + 0.5
+        for level in levels:
+            bands += [("vcc", level - 4.25, level - 1.75), ("bias", level - 1.25, level + 1.25),
+                      ("gate", level + 1.75, level + 4.25)]
+        top = oy + PMOS_FINGER_W
+        bands += [("gate", oy - 0.9, oy + 0.15), ("gate", top - 0.15, top + 0.9)]
     strap_x = right + 1.5
     straps = dict(vcc=strap_x, gate=strap_x + 4.0, bias=strap_x + 8.0)
-    bands = dict(vcc=(-1.45, 2.4), bias=(2.9, 5.4), gate=(5.9, 10.55))
-    for row in range(rows):
-        oy = y0 + row * ROW_PITCH
-        for net, (b1, b2) in bands.items():
-            box(cell, "m2", x0 - 0.5, oy + b1, strap_x + 11.0, oy + b2)
-            sx = straps[net]
-            cuts(cell, "v2", sx + 0.05, oy + b1 + 0.05, sx + STRAP_W - 0.05, oy + b2 - 0.05,
-                 0.19, 0.29)
-    top = y0 + (rows - 1) * ROW_PITCH + 10.9
-    box(cell, "nwell", x0 - 0.8, y0 - 1.8, right + 0.8, top)
+    for net, b1, b2 in bands:
+        box(cell, "m2", x0 - 0.5, b1, strap_x + 11.0, b2)
+        sx = straps[net]
+        cuts(cell, "v2", sx + 0.05, b1 + 0.05, sx + STRAP_W - 0.05, b2 - 0.05, 0.19, 0.29)
+    top = y0 + (rows - 1) * row_pitch + PMOS_FINGER_W + 1.0
+    box(cell, "nwell", x0 - 0.8, y0 - 1.5, right + 0.8, top + 0.5)
     return straps, right, top
 
 
@@ -797,8 +810,8 @@ top = ly.create_cell("core")
 
 # PMOS array of branch A, its straps ending at the centre region
 print("Drawing the PMOS mirror array")
-rows = PMOS_FINGERS // PMOS_UNIT_FINGERS
-row_width = (1 + PMOS_OUTPUTS) * (PMOS_UNIT_FINGERS * 2.88 + 0.3) + PMOS_OUTPUTS * 0.8
+units = 1 + PMOS_OUTPUTS
+row_width = units * (PMOS_UNIT_FINGERS * 2.88 + 0.3) + (units + 1) * 0.5 + 2 * units * TAP_GAP
 array_x0 = -CENTRE_HALF - 12.5 - row_width
 straps_a, array_right, array_top = pmos_array(half, array_x0, 12.0)
 straps_b = {net: -(x + STRAP_W) for net, x in straps_a.items()}
