@@ -26,35 +26,4 @@ xcvcc vcc vss cap_cmim w=57.7u l=57.7u  $ 5.0 pF
 
 * Bias, each replica returning to its last stage's strap
 xmirror iref ena enb biasa biasb a2e b2e vcc vss mirror
-
-* Wire loads, RF ports and inductor pins at the core edge
-xwain ain vss cparasitic c=10f
-xwaout aout vss cparasitic c=10f
-xwbin bin vss cparasitic c=10f
-xwbout bout vss cparasitic c=10f
-xwa1b a1b vss cparasitic c=5f
-xwa1bb a1bb vss cparasitic c=5f
-xwa1d a1d vss cparasitic c=5f
-xwa1c a1c vss cparasitic c=5f
-xwa1s a1s vss cparasitic c=5f
-xwa2b a2b vss cparasitic c=5f
-xwa2bb a2bb vss cparasitic c=5f
-xwa2d a2d vss cparasitic c=5f
-xwa2c a2c vss cparasitic c=5f
-xwa2s a2s vss cparasitic c=5f
-xwb1b b1b vss cparasitic c=5f
-xwb1bb b1bb vss cparasitic c=5f
-xwb1d b1d vss cparasitic c=5f
-xwb1c b1c vss cparasitic c=5f
-xwb1s b1s vss cparasitic c=5f
-xwb2b b2b vss cparasitic c=5f
-xwb2bb b2bb vss cparasitic c=5f
-xwb2d b2d vss cparasitic c=5f
-xwb2c b2c vss cparasitic c=5f
-xwb2s b2s vss cparasitic c=5f
-
-* Wire loads, bias and supply
-xwbiasa biasa vss cparasitic c=10f
-xwbiasb biasb vss cparasitic c=10f
-xwvcc vcc vss cparasitic c=20f
 .ends core

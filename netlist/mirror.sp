@@ -9,7 +9,6 @@ xqref0 iref iref vss vss npn13G2 Nx=1  $ 25 uA a unit keeps IREF 0.25 V below VC
 xqref1 iref iref vss vss npn13G2 Nx=1
 xqref2 iref iref vss vss npn13G2 Nx=1
 xqref3 iref iref vss vss npn13G2 Nx=1
-xwiref iref vss cparasitic c=10f
 
 * Branch A mirror
 * Each PMOS unit has four fingers of 320 um, because every finger becomes its
@@ -33,7 +32,6 @@ xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2
 xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
 xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
 xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xwgatea gatea vss cparasitic c=20f
 
 * Branch A replica, two units at 0.7 mA each
 xqrepa0 biasa basea returna vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
@@ -47,7 +45,6 @@ xrrepa5 repa5 repa6 vss rppd w=1u l=1.485u
 xrrepa6 repa6 repa7 vss rppd w=1u l=1.485u
 xrrepa7 repa7 repa8 vss rppd w=1u l=1.485u
 xrrepa8 repa8 basea vss rppd w=1u l=1.485u
-xwbiasa biasa vss cparasitic c=20f
 
 * Branch A enable
 xminvna offa ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -56,7 +53,6 @@ xmbufna pulla offa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmbufpa pulla offa vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the pull-up gate rail to rail at any enable level
 xmpulla gatea pulla vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of the mirror units with 13 mV drop at slow_cold, 10x stronger than needed
 xmclampa biasa offa vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ discharges the stage base-bias nodes
-xwena ena vss cparasitic c=5f
 
 * Branch B mirror
 xqmirb0 gateb iref vss vss npn13G2 Nx=1  $ four units like the reference copy IREF into the PMOS diode
@@ -78,7 +74,6 @@ xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2
 xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
 xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
 xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xwgateb gateb vss cparasitic c=20f
 
 * Branch B replica, two units at 0.7 mA each
 xqrepb0 biasb baseb returnb vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
@@ -92,7 +87,6 @@ xrrepb5 repb5 repb6 vss rppd w=1u l=1.485u
 xrrepb6 repb6 repb7 vss rppd w=1u l=1.485u
 xrrepb7 repb7 repb8 vss rppd w=1u l=1.485u
 xrrepb8 repb8 baseb vss rppd w=1u l=1.485u
-xwbiasb biasb vss cparasitic c=20f
 
 * Branch B enable
 xminvnb offb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -101,6 +95,4 @@ xmbufnb pullb offb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmbufpb pullb offb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the pull-up gate rail to rail at any enable level
 xmpullb gateb pullb vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of the mirror units with 13 mV drop at slow_cold, 10x stronger than needed
 xmclampb biasb offb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ discharges the stage base-bias nodes
-xwenb enb vss cparasitic c=5f
-
 .ends mirror
