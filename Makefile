@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ slow_hot slow_cold fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias power
+.PHONY: install benches test check review hybrid stage bias power crossings ground out-of-band mismatch
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -32,3 +32,28 @@ review: hybrid stage bias power
 
 hybrid stage bias power:
 	@sh tools/record.sh doc/runs/$@.txt $(foreach corner,$(REVIEW_CORNERS),"signoff sim $(CONFIG) $@ --corner $(corner)")
+
+# Crossings of the corners, each block's shortest bench, recorded in doc/runs/
+crossings:
+	@sh tools/record.sh doc/runs/crossings.txt \
+	  "signoff sim review/crossings.toml hybrid branch bias sp power --samples 0 -j 2 --out build/signoff/crossings"
+
+# Ground inductance, common (sp, branch) and under the core alone (core_ground)
+GROUND_SWEEP := 0,2p,5p,10p,15p,20p
+GROUND_STEPS := 0,1p,2p,2.5p,3p,3.5p,4p,5p,6p,6.5p,7p,7.5p,8p,10p,12.5p,15p,17.5p,20p
+
+ground:
+	@sh tools/record.sh doc/runs/ground.txt \
+	  "signoff sim $(CONFIG) sp branch core_ground --corner typ,fast_cold --at lground=$(GROUND_SWEEP) --samples 0 -j 2 --out build/signoff/ground" \
+	  "signoff sim $(CONFIG) sp branch core_ground --corner typ,slow_hot,slow_cold,fast_cold --at lground=$(GROUND_STEPS) --samples 0 -j 2 --out build/signoff/ground.steps"
+
+# Stability to 150 GHz, with the benches' ground and with none
+out-of-band:
+	@sh tools/record.sh doc/runs/out_of_band.txt \
+	  "signoff sim $(CONFIG) sp_wide branch_wide --corner typ,fast_cold --samples 0 -j 2 --out build/signoff/out_of_band" \
+	  "signoff sim $(CONFIG) sp_wide branch_wide --corner typ,fast_cold --at lground=0 --samples 0 -j 2 --out build/signoff/out_of_band.no_ground"
+
+# Gain in 30 mismatch samples at slow_hot
+mismatch:
+	@sh tools/record.sh doc/runs/mismatch_slow_hot.txt \
+	  "signoff sim review/mismatch.toml sp -j 2 --out build/signoff/mismatch"

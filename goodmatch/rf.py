@@ -356,16 +356,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m goodmatch.rf", description="Print RF figures from a bench's output.")
     parser.add_argument("bench", choices=["sp", "branch", "noise", "p1db"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder the deck wrote into")
+    parser.add_argument(
+        "--stability-ghz", nargs=2, type=float, metavar=("LOW", "HIGH"),
+        default=[STABILITY_HZ[0] / 1e9, STABILITY_HZ[1] / 1e9],
+        help="span for the least K and B1 (default 0.1 to 60)",
+    )
     arguments = parser.parse_args(argv)
     folder = Path(arguments.dir)
+    low, high = arguments.stability_ghz
+    if not 0 <= low < high:
+        parser.error(f"--stability-ghz needs 0 <= LOW < HIGH, not {low:g} {high:g}")
+    span = (low * 1e9, high * 1e9)
 
     try:
         if arguments.bench == "sp":
             _print(band_figures(read_touchstone(folder / "band.s2p")))
-            _print(stability_figures(network_from_raw(folder / "wide.raw")))
+            _print(stability_figures(network_from_raw(folder / "wide.raw"), span))
         elif arguments.bench == "branch":
             _print({"branch_" + name: value for name, value in band_figures(read_touchstone(folder / "band.s2p")).items()})
-            _print(stability_figures(network_from_raw(folder / "wide.raw")))
+            _print(stability_figures(network_from_raw(folder / "wide.raw"), span))
         elif arguments.bench == "noise":
             _print(noise_figures(folder / "noise.raw"))
         else:

@@ -1,6 +1,7 @@
 """RF figures from simulator output"""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -185,3 +186,50 @@ def test_missing_vector_fails():
 def test_command_line_fails_on_missing_output(tmp_path, capsys):
     assert rf.main(["sp", "--dir", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# Widened stability span
+
+# Last point of twoport_wide.raw, at 150 GHz: S11 = 0.5, S21 = 2, S12 = 0.3,
+# S22 = 0.9, Delta = -0.15
+WIDE_K = (1 - 0.25 - 0.81 + 0.0225) / 1.2
+WIDE_B1 = 1 + 0.25 - 0.81 - 0.0225
+
+
+def run_on_wide_case(folder, capsys, *options):
+    shutil.copy(CASES / "band.s2p", folder / "band.s2p")
+    shutil.copy(CASES / "twoport_wide.raw", folder / "wide.raw")
+    status = rf.main(["sp", "--dir", str(folder), *options])
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}, output.err
+
+
+def test_widened_span_finds_the_worst_point_above_60_ghz(tmp_path, capsys):
+    status, printed, _ = run_on_wide_case(tmp_path, capsys, "--stability-ghz", "0.1", "150")
+    assert status == 0
+    assert printed["k_min"] == pytest.approx(WIDE_K, rel=1e-5)
+    assert printed["k_min_ghz"] == pytest.approx(150.0)
+    assert printed["b1_min"] == pytest.approx(WIDE_B1, rel=1e-5)
+    assert printed["b1_min_ghz"] == pytest.approx(150.0)
+
+
+def test_default_span_stops_at_60_ghz(tmp_path, capsys):
+    status, printed, _ = run_on_wide_case(tmp_path, capsys)
+    assert status == 0
+    assert printed["k_min"] == pytest.approx(KNOWN_K, rel=1e-5)
+    assert printed["b1_min"] == pytest.approx(KNOWN_B1, rel=1e-5)
+    assert printed["b1_min_ghz"] == pytest.approx(0.1)
+
+
+def test_span_beyond_the_sweep_fails(tmp_path, capsys):
+    status, _, error = run_on_wide_case(tmp_path, capsys, "--stability-ghz", "0.1", "200")
+    assert status == 1
+    assert "does not reach" in error
+
+
+@pytest.mark.parametrize("span", [["150", "0.1"], ["60", "60"], ["-1", "60"], ["nan", "60"], ["0.1"]])
+def test_garbled_span_fails(tmp_path, capsys, span):
+    with pytest.raises(SystemExit) as stop:
+        run_on_wide_case(tmp_path, capsys, "--stability-ghz", *span)
+    assert stop.value.code == 2

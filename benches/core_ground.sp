@@ -1,0 +1,27 @@
+* ba24 S-parameters, core ground apart from the hybrids and ports
+.include netlist/inductor.sp
+.include netlist/tanks.sp
+.include benches/supply.inc
+
+* Hybrids on the port ground, wired as in the top level
+xsplit rfin ain bin 0 hybrid
+xcombine rfout bout aout 0 hybrid
+
+* Core on vss, so the drawn-ground element (lground) lies under the core alone
+.include benches/core.inc
+
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+* Sweep the band in 25 MHz steps, 24.125 GHz included
+sp lin 11 24.0g 24.25g
+wrs2p band.s2p
+
+* Sweep the stability span in 100 MHz steps and write it at full precision
+sp lin 600 0.1g 60g
+set filetype=ascii
+write wide.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

@@ -1,0 +1,22 @@
+* ba24 S-parameters to 150 GHz, whole amplifier
+.include netlist/inductor.sp
+.include netlist/tanks.sp
+.include netlist/ba24.sp
+.include benches/supply.inc
+
+xdut rfin rfout iref ena enb vcc vss ba24
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+* Sweep the band in 25 MHz steps, 24.125 GHz included
+sp lin 11 24.0g 24.25g
+wrs2p band.s2p
+
+* Sweep 0.1 to 150 GHz in 100 MHz steps and write it at full precision
+sp lin 1500 0.1g 150g
+set filetype=ascii
+write wide.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

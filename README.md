@@ -63,7 +63,7 @@ Run the tests and the sign-off of every configuration in `signoff/`:
 make check
 ```
 
-`make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
+`make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Ports
 
@@ -87,4 +87,5 @@ The bias settles about 1 us after power-up or an enable edge, because the mirror
 | `goodmatch/` | Python package: `sizing` (hybrid and stage sizing) and `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `review/` | review configurations run only from make targets: the crossings and the slow_hot mismatch run |
 | `doc/` | design review, design notes and recorded review runs |
