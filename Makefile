@@ -40,7 +40,7 @@ crossings:
 
 # Ground inductance, common (sp, branch) and under the core alone (core_ground)
 GROUND_SWEEP := 0,2p,5p,10p,15p,20p
-GROUND_STEPS := 0,1p,2p,2.5p,3p,3.5p,4p,5p,6p,6.5p,7p,7.5p,8p,10p,12.5p,15p,17.5p,20p
+GROUND_STEPS := 0,1p,2p,2.5p,3p,3.5p,4p,4.5p,5p,5.5p,6p,6.5p,7p,7.5p,8p,10p,12.5p,15p,17.5p,20p
 
 ground:
 	@sh tools/record.sh doc/runs/ground.txt \
