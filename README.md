@@ -83,7 +83,7 @@ The bias settles about 1 us after power-up or an enable edge, because the mirror
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch) and the top level `ba24` |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, and the review benches `hybrid`, `stage`, `bias`, `core_ground` (the core alone behind the ground inductance), `sp_wide` and `branch_wide` (stability to 150 GHz). `supply.inc` (supply lead, IREF and enables) and `core.inc` (the core with both branches' inductors) are shared by the decks |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, and the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz). `supply.inc` (supply lead, IREF and enables) and `core.inc` (the core with both branches' inductors) are shared by the decks |
 | `goodmatch/` | Python package: `sizing` (hybrid and stage sizing) and `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
