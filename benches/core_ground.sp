@@ -5,7 +5,7 @@
 
 * Hybrids on the port ground, wired and sized as in the top level
 * The sizes are copied from netlist/ba24.sp and must follow it. At lground=0
-* this bench and sp agree within a few hundredths of a dB, which checks the copy.
+* this bench and sp agree within 0.1 dB, which checks the copy.
 xsplit rfin ain bin 0 hybrid lr12=0.2483n lr43=0.2483n lp14=0.3875n lp23=0.3875n
 + w1=13.882u w2=14.295u w3=12.931u w4=13.745u
 xcombine rfout bout aout 0 hybrid lr12=0.2843n lr43=0.2794n lp14=0.3948n lp23=0.5640n
