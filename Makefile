@@ -27,11 +27,11 @@ layout:
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
-# Unit tests, then sign-off of every configuration
+# Unit tests, the core's layout, then sign-off of every configuration
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "Running signoff run $$config"; \
 	  signoff run $$config || exit 1; \
