@@ -138,10 +138,11 @@ rppd_cells = {}
 mos_cells = {}
 
 
-def npn(cell, x, y, emitter="m3", flipped=False):
+def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
     """Place one unit npn13G2 with its substrate ring contacted on both sides.
 
     The emitter's own via stack ends on the Metal3 plane, or on a top metal strap.
+    The ring contacts rise to the ring metal, the Metal3 plane where that is VSS.
     A flipped unit is mirrored about its centre line, base towards +y.
     """
     place(cell, npn_cell, x, y, 0, flipped)
@@ -149,7 +150,7 @@ def npn(cell, x, y, emitter="m3", flipped=False):
     for side in (-1, 1):
         contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
         stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
-              "m1", "m3")
+              "m1", ring)
     if emitter == "m3":
         e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
         stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
@@ -280,6 +281,8 @@ STRAP_W = 3.0
 RES_X = 6.5
 CAP_X = 16.0
 ROW_GAP = 4.0
+BOTTOM_STRAP = 6.0
+STRIP_BOTTOM = 7.5
 
 
 def pad(cell, pins, name, y, low):
@@ -288,7 +291,7 @@ def pad(cell, pins, name, y, low):
     pins[name] = (PAD / 2, y)
 
 
-def vss_ring(cell, mim, side):
+def plate_ring(cell, mim, side):
     """Return a decoupling cap's bottom plate to the plane along its lower and upper edges."""
     x1, y1, x2, y2 = mim
     for ya, yb in ((y1 - 2.2, y1 - 0.4), (y2 + 0.4, y2 + 2.2)):
@@ -298,24 +301,40 @@ def vss_ring(cell, mim, side):
 
 NPN_FIRST = 10.0
 ROW_OFFSET = 4.15
+RING_RAIL = (5.5, 7.0)
+SPINE_GAP = 6.0
 
 
-def npn_row(cell, units, y):
-    """Unit npn13G2 cells in two rows about a shared base bus at y; return the rows' right end."""
+def npn_row(cell, units, y, spine_x):
+    """Unit npn13G2 cells in two rows about a shared base bus at y; return the rows' right end.
+
+    The emitters stack onto the stage's own Metal3 strip. The substrate ring contacts
+    stop on Metal2 and reach the VSS spine at spine_x over a rail above the upper row,
+    because the substrate is one node and a tap on the strip would short it to VSS.
+    """
     upper = -(-units // 2)
+    lower = units // 2
     for k in range(units):
         row = k % 2
         x = NPN_FIRST + (k // 2) * NPN_PITCH
         if row == 0:
             yu = y + ROW_OFFSET
-            npn(cell, x, yu)
+            npn(cell, x, yu, ring="m2")
             box(cell, "m1", x - 0.975, y + 0.5, x + 0.975, yu - 1.02)
             box(cell, "m1", x - 0.925, yu + 1.25, x + 0.925, yu + 4.1)
         else:
             yl = y - ROW_OFFSET
-            npn(cell, x, yl, flipped=True)
+            npn(cell, x, yl, flipped=True, ring="m2")
             box(cell, "m1", x - 0.975, yl + 1.02, x + 0.975, y - 0.5)
             box(cell, "m1", x - 0.925, yl - 4.1, x + 0.925, yl - 1.25)
+
+    # substrate ties: lower ring columns up to the upper ones, then the rail to the spine
+    for k in range(lower + 1):
+        x = NPN_FIRST - NPN_PITCH / 2 + k * NPN_PITCH
+        box(cell, "m2", x - 0.2, y - ROW_OFFSET - 3.05, x + 0.2, y + ROW_OFFSET + 3.05)
+    box(cell, "m2", NPN_FIRST - NPN_PITCH / 2 - 0.2, y + RING_RAIL[0], spine_x + 3.0,
+        y + RING_RAIL[1])
+    stack(cell, spine_x + 0.5, y + RING_RAIL[0], spine_x + 3.0, y + RING_RAIL[1], "m2", "m3")
     return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
 
 
@@ -328,7 +347,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
         if row == "cbb":
             side = sizes["cbb"]
             mim = cmim(cell, side, CAP_X, y)
-            vss_ring(cell, mim, side)
+            plate_ring(cell, mim, side)
             middle = y + side / 2
             w, l = sizes["rbd"]
             left, right = resistor(cell, w, l, RES_X + 0.5, middle)
@@ -364,7 +383,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             y += side + 0.6 + 10.25
         elif row == "npn":
             # two rows of units about a shared base bus
-            row_right = npn_row(cell, units, y)
+            row_right = npn_row(cell, units, y, link_x + SPINE_GAP)
             lower_right = NPN_FIRST + (units // 2 - 1) * NPN_PITCH + 3.15
             top_bus = y + ROW_OFFSET + 4.1
             bottom_bus = y - ROW_OFFSET - 4.1
@@ -381,8 +400,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             pad(cell, pins, name + "c", y + 12.0, "m1")
             for vy in (y + 5.875, y - 5.875):
                 stack(cell, 0, vy - 1.625, PAD, vy + 1.625, "m3", "tm2")
-            pins["vss" + name] = (PAD / 2, y + 5.875)
-            pins["vss" + name + "l"] = (PAD / 2, y - 5.875)
+            pins[name + "e"] = (PAD / 2, y + 5.875)
+            pins[name + "e/lower"] = (PAD / 2, y - 5.875)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
             # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
@@ -427,7 +446,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
         elif row == "cs":
             side = sizes["cs"]
             mim = cmim(cell, side, CAP_X, y)
-            vss_ring(cell, mim, side)
+            plate_ring(cell, mim, side)
             upper = y + side - 6.0
             w, l = sizes["rsd"]
             left, right = resistor(cell, w, l, RES_X + 0.5, upper)
@@ -463,6 +482,7 @@ def branch():
 
     y = 10.0
     y, one = stage(cell, pins, first, "1", y, ["cbb", "cin", "npn", "cd", "cs"], link_x)
+    split = y - 3.0
     y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
     top = y
 
@@ -490,24 +510,32 @@ def branch():
         box(cell, "m4", x1, y1, bias_x + 1.5, y2)
     box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
 
-    # replica ground strap lands on the plane at the last stage's emitter row
+    # replica ground strap lands on the last stage's strip beside its emitter rows
     lx1, ly1, lx2, ly2 = two["landing"]
     stack(cell, lx1, ly1, lx2, ly2, "m3", "tm2")
     ly0 = (ly1 + ly2) / 2
     box(cell, "tm2", lx1, ly0 - STRAP_LOW, width, ly0 + STRAP_HIGH)
 
+    # Metal3 pieces: each stage's strip, and the VSS spine along the channel
+    spine = link_x + SPINE_GAP
+    pieces = [(0, STRIP_BOTTOM, spine - 1.0, split - 0.4), (0, split + 0.4, spine - 1.0, top),
+              (spine, 4.0, width, top)]
     return cell, pins, width, top, dict(vcc=(vcc_x, vcc_x + 3.0), bias=(bias_x, bias_x + 1.5),
-                                        landing=(lx1, ly0))
+                                        landing=(lx1, ly0), pieces=pieces)
 
 
-def plane(cell, x1, y1, x2, y2):
-    """Metal3 ground plane over a cell's area, less its keep-outs."""
-    region = pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(ly.dbu))
+def plane(cell, pieces):
+    """Metal3 plane pieces over a cell's area, less its keep-outs, slotted on one common grid."""
+    area = pya.Region()
+    for x1, y1, x2, y2 in pieces:
+        area += pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(ly.dbu))
+    x1, y1, x2, y2 = (min(p[0] for p in pieces), min(p[1] for p in pieces),
+                      max(p[2] for p in pieces), max(p[3] for p in pieces))
     for k in keepouts.get(cell.name, []):
-        region -= pya.Region(pya.DBox(*k).to_itype(ly.dbu))
+        area -= pya.Region(pya.DBox(*k).to_itype(ly.dbu))
     # drop slivers the cuts leave between close keep-outs
-    region = region.sized(-500).sized(500)
-    cell.shapes(L["m3"]).insert(slotted(region, x1, y1, x2, y2))
+    area = area.sized(-500).sized(500)
+    cell.shapes(L["m3"]).insert(slotted(area, x1, y1, x2, y2))
 
 
 def slotted(region, x1, y1, x2, y2):
@@ -519,8 +547,10 @@ def slotted(region, x1, y1, x2, y2):
         y = y1 + 2.0
         while y < y2 - 4.0:
             slot = pya.Region(pya.DBox(x, y, x + 1.0, min(y + 20.0, y2 - 2.0)).to_itype(ly.dbu))
-            if (slot - fat.sized(-1000)).is_empty():
-                slots += slot
+            # clip a slot that runs out of the wide part, and keep it if still 4 um long
+            for piece in (slot & fat.sized(-1000)).each():
+                if piece.bbox().height() >= 4000 and piece.bbox().width() == 1000:
+                    slots.insert(piece)
             y += 24.0
         x += 25.0
     return region - slots
@@ -823,7 +853,7 @@ column_x = -HALF_W
 print("Drawing the npn group, replica straps and enable logic")
 side = VCC_DECOUPLING
 cvcc = cmim(centre, side, -side / 2, HEIGHT - RAIL - 2.0 - side)
-vss_ring(centre, cvcc, side)
+plate_ring(centre, cvcc, side)
 for k in range(3):
     x = -side / 2 + 2.0 + k * (side - 4.0) / 3
     box(centre, "tm1", x, cvcc[3] - 1.0, x + (side - 4.0) / 3 - 2.0, HEIGHT)
@@ -893,8 +923,8 @@ box(half, "m4", column_x + branch_buses["bias"][0], STRAP_BOTTOM, straps_a["bias
     STRAP_BOTTOM + 1.5)
 stack(half, straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT, "m3", "tm2")
 
-# ground: branch plane, centre plane, bottom strap
-plane(branch_cell, 0, 4.0, COLUMN_W, COLUMN_TOP)
+# ground: stage strips and spines, centre plane, bottom strap
+plane(branch_cell, branch_buses["pieces"])
 centre_plane = pya.Region(pya.DBox(-CENTRE_HALF + 0.7, 2.0, CENTRE_HALF - 0.7,
                                    cvcc[1] - 0.4).to_itype(ly.dbu))
 mirror = pya.DTrans(2, True, pya.DVector(0, 0))
@@ -906,7 +936,7 @@ for k in keepouts.get("centre", []) + keepouts.get("mirror_half", []):
 centre_plane = centre_plane.sized(-500).sized(500)
 top.shapes(L["m3"]).insert(slotted(centre_plane, -CENTRE_HALF + 0.7, 2.0, CENTRE_HALF - 0.7,
                                    cvcc[1] - 0.4))
-box(top, "m3", -HALF_W, 2.0, HALF_W, 8.0)
+box(top, "m3", -HALF_W, 2.0, HALF_W, BOTTOM_STRAP)
 
 # supply rail
 box(top, "tm2", -HALF_W, HEIGHT - RAIL, HALF_W, HEIGHT)
@@ -924,7 +954,7 @@ place(top, centre, 0, 0)
 # pins
 for side_name, flip in (("a", 1), ("b", -1)):
     for name, (x, y) in branch_pins.items():
-        net = "vss" if name.startswith("vss") else side_name + name
+        net = side_name + name.split("/")[0]
         label(top, "tm2", net, flip * (column_x + x), y)
 for net, x in (("ena", ena_x), ("enb", -ena_x), ("iref", 0.0)):
     stack(top, x - 2.25, 9.0, x + 2.25, 13.5, "m4" if net == "iref" else "m5", "tm2")
