@@ -19,7 +19,6 @@ rport2 rfout 0 50
 
 .control
 save v(vdd) i(vsupply) v(iref) v(xdut.a1c) v(xdut.a2c) v(xdut.b1c) v(xdut.b2c)
-save @n.xdut.xcore.xmirror.xmouta0.nsg13_lv_pmos[vsat] @n.xdut.xcore.xmirror.xmoutb0.nsg13_lv_pmos[vsat]
 save @l.xdut.xtanka.xce1.lcore[i] @l.xdut.xtanka.xce2.lcore[i] @l.xdut.xtankb.xce1.lcore[i] @l.xdut.xtankb.xce2.lcore[i]
 
 * Run 3 us, because the mirror gate charges its PMOS array from 100 uA and the
@@ -46,13 +45,10 @@ meas tran vc_a2_v avg v(xdut.a2c) from=2.8u to=3u
 meas tran vc_b1_v avg v(xdut.b1c) from=2.8u to=3u
 meas tran vc_b2_v avg v(xdut.b2c) from=2.8u to=3u
 
-* Take the IREF headroom and the mirror PMOS margin above saturation
-* (PSP vsat = vds - vdss)
+* Take the IREF headroom
+* The mirror PMOS margin above saturation is read in the bias bench, because
+* the extracted core numbers its devices anew.
 let headroom = v(vdd) - v(iref)
 meas tran iref_headroom_v avg headroom from=2.8u to=3u
-meas tran margin_a avg @n.xdut.xcore.xmirror.xmouta0.nsg13_lv_pmos[vsat] from=2.8u to=3u
-meas tran margin_b avg @n.xdut.xcore.xmirror.xmoutb0.nsg13_lv_pmos[vsat] from=2.8u to=3u
-let pmos_margin_v = min(margin_a, margin_b)
-echo pmos_margin_v = $&pmos_margin_v
 .endc
 .end

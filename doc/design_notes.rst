@@ -136,3 +136,51 @@ Collector swing at 1.32 V
         - -4.9 dBm
 
    With both branches on, the 1.5 V level now lies 0.8 to 2.5 dB below P1dB, against 3.4 to 5.2 dB in the first cut. ENB low is the worse single-branch case, because the combiner gives up about 3 dB of balance from RFOUT for its isolation, so branch A alone must swing harder for the same output. A search that held the combiner's balance within 1 dB in the model moved it only from 2.7 to 2.5 dB without losing collector balance, so it was not kept.
+
+Layout and extraction
+---------------------
+
+Extracted core too slow to simulate
+   The first drawing of the mirror PMOS used 128 fingers of 10 um for each of the 30 units. The extraction gives every finger as its own device, so the extracted core held 3,852 sg13_lv_pmos, and one sp run at typ took 86 s where the schematic took 2 s (the same deck with the PMOS merged into four devices took 1.3 s). The p1db transient would have taken hours. Each unit is now four fingers of 320 um, with the same width and length, and the extracted core holds 132 PMOS devices. The mirror margin moved from 48.8 to 45.7 mV at slow_cold (power bench on the schematic).
+
+Collector tab under C_M
+   One two-row draft of the stage gave one branch a K of 0.969 at fast_cold on the extracted core. A large Metal5 collector tab and a base wire running under C_M added base-collector capacitance. The collector now drops straight onto C_M from the bus above and the base riser runs beside it, which gave K of 1.045 before the stage straps were split (``signoff run signoff/core.toml``).
+
+Stage ground straps
+   Each stage's emitters reach the Metal3 plane through their own via stacks, and the plane carries the current to two VSS pads of that stage on the core edge. The estimate of that path (see "Drawn ground" below) is about 7 pH for each stage. While all emitters sat on the one VSS net, the benches could carry this only as one element shared by all stages, which makes one branch potentially unstable above 2.5 pH (``make ground``) and which the layout does not have. Each stage's plane strip is therefore its own net (a1e, a2e, b1e, b2e), with its emitters, its base-bias and supply decoupling returns and, for the last stages, the replica emitters. The top level joins each strap to VSS through its own 7 pH (``lreturn`` in ``benches/ground.inc``). The stage units' substrate rings moved from the plane to a VSS spine, because two nets that both tap the substrate are shorted in the extraction. On the schematic the straps cost 0.23 dB of S21 at slow_hot.
+
+Branch unstable in the band after extraction
+   With the schematic's tanks, the extracted core with the stage straps gave one branch a K of 0.938 at 23.1 GHz at fast_cold (``signoff run signoff/core.toml``), and 1.025 with the straps at 0.5 pH. The extraction adds 25 to 80 fF to each resonant node (a1c 80 fF, a2c 68 fF, a2b 42 fF, a1b 29 fF in total), mostly from the MIM plates and their risers over the ground plane, so every resonance fell and the fast_cold gain peak moved onto the band. The off-core tanks were searched on the extracted core for the most K of one branch at fast_cold with the whole S21 at slow_hot held above 19 dB. L_be1, L_ce1, L_be2 and L_ce2 fell by 25 to 27%, to 0.443, 0.772, 0.882 and 0.766 nH, and L_bc1 and L_bc2 stay at 1.2 nH. One branch's K is now 1.185 at fast_cold and the whole S21 at slow_hot 19.3 dB (``signoff sim signoff/ba24.toml sp branch --corner typ,slow_hot,slow_cold,fast_cold --samples 0`` on the extracted core).
+
+Interstage Q above 3 after the retune
+   The smaller interstage tanks resonate more capacitance, so the loaded Q of the interstage node rose to 3.23 at typ and 3.77 at fast_cold (stage bench on the extracted core), above the plan's 3. The de-Q resistor is on the core and was not changed with the layout finished. The flatness that the Q limit protects holds with room, at 0.49 dB or less at every corner.
+
+Power bench probes on the extracted core
+   The power bench read the mirror PMOS margin from a device inside the core. The extracted core numbers its devices anew, so the probe found nothing and voided the run. The margin is read in the bias bench, which simulates the mirror's schematic, and the power bench keeps the supply power, the stage currents in the off-core L_ce and the IREF headroom.
+
+Drawn ground
+------------
+
+The estimate below is a hand calculation from the drawn geometry of ``layout/core.py``. Neither the capacitance-only extraction nor any field solver sees it. The partial self-inductance of a flat bar is L = 0.2 pH/um x l x [ln(2l/(w + t)) + 0.5 + 0.2235 (w + t)/l], and the mutual inductance of two parallel bars at distance d is M = 0.2 pH/um x l x [ln(2l/d) - 1 + d/l], with Metal3 t = 0.49 um.
+
+Each stage's nine units sit in two rows about a shared base bus, five above and four below, at a pitch of 5.8 um. Each row's current uses about half of the 23.1 um plane strip (w = 11.5 um) over l = 33 um, which gives 15.1 pH, or 0.457 pH/um. Weighted by the equal emitter currents along the row, the path is 14.7 um for the five-unit row and 12.8 um for the four-unit row, so 6.7 and 5.9 pH. The two rows run 11.5 um apart with M = 0.22 pH/um, about 3.0 pH over the weighted length, so both rows in parallel give (6.3 + 3.0)/2 = 4.7 pH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the path
+     - Estimate
+   * - Plane strip, both rows with their mutual term
+     - 4.7 pH
+   * - Entry into the two pads between the riser holes
+     - 0.3 pH
+   * - Two pad stacks, Metal3 to TopMetal2, 7.7 um tall, 4.5 x 3.25 um, in parallel with their mutual term
+     - 1.7 pH
+   * - Emitter via stacks, twelve Via2 cuts a unit, nine units in parallel
+     - below 0.05 pH
+   * - Emitters to the stage's own pads
+     - about 7 pH
+
+No part of this path is shared between stages on the core. Whatever joins the pads to the port ground comes on top and is the benches' common ``lground`` (2 pH). A single-row stage gave about 13 pH, which is why each stage is drawn in two rows.
+
+The replica emitters of a branch return over their own 18 um TopMetal2 strap to the end of the last stage's emitter rows, so their reference is that stage's strap. The DC drops (Metal3 88 mohm/sq, TopMetal2 11 mohm/sq) put the replica emitters about 0.56 mV above the stage emitters' mean, so the stage runs about 2% above the 9 to 2 ratio of the replica current at 27 C (2.8% at -40 C). Returned through the centre plane instead, the offset would be about 4.6 mV, or 18%.

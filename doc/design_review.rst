@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later. Each finding below names the case that failed, its severity, the fix and the run that covers it. Every result comes from the schematic, from ``signoff run signoff/ba24.toml`` (the locked rows) or from ``make review``, which records its commands and output in ``doc/runs/``.
+The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise.
 
 Findings
 --------
