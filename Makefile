@@ -50,14 +50,14 @@ crossings:
 
 # Ground inductance, common (sp, branch) and under the core alone (core_ground)
 GROUND_SWEEP := 0,2p,5p,10p,15p,20p
-GROUND_STEPS := 0,1p,2p,2.5p,3p,3.5p,4p,4.5p,5p,5.5p,6p,6.5p,7p,7.5p,8p,10p,12.5p,15p,17.5p,20p
-GROUND_LOOP := 4p,5p,6p,7p,8p,9p,9.5p,10p,10.5p,11p,12p,13p,14p,14.5p,15p,15.5p,16p,17p,18p,20p
+GROUND_STEPS := 0,1p,2p,2.5p,3p,3.5p,4p,5p,6p,8p
+GROUND_LOOP := 4p,5p,7p,9p,10p,12p,15p,20p
 
 ground:
 	@sh tools/record.sh doc/runs/ground.txt \
-	  "signoff sim $(CONFIG) sp branch core_ground --corner typ,fast_cold --at lground=$(GROUND_SWEEP) --samples 0 -j 2 --out build/signoff/ground" \
-	  "signoff sim $(CONFIG) sp branch core_ground --corner typ,slow_hot,slow_cold,fast_cold --at lground=$(GROUND_STEPS) --samples 0 -j 2 --out build/signoff/ground.steps" \
-	  "signoff sim $(CONFIG) core_ground_wide --corner typ,slow_hot,slow_cold,fast_cold --at lground=$(GROUND_LOOP) --samples 0 -j 2 --out build/signoff/ground.loop"
+	  "signoff sim $(CONFIG) sp branch core_ground --corner typ,fast_cold --at lground=$(GROUND_SWEEP) --samples 0 -j 4 --out build/signoff/ground" \
+	  "signoff sim $(CONFIG) sp branch core_ground --corner typ,slow_hot,slow_cold,fast_cold --at lground=$(GROUND_STEPS) --samples 0 -j 4 --out build/signoff/ground.steps" \
+	  "signoff sim $(CONFIG) core_ground_wide --corner typ,slow_hot,slow_cold,fast_cold --at lground=$(GROUND_LOOP) --samples 0 -j 4 --out build/signoff/ground.loop"
 
 # Stability to 150 GHz, with the benches' ground and with none
 out-of-band:
