@@ -2,7 +2,7 @@
 
 CONFIG := signoff/ba24.toml
 MAIN_BENCHES := sp branch noise p1db power
-REVIEW_CORNERS := typ slow_hot slow_cold fast_cold
+REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
 .PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch
@@ -41,7 +41,7 @@ check: test layout
 review: hybrid stage bias power
 
 hybrid stage bias power:
-	@sh tools/record.sh doc/runs/$@.txt $(foreach corner,$(REVIEW_CORNERS),"signoff sim $(CONFIG) $@ --corner $(corner)")
+	@sh tools/record.sh doc/runs/$@.txt "signoff sim $(CONFIG) $@ --corner $(REVIEW_CORNERS) --samples 0 -j 4 --out build/signoff/review.$@"
 
 # Crossings of the corners, each block's shortest bench, recorded in doc/runs/
 crossings:

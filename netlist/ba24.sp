@@ -5,7 +5,8 @@
 * Both hybrids were tuned together on the balance bench at typ, slow_hot and
 * fast_cold, starting from the symmetric retune for the splitter and the
 * isolation fit for the combiner, so that the last collectors stay within
-* 0.5 dB of each other. The core's pins add 10 fF to every branch port.
+* 0.5 dB of each other. They were tuned against 10 fF on every branch port, where
+* the extracted core shows 7 to 17 fF.
 .subckt ba24 rfin rfout iref ena enb vcc vss
 xsplit rfin ain bin vss hybrid lr12=0.2483n lr43=0.2483n lp14=0.3875n lp23=0.3875n
 + w1=13.882u w2=14.295u w3=12.931u w4=13.745u

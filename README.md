@@ -2,6 +2,8 @@
 
 ba24 is a 24.125 GHz balanced gain block for the receiver of an FMCW radar sensor on IHP SG13G2. It follows the LNA and drives a passive mixer. An input lumped 90-degree branch-line hybrid splits the signal into two identical branches of two common-emitter npn13G2 stages, and an output hybrid recombines them. Every stage uses pi-type parallel resonance: L_be, L_bc and L_ce resonate the base, feedback and collector capacitances at 24.125 GHz, and a cap_cmim Miller capacitor C_M across base and collector keeps L_bc within 1.2 nH. Because the branches' reflections cancel at the ports and are burnt in the isolated-port terminations, each branch is tuned for gain and stability, and the ports stay matched to 50 ohm. An HBT current mirror, set by emitter-area ratios from a 100 uA reference, biases each branch, and ENA and ENB switch the branches without a switch in the current path.
 
+The core (both branches' transistors, C_M and DC blocks, decoupling, bias and de-Q resistors and the mirror) is drawn by `layout/core.py`. The inductors and hybrids stay off the core as lumped models, and every figure below simulates the core as extracted from that layout.
+
 ```
                +-----------+  AIN  +-----------------+  AOUT  +------------+
  RFIN  ------->| hybrid    |------>| branch A, 2 CE  |------->| hybrid     |-------> RFOUT
@@ -16,34 +18,51 @@ ba24 is a 24.125 GHz balanced gain block for the receiver of an FMCW radar senso
 
 ## Results
 
-The figures below come from the schematic, with estimated wire loads and the lumped inductor model, in the run `signoff run signoff/ba24.toml` (the `make check` of this revision), each from the bench that its row names. Each is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C). The core is not drawn yet, so no figure comes from an extracted layout.
+The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the drawn-ground estimate and the supply lead, in the run `signoff run signoff/ba24.toml` of this revision (the `make check` that CI runs), each from the bench that its row names. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
 
 | Figure | Specification | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| S21 at 24.125 GHz, typical | 18 dB or more | 24.4 dB | typ | sp | met |
-| S21 at 24.125 GHz | 18 dB or more | 19.2 dB | slow_hot | sp | met |
-| S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.41 dB | slow_hot | sp | met |
-| S11, 24.0 to 24.25 GHz | -10 dB or less | -14.8 dB | slow_hot | sp | met |
-| S22, 24.0 to 24.25 GHz | -10 dB or less | -14.1 dB | slow_hot | sp | met |
-| S11, 30 mismatch samples | -10 dB or less | -15.6 dB | typ | sp | met |
-| S22, 30 mismatch samples | -10 dB or less | -19.4 dB | typ | sp | met |
-| Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 3.93 | fast_cold | sp | met |
-| B1, 0.1 to 60 GHz, whole amplifier | above 0 | 0.049 | slow_hot | sp | met |
-| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.18 | fast_cold | branch | met |
-| B1, 0.1 to 60 GHz, one branch | above 0 | 0.0014 | fast_cold | branch | met |
-| Noise figure at 24.125 GHz | 8 dB or less | 6.67 dB | slow_hot | noise | met |
-| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.6 dBm | typ | p1db | met |
-| Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.39 V | slow_hot | p1db | met |
-| Supply power, typical | 40 mW or less | 32.2 mW | typ | power | met |
+| S21 at 24.125 GHz, typical | 18 dB or more | 24.99 dB | typ | sp | met |
+| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 24.99 dB | typ | sp | met |
+| S21 at 24.125 GHz | 18 dB or more | 19.30 dB | slow_hot | sp | met |
+| S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.49 dB | slow_hot | sp | met |
+| S11, 24.0 to 24.25 GHz | -10 dB or less | -17.4 dB | typ | sp | met |
+| S22, 24.0 to 24.25 GHz | -10 dB or less | -14.5 dB | slow_cold | sp | met |
+| S11, 30 mismatch samples | -10 dB or less | -16.7 dB | typ | sp | met |
+| S22, 30 mismatch samples | -10 dB or less | -15.4 dB | typ | sp | met |
+| Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 1.40 (at 60 GHz) | slow_hot | sp | met |
+| B1, 0.1 to 60 GHz, whole amplifier | above 0 | 0.051 | slow_hot | sp | met |
+| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.185 (at 20.3 GHz) | fast_cold | branch | met |
+| B1, 0.1 to 60 GHz, one branch | above 0 | 0.0017 (at 0.1 GHz) | fast_cold | branch | met |
+| Noise figure at 24.125 GHz | 8 dB or less | 6.06 dB | slow_hot | noise | met |
+| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.14 dBm | typ | p1db | met |
+| Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.306 V | slow_hot | p1db | met |
+| Supply power, typical | 40 mW or less | 33.4 mW | typ | power | met |
 | Model against transistors, S21 | 1 dB or less | | | model | not built |
+| Gain drop with one branch off, on the model, stretch | 7 dB or less | | | model | not built |
 
-The P1dB sweep holds each 1 dB step for 1 ns. A copy of the bench that held each step for 3 ns gave +2.7 dBm at typical (`signoff sim signoff/ba24.toml p1db --corner typ` on that copy), so the shorter step costs about 0.1 dB.
+The project's own rows hold what the design review asked for, at every corner on the same extracted core:
 
-The project's own rows hold the branch enables at every corner: with ENA or ENB low that branch's stage current falls below 2e-9 of its on value, the other branch holds within 0.12%, both recover exactly, and the mirror gate stays within 15 mV of VCC. What is not met or not built yet is listed in `signoff/pending`.
+| Figure | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.47 dB | typ | balance |
+| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.405 V | slow_cold | p1db_ena |
+| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.471 V | fast_cold | p1db_enb |
+| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.148 | sample 12 | branch |
+| Branch current with its enable low, share of its on current | 0.01 or less | 8.0e-9 | slow_hot | enable |
+| Other branch's current while one enable is low, share | 0.97 to 1.03 | 1.001 | slow_cold | enable |
+| Branch current after its enable returns, share | 0.99 to 1.01 | 1.000 | every corner | enable |
+| Mirror gate below VCC with its enable low | 50 mV or less | 14.4 mV | slow_hot | enable |
+
+The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.6 dBm at slow_cold and slow_hot, +2.2 dBm at typ and +2.0 dBm at fast_cold, against an output P1dB of +0.7 to +3.5 dBm at 1.32 V. With ENA low it is -2.4 to -2.7 dBm, and with ENB low -3.9 to -5.1 dBm (`signoff sim signoff/ba24.toml p1db p1db_ena p1db_enb --corner typ,slow_hot,slow_cold,fast_cold --samples 0` on the extracted core).
+
+The P1dB sweep holds each 1 dB step for 1 ns. On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
+
+The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.185 mm2 (78%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap cut short of the plane) is caught by LVS. The crossings of the corners, the ground sweep, K and B1 to 150 GHz and 30 mismatch samples at slow_hot are recorded in `doc/runs/` and summed up in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python 3.11 with numpy, scikit-rf and pytest, GNU make, and the sign-off command `signoff`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), Python 3.11 with numpy, scikit-rf and pytest, GNU make, and the sign-off command `signoff`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Install the Python package once:
 
@@ -57,13 +76,13 @@ Run the main benches (sp, branch, noise, p1db and power) at the typical corner a
 make benches
 ```
 
-Run the tests and the sign-off of every configuration in `signoff/`:
+Run the tests, draw the core (`make layout` writes `build/core.gds`) and sign off every configuration in `signoff/` (`ba24.toml` for the whole amplifier, `core.toml` for the drawn core with its DRC, LVS and extraction):
 
 ```
 make check
 ```
 
-`make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
+`make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Ports
 
@@ -83,9 +102,10 @@ The bias settles about 1 us after power-up or an enable edge, because the mirror
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch) and the top level `ba24` |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, and the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz). `supply.inc` (supply lead, IREF and enables) and `core.inc` (the core with both branches' inductors) are shared by the decks |
+| `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_ena` and `p1db_enb` (one enable held low), and the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz). `supply.inc` (supply lead, IREF and enables), `ground.inc` (the drawn-ground estimate and the common ground) and `core.inc` (the core with both branches' inductors and ground straps) are shared by the decks |
 | `goodmatch/` | Python package: `sizing` (hybrid and stage sizing) and `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output) |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings and the slow_hot mismatch run |
-| `doc/` | design review, design notes and recorded review runs |
+| `doc/` | design review, design notes, recorded review runs and the layout picture |
