@@ -150,10 +150,35 @@ Stage ground straps
    Each stage's emitters reach the Metal3 plane through their own via stacks, and the plane carries the current to two VSS pads of that stage on the core edge. The estimate of that path (see "Drawn ground" below) is about 7 pH for each stage. While all emitters sat on the one VSS net, the benches could carry this only as one element shared by all stages, which makes one branch potentially unstable above 2.5 pH (``make ground``) and which the layout does not have. Each stage's plane strip is therefore its own net (a1e, a2e, b1e, b2e), with its emitters, its base-bias and supply decoupling returns and, for the last stages, the replica emitters. The top level joins each strap to VSS through its own 7 pH (``lreturn`` in ``benches/ground.inc``). The stage units' substrate rings moved from the plane to a VSS spine, because two nets that both tap the substrate are shorted in the extraction. On the schematic the straps cost 0.23 dB of S21 at slow_hot.
 
 Branch unstable in the band after extraction
-   With the schematic's tanks, the extracted core with the stage straps gave one branch a K of 0.938 at 23.1 GHz at fast_cold (``signoff run signoff/core.toml``), and 1.025 with the straps at 0.5 pH. The extraction adds 25 to 80 fF to each resonant node (a1c 80 fF, a2c 68 fF, a2b 42 fF, a1b 29 fF in total), mostly from the MIM plates and their risers over the ground plane, so every resonance fell and the fast_cold gain peak moved onto the band. The off-core tanks were searched on the extracted core for the most K of one branch at fast_cold with the whole S21 at slow_hot held above 19 dB. L_be1, L_ce1, L_be2 and L_ce2 fell by 25 to 27%, to 0.443, 0.772, 0.882 and 0.766 nH, and L_bc1 and L_bc2 stay at 1.2 nH. One branch's K is now 1.185 at fast_cold and the whole S21 at slow_hot 19.3 dB (``signoff sim signoff/ba24.toml sp branch --corner typ,slow_hot,slow_cold,fast_cold --samples 0`` on the extracted core).
+   With the schematic's tanks, the extracted core with the stage straps gave one branch a K of 0.938 at 23.1 GHz at fast_cold (``signoff run signoff/core.toml``), and 1.025 with the straps at 0.5 pH. The extraction adds 25 to 80 fF to each resonant node (a1c 80 fF, a2c 68 fF, a2b 42 fF, a1b 29 fF in total), mostly from the MIM plates and their risers over the ground plane, so every resonance fell and the fast_cold gain peak moved onto the band. The off-core tanks were searched on the extracted core in two rounds, each a coordinate search of 5 to 6% steps over the six inductors, run as ngspice decks taken from the sign-off run folders with only the tank values changed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Round
+        - Objective
+        - Whole S21, slow_hot
+        - One branch's K, fast_cold, common ground 0 / 2 / 4 pH
+      * - Schematic tanks
+        -
+        - 18.72 dB
+        - 0.993 / 0.938 / not run
+      * - 1
+        - Most branch K at fast_cold with 2 pH, S21 at slow_hot held at 19 dB
+        - 19.30 dB
+        - 0.993 / 1.185 / 0.639
+      * - 2
+        - Most of the least branch K at fast_cold and typ with 0, 2 and 4 pH, same S21 bound
+        - 19.80 dB
+        - 1.152 / 1.349 / 1.160
+
+   The first round met every row with the benches' 2 pH but left one branch potentially unstable with no common ground at all and with 4 pH, so its K held only in a window about the bench's own value (``make ground`` on that revision). The second round was kept. Against the schematic's tanks, L_be1, L_ce1, L_be2 and L_ce2 fell by 31 to 43%, to 0.415, 0.641, 0.689 and 0.598 nH, L_bc2 to 1.128 nH, and L_bc1 stays at 1.2 nH.
 
 Interstage Q above 3 after the retune
-   The smaller interstage tanks resonate more capacitance, so the loaded Q of the interstage node rose to 3.23 at typ and 3.77 at fast_cold (stage bench on the extracted core), above the plan's 3. The de-Q resistor is on the core and was not changed with the layout finished. The flatness that the Q limit protects holds with room, at 0.49 dB or less at every corner.
+   The smaller interstage tanks resonate more capacitance, so the loaded Q of the interstage node rose to 3.08 at typ, 3.06 at slow_cold and 3.57 at fast_cold (``make review``, stage bench on the extracted core), above the plan's 3. The de-Q resistor is on the core and was not changed once the layout was finished. The flatness that the Q limit protects holds with room, at 0.40 dB or less at every corner (row ``s21_flat``).
+
+One branch potentially unstable near 143 GHz
+   K and B1 of one branch from 0.1 to 150 GHz on the extracted core (``make out-of-band``) fall to a K of 0.39 at 142.8 GHz at fast_cold and 0.63 at 143 GHz at typ, where the branch's S21 is -15.7 dB and both of its ports reflect almost everything (S11 and S22 about -0.35 dB). The dip comes from the stage straps: in the same deck with the straps at 3.5 pH instead of 7 pH the least K from 0.1 to 150 GHz is 1.475 at 19.4 GHz, and the tank values do not move it. The whole amplifier keeps a K of 1.0055 or more to 150 GHz. The dip lies outside the specification's 0.1 to 60 GHz, and no change was made. Halving each strap's inductance, with VSS pads at both ends of each emitter row, is the fix that the deck points to.
 
 Power bench probes on the extracted core
    The power bench read the mirror PMOS margin from a device inside the core. The extracted core numbers its devices anew, so the probe found nothing and voided the run. The margin is read in the bias bench, which simulates the mirror's schematic, and the power bench keeps the supply power, the stage currents in the off-core L_ce and the IREF headroom.

@@ -71,4 +71,40 @@ Findings
      - The enable bench takes ENA and then ENB low on the whole core at every corner. Its rows fail unless the branch's own stage currents stop, the other branch holds within 3%, both recover within 1%, and the mirror gate stays within 50 mV of VCC.
      - Rows ``ena_off``, ``enb_off``, ``ena_other``, ``enb_other``, ``ena_recover``, ``enb_recover``, ``ena_gate_drop`` and ``enb_gate_drop``. With a 0.5 um pull-up on a copy, the stage currents still stopped because the replica clamp wins, but the mirror gate fell 436 mV below VCC at slow_cold, which ``ena_gate_drop`` fails.
 
+   * - C1
+     - The branches shared the load unequally. At typ branch B's last collector swung 4.9 dB more than branch A's, because the combiner's port-2 to port-3 isolation of -17.7 dB let each branch's wave into the other's load and the last stage is a current source.
+     - major
+     - The combiner is fitted for isolation and match at its branch ports with its amplitude balance from RFOUT left free, and both hybrids were then tuned together for the smallest collector ratio with the whole S11 and S22 at -15 dB or better.
+     - Row ``branch_balance`` at every corner: 0.50 dB at typ, 0.07 to 0.46 dB at the other corners (4.9 dB in the first cut).
+   * - C2
+     - The tuning was centred at typ, so slow_hot lost about 1 dB to detuning and left 1.2 dB of schematic margin, and 30 mismatch samples at slow_hot reached 17.75 dB.
+     - major
+     - Nine unit devices a stage at 0.7 mA each, a 2 pF interstage block, C_M cut to 17.9 fF and tanks tuned at slow_hot gave 22.5 dB at slow_hot on the schematic (three attempts in the design notes). After extraction the off-core tanks were tuned again on the extracted core.
+     - Row ``s21`` at every corner: 19.80 dB (19.2 dB in the first cut on the schematic, 22.5 dB on the schematic before the core was drawn, 18.7 dB on the extracted core before the tanks were tuned again) at slow_hot. ``make mismatch`` (``doc/runs/mismatch_slow_hot.txt``): nominal 19.80 dB, least sample 18.82 dB (sample 17), mean 19.94 dB, every sample above 18 dB.
+   * - C3
+     - Gain and stability depended on a perfect ground, which the capacitance-only extraction cannot see. With 10 pH between the macro's VSS and the port ground, K fell to 0.37 at fast_cold.
+     - major
+     - Each stage's emitters reach a Metal3 plane strip through their own via stacks, and each strip is its own net with its own VSS pads. The replicas return over their own strap to the last stage's strip. The drawn ground is estimated at about 7 pH a stage (design notes, "Drawn ground") and stands in every RF bench as ``lreturn`` in each stage's return, beside the common ``lground`` of 2 pH and the supply lead.
+     - ``make ground`` (``doc/runs/ground.txt``) at every corner: with the 7 pH straps and 2 pH of common ground every locked row holds on the extracted core. The whole amplifier keeps K above 1 from 0.1 to 60 GHz with up to 6 pH of common ground (8 pH gives 0.79 at 20.6 GHz at fast_cold), one branch from 0 to 4 pH (5 pH gives 0.64 at 27.4 GHz at fast_cold), and, at typ and fast_cold, the core's ground apart from the hybrids' up to 15 pH (20 pH gives K below 0 near 40 GHz at typ).
+   * - C4
+     - Nothing was known above 60 GHz, where one branch still had 5 to 13 dB of gain and the whole amplifier's least B1 sat at the edge of the sweep.
+     - minor
+     - None needed in the design.
+     - ``make out-of-band`` (``doc/runs/out_of_band.txt``), 0.1 to 150 GHz at typ and fast_cold: the whole amplifier keeps K of 1.0055 or more, least at 150 GHz, where a passive path through the shared ground takes over. One branch falls to K of 0.39 at 142.8 GHz at fast_cold and 0.63 at typ, set by the 7 pH stage straps; it lies outside the specification's span, is listed in ``signoff/pending`` and is not damped yet (design notes).
+   * - C5
+     - At 1.32 V a collector passed 1.5 V at -0.8 dBm output at typ and -1.6 dBm at fast_cold, well below P1dB.
+     - major
+     - The last-stage feed is 20 ohm, which lowers the last collector's operating point, and the balanced load keeps one branch from compressing first.
+     - The p1db benches print ``vc_limit_dbm``, the output level at which any collector first reaches 1.5 V, at every corner at 1.32 V: +1.8 dBm at typ, +1.3 dBm at slow_hot and slow_cold, +1.6 dBm at fast_cold, against an output P1dB of +0.9 to +3.5 dBm at 1.32 V (first cut: -0.8 dBm at typ and -1.6 dBm at fast_cold).
+   * - C6
+     - With one branch disabled the collector peak at -6 dBm output was 1.504 V at typ and 1.518 V at slow_hot.
+     - major
+     - As for C5, and the combiner's isolation fit.
+     - Rows ``vc_peak_ena_low`` and ``vc_peak_enb_low`` at 1.32 V and every corner: 1.412 V with ENA low (slow_hot) and 1.479 V with ENB low (fast_cold), against 1.504 and 1.518 V in the first cut. ENB low keeps only 21 mV, above the plan's 1.46 V budget, because the combiner gives up about 3 dB of balance from RFOUT for its isolation.
+   * - C7
+     - One branch's K fell to 0.873 at 8.3 GHz at fast_cold in one of 30 mismatch samples, because the reference, mirror and replica were one unit each and the stage current spread by about 20%.
+     - major
+     - The reference, the mirror devices and the replicas are built from four, four and two unit instances in a common-centroid group with dummies, and a 2 pF interstage block damps the region below the band.
+     - Row ``branch_k_mismatch``, 30 samples at fast_cold: least K 1.276 (sample 8) (0.873 in the first cut).
+
 Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V in ``make bias``), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.

@@ -18,25 +18,25 @@ The core (both branches' transistors, C_M and DC blocks, decoupling, bias and de
 
 ## Results
 
-The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the drawn-ground estimate and the supply lead, in the run `signoff run signoff/ba24.toml` of this revision (the `make check` that CI runs), each from the bench that its row names. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
+The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the drawn-ground estimate and the supply lead, in the run `signoff run signoff/ba24.toml` that `.ci/run` (`make check`) made on a fresh clone of this design, each from the bench that its row names. Later commits changed only documents, records and the pending list. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
 
 | Figure | Specification | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| S21 at 24.125 GHz, typical | 18 dB or more | 24.99 dB | typ | sp | met |
-| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 24.99 dB | typ | sp | met |
-| S21 at 24.125 GHz | 18 dB or more | 19.30 dB | slow_hot | sp | met |
-| S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.49 dB | slow_hot | sp | met |
-| S11, 24.0 to 24.25 GHz | -10 dB or less | -17.4 dB | typ | sp | met |
-| S22, 24.0 to 24.25 GHz | -10 dB or less | -14.5 dB | slow_cold | sp | met |
-| S11, 30 mismatch samples | -10 dB or less | -16.7 dB | typ | sp | met |
-| S22, 30 mismatch samples | -10 dB or less | -15.4 dB | typ | sp | met |
+| S21 at 24.125 GHz, typical | 18 dB or more | 25.16 dB | typ | sp | met |
+| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 25.16 dB | typ | sp | met |
+| S21 at 24.125 GHz | 18 dB or more | 19.80 dB | slow_hot | sp | met |
+| S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.40 dB | slow_hot | sp | met |
+| S11, 24.0 to 24.25 GHz | -10 dB or less | -18.6 dB | typ | sp | met |
+| S22, 24.0 to 24.25 GHz | -10 dB or less | -14.8 dB | slow_cold | sp | met |
+| S11, 30 mismatch samples | -10 dB or less | -17.6 dB | typ | sp | met |
+| S22, 30 mismatch samples | -10 dB or less | -14.9 dB | typ | sp | met |
 | Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 1.40 (at 60 GHz) | slow_hot | sp | met |
 | B1, 0.1 to 60 GHz, whole amplifier | above 0 | 0.051 | slow_hot | sp | met |
-| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.185 (at 20.3 GHz) | fast_cold | branch | met |
+| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.349 (at 19.8 GHz) | fast_cold | branch | met |
 | B1, 0.1 to 60 GHz, one branch | above 0 | 0.0017 (at 0.1 GHz) | fast_cold | branch | met |
-| Noise figure at 24.125 GHz | 8 dB or less | 6.06 dB | slow_hot | noise | met |
-| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.14 dBm | typ | p1db | met |
-| Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.306 V | slow_hot | p1db | met |
+| Noise figure at 24.125 GHz | 8 dB or less | 6.17 dB | slow_hot | noise | met |
+| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.21 dBm | typ | p1db | met |
+| Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.313 V | slow_hot | p1db | met |
 | Supply power, typical | 40 mW or less | 33.4 mW | typ | power | met |
 | Model against transistors, S21 | 1 dB or less | | | model | not built |
 | Gain drop with one branch off, on the model, stretch | 7 dB or less | | | model | not built |
@@ -45,16 +45,16 @@ The project's own rows hold what the design review asked for, at every corner on
 
 | Figure | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.47 dB | typ | balance |
-| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.405 V | slow_cold | p1db_ena |
-| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.471 V | fast_cold | p1db_enb |
-| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.148 | sample 12 | branch |
+| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.50 dB | typ | balance |
+| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.412 V | slow_hot | p1db_ena |
+| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.479 V | fast_cold | p1db_enb |
+| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.276 | sample 8 | branch |
 | Branch current with its enable low, share of its on current | 0.01 or less | 8.0e-9 | slow_hot | enable |
 | Other branch's current while one enable is low, share | 0.97 to 1.03 | 1.001 | slow_cold | enable |
 | Branch current after its enable returns, share | 0.99 to 1.01 | 1.000 | every corner | enable |
 | Mirror gate below VCC with its enable low | 50 mV or less | 14.4 mV | slow_hot | enable |
 
-The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.6 dBm at slow_cold and slow_hot, +2.2 dBm at typ and +2.0 dBm at fast_cold, against an output P1dB of +0.7 to +3.5 dBm at 1.32 V. With ENA low it is -2.4 to -2.7 dBm, and with ENB low -3.9 to -5.1 dBm (`signoff sim signoff/ba24.toml p1db p1db_ena p1db_enb --corner typ,slow_hot,slow_cold,fast_cold --samples 0` on the extracted core).
+The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.8 dBm at typ, +1.3 dBm at slow_hot and slow_cold and +1.6 dBm at fast_cold, against an output P1dB of +0.9 to +3.5 dBm at 1.32 V. With ENA low it is -2.8 to -3.0 dBm, and with ENB low -4.5 to -5.4 dBm. These come from the same run.
 
 The P1dB sweep holds each 1 dB step for 1 ns. On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
 
@@ -95,7 +95,17 @@ make check
 | IREF | bias input | 100 uA into the macro, at least 0.2 V below VCC |
 | ENA, ENB | digital inputs | branch enables, active high, 1.2 V CMOS levels |
 
-The bias settles about 1 us after power-up or an enable edge, because the mirror PMOS array is large.
+The bias settles in 1.0 to 1.3 us after power-up or an enable edge, because the mirror PMOS array is large.
+
+Integration limits:
+
+| Item | Limit | Where it comes from |
+|---|---|---|
+| Supply lead | 0.3 nH and 0.2 ohm in every RF bench | the benches' `supply.inc` |
+| Common ground, macro VSS to the port ground | 6 pH or less holds K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The benches use 2 pH | `make ground` on the extracted core |
+| Largest input level | -29 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off (-28.7 dBm with both branches on) | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
+
+The hybrids' shunt capacitors and terminations should return to the same ground as the core's VSS pads. With the core's ground 20 pH apart from the hybrids' and ports' ground, the amplifier is potentially unstable near 40 GHz at typ (`make ground`, bench `core_ground`).
 
 ## Files
 
