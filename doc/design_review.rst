@@ -85,7 +85,7 @@ Findings
      - Gain and stability depended on a perfect ground, which the capacitance-only extraction cannot see. With 10 pH between the macro's VSS and the port ground, K fell to 0.37 at fast_cold.
      - major
      - Each stage's emitters reach a Metal3 plane strip through their own via stacks, and each strip is its own net with its own VSS pads. The replicas return over their own strap to the last stage's strip. The drawn ground is estimated at about 7 pH a stage (design notes, "Drawn ground") and stands in every RF bench as ``lreturn`` in each stage's return, beside the common ``lground`` of 2 pH and the supply lead.
-     - ``make ground`` (``doc/runs/ground.txt``) at every corner: with the 7 pH straps and 2 pH of common ground every locked row holds on the extracted core. The whole amplifier keeps K above 1 from 0.1 to 60 GHz with up to 6 pH of common ground (8 pH gives 0.79 at 20.6 GHz at fast_cold), one branch from 0 to 4 pH (5 pH gives 0.64 at 27.4 GHz at fast_cold), and, at typ and fast_cold, the core's ground apart from the hybrids' up to 15 pH (20 pH gives K below 0 near 40 GHz at typ).
+     - ``make ground`` (``doc/runs/ground.txt``) at every corner: with the 7 pH straps and 2 pH of common ground every locked row holds on the extracted core. The whole amplifier keeps K above 1 from 0.1 to 60 GHz with up to 6 pH of common ground (8 pH gives 0.79 at 20.6 GHz at fast_cold), one branch from 0 to 4 pH (5 pH gives 0.64 at 27.4 GHz at fast_cold), and the core's ground apart from the hybrids' up to 15 pH from 0.1 to 150 GHz at every corner (20 pH gives K below 0 near 38 to 40 GHz at typ and slow_cold).
    * - C4
      - Nothing was known above 60 GHz, where one branch still had 5 to 13 dB of gain and the whole amplifier's least B1 sat at the edge of the sweep.
      - minor

@@ -105,7 +105,7 @@ Integration limits:
 | Common ground, macro VSS to the port ground | 6 pH or less holds K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The benches use 2 pH | `make ground` on the extracted core |
 | Largest input level | -29 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off (-28.7 dBm with both branches on) | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
 
-The hybrids' shunt capacitors and terminations should return to the same ground as the core's VSS pads. With the core's ground 20 pH apart from the hybrids' and ports' ground, the amplifier is potentially unstable near 40 GHz at typ (`make ground`, bench `core_ground`).
+The hybrids' shunt capacitors and terminations should return to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
 
 ## Files
 
