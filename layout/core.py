@@ -338,6 +338,18 @@ def npn_row(cell, units, y, spine_x):
     return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
 
 
+def damped_cap(cell, pins, pin, side, damping, y, level):
+    """Draw a decoupling cap at y with its series damping rppd, pinned at level."""
+    mim = cmim(cell, side, CAP_X, y)
+    plate_ring(cell, mim, side)
+    w, l = damping
+    left, right = resistor(cell, w, l, RES_X + 0.5, level)
+    box(cell, "m1", 0, level - 1.0, left[2], level + 1.0)
+    pad(cell, pins, pin, level, "m1")
+    riser(cell, right[0], level - 1.5, right[0] + 2.5, level + 1.5, "m1", "tm1")
+    box(cell, "tm1", right[0], level - 1.5, CAP_X + 1.0, level + 1.5)
+
+
 def stage(cell, pins, sizes, name, y, order, link_x):
     """Draw one stage's rows from y upwards; return the next free y and attach points."""
     points = {}
@@ -346,15 +358,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
     for row in order:
         if row == "cbb":
             side = sizes["cbb"]
-            mim = cmim(cell, side, CAP_X, y)
-            plate_ring(cell, mim, side)
             middle = y + side / 2
-            w, l = sizes["rbd"]
-            left, right = resistor(cell, w, l, RES_X + 0.5, middle)
-            box(cell, "m1", 0, middle - 1.0, left[2], middle + 1.0)
-            pad(cell, pins, name + "bb", middle, "m1")
-            riser(cell, right[0], middle - 1.5, right[0] + 2.5, middle + 1.5, "m1", "tm1")
-            box(cell, "tm1", right[0], middle - 1.5, CAP_X + 1.0, middle + 1.5)
+            damped_cap(cell, pins, name + "bb", side, sizes["rbd"], y, middle)
             # base feed from the bias bus, joined to the bb pin under the plane
             feed = resistor(cell, BASE_FEED[0], BASE_FEED[1], CAP_X + side + 2.0,
                             y + 3.0, BASE_FEED_SEGMENTS)
@@ -445,15 +450,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             y += side + ROW_GAP
         elif row == "cs":
             side = sizes["cs"]
-            mim = cmim(cell, side, CAP_X, y)
-            plate_ring(cell, mim, side)
             upper = y + side - 6.0
-            w, l = sizes["rsd"]
-            left, right = resistor(cell, w, l, RES_X + 0.5, upper)
-            box(cell, "m1", 0, upper - 1.0, left[2], upper + 1.0)
-            pad(cell, pins, name + "s", upper, "m1")
-            riser(cell, right[0], upper - 1.5, right[0] + 2.5, upper + 1.5, "m1", "tm1")
-            box(cell, "tm1", right[0], upper - 1.5, CAP_X + 1.0, upper + 1.5)
+            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper)
             # supply feed from the VCC bus, under the decoupling cap
             lower = y + 12.0
             w, l = sizes["feed"]
