@@ -8,7 +8,7 @@
 * Branch A
 xa1 ain a1b a1bb a1d a1c a1s a1e biasa vss stage win=14.1u wbd=20u lbd=0.5u  $ 0.3 pF input block and 10 ohm bb damping, for K above 1 from 10 to 14 GHz
 xa2 a1c a2b a2bb a2d a2c a2s a2e biasa vss stage
-xdqa a1c a1s vss rppd w=5.5u l=0.5u  $ de-Q, 35 ohm holds the interstage node at Q 3 or less at slow_cold (measured -3 dB width)
+xdqa a1c a1s vss rppd w=5.5u l=0.5u  $ de-Q, 35 ohm held the interstage Q at 3 on the schematic; 3.06 to 3.57 after the extracted-core retune
 xoa a2c aout cap_cmim w=25.8u l=25.8u  $ output DC block, 1.0 pF
 xfa1 vcc a1s vss rppd w=20u l=0.5u  $ 10 ohm feed isolates the stage from the supply lead
 xfa2 vcc a2s vss rppd w=20u l=1.305u  $ 20 ohm, 0.13 V drop keeps the last collector's peak under 1.5 V at 1.32 V
