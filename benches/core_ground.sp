@@ -3,13 +3,9 @@
 .include netlist/tanks.sp
 .include benches/supply.inc
 
-* Hybrids on the port ground, wired and sized as in the top level
-* The sizes are copied from netlist/ba24.sp and must follow it. At lground=0
-* this bench and sp agree within 0.1 dB, which checks the copy.
-xsplit rfin ain bin 0 hybrid lr12=0.2483n lr43=0.2483n lp14=0.3875n lp23=0.3875n
-+ w1=13.882u w2=14.295u w3=12.931u w4=13.745u
-xcombine rfout bout aout 0 hybrid lr12=0.2843n lr43=0.2794n lp14=0.3948n lp23=0.5640n
-+ w1=13.288u w2=12.373u w3=12.499u w4=14.515u
+* Hybrids on the port ground
+.include netlist/hybrids.sp
+xports rfin rfout ain aout bin bout 0 hybrids
 
 * Core on vss, so the drawn-ground element (lground) lies under the core alone
 .include benches/core.inc
