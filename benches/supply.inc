@@ -10,6 +10,11 @@ rsupply lead vcc 0.2
 * Draw IREF from the supply into the macro
 iiref vdd iref 100u
 
-* Enable both branches through a driver's output resistance
-renable_a vdd ena 1k
-renable_b vdd enb 1k
+* Drive each enable through a driver's output resistance
+* A level of 0 holds that branch off from the operating point onwards, so the
+* bias needs no settling time after it.
+.param ena_level=1 enb_level=1
+vena enadrive 0 {ena_level*vdd}
+venb enbdrive 0 {enb_level*vdd}
+renable_a enadrive ena 1k
+renable_b enbdrive enb 1k

@@ -1,24 +1,14 @@
-* ba24 collector peaks with branch B disabled, stepped-power transient
+* ba24 P1dB and collector peaks with one branch disabled
 .include netlist/inductor.sp
 .include netlist/tanks.sp
 .include netlist/ba24.sp
-
-* Feed VCC through 0.3 nH and 0.2 ohm of package lead
-vsupply vdd 0 {vdd}
-lsupply vdd lead 0.3n
-rsupply lead vcc 0.2
-.include benches/ground.inc
-iiref vdd iref 100u
-
-* Hold ENB low and ENA high through a driver's output resistance
-renable_enb enb 0 1k
-renable_ena vdd ena 1k
+.include benches/supply.inc
 
 xdut rfin rfout iref ena enb vcc vss ba24
 
 * Step the input by 1 dB from -50 to -10 dBm after 3 ns
-* The operating point is taken with the enable already low, so the bias
-* needs no settling time here.
+* Run it with ena_level=0 or enb_level=0. One branch off leaves about 6 dB
+* less gain, so the sweep reaches 5 dB further than that of p1db.
 .param f0=24.125g settle=3n dwell=1n first=-50 increment=1
 .csparam settle=3n dwell=1n
 bdrive drive 0 v = time < settle ? 0 :

@@ -1,45 +1,0 @@
-* ba24 collector peaks with branch A disabled, stepped-power transient
-.include netlist/inductor.sp
-.include netlist/tanks.sp
-.include netlist/ba24.sp
-
-* Feed VCC through 0.3 nH and 0.2 ohm of package lead
-vsupply vdd 0 {vdd}
-lsupply vdd lead 0.3n
-rsupply lead vcc 0.2
-.include benches/ground.inc
-iiref vdd iref 100u
-
-* Hold ENA low and ENB high through a driver's output resistance
-renable_ena ena 0 1k
-renable_enb vdd enb 1k
-
-xdut rfin rfout iref ena enb vcc vss ba24
-
-* Step the input by 1 dB from -50 to -10 dBm after 3 ns
-* The operating point is taken with the enable already low, so the bias
-* needs no settling time here.
-.param f0=24.125g settle=3n dwell=1n first=-50 increment=1
-.csparam settle=3n dwell=1n
-bdrive drive 0 v = time < settle ? 0 :
-+ sqrt(8*50*1e-3*pow(10, (first + increment*floor((time - settle)/dwell))/10))
-+ * sin(2*3.141592653589793*f0*time)
-rsource drive rfin 50
-rload rfout 0 50
-
-* Sample 40 points a period and stop just short of a 42nd step
-.tran 1.03627p 43.995n 0 1.03627p
-
-.control
-run
-linearize
-let stepindex = floor((time - settle)/dwell)
-let out = v(rfout)
-let vc_a1 = v(xdut.a1c)
-let vc_a2 = v(xdut.a2c)
-let vc_b1 = v(xdut.b1c)
-let vc_b2 = v(xdut.b2c)
-set filetype=ascii
-write p1db.raw stepindex drive out vc_a1 vc_a2 vc_b1 vc_b2
-.endc
-.end
