@@ -183,6 +183,12 @@ One branch potentially unstable near 143 GHz
 Power bench probes on the extracted core
    The power bench read the mirror PMOS margin from a device inside the core. The extracted core numbers its devices anew, so the probe found nothing and voided the run. The margin is read in the bias bench, which simulates the mirror's schematic, and the power bench keeps the supply power, the stage currents in the off-core L_ce and the IREF headroom.
 
+Planted faults
+--------------
+
+Collector tanks that a slip hardly moves
+   The circuit fault that the model's block runs must see was first planned as a transposed L_ce2 (0.958 nH for 0.598 nH), which row s21 did not catch: S21 at slow_hot fell only from 19.80 to 19.44 dB on the extracted core (``signoff sim signoff/ba24.toml sp --corner slow_hot`` on a patched copy). A transposed L_ce1 (0.461 nH for 0.641 nH) moved it to 19.77 dB and L_bc1 written as 2.1 nH to 17.75 dB. Both collector nodes are loaded hard, the last one by the 50-ohm port through its DC block and the interstage one by the second stage's input, so their tanks are broad. The input tank is not: L_be1 written as 0.145 nH for 0.415 nH gave 13.79 dB, and that slip is the planted fault (``transposed_input_tank``). Note that the same breadth makes the gain tolerant of the collector inductors' spread.
+
 Drawn ground
 ------------
 
