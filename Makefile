@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch
+.PHONY: install benches model test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -27,11 +27,18 @@ layout:
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
+# Behavioural model, compiled for ngspice
+model: build/model/branch.osdi
+
+build/model/branch.osdi: model/branch.va
+	@mkdir -p build/model
+	openvaf model/branch.va -o $@
+
 # Unit tests, the core's layout, then sign-off of every configuration
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "Running signoff run $$config"; \
 	  signoff run $$config || exit 1; \
