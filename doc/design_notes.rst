@@ -183,6 +183,42 @@ One branch potentially unstable near 143 GHz
 Power bench probes on the extracted core
    The power bench read the mirror PMOS margin from a device inside the core. The extracted core numbers its devices anew, so the probe found nothing and voided the run. The margin is read in the bias bench, which simulates the mirror's schematic, and the power bench keeps the supply power, the stage currents in the off-core L_ce and the IREF headroom.
 
+Behavioural model
+-----------------
+
+Branch ground counted twice
+   The first fit took each branch's Y-parameters from block runs with the benches' 2 pH common ground (``lground``) between the core's VSS and the port ground, as the branch bench has it. The model's top level then put the same 2 pH under the hybrids and both branches again, so the branches saw it twice. The block runs now tie the core's VSS to the port ground (``lground`` of 0), and the common ground enters once, in the model's top level, where it is also shared with the hybrids as on the transistors. Taking the ground out of the model's top level instead made the error worse, because the hybrids' shunt capacitors then lose their return path's inductance.
+
+   Every attempt on row ``model_s21`` is listed below. Attempts 1 and 2 ran ``python3 -m goodmatch.model bench`` by hand on the corner header and extracted cells of ``signoff sim signoff/ba24.toml branch --corner typ``. Attempt 3 is ``signoff sim signoff/ba24.toml model --corner CORNER --samples 0`` on the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+      * - 1
+        - Block runs with the 2 pH common ground, model top level with it too
+        - 0.175 dB
+        - not run
+        - not run
+        - not run
+      * - 2
+        - As 1, with the model's top level on a common ground of 0
+        - 0.61 dB
+        - not run
+        - not run
+        - not run
+      * - 3
+        - Block runs from the core's VSS, model top level with the 2 pH common ground
+        - 0.047 dB
+        - 0.017 dB
+        - 0.025 dB
+        - 0.041 dB
+
 Drawn ground
 ------------
 

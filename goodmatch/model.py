@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from goodmatch.rf import DataError, db20, dbm, read_raw, tone_amplitude
+from goodmatch.rf import DataError, db20, read_raw, tone_amplitude
 from goodmatch.values import F0_HZ, W0, Z0_OHM
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -107,6 +107,9 @@ def fit_transfer(frequency, y21, r_mid=R_MID_OHM, center=F0_HZ):
     The model's forward admittance is -gm / (1 + j r_mid B_mid), so
     -1/y21 = (1 + j r_mid B_mid) / gm.
     """
+    # A resonant interstage node rather than a quadrature term, because it is
+    # the physical two-stage cascade: it gives y21 its phase and slope, and the
+    # tanh limit then acts on the second stage, which compresses first.
     y21 = _finite_array("y21", y21, complex)
     frequency = _finite_array("frequency", frequency)
     if np.any(y21 == 0):
@@ -144,6 +147,11 @@ def fit_branch(frequency, y_on, y_off, r_mid=R_MID_OHM, center=F0_HZ):
         for name, value in fit_tank(frequency, off, center).items():
             parameters[f"{name}_{port}_off"] = value
     parameters.update(fit_transfer(frequency, y_on[:, 1, 0] + feedback, r_mid, center))
+
+    # Refuse a tank with a negative element, because it would ring up in a transient
+    negative = [name for name, value in parameters.items() if name[0] in "cl" and name != "c_fb" and value <= 0]
+    if negative:
+        raise DataError(f"the fit gives tank elements that are not positive: {', '.join(negative)}")
     return parameters
 
 
@@ -337,7 +345,9 @@ def osdi_path():
 
 def write_spiceinit(folder):
     """Write the .spiceinit that every model deck needs into folder."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    if not os.environ.get("PDK_ROOT"):
+        raise DataError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     for name in KIT_OSDI:
         path = kit / f"{name}.osdi"

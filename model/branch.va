@@ -28,7 +28,8 @@ module ba24_branch(in, out, vss);
     (* units = "F" *) parameter real c_out_off = 100f;
     (* units = "H" *) parameter real l_out_off = 0.4n exclude 0;
 
-    // Interstage tank, driven by V(in)/r_mid so that it has a gain of -1 at resonance
+    // Interstage tank of the two-stage cascade, driven by V(in)/r_mid so that
+    // its gain is -1 at resonance and gm alone sets the branch transconductance
     (* units = "Ohm" *) parameter real r_mid = 100 from (0:inf);
     (* units = "F" *) parameter real c_mid = 100f;
     (* units = "H" *) parameter real l_mid = 0.4n exclude 0;

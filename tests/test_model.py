@@ -55,6 +55,14 @@ def test_fit_is_exact_at_the_centre():
     assert np.allclose(refit, y_on[5], rtol=1e-9, atol=0)
 
 
+def test_fit_refuses_a_tank_that_is_not_passive():
+    frequency, y_on, y_off = known_y()
+    omega = 2 * np.pi * frequency
+    y_off[:, 0, 0] = 5e-3 + 1j * omega * 100e-15 - 1 / (1j * omega * 0.4e-9)
+    with pytest.raises(DataError, match="l_in_off"):
+        model.fit_branch(frequency, y_on, y_off)
+
+
 def test_fit_needs_the_centre_point():
     frequency, y_on, y_off = known_y()
     with pytest.raises(DataError, match="24.125"):
@@ -93,9 +101,9 @@ def test_tanh_gain_at_one_volt_drive():
     assert model.tanh_gain(1.0)[0] == pytest.approx(0.8117, abs=5e-4)
 
 
-def test_limit_is_recovered_from_a_drive_sweep():
-    path = CASES / "model_drive.raw"
-    print(f"writing {path.name}")
+def test_limit_is_recovered_from_a_drive_sweep(tmp_path):
+    path = tmp_path / "drive.raw"
+    print("writing a drive sweep with a known limit")
     model_case.write_drive(path)
     source, output = model.drive_sweep(path)
     assert source == pytest.approx(model_case.SOURCE_VOLTS, rel=1e-9)
@@ -175,6 +183,28 @@ write sp.raw y_1_1 y_1_2 y_2_1 y_2_2 y_3_3 y_3_4 y_4_3 y_4_4
                 assert np.allclose(simulated, expected[:, row, column], rtol=1e-6, atol=1e-9), (enable, first, second)
 
 
+def test_compiled_model_in_an_ac_analysis(tmp_path):
+    print("running the compiled model in an ac analysis, output shorted")
+    _run(tmp_path, f"""* compiled branch model, ac
+{_model_card()}
+non p1 p2 0 known
+vin p1 0 dc 0 ac 1
+vout p2 0 dc 0 ac 0
+.ac lin 11 24.0g 24.25g
+.control
+run
+set filetype=ascii
+write ac.raw i(vin) i(vout)
+.endc
+.end
+""")
+    vectors = read_raw(tmp_path / "ac.raw")
+    expected = model.branch_y(PARAMETERS, np.real(vectors["frequency"]))
+    # A source's current flows into its positive node, so it is -Y times the drive
+    assert np.allclose(-vectors["i(vin)"], expected[:, 0, 0], rtol=1e-6)
+    assert np.allclose(-vectors["i(vout)"], expected[:, 1, 0], rtol=1e-6)
+
+
 def test_compiled_model_compresses_as_fitted(tmp_path):
     print("running the compiled model in a transient at two drive levels")
     low, high = model_case.SOURCE_VOLTS[0], model_case.SOURCE_VOLTS[-1]
@@ -205,3 +235,20 @@ write tran.raw v(p2) v(p4)
     print(f"compression {simulated:.3f} dB in ngspice, {expected[1] - expected[0]:.3f} dB by describing function")
     assert simulated > 3
     assert simulated == pytest.approx(expected[1] - expected[0], abs=0.1)
+
+
+# Command line
+
+def test_command_fails_without_the_run_folder(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["bench"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_missing_header(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "inductor_q.sp"))
+    assert model.main(["fit"]) == 1
+    assert "no such file" in capsys.readouterr().err
