@@ -49,7 +49,8 @@ def test_swapped_ports_give_another_branch():
 
 def test_fit_is_exact_at_the_centre():
     frequency, y_on, y_off = known_y()
-    y_on[:, 1, 0] *= np.exp(1j * np.linspace(-0.05, 0.05, frequency.size))
+    y_on[:, 1, 0] *= 1 + 0.05 * np.linspace(-1, 1, frequency.size)
+    y_on[:, 0, 0] += 1e-3 * np.linspace(-1, 1, frequency.size) ** 2
     fitted = model.fit_branch(frequency, y_on, y_off)
     refit = model.branch_y(fitted, model_case.F0_HZ)[0]
     assert np.allclose(refit, y_on[5], rtol=1e-9, atol=0)
