@@ -75,7 +75,7 @@ The include lines bring in the corner, the cells, the parameter file, the induct
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ba24.toml model --corner CORNER --samples 0`` on the extracted core, at commit e78acaa (typ run alone, the other three corners in one run). S21 is taken at 24.125 GHz.
+The figures below come from ``signoff sim signoff/ba24.toml model --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 1`` on the extracted core, at commit f8d9f6f. S21 is taken at 24.125 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The figures below come from ``signoff sim signoff/ba24.toml model --corner CORNE
      - 4.49 dB
      - 0.26 dB
 
-The drop with one branch off is the worse of ENA low and ENB low. The command takes about 70 s a corner, most of it in the drive sweep, and runs two ngspice processes at a time.
+The drop with one branch off is the worse of ENA low and ENB low. The command took 71 to 114 s a corner in that run, most of it in the drive sweep, with two ngspice processes at a time.
 
 Limits of the model
 -------------------
