@@ -121,7 +121,7 @@ The figures below come from ``signoff sim signoff/ba24.toml model --corner typ,s
      - 4.49 dB
      - 0.26 dB
 
-The drop with one branch off is the worse of ENA low and ENB low. The command took 71 to 114 s a corner in that run, most of it in the drive sweep, with two ngspice processes at a time.
+The drop with one branch off is the worse of ENA low and ENB low. In that run the drive sweep took 67 to 98 s a corner, and the sp runs, which run beside it two at a time, and the model run took 10 s or less each.
 
 Limits of the model
 -------------------
