@@ -222,8 +222,10 @@ Branch ground counted twice
 Planted faults
 --------------
 
-Collector tanks that a slip hardly moves
-   The circuit fault that the model's block runs must see was first planned as a transposed L_ce2 (0.958 nH for 0.598 nH), which row s21 did not catch: S21 at slow_hot fell only from 19.80 to 19.44 dB on the extracted core (``signoff sim signoff/ba24.toml sp --corner slow_hot`` on a patched copy). A transposed L_ce1 (0.461 nH for 0.641 nH) moved it to 19.77 dB and L_bc1 written as 2.1 nH to 17.75 dB. Both collector nodes are loaded hard, the last one by the 50-ohm port through its DC block and the interstage one by the second stage's input, so their tanks are broad. The input tank is not: L_be1 written as 0.145 nH for 0.415 nH gave 13.79 dB, and that slip is the planted fault (``transposed_input_tank``). Note that the same breadth makes the gain tolerant of the collector inductors' spread.
+Tank slips that row s21 misses or the model refuses
+   The circuit fault that the model's block runs must see was first planned as a transposed L_ce2 (0.958 nH for 0.598 nH), which row s21 did not catch: S21 at slow_hot fell only from 19.80 to 19.44 dB on the extracted core (``signoff sim signoff/ba24.toml sp --corner slow_hot`` on a patched copy). A transposed L_ce1 (0.461 nH for 0.641 nH) gave 19.77 dB. Both collector nodes are loaded hard, the last one by the 50-ohm port through its DC block and the interstage one by the second stage's input, so their tanks are broad. L_be1 written as 0.514 or 0.541 nH for 0.415 nH gave 19.77 and 19.73 dB (transistors, in the model bench). L_be1 written as 0.145 nH gave 13.79 dB, but then the input admittance of each branch falls across the band, the fit finds a negative tank C and L, and the model bench stops with an error (``signoff sim signoff/ba24.toml model --corner typ`` on the patched copy), so that slip would move no figure of the model.
+
+   The planted fault (``transposed_feedback_tank``) writes L_bc1 as 2.1 nH for 1.2 nH. In the model bench at slow_hot on the patched copy, the transistors' S21 falls to 17.75 dB and the model's to 17.74 dB (from 19.78 dB), so row s21 fails while the model still follows the transistors within 0.01 dB. Note that the gain is tolerant of the collector and input inductors' spread for the same reason.
 
 Drawn ground
 ------------
