@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch
+.PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch datasheet
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -69,3 +69,17 @@ out-of-band:
 mismatch:
 	@sh tools/record.sh doc/runs/mismatch_slow_hot.txt \
 	  "signoff sim review/mismatch.toml sp -j 2 --out build/signoff/mismatch"
+
+# Datasheet plots from the extracted core at every corner, in doc/datasheet/
+DATASHEET_RUN := build/signoff/datasheet
+DATASHEET_BENCHES := sp branch noise noise_band p1db power
+DATASHEET_JOBS ?= 4
+DATASHEET_REVISION := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+datasheet: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  { echo "make datasheet: matplotlib 3 is not installed (python3 -m pip install matplotlib)"; exit 1; }
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(REVIEW_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUN)
+	PNG=$(DATASHEET_RUN)/core_layout.png PNG_WIDTH=1000 $(KLAYOUT) -r layout/plot.py
+	$(PYTHON) -m goodmatch.datasheet $(DATASHEET_RUN) --out doc/datasheet --layout $(DATASHEET_RUN)/core_layout.png \
+	  --revision $(DATASHEET_REVISION)
