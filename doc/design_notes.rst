@@ -65,10 +65,10 @@ Bias mirror
 -----------
 
 Saturation margin against supply span
-   A mirror PMOS with L of 1 to 1.5 um keeps its margin above saturation at slow_cold but lets the replica current move 5.3 to 5.9% between 1.08 and 1.32 V, because of drain-induced barrier lowering at a drain-source voltage of 0.13 V. At L of 3 um the span passes and the margin fails. L of 2.5 um with 12.8 mm of width per output unit passes both (``make bias``).
+   A mirror PMOS with L of 1 to 1.5 um keeps its margin above saturation at slow_cold but lets the replica current move 5.3 to 5.9% between 1.08 and 1.32 V, because of drain-induced barrier lowering at a drain-source voltage of 0.13 V. At L of 3 um the span passes and the margin fails. L of 2.5 um with 1.28 mm of width per output unit passes both (``make bias``).
 
 Saturation voltage floor
-   The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, was met with 37 mV in the first cut and is 46 mV with the present mirror (power bench at slow_cold).
+   The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, was met with 37 mV in the first cut and is 51 mV with the present mirror (``make bias`` record at slow_cold).
 
 Slow bias settling
    The mirror gate of each branch carries several hundred pF of PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias therefore settled about 0.8 us after power-up or an enable edge in the first cut, and settles in 1.0 to 1.26 us with the fifteen PMOS units a branch of the present mirror (enable bench, within 1%). The power bench runs 3 us from power-up, and the enable bench holds each state for 10 us.

@@ -107,4 +107,4 @@ Findings
      - The reference, the mirror devices and the replicas are built from four, four and two unit instances in a common-centroid group with dummies, and a 2 pF interstage block damps the region below the band.
      - Row ``branch_k_mismatch``, 30 samples at fast_cold: least K 1.276 (sample 8) (0.873 in the first cut).
 
-Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V in ``make bias``), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.
+Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V on the first cut, 0.25 V in the present ``make bias`` record), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.
