@@ -6,8 +6,10 @@
 
 xdut rfin rfout iref ena enb vcc vss ba24
 
-* Step the input by 1 dB from -50 to -15 dBm once the bias has settled
-.param f0=24.125g settle=3n dwell=1n first=-50 increment=1
+* Step the input by 1 dB from -40 to -15 dBm once the bias has settled
+* The first step lies at least 14 dB below the input P1dB at every corner,
+* so its gain is the small-signal gain.
+.param f0=24.125g settle=3n dwell=1n first=-40 increment=1
 .csparam settle=3n dwell=1n
 bdrive drive 0 v = time < settle ? 0 :
 + sqrt(8*50*1e-3*pow(10, (first + increment*floor((time - settle)/dwell))/10))
@@ -15,8 +17,8 @@ bdrive drive 0 v = time < settle ? 0 :
 rsource drive rfin 50
 rload rfout 0 50
 
-* Sample 40 points a period and stop just short of a 37th step
-.tran 1.03627p 38.995n 0 1.03627p
+* Sample 40 points a period and stop just short of a 27th step
+.tran 1.03627p 28.995n 0 1.03627p
 
 .control
 run

@@ -6,10 +6,10 @@
 
 xdut rfin rfout iref ena enb vcc vss ba24
 
-* Step the input by 1 dB from -50 to -10 dBm after 3 ns
+* Step the input by 1 dB from -40 to -10 dBm after 3 ns
 * Run it with ena_level=0 or enb_level=0. One branch off leaves about 6 dB
 * less gain, so the sweep reaches 5 dB further than that of p1db.
-.param f0=24.125g settle=3n dwell=1n first=-50 increment=1
+.param f0=24.125g settle=3n dwell=1n first=-40 increment=1
 .csparam settle=3n dwell=1n
 bdrive drive 0 v = time < settle ? 0 :
 + sqrt(8*50*1e-3*pow(10, (first + increment*floor((time - settle)/dwell))/10))
@@ -17,8 +17,8 @@ bdrive drive 0 v = time < settle ? 0 :
 rsource drive rfin 50
 rload rfout 0 50
 
-* Sample 40 points a period and stop just short of a 42nd step
-.tran 1.03627p 43.995n 0 1.03627p
+* Sample 40 points a period and stop just short of a 32nd step
+.tran 1.03627p 33.995n 0 1.03627p
 
 .control
 run
