@@ -1,7 +1,7 @@
 # ba24 build and checks
 
 CONFIG := signoff/ba24.toml
-MAIN_BENCHES := sp branch noise p1db power
+MAIN_BENCHES := sp branch noise p1db power model
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
@@ -11,7 +11,7 @@ install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 
 # Main benches at typical, one table each
-benches:
+benches: model
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	  cat build/signoff/ba24.sim.$$bench/spec/table.md; echo; \

@@ -62,7 +62,7 @@ The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PM
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), Python 3.11 with numpy, scikit-rf and pytest, GNU make, and the sign-off command `signoff`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenVAF (to compile the behavioural model), Python 3.11 with numpy, scikit-rf and pytest, GNU make, and the sign-off command `signoff`. matplotlib 3 is needed only by `make datasheet`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Install the Python package once:
 
@@ -70,13 +70,13 @@ Install the Python package once:
 make install
 ```
 
-Run the main benches (sp, branch, noise, p1db and power) at the typical corner and print their tables:
+Run the main benches (sp, branch, noise, p1db, power and the model bench) at the typical corner and print their tables:
 
 ```
 make benches
 ```
 
-Run the tests, draw the core (`make layout` writes `build/core.gds`) and sign off every configuration in `signoff/` (`ba24.toml` for the whole amplifier, `core.toml` for the drawn core with its DRC, LVS and extraction):
+Run the tests, compile the model (`make model` writes `build/model/branch.osdi`), draw the core (`make layout` writes `build/core.gds`) and sign off every configuration in `signoff/` (`ba24.toml` for the whole amplifier, `core.toml` for the drawn core with its DRC, LVS and extraction):
 
 ```
 make check
