@@ -5,7 +5,8 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch
+.PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
+	compression iip3 single-branch
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -69,3 +70,27 @@ out-of-band:
 mismatch:
 	@sh tools/record.sh doc/runs/mismatch_slow_hot.txt \
 	  "signoff sim review/mismatch.toml sp -j 2 --out build/signoff/mismatch"
+
+# Long records on the model at every corner, each with the transistor run at typ
+RECORDS := review/records.toml
+TONE_LEVELS := -40,-35
+
+compression:
+	@sh tools/record.sh doc/runs/compression.txt \
+	  "signoff sim $(RECORDS) compression --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/compression" \
+	  "$(PYTHON) -m goodmatch.records tables build/signoff/compression" \
+	  "signoff sim $(CONFIG) p1db --corner typ --samples 0 --out build/signoff/compression.transistors"
+
+iip3:
+	@sh tools/record.sh doc/runs/iip3.txt \
+	  "signoff sim $(RECORDS) iip3 --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/iip3" \
+	  "$(PYTHON) -m goodmatch.records tables build/signoff/iip3" \
+	  "signoff sim $(RECORDS) two_tone --corner typ --at tone_dbm=$(TONE_LEVELS) --samples 0 -j 2 --out build/signoff/iip3.transistors" \
+	  "$(PYTHON) -m goodmatch.linearity sweep build/signoff/iip3.transistors/spec/two_tone/typ_*"
+
+single-branch:
+	@sh tools/record.sh doc/runs/single_branch.txt \
+	  "signoff sim $(RECORDS) single_branch --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/single_branch" \
+	  "$(PYTHON) -m goodmatch.records tables build/signoff/single_branch" \
+	  "signoff sim $(RECORDS) sp_ena sp_enb --corner typ --samples 0 -j 2 --out build/signoff/single_branch.sp" \
+	  "signoff sim $(CONFIG) p1db_ena p1db_enb --corner typ --samples 0 -j 2 --out build/signoff/single_branch.p1db"
