@@ -23,7 +23,8 @@ rload rfout 0 50
 .control
 echo "tone_dbm = $&tone_dbm"
 run
-linearize drive out
+linearize drive rfout
+let out = v(rfout)
 set filetype=ascii
 write two_tone.raw drive out
 .endc
