@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
+.PHONY: install benches model test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
 	compression iip3 single-branch
 
 install:
@@ -28,11 +28,18 @@ layout:
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
+# Behavioural model, compiled for ngspice
+model: build/model/branch.osdi
+
+build/model/branch.osdi: model/branch.va
+	@mkdir -p build/model
+	openvaf model/branch.va -o $@
+
 # Unit tests, the core's layout, then sign-off of every configuration
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "Running signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -75,20 +82,20 @@ mismatch:
 RECORDS := review/records.toml
 TONE_LEVELS := -40,-35
 
-compression:
+compression: model
 	@sh tools/record.sh doc/runs/compression.txt \
 	  "signoff sim $(RECORDS) compression --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/compression" \
 	  "$(PYTHON) -m goodmatch.records tables build/signoff/compression" \
 	  "signoff sim $(CONFIG) p1db --corner typ --samples 0 --out build/signoff/compression.transistors"
 
-iip3:
+iip3: model
 	@sh tools/record.sh doc/runs/iip3.txt \
 	  "signoff sim $(RECORDS) iip3 --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/iip3" \
 	  "$(PYTHON) -m goodmatch.records tables build/signoff/iip3" \
 	  "signoff sim $(RECORDS) two_tone --corner typ --at tone_dbm=$(TONE_LEVELS) --samples 0 -j 2 --out build/signoff/iip3.transistors" \
 	  "$(PYTHON) -m goodmatch.linearity sweep build/signoff/iip3.transistors/spec/two_tone/typ_*"
 
-single-branch:
+single-branch: model
 	@sh tools/record.sh doc/runs/single_branch.txt \
 	  "signoff sim $(RECORDS) single_branch --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/single_branch" \
 	  "$(PYTHON) -m goodmatch.records tables build/signoff/single_branch" \
