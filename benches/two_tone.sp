@@ -18,12 +18,12 @@ rload rfout 0 50
 
 * Keep one whole beat period after 5 ns of settling, at 40 points a period
 * of 24.125 GHz. Both tones and every product then fall on whole cycles.
+* The record keeps the simulator's own time points, so nothing is interpolated.
 .tran 1.0362694p 105n 5n 1.0362694p
 
 .control
 echo "tone_dbm = $&tone_dbm"
 run
-linearize drive rfout
 let out = v(rfout)
 set filetype=ascii
 write two_tone.raw drive out

@@ -16,8 +16,8 @@ SPACING_HZ = 10e6
 # IM3 must rise this close to 3 dB per dB where the intercept is read
 SLOPE_TOLERANCE_DB = 0.3
 
-# Sample times that differ from a uniform grid by more than this share of a step
-UNIFORM_TOLERANCE = 1e-3
+# Largest gap between samples, as a share of a period of the highest fitted tone
+GAP_TOLERANCE = 0.1
 
 
 # Tone fit
@@ -40,23 +40,30 @@ def tone_amplitudes(time, values, frequencies):
     return np.hypot(solution[1::2], solution[2::2])
 
 
-def last_beat_periods(time, spacing=SPACING_HZ, periods=1):
-    """Indices of the last whole beat periods of a uniform record.
+def last_beat_periods(time, spacing=SPACING_HZ, highest=F0_HZ + SPACING_HZ, periods=1):
+    """Indices of the samples within the last whole beat periods of a record.
 
-    The tones and every intermodulation product then complete whole cycles,
-    so the fit at their exact frequencies has no leakage between them.
+    The tones and every intermodulation product complete whole cycles there,
+    so a fit at their exact frequencies sees little of the other products.
+    The record is taken as the simulator's own time points, which need not
+    be uniform, so nothing is interpolated. highest is the highest frequency
+    that will be fitted, which bounds the gap between samples.
     """
     time = np.asarray(time, dtype=float)
     if time.size < 3:
         raise DataError("the record holds too few samples")
-    step = (time[-1] - time[0]) / (time.size - 1)
-    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > UNIFORM_TOLERANCE * step:
-        raise DataError("the record is not uniformly sampled")
-    count = int(round(periods / (spacing * step)))
-    if count > time.size - 1:
-        raise DataError(f"the record spans {(time[-1] - time[0]) * 1e9:.3g} ns, short of {periods} beat period(s) of {1e9 / spacing:.3g} ns")
-    # Leave out the first sample, which repeats the last one a period later
-    return np.arange(time.size - count, time.size)
+    if np.any(np.diff(time) <= 0):
+        raise DataError("the sample times do not rise")
+    window = periods / spacing
+
+    # Allow for the simulator's first step, which starts a little after tstart
+    if time[-1] - time[0] < window - 2 * np.median(np.diff(time)):
+        raise DataError(f"the record spans {(time[-1] - time[0]) * 1e9:.3g} ns, short of {periods} beat period(s) of {1e9 * window:.3g} ns")
+    inside = np.flatnonzero(time >= time[-1] - window * (1 + 1e-9))
+    gap = np.max(np.diff(time[inside]))
+    if gap > GAP_TOLERANCE / highest:
+        raise DataError(f"a gap of {gap * 1e12:.3g} ps between samples is too coarse for {highest / 1e9:.4g} GHz")
+    return inside
 
 
 # Two-tone figures
@@ -93,17 +100,19 @@ def two_tone_levels(time, drive, out, center=F0_HZ, spacing=SPACING_HZ):
     and out the voltage on the 50-ohm load.
     """
     low, high = center - spacing / 2, center + spacing / 2
-    frequencies = [low, high, 2 * low - high, 2 * high - low]
-    window = last_beat_periods(time, spacing)
+
+    # Fit the fifth-order products as well, so that they cannot lean on the third
+    frequencies = [low, high, 2 * low - high, 2 * high - low, 3 * low - 2 * high, 3 * high - 2 * low]
+    window = last_beat_periods(time, spacing, max(frequencies))
     time = np.asarray(time, dtype=float)[window]
     source = tone_amplitudes(time, np.asarray(drive, dtype=float)[window], frequencies[:2])
     load = tone_amplitudes(time, np.asarray(out, dtype=float)[window], frequencies)
     if abs(source[0] - source[1]) > 0.01 * max(source):
         raise DataError(f"the input tones are unequal, {source[0]:.4g} and {source[1]:.4g} V")
-    if np.any(load == 0):
+    if np.any(load[:4] == 0):
         raise DataError("an output tone or product is exactly zero")
     tone_in = dbm(float(np.mean(source)) / 2)
-    return tone_in, [dbm(value) for value in load[:2]], [dbm(value) for value in load[2:]]
+    return tone_in, [dbm(value) for value in load[:2]], [dbm(value) for value in load[2:4]]
 
 
 def two_tone_figures(path, center=F0_HZ, spacing=SPACING_HZ):

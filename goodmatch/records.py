@@ -105,7 +105,6 @@ def two_tone_deck(includes, levels):
         "",
         ".control",
         "run",
-        "linearize",
         "set filetype=ascii",
     ]
     for index in range(len(levels)):

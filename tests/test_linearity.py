@@ -119,11 +119,27 @@ def test_record_short_of_a_beat_period_fails(tmp_path):
         figures_of(tmp_path, vectors)
 
 
-def test_uneven_sampling_fails(tmp_path):
+def test_uneven_sampling_gives_the_same_intercept(tmp_path):
+    # The simulator's own time points are read as they are, without interpolation
+    time = two_tone_case.sample_times()
+    jitter = np.random.default_rng(7).uniform(-0.3, 0.3, time.size) * (time[1] - time[0])
+    jitter[[0, -1]] = 0
+    uneven = two_tone_case.cubic(-30, time=time + jitter)
+    figures = figures_of(tmp_path, uneven)
+    assert figures["iip3_dbm"] == pytest.approx(two_tone_case.IIP3_DBM, abs=0.2)
+
+
+def test_coarse_sampling_fails(tmp_path):
+    vectors = {name: values[::4] for name, values in two_tone_case.cubic(-30).items()}
+    with pytest.raises(DataError, match="too coarse"):
+        figures_of(tmp_path, vectors)
+
+
+def test_falling_time_fails(tmp_path):
     vectors = two_tone_case.cubic(-30)
     vectors["time"] = vectors["time"].copy()
-    vectors["time"][10] += 0.3e-12
-    with pytest.raises(DataError, match="uniformly"):
+    vectors["time"][10] = vectors["time"][9]
+    with pytest.raises(DataError, match="do not rise"):
         figures_of(tmp_path, vectors)
 
 

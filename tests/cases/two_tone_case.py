@@ -35,9 +35,9 @@ def tones(time, amplitudes, frequencies, phases=None):
                for amplitude, frequency, phase in zip(amplitudes, frequencies, phases))
 
 
-def cubic(tone_dbm, v3=CUBIC_V3, beat_periods=1):
+def cubic(tone_dbm, v3=CUBIC_V3, beat_periods=1, time=None):
     """Drive and load of the cubic amplifier at tone_dbm available power per tone."""
-    time = sample_times(beat_periods)
+    time = sample_times(beat_periods) if time is None else time
     low, high = F0_HZ - SPACING_HZ / 2, F0_HZ + SPACING_HZ / 2
     matched = tones(time, [peak_volts(tone_dbm)] * 2, [low, high], [0.0, 0.7])
     return {"time": time, "drive": 2 * matched, "out": matched - matched ** 3 / (3 * v3 ** 2)}
