@@ -80,7 +80,7 @@ mismatch:
 
 # Long records on the model at every corner, each with the transistor run at typ
 RECORDS := review/records.toml
-TONE_LEVELS := -40,-35
+TONE_LEVELS := -35,-30
 
 compression: model
 	@sh tools/record.sh doc/runs/compression.txt \

@@ -223,8 +223,15 @@ def main(argv=None):
             levels = []
             for folder in arguments.folders:
                 figures = two_tone_figures(Path(folder) / "two_tone.raw")
-                print(f"{folder}: tone {figures['tone_in_dbm']:.2f} dBm in, {figures['tone_out_dbm']:.2f} dBm out, IM3 {figures['im3_dbc']:.2f} dBc")
+                print(f"{folder}: tone {figures['tone_in_dbm']:.2f} dBm in, {figures['tone_out_dbm']:.2f} dBm out, "
+                      f"IM3 {figures['im3_low_dbm']:.2f} and {figures['im3_high_dbm']:.2f} dBm ({figures['im3_dbc']:.2f} dBc), "
+                      f"IIP3 {figures['iip3_dbm']:.2f} dBm, OIP3 {figures['oip3_dbm']:.2f} dBm")
                 levels.append(figures)
+
+            # Show the slope between each pair of neighbouring levels
+            ordered = sorted(levels, key=lambda figures: figures["tone_in_dbm"])
+            for lower, upper in zip(ordered, ordered[1:]):
+                print(f"IM3 slope from {lower['tone_in_dbm']:.1f} to {upper['tone_in_dbm']:.1f} dBm: {im3_slope([lower, upper]):.2f} dB per dB")
             figures = intercept_from_sweep(levels)
             _print(figures)
             check_slope(figures)
