@@ -99,5 +99,4 @@ single-branch: model
 	@sh tools/record.sh doc/runs/single_branch.txt \
 	  "signoff sim $(RECORDS) single_branch --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/single_branch" \
 	  "$(PYTHON) -m goodmatch.records tables build/signoff/single_branch" \
-	  "signoff sim $(RECORDS) sp_ena sp_enb --corner typ --samples 0 -j 2 --out build/signoff/single_branch.sp" \
-	  "signoff sim $(CONFIG) p1db_ena p1db_enb --corner typ --samples 0 -j 2 --out build/signoff/single_branch.p1db"
+	  "signoff sim $(RECORDS) sp_ena sp_enb p1db_ena p1db_enb --corner typ --samples 0 -j 2 --out build/signoff/single_branch.transistors"

@@ -26,7 +26,7 @@ Each make target runs the model record at the four corners of the locked limits 
    * - ``make single-branch``
      - ``doc/runs/single_branch.txt``
      - bench ``single_branch``: gain, S11, S22 and compression with ENA low and with ENB low
-     - benches ``sp_ena`` and ``sp_enb``, and ``p1db_ena`` and ``p1db_enb`` of ``signoff/ba24.toml``
+     - benches ``sp_ena``, ``sp_enb``, ``p1db_ena`` and ``p1db_enb``
 
 The model benches are command benches of ``review/records.toml``, so ``signoff run signoff/ba24.toml`` never runs them. ``signoff sim review/records.toml compression --corner typ --samples 0`` runs one of them at one corner. ``python3 -m goodmatch.records tables FOLDER`` prints the sweep tables that such a run leaves in its run folders.
 
