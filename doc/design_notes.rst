@@ -245,3 +245,9 @@ Each stage's nine units sit in two rows about a shared base bus, five above and 
 No part of this path is shared between stages on the core. Whatever joins the pads to the port ground comes on top and is the benches' common ``lground`` (2 pH). A single-row stage gave about 13 pH, which is why each stage is drawn in two rows.
 
 The replica emitters of a branch return over their own 18 um TopMetal2 strap to the end of the last stage's emitter rows, so their reference is that stage's strap. The DC drops (Metal3 88 mohm/sq, TopMetal2 11 mohm/sq) put the replica emitters about 0.56 mV above the stage emitters' mean, so the stage runs about 2% above the 9 to 2 ratio of the replica current at 27 C (2.8% at -40 C). Returned through the centre plane instead, the offset would be about 4.6 mV, or 18%.
+
+Long records
+------------
+
+IM3 slope on the extracted core
+   The transistor two-tone bench at typ gave IM3 of -86.4, -66.5, -53.7 and -40.4 dBm at -45, -40, -35 and -30 dBm a tone, so IM3 rose 3.99, 2.55 and 2.67 dB per dB between neighbouring levels instead of 3. The records require 3 dB per dB within 0.3 dB where the intercept is read. Below -35 dBm a tone the products lie within 10 to 20 dB of a skirt of spurious energy around the tones that does not grow with the input, and reading the simulator's own time points instead of a linearized record did not change it. The transistor intercept is read at -35 dBm a tone (IIP3 -13.14 dBm), where the skirt is more than 30 dB down, and ``make iip3`` records the slope check as failed. The model's IM3 rises 2.91 to 2.98 dB per dB at -40 dBm a tone at every corner and agrees with the transistors within 0.1 dB at -30 dBm a tone. A longer settling time before the window and a tighter ``reltol`` are untried.

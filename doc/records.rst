@@ -46,3 +46,115 @@ Single branch
 -------------
 
 With one enable low the model's branch keeps the tank admittances that the transistors show with that enable low, and its transconductance and feedback are zero. S21, S11 and S22 come from an sp run over 24.0 to 24.25 GHz (S21 at 24.125 GHz, S11 and S22 worst across the band), and compression from the stepped sweep above. Both branches on is run beside them, and the gain drop with each enable low is printed.
+
+Results
+-------
+
+The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core (commit COMMIT). Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
+
+Both branches on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Transistors, typ
+COMPRESSION_ROWS
+   * - IIP3, dBm
+     - -12.69
+     - -9.28
+     - -12.79
+     - -16.19
+     - -13.14 (at -35 dBm a tone)
+   * - OIP3, dBm
+     - 12.34
+     - 10.39
+     - 10.62
+     - 13.99
+     - 11.84 (at -35 dBm a tone)
+   * - IM3 slope at the reading, dB per dB
+     - 2.96
+     - 2.98
+     - 2.95
+     - 2.91
+     - 2.67 (fails the check)
+
+The model's intercepts are read at -40 dBm a tone. On the transistors IM3 is read at -35 dBm a tone, and it rises only 2.67 dB per dB from there to -30 dBm, so ``make iip3`` records that check as failed. Lower levels were tried with the same bench (``signoff sim review/records.toml two_tone --corner typ --at tone_dbm=-45,-30`` and ``--at tone_dbm=-40,-35``, not recorded). IM3 was -86.4, -66.5, -53.7 and -40.4 dBm at -45, -40, -35 and -30 dBm a tone, so it rose 3.99, 2.55 and 2.67 dB per dB between neighbouring levels. Below -35 dBm a tone the products lie within 10 to 20 dB of a skirt of spurious energy around the tones (-77 dBm at the fifth-order products at -40 dBm a tone, -85 dBm at -35 dBm a tone) that does not grow with the input. The cause of the skirt has not been found. At -30 dBm a tone the model and the transistors agree within 0.1 dB on IM3 (-40.48 and -40.41 dBm) and on IIP3 (-12.45 and -12.46 dBm).
+
+One branch disabled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Transistors, typ
+   * - S21 with ENA low, dB
+     - 19.57
+     - 13.55
+     - 17.29
+     - 25.36
+     - 19.59
+   * - S21 with ENB low, dB
+     - 19.16
+     - 14.26
+     - 18.07
+     - 24.07
+     - 19.13
+   * - Gain drop with ENA low, dB
+     - 5.54
+     - 6.23
+     - 6.24
+     - 4.91
+     -
+   * - Gain drop with ENB low, dB
+     - 5.95
+     - 5.51
+     - 5.46
+     - 6.21
+     -
+   * - S11 with ENA low, worst in band, dB
+     - -16.03
+     - -13.91
+     - -14.38
+     - -16.31
+     - -15.87
+   * - S22 with ENA low, worst in band, dB
+     - -14.06
+     - -15.23
+     - -14.72
+     - -14.71
+     - -14.29
+   * - S11 with ENB low, worst in band, dB
+     - -14.91
+     - -18.98
+     - -19.23
+     - -17.10
+     - -14.93
+   * - S22 with ENB low, worst in band, dB
+     - -14.34
+     - -14.16
+     - -14.40
+     - -12.13
+     - -14.44
+   * - Output P1dB with ENA low, dBm
+     - -2.72
+     - -5.22
+     - -4.93
+     - -0.85
+     - -2.83
+   * - Output P1dB with ENB low, dBm
+     - -4.64
+     - -5.77
+     - -5.57
+     - -3.56
+     - -4.56
+
+The gain drop with one branch disabled is at most 6.24 dB on the model (ENA low at slow_cold), against the specification's stretch goal of 7 dB.
