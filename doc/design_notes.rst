@@ -250,4 +250,4 @@ Long records
 ------------
 
 IM3 slope on the extracted core
-   The transistor two-tone bench at typ gave IM3 of -86.4, -66.5, -53.7 and -40.4 dBm at -45, -40, -35 and -30 dBm a tone, so IM3 rose 3.99, 2.55 and 2.67 dB per dB between neighbouring levels instead of 3. The records require 3 dB per dB within 0.3 dB where the intercept is read. Below -35 dBm a tone the products lie within 10 to 20 dB of a skirt of spurious energy around the tones that does not grow with the input, and reading the simulator's own time points instead of a linearized record did not change it. The transistor intercept is read at -35 dBm a tone (IIP3 -13.14 dBm), where the skirt is more than 30 dB down, and ``make iip3`` records the slope check as failed. The model's IM3 rises 2.91 to 2.98 dB per dB at -40 dBm a tone at every corner and agrees with the transistors within 0.1 dB at -30 dBm a tone. A longer settling time before the window and a tighter ``reltol`` are untried.
+   The transistor two-tone bench at typ gave IM3 of -86.4, -66.5, -53.7 and -40.4 dBm at -45, -40, -35 and -30 dBm a tone, so IM3 rose 3.99, 2.55 and 2.67 dB per dB between neighbouring levels instead of 3. The records require 3 dB per dB within 0.3 dB where the intercept is read. Below -35 dBm a tone the products lie within 10 to 20 dB of a skirt of spurious energy around the tones that does not grow with the input, and reading the simulator's own time points instead of a linearized record did not change it. The transistor intercept is read at -35 dBm a tone (IIP3 -13.14 dBm), where the skirt is more than 30 dB down, and ``make iip3`` records the slope check as failed. The model's IM3 rises 2.91 to 2.98 dB per dB at -40 dBm a tone at every corner and agrees with the transistors within 0.1 dB at -30 dBm a tone. The same deck with 30 ns of settling before the window instead of 5 ns, run once with ngspice outside the records, gave IM3 of -66.8 dBm at -40 dBm a tone and the same skirt, so the skirt is not a start-up transient. A tighter ``reltol`` than the default is untried.

@@ -50,7 +50,7 @@ With one enable low the model's branch keeps the tank admittances that the trans
 Results
 -------
 
-The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core (commit COMMIT). Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
+The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core. ``make iip3`` ran at commit d9dac55 and the other two at commit 1ffd431, which differ only in the configuration's transistor benches and this guide. Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
 
 Both branches on:
 
@@ -63,7 +63,24 @@ Both branches on:
      - slow_cold
      - fast_cold
      - Transistors, typ
-COMPRESSION_ROWS
+   * - Small-signal gain, dB
+     - 25.08
+     - 19.70
+     - 23.46
+     - 30.28
+     - 25.12
+   * - Output P1dB, dBm
+     - 2.35
+     - 0.41
+     - 0.66
+     - 3.99
+     - 2.21
+   * - Input P1dB, dBm
+     - -21.74
+     - -18.29
+     - -21.80
+     - -25.29
+     - -21.91
    * - IIP3, dBm
      - -12.69
      - -9.28
@@ -83,7 +100,7 @@ COMPRESSION_ROWS
      - 2.91
      - 2.67 (fails the check)
 
-The model's intercepts are read at -40 dBm a tone. On the transistors IM3 is read at -35 dBm a tone, and it rises only 2.67 dB per dB from there to -30 dBm, so ``make iip3`` records that check as failed. Lower levels were tried with the same bench (``signoff sim review/records.toml two_tone --corner typ --at tone_dbm=-45,-30`` and ``--at tone_dbm=-40,-35``, not recorded). IM3 was -86.4, -66.5, -53.7 and -40.4 dBm at -45, -40, -35 and -30 dBm a tone, so it rose 3.99, 2.55 and 2.67 dB per dB between neighbouring levels. Below -35 dBm a tone the products lie within 10 to 20 dB of a skirt of spurious energy around the tones (-77 dBm at the fifth-order products at -40 dBm a tone, -85 dBm at -35 dBm a tone) that does not grow with the input. The cause of the skirt has not been found. At -30 dBm a tone the model and the transistors agree within 0.1 dB on IM3 (-40.48 and -40.41 dBm) and on IIP3 (-12.45 and -12.46 dBm).
+The model's intercepts are read at -40 dBm a tone. On the transistors IM3 is read at -35 dBm a tone, and it rises only 2.67 dB per dB from there to -30 dBm, so ``make iip3`` records that check as failed. Lower levels were tried with the same bench (``signoff sim review/records.toml two_tone --corner typ --at tone_dbm=-45,-30`` and ``--at tone_dbm=-40,-35``, not recorded). IM3 was -86.4, -66.5, -53.7 and -40.4 dBm at -45, -40, -35 and -30 dBm a tone, so it rose 3.99, 2.55 and 2.67 dB per dB between neighbouring levels. Below -35 dBm a tone the products lie within 10 to 20 dB of a skirt of spurious energy around the tones (-77 dBm at the fifth-order products at -40 dBm a tone, -85 dBm at -35 dBm a tone) that does not grow with the input. It stays with 30 ns of settling before the window, and its cause has not been found. At -30 dBm a tone the model and the transistors agree within 0.1 dB on IM3 (-40.48 and -40.41 dBm) and on IIP3 (-12.45 and -12.46 dBm).
 
 One branch disabled:
 
