@@ -50,7 +50,7 @@ With one enable low the model's branch keeps the tank admittances that the trans
 Results
 -------
 
-The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core. ``make iip3`` ran at commit d9dac55 and the other two at commit 1ffd431, which differ only in the configuration's transistor benches and this guide. Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
+The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core. ``make iip3`` ran at commit d9dac55, ``make single-branch`` at 1ffd431 and ``make compression`` at 62f53d4. These differ only in the transistor benches of ``review/records.toml``, the single-branch target, the records and the documents. Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
 
 Both branches on:
 
