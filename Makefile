@@ -5,7 +5,8 @@ MAIN_BENCHES := sp branch noise p1db power model
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches model test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch datasheet
+.PHONY: install benches model test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
+	datasheet compression iip3 single-branch
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
@@ -90,3 +91,27 @@ datasheet: layout
 	PNG=$(DATASHEET_RUN)/core_layout.png PNG_WIDTH=1000 $(KLAYOUT) -r layout/plot.py
 	$(PYTHON) -m goodmatch.datasheet $(DATASHEET_RUN) --out doc/datasheet --layout $(DATASHEET_RUN)/core_layout.png \
 	  --revision $(DATASHEET_REVISION)
+
+# Long records on the model at every corner, each with the transistor run at typ
+RECORDS := review/records.toml
+TONE_LEVELS := -35,-30
+
+compression: model
+	@sh tools/record.sh doc/runs/compression.txt \
+	  "signoff sim $(RECORDS) compression --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/compression" \
+	  "$(PYTHON) -m goodmatch.records tables build/signoff/compression" \
+	  "signoff sim $(CONFIG) p1db --corner typ --samples 0 --out build/signoff/compression.transistors"
+
+iip3: model
+	@sh tools/record.sh doc/runs/iip3.txt \
+	  "signoff sim $(RECORDS) iip3 --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/iip3" \
+	  "$(PYTHON) -m goodmatch.records tables build/signoff/iip3" \
+	  "signoff sim $(RECORDS) two_tone --corner typ --at tone_dbm=$(TONE_LEVELS) --samples 0 -j 2 --out build/signoff/iip3.transistors" \
+	  "$(PYTHON) -m goodmatch.linearity sweep build/signoff/iip3.transistors/spec/two_tone/typ_*"
+
+single-branch: model
+	@sh tools/record.sh doc/runs/single_branch.txt \
+	  "signoff sim $(RECORDS) single_branch --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/single_branch" \
+	  "$(PYTHON) -m goodmatch.records tables build/signoff/single_branch" \
+	  "signoff sim $(CONFIG) sp p1db_single --corner typ --at ena_level=0 --samples 0 -j 2 --out build/signoff/single_branch.ena_low" \
+	  "signoff sim $(CONFIG) sp p1db_single --corner typ --at enb_level=0 --samples 0 -j 2 --out build/signoff/single_branch.enb_low"
