@@ -46,8 +46,8 @@ The project's own rows hold what the design review asked for, at every corner on
 | Figure | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.50 dB | typ | balance |
-| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.412 V | slow_hot | p1db_ena |
-| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.479 V | fast_cold | p1db_enb |
+| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.412 V | slow_hot | p1db_single |
+| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.479 V | fast_cold | p1db_single |
 | One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.276 | sample 8 | branch |
 | Branch current with its enable low, share of its on current | 0.01 or less | 8.0e-9 | slow_hot | enable |
 | Other branch's current while one enable is low, share | 0.97 to 1.03 | 1.001 | slow_cold | enable |
@@ -56,7 +56,7 @@ The project's own rows hold what the design review asked for, at every corner on
 
 The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.8 dBm at typ, +1.3 dBm at slow_hot and slow_cold and +1.6 dBm at fast_cold, against an output P1dB of +0.9 to +3.5 dBm at 1.32 V. With ENA low it is -2.8 to -3.0 dBm, and with ENB low -4.5 to -5.4 dBm. These come from the same run.
 
-The P1dB sweep holds each 1 dB step for 1 ns. On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
+The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns (the earlier sweep from -50 dBm gave +2.21 dBm at typ, the present one +2.26 dBm). On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
 
 The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.185 mm2 (78%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap cut short of the plane) is caught by LVS. The crossings of the corners, the ground sweep, K and B1 to 150 GHz and 30 mismatch samples at slow_hot are recorded in `doc/runs/` and summed up in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
 
@@ -82,7 +82,9 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 make check
 ```
 
-`make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
+`make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
+
+The datasheet for a designer who integrates ba24 is `doc/datasheet.rst`, and the model's user guide is `doc/model.rst`.
 
 ## Ports
 
@@ -111,11 +113,12 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch) and the top level `ba24` |
+| `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch), `hybrids` (the input and output hybrid with their sizes), the top level `ba24` and the model's top level `ba24_model` |
+| `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_ena` and `p1db_enb` (one enable held low), and the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz). `supply.inc` (supply lead, IREF and enables), `ground.inc` (the drawn-ground estimate and the common ground) and `core.inc` (the core with both branches' inductors and ground straps) are shared by the decks |
-| `goodmatch/` | Python package: `sizing` (hybrid and stage sizing) and `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output) |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance` and `p1db_single` (run with `ena_level=0` or `enb_level=0`), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the drawn-ground estimate and the common ground) and `core.inc` (the core with both branches' inductors and ground straps) are shared by the decks |
+| `goodmatch/` | Python package: `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `review/` | review configurations run only from make targets: the crossings and the slow_hot mismatch run |
-| `doc/` | design review, design notes, recorded review runs and the layout picture |
+| `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
+| `doc/` | datasheet with its generated plots, the model's user guide, the long records' guide, design review, design notes and the recorded runs |
