@@ -57,35 +57,6 @@ def noise_curve(path):
     return frequency / 1e9, np.array(figure)
 
 
-def compression_curve(path, periods=8, frequency=F0_HZ):
-    """Available input power and output power in dBm of each step of a p1db.raw file.
-
-    Each step is read over its last whole periods, as goodmatch.rf reads it
-    for the P1dB figure.
-    """
-    vectors = rf.read_raw(path)
-    for name in ("time", "stepindex", "drive", "out"):
-        if name not in vectors:
-            raise DataError(f"{path}: missing vector {name}")
-    time = vectors["time"]
-    step = np.rint(vectors["stepindex"]).astype(int)
-    window = periods / frequency
-
-    # Fit the drive and the output tone of each step
-    input_dbm, output_dbm = [], []
-    for index in np.unique(step[step >= 0]):
-        inside = np.flatnonzero(step == index)
-        end = time[inside[-1]]
-        if time[inside[0]] > end - window:
-            raise DataError(f"{path}: step {index} is shorter than {periods} periods")
-        last = inside[time[inside] >= end - window]
-        input_dbm.append(rf.dbm(rf.tone_amplitude(time[last], vectors["drive"][last], frequency) / 2))
-        output_dbm.append(rf.dbm(rf.tone_amplitude(time[last], vectors["out"][last], frequency)))
-    if len(input_dbm) < 3:
-        raise DataError(f"{path}: {len(input_dbm)} steps, a compression curve needs three or more")
-    return np.array(input_dbm), np.array(output_dbm)
-
-
 # Plotting
 
 def _pyplot():
@@ -170,7 +141,7 @@ def plot_compression(run, source, path):
     pyplot = _pyplot()
     figure, (power, gain) = pyplot.subplots(1, 2, figsize=(7.6, 3.6))
     for corner in CORNERS:
-        input_dbm, output_dbm = compression_curve(corner_folder(run, "p1db", corner) / "p1db.raw")
+        input_dbm, output_dbm = rf.step_powers(corner_folder(run, "p1db", corner) / "p1db.raw")
         point = rf.compression_point(input_dbm, output_dbm)
         power.plot(input_dbm, output_dbm, color=COLORS[corner], label=corner)
         power.plot([point["ip1db_dbm"]], [point["op1db_dbm"]], "o", color=COLORS[corner], markersize=4)
@@ -240,7 +211,7 @@ def summary(run):
         branch = rf.stability_figures(rf.network_from_raw(corner_folder(run, "branch", corner) / "wide.raw"))
         whole = rf.stability_figures(rf.network_from_raw(corner_folder(run, "sp", corner) / "wide.raw"))
         noise_frequency, noise = noise_curve(corner_folder(run, "noise_band", corner) / "noise.raw")
-        input_dbm, output_dbm = compression_curve(corner_folder(run, "p1db", corner) / "p1db.raw")
+        input_dbm, output_dbm = rf.step_powers(corner_folder(run, "p1db", corner) / "p1db.raw")
         point = rf.compression_point(input_dbm, output_dbm)
         print(f"{corner}: s21 {band['s21_db']:.2f} dB at {F0_HZ / 1e9:g} GHz, "
               f"k_min {whole['k_min']:.4g} at {whole['k_min_ghz']:g} GHz, "

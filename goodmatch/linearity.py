@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from goodmatch.rf import DataError, compression_point, dbm, read_raw, tone_amplitude
+from goodmatch.rf import DataError, compression_point, dbm, read_raw, step_powers, tone_amplitude
 from goodmatch.values import F0_HZ
 
 SPACING_HZ = 10e6
@@ -166,37 +166,9 @@ def check_slope(figures, tolerance=SLOPE_TOLERANCE_DB):
 
 # Compression sweeps without collectors
 
-def stepped_levels(path, periods=8, frequency=F0_HZ):
-    """Input and output power of each step of a stepped-power record.
-
-    The record holds time, stepindex (negative before the first step), drive
-    (the source's open voltage) and out (the voltage on the 50-ohm load).
-    Each step is read over its last whole periods.
-    """
-    vectors = read_raw(path)
-    for name in ("time", "stepindex", "drive", "out"):
-        if name not in vectors:
-            raise DataError(f"{path}: missing vector {name}")
-    time = vectors["time"]
-    step = np.rint(vectors["stepindex"]).astype(int)
-    window = periods / frequency
-    input_dbm, output_dbm = [], []
-    for index in np.unique(step[step >= 0]):
-        inside = np.flatnonzero(step == index)
-        end = time[inside[-1]]
-        if time[inside[0]] > end - window:
-            raise DataError(f"{path}: step {index} is shorter than {periods} periods")
-        last = inside[time[inside] >= end - window]
-        input_dbm.append(dbm(tone_amplitude(time[last], vectors["drive"][last], frequency) / 2))
-        output_dbm.append(dbm(tone_amplitude(time[last], vectors["out"][last], frequency)))
-    if len(input_dbm) < 3:
-        raise DataError(f"{path}: a compression sweep needs three steps or more")
-    return np.array(input_dbm), np.array(output_dbm)
-
-
 def sweep_figures(path, periods=8, frequency=F0_HZ):
     """Small-signal gain and the 1 dB compression point of a stepped-power record."""
-    input_dbm, output_dbm = stepped_levels(path, periods, frequency)
+    input_dbm, output_dbm = step_powers(path, periods, frequency)
     return compression_point(input_dbm, output_dbm)
 
 

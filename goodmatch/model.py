@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from goodmatch.rf import DataError, db20, read_raw, tone_amplitude
+from goodmatch.rf import DataError, db20, read_raw, step_amplitudes, tone_amplitude
 from goodmatch.values import F0_HZ, W0, Z0_OHM
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -254,29 +254,6 @@ def fit_limit(parameters, source_volts, output_volts, r_mid=R_MID_OHM):
     model = compression_db(parameters, source_volts, i_max, r_mid)
     residual = float(np.max(np.abs((model - model[0]) - measured)))
     return i_max, measured, residual
-
-
-def drive_sweep(path, frequency=F0_HZ, periods=DRIVE_PERIODS):
-    """Source and output amplitudes of each step of a drive-sweep record."""
-    vectors = read_raw(path)
-    for name in ("time", "stepindex", "drive", "out"):
-        if name not in vectors:
-            raise DataError(f"{path}: missing vector {name}")
-    time_s = vectors["time"]
-    step = np.rint(vectors["stepindex"]).astype(int)
-    window = periods / frequency
-    source, output = [], []
-    for index in np.unique(step[step >= 0]):
-        inside = np.flatnonzero(step == index)
-        end = time_s[inside[-1]]
-        if time_s[inside[0]] > end - window:
-            raise DataError(f"{path}: step {index} is shorter than {periods} periods")
-        last = inside[time_s[inside] >= end - window]
-        source.append(tone_amplitude(time_s[last], vectors["drive"][last], frequency))
-        output.append(tone_amplitude(time_s[last], vectors["out"][last], frequency))
-    if len(source) < 3:
-        raise DataError(f"{path}: {len(source)} steps where the fit needs three or more")
-    return np.array(source), np.array(output)
 
 
 # Block-run output
@@ -596,7 +573,7 @@ def _fit_outputs(work):
         if not np.allclose(frequency, off_frequency):
             raise DataError(f"{off_file} and on.raw sweep different frequencies")
         fitted[branch] = fit_branch(frequency, y_on, y_off)
-    source, output = drive_sweep(work / "drive.raw")
+    source, output = step_amplitudes(work / "drive.raw", DRIVE_PERIODS)
     i_max, measured, residual = fit_limit(fitted["a"], source, output)
     return fitted, i_max, measured, residual
 

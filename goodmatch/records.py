@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from goodmatch import linearity, model
+from goodmatch import linearity, model, rf
 from goodmatch.rf import DataError, band_figures, read_touchstone
 from goodmatch.values import F0_HZ
 
@@ -164,7 +164,7 @@ def _compression(work, includes, cases):
     model.run_deck(work, "compression", compression_deck(includes, cases), raws)
     figures = {}
     for case, raw in zip(cases, raws):
-        input_dbm, output_dbm = linearity.stepped_levels(work / raw)
+        input_dbm, output_dbm = rf.step_powers(work / raw)
         _sweep_table(work, case, input_dbm, output_dbm)
         for name, value in linearity.compression_point(input_dbm, output_dbm).items():
             figures[f"{case}_{name}"] = value

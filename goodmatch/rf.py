@@ -327,33 +327,61 @@ def threshold_level(levels, peaks, threshold):
     return float(levels[step - 1] + share * (levels[step] - levels[step - 1])), True
 
 
-def compression_figures(path, periods=8, frequency=F0_HZ, vc_at_dbm=-6.0, vc_limit_v=1.5):
-    """P1dB and collector peaks from a stepped-power transient.
+def step_windows(vectors, path, periods=8, frequency=F0_HZ):
+    """Sample indices of the last whole periods of each step of a stepped-power record.
 
-    The raw file holds time, stepindex (negative before the first step),
-    drive (the source's open
-    voltage, so the available power is drive^2 / 8 Z0), out (the voltage on
-    the 50-ohm load) and one vector per collector whose name starts with vc_.
-    Each step is read over its last whole periods.
+    vectors holds time, stepindex (negative before the first step), drive
+    (the source's open voltage, so the available power is drive^2 / 8 Z0) and
+    out (the voltage on the 50-ohm load).
     """
-    vectors = read_raw(path)
     for name in ("time", "stepindex", "drive", "out"):
         if name not in vectors:
             raise DataError(f"{path}: missing vector {name}")
+    time = vectors["time"]
+    step = np.rint(vectors["stepindex"]).astype(int)
+    window = periods / frequency
+    windows = []
+    for index in np.unique(step[step >= 0]):
+        inside = np.flatnonzero(step == index)
+        end = time[inside[-1]]
+        if time[inside[0]] > end - window:
+            raise DataError(f"{path}: step {index} is shorter than {periods} periods")
+        windows.append(inside[time[inside] >= end - window])
+    if len(windows) < 3:
+        raise DataError(f"{path}: {len(windows)} steps, a stepped sweep needs three or more")
+    return windows
+
+
+def step_amplitudes(path, periods=8, frequency=F0_HZ):
+    """Peak amplitudes of the source and of the output tone, one per step."""
+    vectors = read_raw(path)
+    source, output = [], []
+    for last in step_windows(vectors, path, periods, frequency):
+        source.append(tone_amplitude(vectors["time"][last], vectors["drive"][last], frequency))
+        output.append(tone_amplitude(vectors["time"][last], vectors["out"][last], frequency))
+    return np.array(source), np.array(output)
+
+
+def step_powers(path, periods=8, frequency=F0_HZ):
+    """Available input power and output power in dBm, one per step."""
+    source, output = step_amplitudes(path, periods, frequency)
+    return np.array([dbm(value / 2) for value in source]), np.array([dbm(value) for value in output])
+
+
+def compression_figures(path, periods=8, frequency=F0_HZ, vc_at_dbm=-6.0, vc_limit_v=1.5):
+    """P1dB and collector peaks from a stepped-power transient.
+
+    Besides the vectors that step_windows reads, the raw file holds one
+    vector per collector whose name starts with vc_.
+    """
+    vectors = read_raw(path)
     collectors = sorted(name for name in vectors if name.startswith("vc_"))
     if not collectors:
         raise DataError(f"{path}: no collector vectors (vc_*)")
     time = vectors["time"]
-    step = np.rint(vectors["stepindex"]).astype(int)
-    window = periods / frequency
 
     input_dbm, output_dbm, peaks = [], [], []
-    for index in np.unique(step[step >= 0]):
-        inside = np.flatnonzero(step == index)
-        end = time[inside[-1]]
-        last = inside[time[inside] >= end - window]
-        if time[inside[0]] > end - window:
-            raise DataError(f"{path}: step {index} is shorter than {periods} periods")
+    for last in step_windows(vectors, path, periods, frequency):
         input_dbm.append(dbm(tone_amplitude(time[last], vectors["drive"][last], frequency) / 2))
         output_dbm.append(dbm(tone_amplitude(time[last], vectors["out"][last], frequency)))
         peaks.append(max(float(np.max(vectors[name][last])) for name in collectors))

@@ -34,7 +34,7 @@ def test_noise_curve_without_input_noise_fails():
 
 def test_compression_curve_of_a_known_record(tmp_path):
     p1db_case.write(tmp_path / "p1db.raw")
-    input_dbm, output_dbm = datasheet.compression_curve(tmp_path / "p1db.raw")
+    input_dbm, output_dbm = rf.step_powers(tmp_path / "p1db.raw")
     assert input_dbm == pytest.approx(p1db_case.INPUT_DBM, abs=0.01)
     expected = [p1db_case.output_dbm(value) for value in p1db_case.INPUT_DBM]
     assert output_dbm == pytest.approx(expected, abs=0.01)
@@ -42,14 +42,14 @@ def test_compression_curve_of_a_known_record(tmp_path):
 
 def test_compression_curve_gives_the_bench_p1db(tmp_path):
     p1db_case.write(tmp_path / "p1db.raw")
-    point = rf.compression_point(*datasheet.compression_curve(tmp_path / "p1db.raw"))
+    point = rf.compression_point(*rf.step_powers(tmp_path / "p1db.raw"))
     assert point["ip1db_dbm"] == pytest.approx(-27.5, abs=0.01)
     assert point["op1db_dbm"] == pytest.approx(-8.5, abs=0.01)
 
 
 def test_compression_curve_without_the_drive_fails():
     with pytest.raises(rf.DataError, match="missing vector"):
-        datasheet.compression_curve(CASES / "noise_band.raw")
+        rf.step_powers(CASES / "noise_band.raw")
 
 
 # Run folders and sweeps

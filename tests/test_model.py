@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goodmatch import model
+from goodmatch import model, rf
 from goodmatch.rf import DataError, read_raw
 from tests.cases import model_case
 
@@ -106,7 +106,7 @@ def test_limit_is_recovered_from_a_drive_sweep(tmp_path):
     path = tmp_path / "drive.raw"
     print("writing a drive sweep with a known limit")
     model_case.write_drive(path)
-    source, output = model.drive_sweep(path)
+    source, output = rf.step_amplitudes(path)
     assert source == pytest.approx(model_case.SOURCE_VOLTS, rel=1e-9)
     limit, measured, residual = model.fit_limit(PARAMETERS, source, output)
     print(f"i_max = {limit * 1e3:.4f} mA, largest drop {measured.max():.2f} dB")
@@ -130,9 +130,9 @@ def test_limit_fit_refuses_a_garbled_sweep():
 
 def test_drive_sweep_refuses_missing_and_garbled_files():
     with pytest.raises(DataError, match="no such file"):
-        model.drive_sweep(CASES / "no_such_drive.raw")
+        rf.step_amplitudes(CASES / "no_such_drive.raw")
     with pytest.raises(DataError, match="missing vector"):
-        model.drive_sweep(CASES / "twoport.raw")
+        rf.step_amplitudes(CASES / "twoport.raw")
 
 
 def test_port_reader_refuses_a_garbled_file():
