@@ -113,5 +113,5 @@ single-branch: model
 	@sh tools/record.sh doc/runs/single_branch.txt \
 	  "signoff sim $(RECORDS) single_branch --corner $(REVIEW_CORNERS) --samples 0 -j 1 --out build/signoff/single_branch" \
 	  "$(PYTHON) -m goodmatch.records tables build/signoff/single_branch" \
-	  "signoff sim $(CONFIG) sp p1db_single --corner typ --at ena_level=0 --samples 0 -j 2 --out build/signoff/single_branch.ena_low" \
-	  "signoff sim $(CONFIG) sp p1db_single --corner typ --at enb_level=0 --samples 0 -j 2 --out build/signoff/single_branch.enb_low"
+	  "signoff sim $(CONFIG) sp p1db_single --corner typ --at vdd=1.2 --at ena_level=0 --at enb_level=1 --samples 0 -j 2 --out build/signoff/single_branch.ena_low" \
+	  "signoff sim $(CONFIG) sp p1db_single --corner typ --at vdd=1.2 --at ena_level=1 --at enb_level=0 --samples 0 -j 2 --out build/signoff/single_branch.enb_low"

@@ -94,7 +94,7 @@ Every figure of this datasheet was simulated with the supply lead and the ground
      - 6 pH or less keeps K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The testbenches use 2 pH.
      - ``make ground`` on the extracted core
    * - Largest input level
-     - -29 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off (-28.7 dBm with both branches on)
+     - -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -29.4 dBm with ENB low, -28.4 dBm with ENA low and -28.7 dBm with both branches on, all at fast_cold
      - the p1db testbenches' ``vc_limit_dbm`` less their small-signal gain, at fast_cold
 
 Return the hybrids' shunt capacitors and terminations to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold. Each stage's own strap from its emitters to its VSS pads is estimated at about 7 pH from the drawn geometry, and this estimate is part of every testbench.
@@ -309,7 +309,99 @@ In 30 mismatch samples at slow_hot (``make mismatch``, on the same extracted cor
 Behavioural model
 .................
 
-The figures of the Verilog-A model are not in this version of the datasheet. They are the model against the transistors at each corner, the gain drop with one branch off, the compression sweeps, two-tone IIP3 and the single-branch case. No figure is given for them here.
+The Verilog-A model (``model/branch.va``, user guide ``doc/model.rst``) is fitted at each corner from block runs on the extracted core and joined through the schematic hybrids. The model bench (``model``) compares its S21 at 24.125 GHz with that of the transistors at every corner. The figures below come from the model bench at each corner in the run ``signoff run signoff/ba24.toml`` that ``.ci/run`` made on a fresh clone of this design, with the model fitted to the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 12 12 12 12
+
+   * - Figure
+     - Specification
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - S21 of the model at 24.125 GHz (dB)
+     - \-
+     - 25.11
+     - 19.78
+     - 23.53
+     - 30.28
+   * - S21 of the transistors in the same run (dB)
+     - \-
+     - 25.16
+     - 19.80
+     - 23.55
+     - 30.32
+   * - Model against transistors (dB)
+     - 1 or less
+     - 0.047
+     - 0.017
+     - 0.025
+     - 0.041
+   * - Gain drop with one branch off, the worse enable, model (dB)
+     - 7 or less at typ, stretch
+     - 5.95
+     - 6.23
+     - 6.24
+     - 6.21
+
+The long records run the model at every corner, with one transistor run at typ beside each (``make compression``, ``make iip3`` and ``make single-branch``, recorded in ``doc/runs/`` and tabled in ``doc/records.rst``). Their main figures at 24.125 GHz:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 16
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Transistors, typ
+   * - Output P1dB, model (dBm)
+     - +2.35
+     - +0.41
+     - +0.66
+     - +3.99
+     - +2.26
+   * - IIP3, model read at -40 dBm a tone (dBm)
+     - -12.69
+     - -9.28
+     - -12.79
+     - -16.19
+     - -13.14
+   * - OIP3 (dBm)
+     - +12.34
+     - +10.39
+     - +10.62
+     - +13.99
+     - +11.84
+   * - S21 with ENA low (dB)
+     - 19.57
+     - 13.55
+     - 17.29
+     - 25.36
+     - 19.59
+   * - S21 with ENB low (dB)
+     - 19.16
+     - 14.26
+     - 18.07
+     - 24.07
+     - 19.13
+   * - Output P1dB with ENA low (dBm)
+     - -2.72
+     - -5.22
+     - -4.93
+     - -0.85
+     - -2.79
+   * - Output P1dB with ENB low (dBm)
+     - -4.64
+     - -5.77
+     - -5.57
+     - -3.56
+     - -4.56 (see below)
+
+S11 and S22 stay at -12.1 dB or better across 24.0 to 24.25 GHz on the model with either enable low at every corner. In the last ``make single-branch`` the transistor P1dB run with ENB low at typ stopped with 'timestep too small' at the sweep's last point (-10 dBm input), so its figure above comes from the earlier run of the same case (revision 1ffd431, a deck with the sweep from -50 dBm that has since been folded into ``p1db_single``). The transistor IIP3 is read at -35 dBm a tone, where its third-order product rises only 2.67 dB per dB, so ``make iip3`` records that reading as failing its slope check. At -30 dBm a tone the model and the transistors agree on IIP3 within 0.1 dB (-12.45 and -12.46 dBm). The model's compression is a tanh limit fitted to branch A's drive sweep and used for both branches, and its AM-to-PM conversion is not modelled. Use the model at 24.0 to 24.25 GHz, where it is fitted, and not for stability.
 
 Design choices
 --------------

@@ -115,7 +115,7 @@ Waveforms of the final design
 The waveforms of the final design were read from these runs on the extracted core: ``signoff sim signoff/ba24.toml p1db --corner typ`` (at 1.2 and 1.32 V), ``signoff sim signoff/ba24.toml p1db_single --corner fast_cold`` (ENA low and ENB low, 1.32 V) and the sp and branch runs of ``make datasheet``. What they show:
 
 - Swing and load. At -40 dBm input and typ, each last collector swings 0.055 V about 1.044 V and each first collector 0.011 V, with the two branches within 0.5 dB. Each branch then delivers half of the -14.9 dBm output, so its last collector sees about 94 ohm at the fundamental. At -20 dBm input (2 dB into compression) the last collectors swing 0.46 V, down to 0.52 V, and at -15 dBm to 0.32 V, where the stage saturates.
-- One branch off. The disabled branch's collectors sit at VCC and pick up at most 0.06 V from the hybrids at -10 dBm input. The enabled branch then carries the whole output, and at 1.32 V and fast_cold its last collector passes 1.5 V from about -25 dBm input and reaches 1.79 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input level of -29 dBm in the integration limits is set by this case. With ENB low the gain is 1.3 dB lower than with ENA low, because of the combiner's amplitude balance.
+- One branch off. The disabled branch's collectors sit at VCC and pick up at most 0.06 V from the hybrids at -10 dBm input. The enabled branch then carries the whole output, and at 1.32 V and fast_cold its last collector passes 1.5 V from about -25 dBm input and reaches 1.79 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input level of -29.5 dBm in the integration limits is set by this case. With ENB low the gain is 1.3 dB lower than with ENA low, because of the combiner's amplitude balance.
 - Full drive with both branches on. At 1.32 V and typ the last collectors reach 1.57 V at -20 dBm input and 1.71 V at -15 dBm, so the same input limit applies.
 - Gain outside the band. The whole amplifier's S21 peaks at 22.5 GHz at slow_hot (20.99 dB, 1.2 dB above its value at 24.125 GHz) and at 24.5 GHz at fast_cold, with a -3 dB width of about 5.5 GHz. It is above 0 dB only from about 11.5 to 32 GHz at slow_hot and to 37 GHz at fast_cold, is -9.1 dB or less from 40 GHz (fast_cold) and -31 dB or less from 48 to 60 GHz. One branch alone still gives 6 to 15 dB at 48 GHz and 2 to 10 dB at 60 GHz. The hybrids filter this in the amplifier, so a branch driven from other impedances than the hybrids' (in a test structure, for example) must be checked for stability again.
 - What the layout adds that the extraction does not show. The extraction is capacitance only. The ground straps are a hand estimate (about 7 pH each), the inductors are lumped models with no mutual coupling and no self-resonance, and the core's pads and the wiring to the off-core inductors and hybrids are not modelled. The one-branch dip in K near 143 GHz comes from the strap estimate and would move with the real strap inductance.

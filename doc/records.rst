@@ -26,14 +26,14 @@ Each make target runs the model record at the four corners of the locked limits 
    * - ``make single-branch``
      - ``doc/runs/single_branch.txt``
      - bench ``single_branch``: gain, S11, S22 and compression with ENA low and with ENB low
-     - benches ``sp`` and ``p1db_single`` of ``signoff/ba24.toml`` with ``--at ena_level=0`` and with ``--at enb_level=0``
+     - benches ``sp`` and ``p1db_single`` of ``signoff/ba24.toml`` at 1.2 V with ``--at ena_level=0`` and with ``--at enb_level=0`` (the other level at 1)
 
 The model benches are command benches of ``review/records.toml``, so ``signoff run signoff/ba24.toml`` never runs them. ``signoff sim review/records.toml compression --corner typ --samples 0`` runs one of them at one corner. ``python3 -m goodmatch.records tables FOLDER`` prints the sweep tables that such a run leaves in its run folders.
 
 Compression
 -----------
 
-The available input power steps by 1 dB from -50 to -5 dBm at 24.125 GHz, and each step is held for 1 ns after 3 ns of settling, as in the transistor P1dB bench. The input and output amplitudes are fitted at 24.125 GHz over the last 8 periods of each step, and the small-signal gain is that of the lowest step. The compression point is where the gain has fallen 1 dB below it, interpolated between steps.
+The available input power steps by 1 dB from -50 to -5 dBm at 24.125 GHz, and each step is held for 1 ns after 3 ns of settling, as in the transistor P1dB bench (which starts at -40 dBm). The input and output amplitudes are fitted at 24.125 GHz over the last 8 periods of each step, and the small-signal gain is that of the lowest step. The compression point is where the gain has fallen 1 dB below it, interpolated between steps.
 
 Two-tone intercept
 ------------------
@@ -50,7 +50,7 @@ With one enable low the model's branch keeps the tank admittances that the trans
 Results
 -------
 
-The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core. ``make iip3`` ran at commit d9dac55, ``make single-branch`` at 1ffd431 and ``make compression`` at 62f53d4. These differ only in the transistor benches of ``review/records.toml``, the single-branch target, the records and the documents. Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
+The figures below come from the records in ``doc/runs/``, made by ``make compression``, ``make iip3`` and ``make single-branch`` on the extracted core. ``make iip3`` ran at commit d9dac55. ``make compression`` ran again at de0d201, after the P1dB sweeps were made to start at -40 dBm, and ``make single-branch`` ran again on de0d201 with the present Makefile, whose transistor runs use the sp and p1db_single benches with one enable level at 0 and the supply held at 1.2 V. The model code is the same in all three, and the model's figures of the second runs equal those of the first. Model figures are those of the behavioural model fitted at each corner, and transistor figures are those of the extracted core with the lumped inductors and the schematic hybrids, at typ only. Gains and compression points are at 24.125 GHz.
 
 Both branches on:
 
@@ -68,19 +68,19 @@ Both branches on:
      - 19.70
      - 23.46
      - 30.28
-     - 25.12
+     - 25.11
    * - Output P1dB, dBm
      - 2.35
      - 0.41
      - 0.66
      - 3.99
-     - 2.21
+     - 2.26
    * - Input P1dB, dBm
      - -21.74
      - -18.29
      - -21.80
      - -25.29
-     - -21.91
+     - -21.85
    * - IIP3, dBm
      - -12.69
      - -9.28
@@ -166,12 +166,14 @@ One branch disabled:
      - -5.22
      - -4.93
      - -0.85
-     - -2.83
+     - -2.79
    * - Output P1dB with ENB low, dBm
      - -4.64
      - -5.77
      - -5.57
      - -3.56
-     - -4.56
+     - -4.56 (earlier run)
 
 The gain drop with one branch disabled is at most 6.24 dB on the model (ENA low at slow_cold), against the specification's stretch goal of 7 dB.
+
+In the last ``make single-branch`` the transistor P1dB run with ENB low at typ stopped with 'timestep too small' at 33.995 ns, the last point of its sweep (-10 dBm input), and the record shows that failure. The transistor figure with ENB low in the table is from the earlier run of the same case at revision 1ffd431, made with a deck that stepped from -50 dBm and has since been folded into ``p1db_single``. The same case at 1.32 V runs to the end at every corner in CI (rows ``vc_peak_enb_low``).

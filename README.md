@@ -18,7 +18,7 @@ The core (both branches' transistors, C_M and DC blocks, decoupling, bias and de
 
 ## Results
 
-The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the drawn-ground estimate and the supply lead, in the run `signoff run signoff/ba24.toml` that `.ci/run` (`make check`) made on a fresh clone of this design, each from the bench that its row names. Later commits changed only documents, records and the pending list. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
+The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the drawn-ground estimate and the supply lead, in the run `signoff run signoff/ba24.toml` that `.ci/run` (`make check`) made on a fresh clone of this design, each from the bench that its row names. Later commits changed only documents, records, the pending list and the commands of the `make single-branch` record. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
 
 | Figure | Specification | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -35,11 +35,11 @@ The figures below come from the extracted core (Magic's capacitance extraction o
 | Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.349 (at 19.8 GHz) | fast_cold | branch | met |
 | B1, 0.1 to 60 GHz, one branch | above 0 | 0.0017 (at 0.1 GHz) | fast_cold | branch | met |
 | Noise figure at 24.125 GHz | 8 dB or less | 6.17 dB | slow_hot | noise | met |
-| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.21 dBm | typ | p1db | met |
+| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.26 dBm | typ | p1db | met |
 | Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.313 V | slow_hot | p1db | met |
 | Supply power, typical | 40 mW or less | 33.4 mW | typ | power | met |
-| Model against transistors, S21 | 1 dB or less | | | model | not built |
-| Gain drop with one branch off, on the model, stretch | 7 dB or less | | | model | not built |
+| Model against transistors, S21 at 24.125 GHz (model fitted to the extracted core) | 1 dB or less | 0.047 dB | typ | model | met |
+| Gain drop with one branch off, on the model, stretch | 7 dB or less | 5.95 dB | typ | model | met |
 
 The project's own rows hold what the design review asked for, at every corner on the same extracted core:
 
@@ -54,11 +54,19 @@ The project's own rows hold what the design review asked for, at every corner on
 | Branch current after its enable returns, share | 0.99 to 1.01 | 1.000 | every corner | enable |
 | Mirror gate below VCC with its enable low | 50 mV or less | 14.4 mV | slow_hot | enable |
 
-The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.8 dBm at typ, +1.3 dBm at slow_hot and slow_cold and +1.6 dBm at fast_cold, against an output P1dB of +0.9 to +3.5 dBm at 1.32 V. With ENA low it is -2.8 to -3.0 dBm, and with ENB low -4.5 to -5.4 dBm. These come from the same run.
+The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.8 dBm at typ, +1.3 dBm at slow_hot and slow_cold and +1.6 dBm at fast_cold, against an output P1dB of +0.9 to +3.6 dBm at 1.32 V. With ENA low it is -2.8 to -3.0 dBm, and with ENB low -4.5 to -5.4 dBm. These come from the same run.
 
-The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns (the earlier sweep from -50 dBm gave +2.21 dBm at typ, the present one +2.26 dBm). On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
+The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns (the earlier sweep from -50 dBm gave +2.21 dBm at typ). On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
 
 The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.185 mm2 (78%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap cut short of the plane) is caught by LVS. The crossings of the corners, the ground sweep, K and B1 to 150 GHz and 30 mismatch samples at slow_hot are recorded in `doc/runs/` and summed up in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
+
+## Release
+
+`signoff run signoff/ba24.toml --release` and `signoff run signoff/core.toml --release` were both run on a clone of revision de0d201 (with the model compiled and the core drawn), the revision that CI ran on, and both ended in SIGNOFF PASS. For ba24 that is 28 of 28 specification items, the lock and both planted faults. For the core it is DRC, LVS, extraction, the branch rows at the four corners and the layout fault. Nothing of the specification is open. `signoff/pending` still holds three items of the project's own that a release note must carry, and none of them is a row of the specification:
+
+- `core_fault_lvs_report`: with the layout fault planted, LVS reports only two of the four floating replica emitters. The fault is caught either way.
+- `branch_k_143ghz`: one branch alone between 50-ohm ports is potentially unstable near 143 GHz at fast_cold, outside the specification's 0.1 to 60 GHz. The whole amplifier holds K above 1 to 150 GHz.
+- `two_tone_im3_slope`: the transistor two-tone record at typ does not show a clean 3 dB per dB slope where its IIP3 is read, so the transistor IIP3 beside the model's is uncertain. At -30 dBm a tone the two agree within 0.1 dB.
 
 ## Using it
 
@@ -81,6 +89,8 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 ```
 make check
 ```
+
+`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running it took 31 minutes before the model bench and the second circuit fault were added. The last run took 53 minutes, because the release runs and two long records shared the machine with it. Most of the time goes to the P1dB transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -105,7 +115,7 @@ Integration limits:
 |---|---|---|
 | Supply lead | 0.3 nH and 0.2 ohm in every RF bench | the benches' `supply.inc` |
 | Common ground, macro VSS to the port ground | 6 pH or less holds K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The benches use 2 pH | `make ground` on the extracted core |
-| Largest input level | -29 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off (-28.7 dBm with both branches on) | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
+| Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -29.4 dBm with ENB low, -28.4 dBm with ENA low and -28.7 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
 
 The hybrids' shunt capacitors and terminations should return to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
 
