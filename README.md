@@ -62,11 +62,12 @@ The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PM
 
 ## Release
 
-`signoff run signoff/ba24.toml --release` and `signoff run signoff/core.toml --release` were both run on a clone of revision de0d201 (with the model compiled and the core drawn), the revision that CI ran on, and both ended in SIGNOFF PASS. For ba24 that is 28 of 28 specification items, the lock and both planted faults. For the core it is DRC, LVS, extraction, the branch rows at the four corners and the layout fault. Nothing of the specification is open. `signoff/pending` still holds three items of the project's own that a release note must carry, and none of them is a row of the specification:
+`signoff run signoff/ba24.toml --release` and `signoff run signoff/core.toml --release` were both run on a clone of revision de0d201 (with the model compiled and the core drawn), the revision that CI ran on, and both ended in SIGNOFF PASS. For ba24 that is 28 of 28 specification items, the lock and both planted faults. For the core it is DRC, LVS, extraction, the branch rows at the four corners and the layout fault. Nothing of the specification is open. `signoff/pending` still holds four items of the project's own that a release note must carry, and none of them is a row of the specification:
 
 - `core_fault_lvs_report`: with the layout fault planted, LVS reports only two of the four floating replica emitters. The fault is caught either way.
 - `branch_k_143ghz`: one branch alone between 50-ohm ports is potentially unstable near 143 GHz at fast_cold, outside the specification's 0.1 to 60 GHz. The whole amplifier holds K above 1 to 150 GHz.
 - `two_tone_im3_slope`: the transistor two-tone record at typ does not show a clean 3 dB per dB slope where its IIP3 is read, so the transistor IIP3 beside the model's is uncertain. At -30 dBm a tone the two agree within 0.1 dB.
+- `single_branch_enb_p1db`: in the last `make single-branch` the transistor P1dB run with ENB low at typ and 1.2 V stopped with 'timestep too small' at the last step of its sweep, so the figure beside the model's comes from the earlier run of that case.
 
 ## Using it
 
