@@ -303,14 +303,11 @@ def write_parameters(path, fitted, i_max, corner):
 
 # Decks
 
-BENCH_GROUND = ".include benches/ground.inc"
+BENCH_GROUND = ""
 
 # The model's top level puts the drawn ground back under the hybrids and
 # both branches, so the block runs measure each branch from the core's VSS.
-BLOCK_GROUND = """\
-.include benches/ground.inc
-.param lground=0
-"""
+BLOCK_GROUND = ".param lground=0"
 
 def osdi_path():
     if not OSDI.is_file():
@@ -353,19 +350,8 @@ def include_lines(header, netlist, parameters=None):
     return "\n".join(lines)
 
 
-SUPPLY = """\
-* Supply lead and IREF as in the RF benches
-vsupply vdd 0 {vdd}
-lsupply vdd lead 0.3n
-rsupply lead vcc 0.2
-iiref vdd iref 100u
-
-* Drive each enable through its 1k driver from a source that can be switched
-venable_a enable_a 0 {vdd}
-venable_b enable_b 0 {vdd}
-renable_a enable_a ena 1k
-renable_b enable_b enb 1k
-"""
+# Supply lead, IREF, enable drivers and drawn ground of the RF benches
+SUPPLY = ".include benches/supply.inc"
 
 BRANCH_DECK = """\
 * ba24 model block runs, both branches between 50-ohm ports
@@ -384,18 +370,18 @@ vport4 bout 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
 set filetype=ascii
-let enabled = @venable_a[dc]
+let enabled = @vena[dc]
 
 * Both branches on
 sp lin {points} {low} {high}
 write on.raw {vectors}
 
 * Each enable low in turn
-alter venable_a dc = 0
+alter vena dc = 0
 sp lin {points} {low} {high}
 write ena_low.raw {vectors}
-alter venable_a dc = enabled
-alter venable_b dc = 0
+alter vena dc = enabled
+alter venb dc = 0
 sp lin {points} {low} {high}
 write enb_low.raw {vectors}
 .endc
@@ -453,14 +439,14 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set filetype=ascii
-let enabled = @venable_a[dc]
+let enabled = @vena[dc]
 sp lin {points} {low} {high}
 write amplifier_on.raw S_1_1 S_2_1 S_1_2 S_2_2
-alter venable_a dc = 0
+alter vena dc = 0
 sp lin {points} {low} {high}
 write amplifier_ena_low.raw S_1_1 S_2_1 S_1_2 S_2_2
-alter venable_a dc = enabled
-alter venable_b dc = 0
+alter vena dc = enabled
+alter venb dc = 0
 sp lin {points} {low} {high}
 write amplifier_enb_low.raw S_1_1 S_2_1 S_1_2 S_2_2
 .endc
