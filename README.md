@@ -62,7 +62,7 @@ The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PM
 
 ## Release
 
-`signoff run signoff/ba24.toml --release` and `signoff run signoff/core.toml --release` were both run on a clone of revision de0d201 (with the model compiled and the core drawn), the revision that CI ran on, and both ended in SIGNOFF PASS. For ba24 that is 28 of 28 specification items, the lock and both planted faults. For the core it is DRC, LVS, extraction, the branch rows at the four corners and the layout fault. Nothing of the specification is open. `signoff/pending` still holds four items of the project's own that a release note must carry, and none of them is a row of the specification:
+`signoff run signoff/ba24.toml --release` and `signoff run signoff/core.toml --release` were both run on a clone of revision de0d201 (with the model compiled and the core drawn), and both ended in SIGNOFF PASS. CI then ran on 94b6760, which changed only how the model's block runs include the benches' supply, with the same model figures. For ba24 that is 28 of 28 specification items, the lock and both planted faults. For the core it is DRC, LVS, extraction, the branch rows at the four corners and the layout fault. Nothing of the specification is open. `signoff/pending` still holds four items of the project's own that a release note must carry, and none of them is a row of the specification:
 
 - `core_fault_lvs_report`: with the layout fault planted, LVS reports only two of the four floating replica emitters. The fault is caught either way.
 - `branch_k_143ghz`: one branch alone between 50-ohm ports is potentially unstable near 143 GHz at fast_cold, outside the specification's 0.1 to 60 GHz. The whole amplifier holds K above 1 to 150 GHz.
@@ -91,7 +91,7 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 make check
 ```
 
-`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running it took 31 minutes before the model bench and the second circuit fault were added. The last run took 53 minutes, because the release runs and two long records shared the machine with it. Most of the time goes to the P1dB transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
+`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench and both circuit faults. Most of the time goes to the P1dB transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
