@@ -11,27 +11,27 @@ xqref2 iref iref vss vss npn13G2 Nx=1
 xqref3 iref iref vss vss npn13G2 Nx=1
 
 * Branch A mirror
-* Each PMOS unit has four fingers of 320 um, because every finger becomes its
-* own device in the extracted netlist and 128 fingers made it too slow.
+* Each PMOS unit has two fingers of 384 um, because every finger becomes its
+* own device in the extracted netlist and many fingers slow every bench.
 xqmira0 gatea iref vss vss npn13G2 Nx=1  $ four units like the reference copy IREF into the PMOS diode
 xqmira1 gatea iref vss vss npn13G2 Nx=1
 xqmira2 gatea iref vss vss npn13G2 Nx=1
 xqmira3 gatea iref vss vss npn13G2 Nx=1
-xmdioa gatea gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ one unit, weak inversion at 100 uA
-xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
-xmouta1 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta2 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta3 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta4 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta5 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta6 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta7 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta8 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta9 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmdioa gatea gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ one unit, weak inversion at 100 uA
+xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ fourteen units for 1:14; L = 1.5u settles the gate within 1 us and holds the supply span under 5%
+xmouta1 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta2 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta3 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta4 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta5 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta6 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta7 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta8 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta9 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 
 * Branch A replica, two units at 0.7 mA each
 xqrepa0 biasa basea returna vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
@@ -45,6 +45,7 @@ xrrepa5 repa5 repa6 vss rppd w=1u l=1.485u
 xrrepa6 repa6 repa7 vss rppd w=1u l=1.485u
 xrrepa7 repa7 repa8 vss rppd w=1u l=1.485u
 xrrepa8 repa8 basea vss rppd w=1u l=1.485u
+xrsinka biasa vss vss rppd w=0.5u l=80u  $ 40 kohm holds the bias node at VSS with IREF open, for 2% of the replica current
 
 * Branch A enable
 xminvna offa ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,21 +60,21 @@ xqmirb0 gateb iref vss vss npn13G2 Nx=1  $ four units like the reference copy IR
 xqmirb1 gateb iref vss vss npn13G2 Nx=1
 xqmirb2 gateb iref vss vss npn13G2 Nx=1
 xqmirb3 gateb iref vss vss npn13G2 Nx=1
-xmdiob gateb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ one unit, weak inversion at 100 uA
-xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u  $ fourteen units for 1:14; L = 2.5u holds the supply span under 5%, W keeps vdss near its floor
-xmoutb1 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb2 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb3 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb4 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb5 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb6 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb7 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb8 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb9 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
-xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=1280u l=2.5u ng=4 as=339.2p ad=243.2p ps=1922.12u pd=1281.52u
+xmdiob gateb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ one unit, weak inversion at 100 uA
+xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ fourteen units for 1:14; L = 1.5u settles the gate within 1 us and holds the supply span under 5%
+xmoutb1 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb2 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb3 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb4 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb5 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb6 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb7 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb8 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb9 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 
 * Branch B replica, two units at 0.7 mA each
 xqrepb0 biasb baseb returnb vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
@@ -87,6 +88,7 @@ xrrepb5 repb5 repb6 vss rppd w=1u l=1.485u
 xrrepb6 repb6 repb7 vss rppd w=1u l=1.485u
 xrrepb7 repb7 repb8 vss rppd w=1u l=1.485u
 xrrepb8 repb8 baseb vss rppd w=1u l=1.485u
+xrsinkb biasb vss vss rppd w=0.5u l=80u
 
 * Branch B enable
 xminvnb offb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
