@@ -20,6 +20,8 @@ rport2 rfout 0 50
 .control
 save v(vdd) i(vsupply) v(iref) v(xdut.a1c) v(xdut.a2c) v(xdut.b1c) v(xdut.b2c)
 save @l.xdut.xtanka.xce1.lcore[i] @l.xdut.xtanka.xce2.lcore[i] @l.xdut.xtankb.xce1.lcore[i] @l.xdut.xtankb.xce2.lcore[i]
+save l.xdut.lreturna1#branch l.xdut.lreturna2#branch l.xdut.lreturnb1#branch l.xdut.lreturnb2#branch
+save v(xdut.xcore.biasa) v(xdut.xcore.biasb) v(xdut.a2bb) v(xdut.b2bb)
 
 * Run 3 us, because the mirror gate charges its PMOS array from 100 uA and the
 * bias takes about 1 us to settle
@@ -44,6 +46,40 @@ meas tran vc_a1_v avg v(xdut.a1c) from=2.8u to=3u
 meas tran vc_a2_v avg v(xdut.a2c) from=2.8u to=3u
 meas tran vc_b1_v avg v(xdut.b1c) from=2.8u to=3u
 meas tran vc_b2_v avg v(xdut.b2c) from=2.8u to=3u
+
+* Compare each stage with its replica in emitter current
+* The replica's emitters share the last stage's strap, so the replica current
+* is that strap's current less the last stage's own emitter current. That is
+* its L_ce current, with the 1/576 share of the inductor model's parallel
+* resistor, and its base current through the 894-ohm feed.
+let strap_a1 = l.xdut.lreturna1#branch
+let strap_a2 = l.xdut.lreturna2#branch
+let strap_b1 = l.xdut.lreturnb1#branch
+let strap_b2 = l.xdut.lreturnb2#branch
+let feed_a2 = (v(xdut.xcore.biasa) - v(xdut.a2bb))/894
+let feed_b2 = (v(xdut.xcore.biasb) - v(xdut.b2bb))/894
+meas tran ea1 avg strap_a1 from=2.8u to=3u
+meas tran ea2 avg strap_a2 from=2.8u to=3u
+meas tran eb1 avg strap_b1 from=2.8u to=3u
+meas tran eb2 avg strap_b2 from=2.8u to=3u
+meas tran base_a2 avg feed_a2 from=2.8u to=3u
+meas tran base_b2 avg feed_b2 from=2.8u to=3u
+let last_a = 1e-3*i_a2_ma*577/576 + base_a2
+let last_b = 1e-3*i_b2_ma*577/576 + base_b2
+let replica_a = ea2 - last_a
+let replica_b = eb2 - last_b
+let replica_a_ma = 1e3*replica_a
+let replica_b_ma = 1e3*replica_b
+let stage_replica_a1 = ea1/replica_a
+let stage_replica_a2 = last_a/replica_a
+let stage_replica_b1 = eb1/replica_b
+let stage_replica_b2 = last_b/replica_b
+echo replica_a_ma = $&replica_a_ma
+echo replica_b_ma = $&replica_b_ma
+echo stage_replica_a1 = $&stage_replica_a1
+echo stage_replica_a2 = $&stage_replica_a2
+echo stage_replica_b1 = $&stage_replica_b1
+echo stage_replica_b2 = $&stage_replica_b2
 
 * Take the IREF headroom
 * The mirror PMOS margin above saturation is read in the bias bench, because
