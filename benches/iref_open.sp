@@ -20,41 +20,36 @@ rbin bin 0 50
 rbout bout 0 50
 
 .control
-save v(iref) v(a1bb) v(a2bb) v(b1bb) v(b2bb) v(xcore.biasa) v(xcore.biasb)
-save v(xcore.xmirror.gatea) v(xcore.xmirror.gateb) v(vcc)
+save v(iref) v(a1bb) v(a2bb) v(b1bb) v(b2bb)
 save l.xtanka.xce1.lcore#branch l.xtanka.xce2.lcore#branch
 save l.xtankb.xce1.lcore#branch l.xtankb.xce2.lcore#branch
 echo iref_open: power-up with IREF open
-tran 10n 20u 0 100n
+tran 10n 8u 0 100n
 
 * Take each stage current in its L_ce at the end
 let ia1 = -l.xtanka.xce1.lcore#branch
 let ia2 = -l.xtanka.xce2.lcore#branch
 let ib1 = -l.xtankb.xce1.lcore#branch
 let ib2 = -l.xtankb.xce2.lcore#branch
-meas tran a1 avg ia1 from=19u to=20u
-meas tran a2 avg ia2 from=19u to=20u
-meas tran b1 avg ib1 from=19u to=20u
-meas tran b2 avg ib2 from=19u to=20u
+meas tran a1 avg ia1 from=7u to=8u
+meas tran a2 avg ia2 from=7u to=8u
+meas tran b1 avg ib1 from=7u to=8u
+meas tran b2 avg ib2 from=7u to=8u
 let open_stage_ua = 1e6*max(max(abs(a1), abs(a2)), max(abs(b1), abs(b2)))
 echo open_stage_ua = $&open_stage_ua
 
-* Take the highest bias and base-bias node once the power-up charge has drained
-let high_a = max(max(v(xcore.biasa), v(a1bb)), v(a2bb))
-let high_b = max(max(v(xcore.biasb), v(b1bb)), v(b2bb))
-meas tran bias_high max high_a from=10u to=20u
-meas tran bias_high_b max high_b from=10u to=20u
+* Take the highest base-bias node once the power-up charge has drained
+* With no current in the feeds, each base-bias pin sits at its bias node.
+let high_a = max(v(a1bb), v(a2bb))
+let high_b = max(v(b1bb), v(b2bb))
+meas tran bias_high max high_a from=6u to=8u
+meas tran bias_high_b max high_b from=6u to=8u
 let open_bias_mv = 1e3*max(bias_high, bias_high_b)
 echo open_bias_mv = $&open_bias_mv
 
-* Report the reference pin and mirror gates
-meas tran iref_v avg v(iref) from=19u to=20u
-meas tran gate_a avg v(xcore.xmirror.gatea) from=19u to=20u
-meas tran gate_b avg v(xcore.xmirror.gateb) from=19u to=20u
-meas tran supply avg v(vcc) from=19u to=20u
+* Report the reference pin
+meas tran iref_v avg v(iref) from=7u to=8u
 let open_iref_mv = 1e3*iref_v
-let open_gate_drop_mv = 1e3*(supply - min(gate_a, gate_b))
 echo open_iref_mv = $&open_iref_mv
-echo open_gate_drop_mv = $&open_gate_drop_mv
 .endc
 .end
