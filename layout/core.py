@@ -1,4 +1,5 @@
 # ba24 core layout
+import json
 import os
 
 import pya
@@ -53,6 +54,27 @@ CUTS = {"m1": ("v1", 0.19, 0.29, 0.05, 0.05), "m2": ("v2", 0.19, 0.29, 0.05, 0.0
         "m3": ("v3", 0.19, 0.29, 0.05, 0.05), "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
         "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
 GRID = 0.005
+
+
+# Wire records for the sidecar, in the coordinates of the cell that draws them
+wires = {"rf": [], "straps": [], "dc": []}
+
+
+def record_wire(kind, cell, pin, layer, path, vias=(), ret="m3"):
+    wires[kind].append(dict(cell=cell.name, pin=pin, layer=layer, path=[list(p) for p in path],
+                            vias=[(tuple(b), low, high) for b, low, high in vias], ret=ret))
+
+
+def record_dc(cell, name, current, area, metal=None, cut=None, across=None):
+    wires["dc"].append(dict(cell=cell.name, name=name, current=current, box=tuple(area),
+                            metal=metal, cut=cut, across=across))
+
+
+def record_stack(cell, name, current, area, low, high):
+    """Record every cut layer of a stack from low to high as its own DC entry."""
+    levels = METALS[METALS.index(low):METALS.index(high)]
+    for metal in levels:
+        record_dc(cell, "%s %s" % (name, CUTS[metal][0]), current, area, cut=CUTS[metal][0])
 
 
 # Primitives
@@ -236,12 +258,18 @@ def keep_out(cell, x1, y1, x2, y2, margin):
         tuple(snap(v) for v in (x1 - margin, y1 - margin, x2 + margin, y2 + margin)))
 
 
-def strap_link(cell, strap_x, y, x_end, flip=1):
+def strap_link(cell, strap_x, y, x_end, flip=1, name=None, current=0.0):
     """Join a Metal2 end at x_end to a PMOS array strap, crossing the array's bands on Metal4."""
     inner = x_end - flip * 1.6
-    riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
+    end = riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
     box(cell, "m4", strap_x, y - 0.5, inner, y + 0.5)
-    stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
+    drop = stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
+    if name:
+        record_stack(cell, name + " end", current, end, "m2", "m4")
+        middle = (strap_x + STRAP_W + inner) / 2
+        record_dc(cell, name, current, (middle, y - 0.8, middle + 0.1, y + 0.8), metal="m4",
+                  across="y")
+        record_stack(cell, name + " drop", current, drop, "m3", "m4")
 
 
 def resistor(cell, w, l, x, y, segments=1):
@@ -289,6 +317,7 @@ def pad(cell, pins, name, y, low):
     """Pin pad on TopMetal2 at the outer edge, centred on y, stacked down to low."""
     riser(cell, 0, y - PAD / 2, PAD, y + PAD / 2, low, "tm2")
     pins[name] = (PAD / 2, y)
+    return ((0, y - PAD / 2, PAD, y + PAD / 2), low, "tm2")
 
 
 def plate_ring(cell, mim, side):
@@ -345,7 +374,8 @@ def damped_cap(cell, pins, pin, side, damping, y, level):
     w, l = damping
     left, right = resistor(cell, w, l, RES_X + 0.5, level)
     box(cell, "m1", 0, level - 1.0, left[2], level + 1.0)
-    pad(cell, pins, pin, level, "m1")
+    via = pad(cell, pins, pin, level, "m1")
+    record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
     riser(cell, right[0], level - 1.5, right[0] + 2.5, level + 1.5, "m1", "tm1")
     box(cell, "tm1", right[0], level - 1.5, CAP_X + 1.0, level + 1.5)
 
@@ -377,7 +407,9 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             middle = y + side / 2
             if name.endswith("1"):
                 box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-                pad(cell, pins, "in", middle, "tm1")
+                via = pad(cell, pins, "in", middle, "tm1")
+                record_wire("rf", cell, "in", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
+                            [via])
             else:
                 box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
                 stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
@@ -400,11 +432,39 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "m2", 5.2, bottom_bus - 1.0, 6.2, top_bus + 1.0)
             for by in (bottom_bus - 1.0, top_bus):
                 cuts(cell, "v1", 5.25, by + 0.05, 6.15, by + 0.95, 0.19, 0.29)
-            pad(cell, pins, name + "b", y, "m1")
+            via = pad(cell, pins, name + "b", y, "m1")
+            record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
             box(cell, "m1", 0.5, top_bus, 5.2, y + 10.5)
-            pad(cell, pins, name + "c", y + 12.0, "m1")
+            via = pad(cell, pins, name + "c", y + 12.0, "m1")
+            last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
+            record_wire("rf", cell, name + "c", "m1",
+                        [(PAD / 2, y + 12.0), (2.85, top_bus + 0.5), (last, top_bus + 0.5)], [via])
+            # collector DC paths
+            record_dc(cell, "{side}%s collector feed" % name, 7.0,
+                      (0.3, top_bus + 1.25, 5.4, top_bus + 1.35), metal="m1", across="x")
+            record_dc(cell, "{side}%s collector bus, upper row" % name, 0.8 * -(-units // 2),
+                      (6.5, top_bus - 0.3, 6.6, top_bus + 1.3), metal="m1", across="y")
+            record_dc(cell, "{side}%s collector bus, lower row" % name, 0.8 * (units // 2),
+                      (6.5, bottom_bus - 1.3, 6.6, bottom_bus + 0.3), metal="m1", across="y")
+            record_dc(cell, "{side}%s lower-row collector link" % name, 0.8 * (units // 2),
+                      (5.0, y, 6.4, y + 0.1), metal="m2", across="x")
+            for by in (bottom_bus - 1.0, top_bus):
+                record_dc(cell, "{side}%s lower-row collector link v1 at %.2f" % (name, by - y),
+                          0.8 * (units // 2), (5.2, by, 6.2, by + 1.0), cut="v1")
             for vy in (y + 5.875, y - 5.875):
                 stack(cell, 0, vy - 1.625, PAD, vy + 1.625, "m3", "tm2")
+                record_stack(cell, "{side}%s emitter pad at %.3f" % (name, vy - y), 7.0,
+                             (0, vy - 1.625, PAD, vy + 1.625), "m3", "tm2")
+            record_wire("straps", cell, name + "e", "m3",
+                        [(PAD / 2, y + 5.875), (last, y + ROW_OFFSET)],
+                        [((0, y + 4.25, PAD, y + 7.5), "m3", "tm2")], None)
+            for k in range(units):
+                ux = NPN_FIRST + (k // 2) * NPN_PITCH
+                uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
+                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), 0.8,
+                          (ux - 0.925, uy - 0.785, ux + 0.925, uy + 0.785), cut="v1")
+                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
+                          (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
             pins[name + "e"] = (PAD / 2, y + 5.875)
             pins[name + "e/lower"] = (PAD / 2, y - 5.875)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
@@ -435,7 +495,9 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
             middle = y + side / 2
             box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-            pad(cell, pins, name + "d", middle, "tm1")
+            via = pad(cell, pins, name + "d", middle, "tm1")
+            record_wire("rf", cell, name + "d", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
+                        [via])
             y += side + ROW_GAP
         elif row == "out":
             side = OUT_BLOCK
@@ -446,7 +508,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
             points["out"] = (link_x, middle)
             box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
-            pad(cell, pins, "out", middle, "m5")
+            via = pad(cell, pins, "out", middle, "m5")
+            record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
             y += side + ROW_GAP
         elif row == "cs":
             side = sizes["cs"]
@@ -459,6 +522,16 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "m1", left[0], upper - 1.0, left[2], lower)
             points["vcc"] = riser(cell, right[0], lower - 1.5, right[0] + 2.5, lower + 1.5,
                                   "m1", "m4")
+            # supply DC paths, pin wire to the feed and the feed to the VCC bus
+            record_dc(cell, "{side}%ss pin wire" % name, 7.0,
+                      (PAD + 0.5, upper - 1.3, PAD + 0.6, upper + 1.3), metal="m1", across="y")
+            middle = (lower + 10.5 + upper - 1.0) / 2
+            record_dc(cell, "{side}%s supply feed, sup head" % name, 7.0,
+                      (left[0] - 0.3, middle, left[2] + 0.3, middle + 0.1), metal="m1", across="x")
+            record_dc(cell, "{side}%s supply feed, vcc head" % name, 3.5,
+                      (right[0] - 0.3, lower + 1.6, right[2] + 0.3, lower + 1.7),
+                      metal="m1", across="x")
+            record_stack(cell, "{side}%s supply feed riser" % name, 7.0, points["vcc"], "m1", "m4")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -500,10 +573,17 @@ def branch():
 
     # supply and bias buses in the channel
     vcc_rises = [one["vcc"], two["vcc"]]
-    for x1, y1, x2, y2 in vcc_rises:
+    for number, (x1, y1, x2, y2) in zip("12", vcc_rises):
         box(cell, "m4", x1, y1, vcc_x + 3.0, y2)
         stack(cell, vcc_x, y1, vcc_x + 3.0, y2, "m4", "tm1")
+        record_dc(cell, "{side}%s supply bus" % number, 7.0,
+                  ((x2 + vcc_x) / 2, y1 - 0.3, (x2 + vcc_x) / 2 + 0.1, y2 + 0.3),
+                  metal="m4", across="y")
+        record_stack(cell, "{side}%s supply bus drop" % number, 7.0, (vcc_x, y1, vcc_x + 3.0, y2),
+                     "m4", "tm1")
     box(cell, "tm1", vcc_x, min(r[1] for r in vcc_rises), vcc_x + 3.0, top)
+    record_dc(cell, "{side} vcc bus", 14.0, (vcc_x - 0.5, top - 3.0, vcc_x + 3.5, top - 2.9),
+              metal="tm1", across="x")
     for x1, y1, x2, y2 in (one["bias"], two["bias"]):
         box(cell, "m4", x1, y1, bias_x + 1.5, y2)
     box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
@@ -713,6 +793,16 @@ def npn_group(cell, y_top, straps_a, straps_b):
                 cy = collector_y[collector]
                 box(cell, "m1", x - 0.925, y + 1.25, x + 0.925, cy + 0.155)
                 via1_pad(cell, x, cy)
+                if name in ("repa", "repb"):
+                    unit = "%s %d %d" % (name, r, c)
+                    record_dc(cell, unit + " collector v1", 0.8, (x - 0.2, cy - 0.2, x + 0.2, cy + 0.2),
+                              cut="v1")
+                    record_dc(cell, unit + " collector drop", 0.8,
+                              (x - 1.2, y + 2.0, x + 1.2, y + 2.1), metal="m1", across="x")
+                    record_dc(cell, unit + " emitter v1", 0.8,
+                              (x - 0.925, y - 0.785, x + 0.925, y + 0.785), cut="v1")
+                    record_stack(cell, unit + " emitter", 0.8, (x - 1.0, y - 1.0, x + 1.0, y + 1.0),
+                                 "m2", layer)
             by = base_y[base]
             box(cell, "m1", x - 0.975, by - 0.155, x + 0.975, y - 1.02)
             via1_pad(cell, x, by)
@@ -724,14 +814,20 @@ def npn_group(cell, y_top, straps_a, straps_b):
                 x1, x2 = group_left - 3.4, group_right
             else:
                 x1, x2 = group_left, group_right + 3.4
+            link = ("%s link row %d" % (net, r), 1.45) if net.startswith("bias") else (None, 0.0)
             if net in ("gatea", "biasa"):
                 x1 = -CENTRE_HALF + 1.0
-                strap_link(cell, straps_a[net[:-1]], ty, x1, -1)
+                strap_link(cell, straps_a[net[:-1]], ty, x1, -1, *link)
             if net in ("gateb", "biasb"):
                 x2 = CENTRE_HALF - 1.0
-                strap_link(cell, straps_b[net[:-1]], ty, x2, 1)
+                strap_link(cell, straps_b[net[:-1]], ty, x2, 1, *link)
             box(cell, "m2", x1, ty - 0.3, x2, ty + 0.3)
             ends.setdefault(net, []).append((x1, x2, ty))
+            if net in ("biasa", "biasb"):
+                record_dc(cell, "%s track row %d" % (net, r), 1.45,
+                          (x1 + 2.0 if net == "biasa" else x2 - 2.1, ty - 0.4,
+                           x1 + 2.1 if net == "biasa" else x2 - 2.0, ty + 0.4),
+                          metal="m2", across="y")
         y -= GROUP_ROW_PITCH
     return ends, rows_y, (group_left, group_right), replicas
 
@@ -920,6 +1016,11 @@ stack(half, straps_a["bias"], STRAP_BOTTOM, straps_a["bias"] + STRAP_W, STRAP_BO
 box(half, "m4", column_x + branch_buses["bias"][0], STRAP_BOTTOM, straps_a["bias"] + STRAP_W,
     STRAP_BOTTOM + 1.5)
 stack(half, straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT, "m3", "tm2")
+record_stack(half, "{side} mirror vcc strap to rail", 1.6,
+             (straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT), "m3", "tm2")
+record_dc(half, "{side} mirror vcc strap", 1.6,
+          (straps_a["vcc"] - 0.3, HEIGHT - RAIL - 1.0, straps_a["vcc"] + STRAP_W + 0.3,
+           HEIGHT - RAIL - 0.9), metal="m3", across="x")
 
 # ground: stage strips and spines, centre plane, bottom strap
 plane(branch_cell, branch_buses["pieces"])
@@ -941,6 +1042,8 @@ box(top, "tm2", -HALF_W, HEIGHT - RAIL, HALF_W, HEIGHT)
 vx1, vx2 = branch_buses["vcc"]
 box(branch_cell, "tm1", vx1, COLUMN_TOP - 2.0, vx2, HEIGHT)
 cuts(branch_cell, "tv2", vx1 + 0.5, HEIGHT - RAIL + 0.5, vx2 - 0.5, HEIGHT - 0.5, 0.9, 1.06)
+record_dc(branch_cell, "{side} vcc bus to rail tv2", 14.0, (vx1, HEIGHT - RAIL, vx2, HEIGHT),
+          cut="tv2")
 
 # place both branches
 place(top, branch_cell, column_x, 0)
@@ -967,6 +1070,53 @@ label(top, "tm2", "vcc", 0, HEIGHT - RAIL / 2)
 target = os.environ.get("GDS", "build/core.gds")
 ly.write(target)
 print("Wrote %s" % target)
+
+
+# Sidecar: every wire record in core coordinates, both branches
+def placements(cell_name):
+    if cell_name == "branch":
+        return [("a", 1, column_x), ("b", -1, HALF_W)]
+    if cell_name == "mirror_half":
+        return [("a", 1, 0.0), ("b", -1, 0.0)]
+    return [("", 1, 0.0)]
+
+
+def moved_point(point, flip, dx):
+    return [round(flip * point[0] + dx, 4), round(point[1], 4)]
+
+
+def moved_box(area, flip, dx):
+    xs = sorted((flip * area[0] + dx, flip * area[2] + dx))
+    return [round(xs[0], 4), round(area[1], 4), round(xs[1], 4), round(area[3], 4)]
+
+
+sidecar = {"rf": [], "straps": [], "dc": []}
+for kind in ("rf", "straps"):
+    for entry in wires[kind]:
+        for side, flip, dx in placements(entry["cell"]):
+            sidecar[kind].append({
+                "pin": side + entry["pin"], "layer": entry["layer"],
+                "path": [moved_point(p, flip, dx) for p in entry["path"]],
+                "vias": [{"box": moved_box(b, flip, dx), "from": low, "to": high}
+                         for b, low, high in entry["vias"]],
+                "return": entry["ret"]})
+for entry in wires["dc"]:
+    for side, flip, dx in placements(entry["cell"]):
+        row = {"name": entry["name"].format(side=side), "current_ma": entry["current"]}
+        if entry["cut"]:
+            row["cut"] = entry["cut"]
+        else:
+            row["metal"] = entry["metal"]
+            row["across"] = entry["across"]
+        row["box"] = moved_box(entry["box"], flip, dx)
+        sidecar["dc"].append(row)
+names = [row["name"] for row in sidecar["dc"]]
+assert len(names) == len(set(names)), "duplicate DC path names"
+sidecar_path = os.path.splitext(target)[0] + ".wires.json"
+with open(sidecar_path, "w") as handle:
+    json.dump(sidecar, handle, indent=1)
+print("Wrote %s (%d RF wires, %d straps, %d DC paths)"
+      % (sidecar_path, len(sidecar["rf"]), len(sidecar["straps"]), len(sidecar["dc"])))
 
 # area, with the mirror counted as everything between the branch columns
 area = 2 * HALF_W * HEIGHT
