@@ -310,7 +310,15 @@ RES_X = 6.5
 CAP_X = 16.0
 ROW_GAP = 4.0
 BOTTOM_STRAP = 6.0
+TM2_SPACE = 2.0
+LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
 STRIP_BOTTOM = 7.5
+
+
+def link_tab(cell, y):
+    """Tap a DC block's top plate near its lower edge and rise to the link lane on TopMetal2."""
+    box(cell, "tm1", LINK_LANE[0], y + 1.0, CAP_X + 1.0, y + 1.0 + PAD)
+    return stack(cell, LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD, "tm1", "tm2")
 
 
 def pad(cell, pins, name, y, low):
@@ -411,9 +419,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 record_wire("rf", cell, "in", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
                             [via])
             else:
-                box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
-                stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
-                points["in"] = (link_x, middle)
+                points["in"] = link_tab(cell, y)
             # bottom plate reaches the C_M riser of the row above
             points["base_tab"] = y + side + 0.6
             points["cin_right"] = CAP_X + side
@@ -477,8 +483,11 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "tm1", xm + 0.3, y - 7.0, xm + cm - 0.3, y)
             riser(cell, xm + 0.6, top_bus, xm + cm - 0.6, top_bus + 1.0, "m1", "m5")
             box(cell, "m5", xm + 0.6, y + cm / 2, xm + cm - 0.6, top_bus + 1.0)
-            riser(cell, link_x, top_bus, link_x + PAD, top_bus + 4.5, "m1", "tm2")
-            points["col"] = (link_x, top_bus + 2.25)
+            if name == "1":
+                # the de-Q resistor reaches the collector at the inner end of the bus
+                riser(cell, link_x, top_bus, link_x + PAD, top_bus + 4.5, "m1", "tm2")
+                points["col"] = (link_x, top_bus + 2.25)
+            points["link_pad"] = y + 12.0 + PAD + TM2_SPACE
             # input block's bottom plate up to the C_M riser
             if "base_tab" in points:
                 box(cell, "m5", xm - 2.5, points["base_tab"] - 0.6, xm, y - 4.5)
@@ -504,9 +513,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             mim = cmim(cell, side, CAP_X, y)
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
-            box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
-            stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
-            points["out"] = (link_x, middle)
+            points["out"] = link_tab(cell, y)
             box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
             via = pad(cell, pins, "out", middle, "m5")
             record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
@@ -557,9 +564,15 @@ def branch():
     y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
     top = y
 
-    # interstage and output links on TopMetal2
-    box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, two["in"][1])
-    box(cell, "tm2", link_x + 1.0, two["col"][1] - 2.25, link_x + 3.5, two["out"][1])
+    # interstage and output links on TopMetal2, each from its pad beside the collector pin
+    for pin, pad_y, tab in (("1l", one["link_pad"], two["in"]), ("2l", two["link_pad"], two["out"])):
+        via = pad(cell, pins, pin, pad_y, "tm2")
+        box(cell, "tm2", 0, pad_y - PAD / 2, tab[2], pad_y + PAD / 2)
+        box(cell, "tm2", tab[0], pad_y - PAD / 2, tab[2], tab[3])
+        lane = (tab[0] + tab[2]) / 2
+        record_wire("rf", cell, pin, "tm2",
+                    [(PAD / 2, pad_y), (lane, pad_y), (lane, (tab[1] + tab[3]) / 2),
+                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)], [(tab, "tm1", "tm2")])
 
     # de-Q resistor from the first collector link to the first supply node
     sup_x, sup_y = one["sup"]
@@ -567,6 +580,7 @@ def branch():
     w, l = DEQ
     left, right = resistor(cell, w, l, link_x - 1.2, ydq)
     riser(cell, right[0], ydq - 1.2, link_x + PAD, ydq + 1.2, "m1", "tm2")
+    box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, ydq + 1.2)
     stack(cell, left[0], ydq - 0.4, left[2], ydq + 0.4, "m1", "m2")
     box(cell, "m2", sup_x, ydq - 0.4, left[2], ydq + 0.4)
     stack(cell, sup_x, ydq - 0.4, sup_x + 0.3, ydq + 0.4, "m1", "m2")
