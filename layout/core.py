@@ -160,6 +160,9 @@ rppd_cells = {}
 mos_cells = {}
 
 
+ISLAND = (4.9, 8.0)
+
+
 def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
     """Place one unit npn13G2 with its substrate ring contacted on both sides.
 
@@ -173,11 +176,13 @@ def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
         contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
         stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
               "m1", ring)
-    if emitter == "m3":
-        e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
-        stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
-    else:
-        riser(cell, x - 1.0, y - 1.0, x + 1.0, y + 1.0, "m2", emitter)
+    e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
+    stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
+    if emitter != "m3":
+        # a strap unit keeps the stage unit's emitter stack and rises from its own Metal3 island
+        island = (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2, y + ISLAND[1] / 2)
+        stack(cell, *island, "m3", emitter)
+        keep_out(cell, *island, 0.3)
 
 
 def cmim(cell, side, x, y):
@@ -226,6 +231,26 @@ def gate_bar(cell, device, top=True):
     middle = (y1 + y2) / 2
     cuts(cell, "cont", x1 + 0.07, middle - 0.08, x2 - 0.07, middle + 0.08, 0.16, 0.2)
     return box(cell, "m1", x1, middle - 0.155, x2, middle + 0.155)
+
+
+ANTENNA_DIODE = (0.78, 0.78)
+diode_cells = {}
+
+
+def antenna_diode(cell, x, wire_y, y):
+    """Place a dantenna centred on x with its top at y, joined up to a pin-driven Metal1 wire at wire_y.
+
+    Every gate input that a pin drives gets one, because the sign-off DRC runs no antenna rules.
+    """
+    w, l = ANTENNA_DIODE
+    if "cell" not in diode_cells:
+        diode_cells["cell"] = pcell("dantenna", w=um(w), l=um(l))
+    diode = diode_cells["cell"]
+    place(cell, diode, x - w / 2, y - l)
+    metal = layer_boxes(diode, L["m1"], pya.DTrans(pya.DVector(snap(x - w / 2), snap(y - l))))[0]
+    # Metal1 0.05 um beyond the cell's own keeps M1.c1 at the contacts
+    box(cell, "m1", metal.left - 0.05, metal.bottom - 0.05, metal.right + 0.05, metal.top + 0.05)
+    box(cell, "m1", x - 0.25, metal.top, x + 0.25, wire_y)
 
 
 def via1_pad(cell, x, y):
@@ -311,7 +336,13 @@ CAP_X = 16.0
 ROW_GAP = 4.0
 BOTTOM_STRAP = 6.0
 TM2_SPACE = 2.0
+UPPER_BUS_W = 4.0
+BASE_BUS_W = 2.0
+LOWER_BUS_W = 2.0
+COLLECTOR_LINK = (PAD + 0.25, PAD + 2.15)
 LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
+# risers beside the resistor rows stay clear of the plane under the link lane
+RISER_X = LINK_LANE[1] + 1.0
 STRIP_BOTTOM = 7.5
 
 
@@ -384,8 +415,9 @@ def damped_cap(cell, pins, pin, side, damping, y, level):
     box(cell, "m1", 0, level - 1.0, left[2], level + 1.0)
     via = pad(cell, pins, pin, level, "m1")
     record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
-    riser(cell, right[0], level - 1.5, right[0] + 2.5, level + 1.5, "m1", "tm1")
-    box(cell, "tm1", right[0], level - 1.5, CAP_X + 1.0, level + 1.5)
+    box(cell, "m1", right[0], level - 1.5, RISER_X + 2.5, level + 1.5)
+    riser(cell, RISER_X, level - 1.5, RISER_X + 2.5, level + 1.5, "m1", "tm1")
+    box(cell, "tm1", RISER_X, level - 1.5, CAP_X + 1.0, level + 1.5)
 
 
 def stage(cell, pins, sizes, name, y, order, link_x):
@@ -432,38 +464,69 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             bottom_bus = y - ROW_OFFSET - 4.1
             # C_M's base riser sits past the shorter lower row
             xm = row_right + (2.0 if units % 2 else 5.0)
-            box(cell, "m1", 0, y - 0.5, xm - 0.5, y + 0.5)
-            box(cell, "m1", 5.2, top_bus, link_x + PAD, top_bus + 1.0)
-            box(cell, "m1", 5.2, bottom_bus - 1.0, lower_right, bottom_bus)
-            box(cell, "m2", 5.2, bottom_bus - 1.0, 6.2, top_bus + 1.0)
-            for by in (bottom_bus - 1.0, top_bus):
-                cuts(cell, "v1", 5.25, by + 0.05, 6.15, by + 0.95, 0.19, 0.29)
+            box(cell, "m1", 0, y - BASE_BUS_W / 2, xm - 0.5, y + BASE_BUS_W / 2)
+            # collector buses on Metal1 and Metal2, the lower row joined at the pad end
+            bus_end = link_x + PAD if name == "1" else xm + cm - 0.6
+            upper_bus = (0, top_bus, bus_end, top_bus + UPPER_BUS_W)
+            lower_bus = (0, bottom_bus - LOWER_BUS_W, lower_right, bottom_bus)
+            for area in (upper_bus, lower_bus):
+                box(cell, "m1", *area)
+                box(cell, "m2", *area)
+            cuts(cell, "v1", PAD + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
+                 0.19, 0.29)
+            cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
+                 lower_bus[3] - 0.05, 0.19, 0.29)
+            # the link narrows only beside the base pad
+            box(cell, "m2", COLLECTOR_LINK[0], lower_bus[1], COLLECTOR_LINK[1], upper_bus[3])
+            box(cell, "m2", 0, lower_bus[1], COLLECTOR_LINK[1], y - PAD / 2 - 0.25)
+            box(cell, "m2", 0, y + PAD / 2 + 0.25, COLLECTOR_LINK[1], upper_bus[3])
             via = pad(cell, pins, name + "b", y, "m1")
             record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
-            box(cell, "m1", 0.5, top_bus, 5.2, y + 10.5)
             via = pad(cell, pins, name + "c", y + 12.0, "m1")
             last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
-            record_wire("rf", cell, name + "c", "m1",
-                        [(PAD / 2, y + 12.0), (2.85, top_bus + 0.5), (last, top_bus + 0.5)], [via])
+            middle = (upper_bus[1] + upper_bus[3]) / 2
+            record_wire("rf", cell, name + "c", ["m1", "m2"],
+                        [(PAD / 2, y + 12.0), (PAD / 2, middle), (last, middle)], [via])
             # collector DC paths
+            record_stack(cell, "{side}%sc pad" % name, 7.0, via[0], "m1", "tm2")
             record_dc(cell, "{side}%s collector feed" % name, 7.0,
-                      (0.3, top_bus + 1.25, 5.4, top_bus + 1.35), metal="m1", across="x")
+                      (PAD + 0.1, top_bus - 0.3, PAD + 0.2, via[0][3] + 0.3), metal=["m1", "m2"],
+                      across="y")
             record_dc(cell, "{side}%s collector bus, upper row" % name, 0.8 * -(-units // 2),
-                      (6.5, top_bus - 0.3, 6.6, top_bus + 1.3), metal="m1", across="y")
+                      (COLLECTOR_LINK[1] + 0.1, top_bus - 0.3, COLLECTOR_LINK[1] + 0.2,
+                       upper_bus[3] + 0.3), metal=["m1", "m2"], across="y")
             record_dc(cell, "{side}%s collector bus, lower row" % name, 0.8 * (units // 2),
-                      (6.5, bottom_bus - 1.3, 6.6, bottom_bus + 0.3), metal="m1", across="y")
+                      (COLLECTOR_LINK[1] + 0.1, lower_bus[1] - 0.3, COLLECTOR_LINK[1] + 0.2,
+                       bottom_bus + 0.3), metal=["m1", "m2"], across="y")
             record_dc(cell, "{side}%s lower-row collector link" % name, 0.8 * (units // 2),
-                      (5.0, y, 6.4, y + 0.1), metal="m2", across="x")
-            for by in (bottom_bus - 1.0, top_bus):
-                record_dc(cell, "{side}%s lower-row collector link v1 at %.2f" % (name, by - y),
-                          0.8 * (units // 2), (5.2, by, 6.2, by + 1.0), cut="v1")
-            for vy in (y + 5.875, y - 5.875):
-                stack(cell, 0, vy - 1.625, PAD, vy + 1.625, "m3", "tm2")
-                record_stack(cell, "{side}%s emitter pad at %.3f" % (name, vy - y), 7.0,
-                             (0, vy - 1.625, PAD, vy + 1.625), "m3", "tm2")
-            record_wire("straps", cell, name + "e", "m3",
-                        [(PAD / 2, y + 5.875), (last, y + ROW_OFFSET)],
-                        [((0, y + 4.25, PAD, y + 7.5), "m3", "tm2")], None)
+                      (COLLECTOR_LINK[0] - 0.15, y + 1.0, COLLECTOR_LINK[1] + 0.15, y + 1.1),
+                      metal="m2", across="x")
+            record_dc(cell, "{side}%s lower-row collector bus v1" % name, 0.8 * (units // 2),
+                      lower_bus, cut="v1")
+            record_dc(cell, "{side}%s upper-row collector bus v1" % name, 0.8 * -(-units // 2),
+                      (PAD + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
+            # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
+            # at every point, reaching the edge at both VSS pads
+            plate_end = xm - 4.5
+            inner = PAD + TM2_SPACE
+            upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
+            lower_plate = (0, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
+            middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
+            strap_plate(cell, [upper_plate, lower_plate, middle_plate])
+            points["strap"] = lower_plate
+            for area in (upper_plate, lower_plate, middle_plate):
+                for metal in ("m3", "m4", "m5", "tm1"):
+                    record_dc(cell, "{side}%s strap %s at %.2f" % (name, CUTS[metal][0],
+                                                                   area[1] - y),
+                              7.0, area, cut=CUTS[metal][0])
+            record_dc(cell, "{side}%s strap tm2" % name, 7.0,
+                      (PAD + 0.1, lower_plate[1] - 0.5, PAD + 0.2, upper_plate[3] + 0.5),
+                      metal="tm2", across="y")
+            record_wire("straps", cell, name + "e", "tm2",
+                        [(PAD / 2, (upper_plate[1] + upper_plate[3]) / 2),
+                         ((inner + plate_end) / 2, (upper_plate[1] + upper_plate[3]) / 2),
+                         ((inner + plate_end) / 2, y + ROW_OFFSET)],
+                        [(middle_plate, "m3", "tm2")], None)
             for k in range(units):
                 ux = NPN_FIRST + (k // 2) * NPN_PITCH
                 uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
@@ -471,8 +534,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                           (ux - 0.925, uy - 0.785, ux + 0.925, uy + 0.785), cut="v1")
                 record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
                           (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
-            pins[name + "e"] = (PAD / 2, y + 5.875)
-            pins[name + "e/lower"] = (PAD / 2, y - 5.875)
+            pins[name + "e"] = (PAD / 2, y + 6.0)
+            pins[name + "e/lower"] = (PAD / 2, y - 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
             # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
@@ -526,19 +589,31 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             lower = y + 12.0
             w, l = sizes["feed"]
             left, right = resistor(cell, w, l, RES_X + 0.5, lower)
-            box(cell, "m1", left[0], upper - 1.0, left[2], lower)
-            points["vcc"] = riser(cell, right[0], lower - 1.5, right[0] + 2.5, lower + 1.5,
-                                  "m1", "m4")
-            # supply DC paths, pin wire to the feed and the feed to the VCC bus
+            # both heads fed along their whole length: a plate to the pin, a stack to Metal4
+            box(cell, "m1", 0, left[1], left[2], upper + 1.0)
+            box(cell, "m2", 0, left[1], left[2], upper + 1.0)
+            cuts(cell, "v1", PAD + 0.3, left[1] + 0.05, left[2] - 0.05, upper - PAD / 2 - 0.3,
+                 0.19, 0.29)
+            box(cell, "m1", right[0], right[1], RISER_X + 2.5, right[3])
+            points["vcc"] = riser(cell, RISER_X, right[1], RISER_X + 2.5, right[3], "m1", "m4")
             record_dc(cell, "{side}%ss pin wire" % name, 7.0,
-                      (PAD + 0.5, upper - 1.3, PAD + 0.6, upper + 1.3), metal="m1", across="y")
-            middle = (lower + 10.5 + upper - 1.0) / 2
+                      (PAD + 0.5, left[1] - 0.3, PAD + 0.6, upper + 1.3), metal="m1", across="y")
+            record_dc(cell, "{side}%s supply feed, sup plate" % name, 7.0,
+                      (-0.1, left[3] + 0.5, left[2] + 0.15, left[3] + 0.6), metal=["m1", "m2"],
+                      across="x")
+            # the body is not on GatPoly, so the rppd's width is read at the end of its head poly
+            record_dc(cell, "{side}%s supply feed rppd width" % name, 7.0,
+                      (left[2] + 0.04, left[1] - 0.3, left[2] + 0.08, left[3] + 0.3), metal="poly",
+                      across="y")
             record_dc(cell, "{side}%s supply feed, sup head" % name, 7.0,
-                      (left[0] - 0.3, middle, left[2] + 0.3, middle + 0.1), metal="m1", across="x")
-            record_dc(cell, "{side}%s supply feed, vcc head" % name, 3.5,
-                      (right[0] - 0.3, lower + 1.6, right[2] + 0.3, lower + 1.7),
-                      metal="m1", across="x")
+                      (left[0] + 0.1, left[1] - 0.3, left[0] + 0.2, left[3] + 0.3), metal="m1",
+                      across="y")
+            record_dc(cell, "{side}%s supply feed, vcc head" % name, 7.0,
+                      (right[0] + 0.1, right[1] - 0.3, right[0] + 0.2, right[3] + 0.3),
+                      metal="m1", across="y")
             record_stack(cell, "{side}%s supply feed riser" % name, 7.0, points["vcc"], "m1", "m4")
+            record_stack(cell, "{side}%ss pad" % name, 7.0,
+                         (0, upper - PAD / 2, PAD, upper + PAD / 2), "m1", "tm2")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -607,6 +682,9 @@ def branch():
     stack(cell, lx1, ly1, lx2, ly2, "m3", "tm2")
     ly0 = (ly1 + ly2) / 2
     box(cell, "tm2", lx1, ly0 - STRAP_LOW, width, ly0 + STRAP_HIGH)
+    # and joins the stage's own strap plate on TopMetal2, beside the C_M riser
+    plate = two["strap"]
+    box(cell, "tm2", plate[2] - 1.0, plate[1], lx1 + 1.0, plate[3])
 
     # Metal3 pieces: each stage's strip, and the VSS spine along the channel
     spine = link_x + SPINE_GAP
@@ -627,7 +705,44 @@ def plane(cell, pieces):
         area -= pya.Region(pya.DBox(*k).to_itype(ly.dbu))
     # drop slivers the cuts leave between close keep-outs
     area = area.sized(-500).sized(500)
-    cell.shapes(L["m3"]).insert(slotted(area, x1, y1, x2, y2))
+    metal = slotted(area, x1, y1, x2, y2)
+    cell.shapes(L["m3"]).insert(metal)
+    # Via3 fields onto the plane go in last, and only where the slots left Metal3 under a cut
+    for field in plane_vias.get(cell.name, []):
+        placed = pya.Region()
+        for cut in cut_boxes(*field, 0.19, 0.29):
+            placed.insert(pya.DBox(*cut).to_itype(ly.dbu))
+        inside = placed.inside(metal.sized(-50))
+        cell.shapes(L["v3"]).insert(inside)
+
+
+def cut_boxes(x1, y1, x2, y2, size, space):
+    pitch = size + space
+    nx = max(1, int((x2 - x1 + space + 1e-6) // pitch))
+    ny = max(1, int((y2 - y1 + space + 1e-6) // pitch))
+    x0 = snap((x1 + x2) / 2 - (nx * pitch - space) / 2)
+    y0 = snap((y1 + y2) / 2 - (ny * pitch - space) / 2)
+    return [(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+            for i in range(nx) for j in range(ny)]
+
+
+plane_vias = {}
+
+
+def strap_plate(cell, areas):
+    """Stack Metal4 to TopMetal2 over the given boxes, each with its own cut fields, onto the plane.
+
+    The boxes must not overlap. Each cut field keeps half a space from its box's edges,
+    so fields of neighbouring boxes keep their spacing across the joint.
+    """
+    for x1, y1, x2, y2 in areas:
+        for metal in ("m4", "m5", "tm1", "tm2"):
+            box(cell, metal, x1, y1, x2, y2)
+        for metal in ("m4", "m5", "tm1"):
+            cut, size, space, below, above = CUTS[metal]
+            inset = max(below, above, space / 2 + 0.01)
+            cuts(cell, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+        plane_vias.setdefault(cell.name, []).append((x1 + 0.16, y1 + 0.16, x2 - 0.16, y2 - 0.16))
 
 
 def slotted(region, x1, y1, x2, y2):
@@ -717,6 +832,7 @@ def pmos_array(cell, x0, y0):
 COLLECTOR_TRACKS = ["gatea", "gateb", "biasa", "biasb"]
 BASE_TRACKS = ["iref", "basea", "baseb"]
 TRACK_PITCH = 1.1
+BIAS_TRACK_W = 0.8
 GROUP_ROW_PITCH = 19.0
 
 
@@ -806,17 +922,25 @@ def npn_group(cell, y_top, straps_a, straps_b):
             else:
                 cy = collector_y[collector]
                 box(cell, "m1", x - 0.925, y + 1.25, x + 0.925, cy + 0.155)
-                via1_pad(cell, x, cy)
+                if name in ("repa", "repb"):
+                    # three cuts carry the replica's 0.8 mA within the Via1 limit
+                    box(cell, "m1", x - 0.625, cy - 0.155, x + 0.625, cy + 0.155)
+                    cuts(cell, "v1", x - 0.575, cy - 0.095, x + 0.575, cy + 0.095, 0.19, 0.29)
+                else:
+                    via1_pad(cell, x, cy)
                 if name in ("repa", "repb"):
                     unit = "%s %d %d" % (name, r, c)
-                    record_dc(cell, unit + " collector v1", 0.8, (x - 0.2, cy - 0.2, x + 0.2, cy + 0.2),
+                    record_dc(cell, unit + " collector v1", 0.8, (x - 0.7, cy - 0.2, x + 0.7, cy + 0.2),
                               cut="v1")
                     record_dc(cell, unit + " collector drop", 0.8,
                               (x - 1.2, y + 2.0, x + 1.2, y + 2.1), metal="m1", across="x")
                     record_dc(cell, unit + " emitter v1", 0.8,
                               (x - 0.925, y - 0.785, x + 0.925, y + 0.785), cut="v1")
-                    record_stack(cell, unit + " emitter", 0.8, (x - 1.0, y - 1.0, x + 1.0, y + 1.0),
-                                 "m2", layer)
+                    record_dc(cell, unit + " emitter v2", 0.8, (x - 0.9, y - 0.76, x + 0.9, y + 0.76),
+                              cut="v2")
+                    record_stack(cell, unit + " island", 0.8,
+                                 (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2,
+                                  y + ISLAND[1] / 2), "m3", layer)
             by = base_y[base]
             box(cell, "m1", x - 0.975, by - 0.155, x + 0.975, y - 1.02)
             via1_pad(cell, x, by)
@@ -835,7 +959,8 @@ def npn_group(cell, y_top, straps_a, straps_b):
             if net in ("gateb", "biasb"):
                 x2 = CENTRE_HALF - 1.0
                 strap_link(cell, straps_b[net[:-1]], ty, x2, 1, *link)
-            box(cell, "m2", x1, ty - 0.3, x2, ty + 0.3)
+            half_width = BIAS_TRACK_W / 2 if net in ("biasa", "biasb") else 0.3
+            box(cell, "m2", x1, ty - half_width, x2, ty + half_width)
             ends.setdefault(net, []).append((x1, x2, ty))
             if net in ("biasa", "biasb"):
                 record_dc(cell, "%s track row %d" % (net, r), 1.45,
@@ -932,6 +1057,7 @@ def enable_block(cell, x0, y0, straps):
     box(cell, "m1", inv_pbar[0], inv_nbar[1], inv_pbar[2], inv_pbar[3])
     box(cell, "m1", x0 - 1.5, gap - 0.3, gx, gap + 0.3)
     riser(cell, x0 - 2.5, gap - 1.0, x0 - 0.5, gap + 1.0, "m1", "m5")
+    antenna_diode(cell, x0 - 1.5, gap - 1.0, gap - 3.5)
     return (x0 - 2.5, x0 - 0.5, gap - 1.0), (n_bottom - 1.75, p_top + 1.5), right + 1.5
 
 
