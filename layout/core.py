@@ -24,11 +24,12 @@ MIRROR_UNITS = 4
 REPLICA_UNITS = 2
 DUMMY_COLUMNS = 1
 
-PMOS_FINGER_W = 320.0
-PMOS_L = 2.5
-PMOS_FINGERS = 4
+PMOS_FINGER_W = 384.0
+PMOS_L = 1.5
+PMOS_FINGERS = 2
 PMOS_OUTPUTS = 14
-PMOS_UNIT_FINGERS = 4
+PMOS_UNIT_FINGERS = 2
+SINK = (0.5, 80.0)
 
 INVERTER_N = 1.0
 INVERTER_P = 2.0
@@ -213,6 +214,13 @@ def mos(cell, kind, w, l, ng, x, y):
     gates = layer_boxes(mos_cells[key], L["poly"], trans)
     active = layer_boxes(mos_cells[key], L["activ"], trans)[0]
     return dict(strips=strips, gates=gates, active=active)
+
+
+def mos_active_width(kind, w, l, ng):
+    key = (kind, w, l, ng)
+    if key not in mos_cells:
+        mos_cells[key] = pcell(kind, w=um(w), l=um(l), ng=ng)
+    return layer_boxes(mos_cells[key], L["activ"], pya.DTrans())[0].width()
 
 
 def gate_bar(cell, device, top=True):
@@ -1075,7 +1083,8 @@ top = ly.create_cell("core")
 # PMOS array of branch A, its straps ending at the centre region
 print("Drawing the PMOS mirror array")
 units = 1 + PMOS_OUTPUTS
-row_width = units * (PMOS_UNIT_FINGERS * 2.88 + 0.3) + (units + 1) * 0.5 + 2 * units * TAP_GAP
+unit_active = mos_active_width("pmos", PMOS_FINGER_W * PMOS_UNIT_FINGERS, PMOS_L, PMOS_UNIT_FINGERS)
+row_width = units * unit_active + (units + 1) * 0.5 + 2 * units * TAP_GAP
 array_x0 = -CENTRE_HALF - 12.5 - row_width
 straps_a, array_right, array_top = pmos_array(half, array_x0, 12.0)
 straps_b = {net: -(x + STRAP_W) for net, x in straps_a.items()}
@@ -1142,6 +1151,15 @@ stack(half, right[0], rep_y - 0.3, right[2], rep_y + 0.3, "m1", "m2")
 box(half, "m2", -CENTRE_HALF + 1.0, rep_y - 0.3, right[2], rep_y + 0.3)
 strap_link(half, straps_a["bias"], rep_y, -CENTRE_HALF + 1.0, -1)
 
+# sink from the bias node down to the plane, hanging below the bias wire
+sink_x = -CENTRE_HALF + 6.0
+w, l = SINK
+low, high = sorted(rppd(half, w, l, sink_x - w / 2, rep_y - 3.0 - l))
+box(half, "m1", sink_x - 0.25, high[1], sink_x + 0.25, rep_y + 0.155)
+via1_pad(half, sink_x, rep_y)
+box(half, "m1", sink_x - 0.5, low[1] - 1.0, sink_x + 0.5, low[3])
+stack(half, sink_x - 0.5, low[1] - 1.0, sink_x + 0.5, low[1], "m1", "m3")
+
 # enable logic of branch A
 ena_riser, enable_span, _ = enable_block(half, -CENTRE_HALF + 3.0, 16.0, straps_a)
 ex1, ex2, ey = ena_riser
@@ -1206,6 +1224,8 @@ for x in (column_x + 30.0, -column_x - 30.0):
     box(top, "tm2", x - 2.25, 0, x + 2.25, 7.0)
     label(top, "tm2", "vss", x, 2.25)
 label(top, "tm2", "vcc", 0, HEIGHT - RAIL / 2)
+record_dc(top, "vcc rail", 32.0, (5.0, HEIGHT - RAIL - 0.5, 5.1, HEIGHT + 0.5), metal="tm2",
+          across="y")
 
 target = os.environ.get("GDS", "build/core.gds")
 ly.write(target)
