@@ -162,6 +162,8 @@ mos_cells = {}
 
 
 ISLAND = (4.9, 8.0)
+# ring contacts stop short on the base side, to leave room for a wide base bus
+RING_TRIM = 0.75
 
 
 def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
@@ -172,7 +174,7 @@ def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
     A flipped unit is mirrored about its centre line, base towards +y.
     """
     place(cell, npn_cell, x, y, 0, flipped)
-    low, high = (-3.35, 2.9) if flipped else (-2.9, 3.35)
+    low, high = (-3.35, 2.9 - RING_TRIM) if flipped else (-2.9 + RING_TRIM, 3.35)
     for side in (-1, 1):
         contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
         stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
@@ -345,13 +347,16 @@ ROW_GAP = 4.0
 BOTTOM_STRAP = 6.0
 TM2_SPACE = 2.0
 UPPER_BUS_W = 4.0
-BASE_BUS_W = 2.0
+BASE_BUS_W = 3.5
 LOWER_BUS_W = 2.0
 COLLECTOR_LINK = (PAD + 0.25, PAD + 2.15)
 LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
 # risers beside the resistor rows stay clear of the plane under the link lane
 RISER_X = LINK_LANE[1] + 1.0
 STRIP_BOTTOM = 7.5
+# pads with room beside them stack over more area, for fewer ohms in their TopVia2 cuts
+TALL_PAD = 10.0
+C_PAD_END = 14.0
 
 
 def link_tab(cell, y):
@@ -360,11 +365,16 @@ def link_tab(cell, y):
     return stack(cell, LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD, "tm1", "tm2")
 
 
-def pad(cell, pins, name, y, low):
-    """Pin pad on TopMetal2 at the outer edge, centred on y, stacked down to low."""
-    riser(cell, 0, y - PAD / 2, PAD, y + PAD / 2, low, "tm2")
+def pad(cell, pins, name, y, low, area=None):
+    """Pin pad on TopMetal2 at the outer edge, labelled at y, stacked down to low over its area."""
+    area = area or (0, y - PAD / 2, PAD, y + PAD / 2)
+    riser(cell, *area, low, "tm2")
     pins[name] = (PAD / 2, y)
-    return ((0, y - PAD / 2, PAD, y + PAD / 2), low, "tm2")
+    return (area, low, "tm2")
+
+
+def tall(y, height=TALL_PAD):
+    return (0, y - height / 2, PAD, y + height / 2)
 
 
 def plate_ring(cell, mim, side):
@@ -420,8 +430,10 @@ def damped_cap(cell, pins, pin, side, damping, y, level):
     plate_ring(cell, mim, side)
     w, l = damping
     left, right = resistor(cell, w, l, RES_X + 0.5, level)
-    box(cell, "m1", 0, level - 1.0, left[2], level + 1.0)
-    via = pad(cell, pins, pin, level, "m1")
+    area = tall(level, max(w, PAD))
+    area = (area[0], max(area[1], y + 3.5), area[2], area[3])
+    box(cell, "m1", 0, area[1], left[2], area[3])
+    via = pad(cell, pins, pin, level, "m1", area)
     record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
     box(cell, "m1", right[0], level - 1.5, RISER_X + 2.5, level + 1.5)
     riser(cell, RISER_X, level - 1.5, RISER_X + 2.5, level + 1.5, "m1", "tm1")
@@ -454,8 +466,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             if name.endswith("1"):
-                box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-                via = pad(cell, pins, "in", middle, "tm1")
+                box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
+                via = pad(cell, pins, "in", middle, "tm1", tall(middle))
                 record_wire("rf", cell, "in", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
                             [via])
             else:
@@ -480,17 +492,19 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             for area in (upper_bus, lower_bus):
                 box(cell, "m1", *area)
                 box(cell, "m2", *area)
-            cuts(cell, "v1", PAD + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
+            cuts(cell, "v1", C_PAD_END + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
                  0.19, 0.29)
             cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
                  lower_bus[3] - 0.05, 0.19, 0.29)
             # the link narrows only beside the base pad
             box(cell, "m2", COLLECTOR_LINK[0], lower_bus[1], COLLECTOR_LINK[1], upper_bus[3])
-            box(cell, "m2", 0, lower_bus[1], COLLECTOR_LINK[1], y - PAD / 2 - 0.25)
             box(cell, "m2", 0, y + PAD / 2 + 0.25, COLLECTOR_LINK[1], upper_bus[3])
-            via = pad(cell, pins, name + "b", y, "m1")
+            # the base pad takes the edge below it, the strap reaches the edge above it only
+            via = pad(cell, pins, name + "b", y, "m1",
+                      (0, y - 12.0 + PAD / 2 + TM2_SPACE, PAD, y + PAD / 2))
             record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
-            via = pad(cell, pins, name + "c", y + 12.0, "m1")
+            via = pad(cell, pins, name + "c", y + 12.0, "m1",
+                      (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
             last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
             middle = (upper_bus[1] + upper_bus[3]) / 2
             record_wire("rf", cell, name + "c", ["m1", "m2"],
@@ -512,13 +526,13 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             record_dc(cell, "{side}%s lower-row collector bus v1" % name, 0.8 * (units // 2),
                       lower_bus, cut="v1")
             record_dc(cell, "{side}%s upper-row collector bus v1" % name, 0.8 * -(-units // 2),
-                      (PAD + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
+                      (C_PAD_END + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
             # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
             # at every point, reaching the edge at both VSS pads
             plate_end = xm - 4.5
             inner = PAD + TM2_SPACE
             upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
-            lower_plate = (0, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
+            lower_plate = (inner, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
             middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
             strap_plate(cell, [upper_plate, lower_plate, middle_plate])
             points["strap"] = lower_plate
@@ -543,7 +557,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
                           (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
             pins[name + "e"] = (PAD / 2, y + 6.0)
-            pins[name + "e/lower"] = (PAD / 2, y - 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
             # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
@@ -574,8 +587,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
             middle = y + side / 2
-            box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-            via = pad(cell, pins, name + "d", middle, "tm1")
+            box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
+            via = pad(cell, pins, name + "d", middle, "tm1", tall(middle))
             record_wire("rf", cell, name + "d", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
                         [via])
             y += side + ROW_GAP
@@ -585,8 +598,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             points["out"] = link_tab(cell, y)
-            box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
-            via = pad(cell, pins, "out", middle, "m5")
+            box(cell, "m5", 0.5, middle - TALL_PAD / 2, CAP_X, middle + TALL_PAD / 2)
+            via = pad(cell, pins, "out", middle, "m5", tall(middle))
             record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
             y += side + ROW_GAP
         elif row == "cs":
