@@ -361,8 +361,8 @@ C_PAD_END = 14.0
 
 def link_tab(cell, y):
     """Tap a DC block's top plate near its lower edge and rise to the link lane on TopMetal2."""
-    box(cell, "tm1", LINK_LANE[0], y + 1.0, CAP_X + 1.0, y + 1.0 + PAD)
-    return stack(cell, LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD, "tm1", "tm2")
+    stack(cell, LINK_LANE[0], y + 1.0, CAP_X + 1.0, y + 1.0 + PAD, "tm1", "tm2")
+    return (LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD)
 
 
 def pad(cell, pins, name, y, low, area=None):
@@ -424,14 +424,15 @@ def npn_row(cell, units, y, spine_x):
     return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
 
 
-def damped_cap(cell, pins, pin, side, damping, y, level):
+def damped_cap(cell, pins, pin, side, damping, y, level, area=None):
     """Draw a decoupling cap at y with its series damping rppd, pinned at level."""
     mim = cmim(cell, side, CAP_X, y)
     plate_ring(cell, mim, side)
     w, l = damping
     left, right = resistor(cell, w, l, RES_X + 0.5, level)
-    area = tall(level, max(w, PAD))
-    area = (area[0], max(area[1], y + 3.5), area[2], area[3])
+    if area is None:
+        area = tall(level, max(w, PAD))
+        area = (area[0], max(area[1], y + 3.5), area[2], area[3])
     box(cell, "m1", 0, area[1], left[2], area[3])
     via = pad(cell, pins, pin, level, "m1", area)
     record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
@@ -580,12 +581,18 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # landing of the replica's ground strap, beside the emitter rows
             points["landing"] = (xm + cm + 1.7, y - 8.0, link_x + PAD, y - 3.0)
             points["cd_tab"] = y + 13.0
+            points["cd_next"] = True
             y += 16.25
         elif row == "cd":
             side = sizes["cd"]
             mim = cmim(cell, side, CAP_X, y)
             keep_out(cell, *mim, 2.0)
-            box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            if points.pop("cd_next", False):
+                box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            else:
+                # the collector reaches a block drawn past the output row on Metal4, beside that row's cap
+                box(cell, "m4", 0.5, points["cd_tab"], CAP_X - 1.0, y - 3.0)
+                stack(cell, 0.5, y - 3.0, CAP_X + 6.0, y, "m4", "m5")
             middle = y + side / 2
             box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
             via = pad(cell, pins, name + "d", middle, "tm1", tall(middle))
@@ -598,6 +605,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             points["out"] = link_tab(cell, y)
+            points.pop("cd_next", None)
             box(cell, "m5", 0.5, middle - TALL_PAD / 2, CAP_X, middle + TALL_PAD / 2)
             via = pad(cell, pins, "out", middle, "m5", tall(middle))
             record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
@@ -605,9 +613,11 @@ def stage(cell, pins, sizes, name, y, order, link_x):
         elif row == "cs":
             side = sizes["cs"]
             upper = y + side - 6.0
-            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper)
-            # supply feed from the VCC bus, under the decoupling cap
             lower = y + 12.0
+            # the supply pad runs down the edge beside both resistor heads
+            area = (0, lower - sizes["feed"][0] / 2, PAD, upper + sizes["rsd"][0] / 2)
+            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper, area)
+            # supply feed from the VCC bus, under the decoupling cap
             w, l = sizes["feed"]
             left, right = resistor(cell, w, l, RES_X + 0.5, lower)
             # both heads fed along their whole length: a plate to the pin, a stack to Metal4
@@ -633,8 +643,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                       (right[0] + 0.1, right[1] - 0.3, right[0] + 0.2, right[3] + 0.3),
                       metal="m1", across="y")
             record_stack(cell, "{side}%s supply feed riser" % name, 7.0, points["vcc"], "m1", "m4")
-            record_stack(cell, "{side}%ss pad" % name, 7.0,
-                         (0, upper - PAD / 2, PAD, upper + PAD / 2), "m1", "tm2")
+            record_stack(cell, "{side}%ss pad" % name, 7.0, area, "m1", "tm2")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -655,9 +664,10 @@ def branch():
     width = bias_x + 1.5 + 1.0
 
     y = 10.0
-    y, one = stage(cell, pins, first, "1", y, ["cbb", "cin", "npn", "cd", "cs"], link_x)
+    # each DC block of a link is drawn next to the collector rows that feed it
+    y, one = stage(cell, pins, first, "1", y, ["cs", "cbb", "cin", "npn", "cd"], link_x)
     split = y - 3.0
-    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
+    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "out", "cd", "cbb", "cs"], link_x)
     top = y
 
     # interstage and output links on TopMetal2, each from its pad beside the collector pin
@@ -668,7 +678,8 @@ def branch():
         lane = (tab[0] + tab[2]) / 2
         record_wire("rf", cell, pin, "tm2",
                     [(PAD / 2, pad_y), (lane, pad_y), (lane, (tab[1] + tab[3]) / 2),
-                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)], [(tab, "tm1", "tm2")])
+                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)],
+                    [((tab[0], tab[1], CAP_X + 1.0, tab[3]), "tm1", "tm2")])
 
     # de-Q resistor from the first collector link to the first supply node
     sup_x, sup_y = one["sup"]
