@@ -549,7 +549,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                         [(PAD / 2, (upper_plate[1] + upper_plate[3]) / 2),
                          ((inner + plate_end) / 2, (upper_plate[1] + upper_plate[3]) / 2),
                          ((inner + plate_end) / 2, y + ROW_OFFSET)],
-                        [(middle_plate, "m3", "tm2")], None)
+                        [((inner, lower_plate[1], plate_end, upper_plate[3]), "m3", "tm2")], None)
             for k in range(units):
                 ux = NPN_FIRST + (k // 2) * NPN_PITCH
                 uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
