@@ -1,4 +1,5 @@
 # ba24 core layout
+import json
 import os
 
 import pya
@@ -23,11 +24,12 @@ MIRROR_UNITS = 4
 REPLICA_UNITS = 2
 DUMMY_COLUMNS = 1
 
-PMOS_FINGER_W = 320.0
-PMOS_L = 2.5
-PMOS_FINGERS = 4
+PMOS_FINGER_W = 384.0
+PMOS_L = 1.5
+PMOS_FINGERS = 2
 PMOS_OUTPUTS = 14
-PMOS_UNIT_FINGERS = 4
+PMOS_UNIT_FINGERS = 2
+SINK = (0.5, 80.0)
 
 INVERTER_N = 1.0
 INVERTER_P = 2.0
@@ -53,6 +55,27 @@ CUTS = {"m1": ("v1", 0.19, 0.29, 0.05, 0.05), "m2": ("v2", 0.19, 0.29, 0.05, 0.0
         "m3": ("v3", 0.19, 0.29, 0.05, 0.05), "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
         "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
 GRID = 0.005
+
+
+# Wire records for the sidecar, in the coordinates of the cell that draws them
+wires = {"rf": [], "straps": [], "dc": []}
+
+
+def record_wire(kind, cell, pin, layer, path, vias=(), ret="m3"):
+    wires[kind].append(dict(cell=cell.name, pin=pin, layer=layer, path=[list(p) for p in path],
+                            vias=[(tuple(b), low, high) for b, low, high in vias], ret=ret))
+
+
+def record_dc(cell, name, current, area, metal=None, cut=None, across=None):
+    wires["dc"].append(dict(cell=cell.name, name=name, current=current, box=tuple(area),
+                            metal=metal, cut=cut, across=across))
+
+
+def record_stack(cell, name, current, area, low, high):
+    """Record every cut layer of a stack from low to high as its own DC entry."""
+    levels = METALS[METALS.index(low):METALS.index(high)]
+    for metal in levels:
+        record_dc(cell, "%s %s" % (name, CUTS[metal][0]), current, area, cut=CUTS[metal][0])
 
 
 # Primitives
@@ -138,6 +161,11 @@ rppd_cells = {}
 mos_cells = {}
 
 
+ISLAND = (4.9, 8.0)
+# ring contacts stop short on the base side, to leave room for a wide base bus
+RING_TRIM = 0.75
+
+
 def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
     """Place one unit npn13G2 with its substrate ring contacted on both sides.
 
@@ -146,16 +174,18 @@ def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
     A flipped unit is mirrored about its centre line, base towards +y.
     """
     place(cell, npn_cell, x, y, 0, flipped)
-    low, high = (-3.35, 2.9) if flipped else (-2.9, 3.35)
+    low, high = (-3.35, 2.9 - RING_TRIM) if flipped else (-2.9 + RING_TRIM, 3.35)
     for side in (-1, 1):
         contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
         stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
               "m1", ring)
-    if emitter == "m3":
-        e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
-        stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
-    else:
-        riser(cell, x - 1.0, y - 1.0, x + 1.0, y + 1.0, "m2", emitter)
+    e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
+    stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
+    if emitter != "m3":
+        # a strap unit keeps the stage unit's emitter stack and rises from its own Metal3 island
+        island = (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2, y + ISLAND[1] / 2)
+        stack(cell, *island, "m3", emitter)
+        keep_out(cell, *island, 0.3)
 
 
 def cmim(cell, side, x, y):
@@ -188,6 +218,13 @@ def mos(cell, kind, w, l, ng, x, y):
     return dict(strips=strips, gates=gates, active=active)
 
 
+def mos_active_width(kind, w, l, ng):
+    key = (kind, w, l, ng)
+    if key not in mos_cells:
+        mos_cells[key] = pcell(kind, w=um(w), l=um(l), ng=ng)
+    return layer_boxes(mos_cells[key], L["activ"], pya.DTrans())[0].width()
+
+
 def gate_bar(cell, device, top=True):
     """Join the gate fingers with a contacted poly bar beyond the active; return its M1 box."""
     active = device["active"]
@@ -204,6 +241,26 @@ def gate_bar(cell, device, top=True):
     middle = (y1 + y2) / 2
     cuts(cell, "cont", x1 + 0.07, middle - 0.08, x2 - 0.07, middle + 0.08, 0.16, 0.2)
     return box(cell, "m1", x1, middle - 0.155, x2, middle + 0.155)
+
+
+ANTENNA_DIODE = (0.78, 0.78)
+diode_cells = {}
+
+
+def antenna_diode(cell, x, wire_y, y):
+    """Place a dantenna centred on x with its top at y, joined up to a pin-driven Metal1 wire at wire_y.
+
+    Every gate input that a pin drives gets one, because the sign-off DRC runs no antenna rules.
+    """
+    w, l = ANTENNA_DIODE
+    if "cell" not in diode_cells:
+        diode_cells["cell"] = pcell("dantenna", w=um(w), l=um(l))
+    diode = diode_cells["cell"]
+    place(cell, diode, x - w / 2, y - l)
+    metal = layer_boxes(diode, L["m1"], pya.DTrans(pya.DVector(snap(x - w / 2), snap(y - l))))[0]
+    # Metal1 0.05 um beyond the cell's own keeps M1.c1 at the contacts
+    box(cell, "m1", metal.left - 0.05, metal.bottom - 0.05, metal.right + 0.05, metal.top + 0.05)
+    box(cell, "m1", x - 0.25, metal.top, x + 0.25, wire_y)
 
 
 def via1_pad(cell, x, y):
@@ -236,12 +293,18 @@ def keep_out(cell, x1, y1, x2, y2, margin):
         tuple(snap(v) for v in (x1 - margin, y1 - margin, x2 + margin, y2 + margin)))
 
 
-def strap_link(cell, strap_x, y, x_end, flip=1):
+def strap_link(cell, strap_x, y, x_end, flip=1, name=None, current=0.0):
     """Join a Metal2 end at x_end to a PMOS array strap, crossing the array's bands on Metal4."""
     inner = x_end - flip * 1.6
-    riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
+    end = riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
     box(cell, "m4", strap_x, y - 0.5, inner, y + 0.5)
-    stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
+    drop = stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
+    if name:
+        record_stack(cell, name + " end", current, end, "m2", "m4")
+        middle = (strap_x + STRAP_W + inner) / 2
+        record_dc(cell, name, current, (middle, y - 0.8, middle + 0.1, y + 0.8), metal="m4",
+                  across="y")
+        record_stack(cell, name + " drop", current, drop, "m3", "m4")
 
 
 def resistor(cell, w, l, x, y, segments=1):
@@ -282,13 +345,36 @@ RES_X = 6.5
 CAP_X = 16.0
 ROW_GAP = 4.0
 BOTTOM_STRAP = 6.0
+TM2_SPACE = 2.0
+UPPER_BUS_W = 4.0
+BASE_BUS_W = 3.5
+LOWER_BUS_W = 2.0
+COLLECTOR_LINK = (PAD + 0.25, PAD + 2.15)
+LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
+# risers beside the resistor rows stay clear of the plane under the link lane
+RISER_X = LINK_LANE[1] + 1.0
 STRIP_BOTTOM = 7.5
+# pads with room beside them stack over more area, for fewer ohms in their TopVia2 cuts
+TALL_PAD = 10.0
+C_PAD_END = 14.0
 
 
-def pad(cell, pins, name, y, low):
-    """Pin pad on TopMetal2 at the outer edge, centred on y, stacked down to low."""
-    riser(cell, 0, y - PAD / 2, PAD, y + PAD / 2, low, "tm2")
+def link_tab(cell, y):
+    """Tap a DC block's top plate near its lower edge and rise to the link lane on TopMetal2."""
+    stack(cell, LINK_LANE[0], y + 1.0, CAP_X + 1.0, y + 1.0 + PAD, "tm1", "tm2")
+    return (LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD)
+
+
+def pad(cell, pins, name, y, low, area=None):
+    """Pin pad on TopMetal2 at the outer edge, labelled at y, stacked down to low over its area."""
+    area = area or (0, y - PAD / 2, PAD, y + PAD / 2)
+    riser(cell, *area, low, "tm2")
     pins[name] = (PAD / 2, y)
+    return (area, low, "tm2")
+
+
+def tall(y, height=TALL_PAD):
+    return (0, y - height / 2, PAD, y + height / 2)
 
 
 def plate_ring(cell, mim, side):
@@ -338,16 +424,21 @@ def npn_row(cell, units, y, spine_x):
     return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
 
 
-def damped_cap(cell, pins, pin, side, damping, y, level):
+def damped_cap(cell, pins, pin, side, damping, y, level, area=None):
     """Draw a decoupling cap at y with its series damping rppd, pinned at level."""
     mim = cmim(cell, side, CAP_X, y)
     plate_ring(cell, mim, side)
     w, l = damping
     left, right = resistor(cell, w, l, RES_X + 0.5, level)
-    box(cell, "m1", 0, level - 1.0, left[2], level + 1.0)
-    pad(cell, pins, pin, level, "m1")
-    riser(cell, right[0], level - 1.5, right[0] + 2.5, level + 1.5, "m1", "tm1")
-    box(cell, "tm1", right[0], level - 1.5, CAP_X + 1.0, level + 1.5)
+    if area is None:
+        area = tall(level, max(w, PAD))
+        area = (area[0], max(area[1], y + 3.5), area[2], area[3])
+    box(cell, "m1", 0, area[1], left[2], area[3])
+    via = pad(cell, pins, pin, level, "m1", area)
+    record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
+    box(cell, "m1", right[0], level - 1.5, RISER_X + 2.5, level + 1.5)
+    riser(cell, RISER_X, level - 1.5, RISER_X + 2.5, level + 1.5, "m1", "tm1")
+    box(cell, "tm1", RISER_X, level - 1.5, CAP_X + 1.0, level + 1.5)
 
 
 def stage(cell, pins, sizes, name, y, order, link_x):
@@ -376,12 +467,12 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             if name.endswith("1"):
-                box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-                pad(cell, pins, "in", middle, "tm1")
+                box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
+                via = pad(cell, pins, "in", middle, "tm1", tall(middle))
+                record_wire("rf", cell, "in", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
+                            [via])
             else:
-                box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
-                stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
-                points["in"] = (link_x, middle)
+                points["in"] = link_tab(cell, y)
             # bottom plate reaches the C_M riser of the row above
             points["base_tab"] = y + side + 0.6
             points["cin_right"] = CAP_X + side
@@ -394,19 +485,79 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             bottom_bus = y - ROW_OFFSET - 4.1
             # C_M's base riser sits past the shorter lower row
             xm = row_right + (2.0 if units % 2 else 5.0)
-            box(cell, "m1", 0, y - 0.5, xm - 0.5, y + 0.5)
-            box(cell, "m1", 5.2, top_bus, link_x + PAD, top_bus + 1.0)
-            box(cell, "m1", 5.2, bottom_bus - 1.0, lower_right, bottom_bus)
-            box(cell, "m2", 5.2, bottom_bus - 1.0, 6.2, top_bus + 1.0)
-            for by in (bottom_bus - 1.0, top_bus):
-                cuts(cell, "v1", 5.25, by + 0.05, 6.15, by + 0.95, 0.19, 0.29)
-            pad(cell, pins, name + "b", y, "m1")
-            box(cell, "m1", 0.5, top_bus, 5.2, y + 10.5)
-            pad(cell, pins, name + "c", y + 12.0, "m1")
-            for vy in (y + 5.875, y - 5.875):
-                stack(cell, 0, vy - 1.625, PAD, vy + 1.625, "m3", "tm2")
-            pins[name + "e"] = (PAD / 2, y + 5.875)
-            pins[name + "e/lower"] = (PAD / 2, y - 5.875)
+            box(cell, "m1", 0, y - BASE_BUS_W / 2, xm - 0.5, y + BASE_BUS_W / 2)
+            # collector buses on Metal1 and Metal2, the lower row joined at the pad end
+            bus_end = link_x + PAD if name == "1" else xm + cm - 0.6
+            upper_bus = (0, top_bus, bus_end, top_bus + UPPER_BUS_W)
+            lower_bus = (0, bottom_bus - LOWER_BUS_W, lower_right, bottom_bus)
+            for area in (upper_bus, lower_bus):
+                box(cell, "m1", *area)
+                box(cell, "m2", *area)
+            cuts(cell, "v1", C_PAD_END + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
+                 0.19, 0.29)
+            cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
+                 lower_bus[3] - 0.05, 0.19, 0.29)
+            # the link narrows only beside the base pad
+            box(cell, "m2", COLLECTOR_LINK[0], lower_bus[1], COLLECTOR_LINK[1], upper_bus[3])
+            box(cell, "m2", 0, y + PAD / 2 + 0.25, COLLECTOR_LINK[1], upper_bus[3])
+            # the base pad takes the edge below it, the strap reaches the edge above it only
+            via = pad(cell, pins, name + "b", y, "m1",
+                      (0, y - 12.0 + PAD / 2 + TM2_SPACE, PAD, y + PAD / 2))
+            record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
+            via = pad(cell, pins, name + "c", y + 12.0, "m1",
+                      (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
+            last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
+            middle = (upper_bus[1] + upper_bus[3]) / 2
+            record_wire("rf", cell, name + "c", ["m1", "m2"],
+                        [(PAD / 2, y + 12.0), (PAD / 2, middle), (last, middle)], [via])
+            # collector DC paths
+            record_stack(cell, "{side}%sc pad" % name, 7.0, via[0], "m1", "tm2")
+            record_dc(cell, "{side}%s collector feed" % name, 7.0,
+                      (PAD + 0.1, top_bus - 0.3, PAD + 0.2, via[0][3] + 0.3), metal=["m1", "m2"],
+                      across="y")
+            record_dc(cell, "{side}%s collector bus, upper row" % name, 0.8 * -(-units // 2),
+                      (COLLECTOR_LINK[1] + 0.1, top_bus - 0.3, COLLECTOR_LINK[1] + 0.2,
+                       upper_bus[3] + 0.3), metal=["m1", "m2"], across="y")
+            record_dc(cell, "{side}%s collector bus, lower row" % name, 0.8 * (units // 2),
+                      (COLLECTOR_LINK[1] + 0.1, lower_bus[1] - 0.3, COLLECTOR_LINK[1] + 0.2,
+                       bottom_bus + 0.3), metal=["m1", "m2"], across="y")
+            record_dc(cell, "{side}%s lower-row collector link" % name, 0.8 * (units // 2),
+                      (COLLECTOR_LINK[0] - 0.15, y + 1.0, COLLECTOR_LINK[1] + 0.15, y + 1.1),
+                      metal="m2", across="x")
+            record_dc(cell, "{side}%s lower-row collector bus v1" % name, 0.8 * (units // 2),
+                      lower_bus, cut="v1")
+            record_dc(cell, "{side}%s upper-row collector bus v1" % name, 0.8 * -(-units // 2),
+                      (C_PAD_END + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
+            # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
+            # at every point, reaching the edge at both VSS pads
+            plate_end = xm - 4.5
+            inner = PAD + TM2_SPACE
+            upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
+            lower_plate = (inner, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
+            middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
+            strap_plate(cell, [upper_plate, lower_plate, middle_plate])
+            points["strap"] = lower_plate
+            for area in (upper_plate, lower_plate, middle_plate):
+                for metal in ("m3", "m4", "m5", "tm1"):
+                    record_dc(cell, "{side}%s strap %s at %.2f" % (name, CUTS[metal][0],
+                                                                   area[1] - y),
+                              7.0, area, cut=CUTS[metal][0])
+            record_dc(cell, "{side}%s strap tm2" % name, 7.0,
+                      (PAD + 0.1, lower_plate[1] - 0.5, PAD + 0.2, upper_plate[3] + 0.5),
+                      metal="tm2", across="y")
+            record_wire("straps", cell, name + "e", "tm2",
+                        [(PAD / 2, (upper_plate[1] + upper_plate[3]) / 2),
+                         ((inner + plate_end) / 2, (upper_plate[1] + upper_plate[3]) / 2),
+                         ((inner + plate_end) / 2, y + ROW_OFFSET)],
+                        [((inner, lower_plate[1], plate_end, upper_plate[3]), "m3", "tm2")], None)
+            for k in range(units):
+                ux = NPN_FIRST + (k // 2) * NPN_PITCH
+                uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
+                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), 0.8,
+                          (ux - 0.925, uy - 0.785, ux + 0.925, uy + 0.785), cut="v1")
+                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
+                          (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
+            pins[name + "e"] = (PAD / 2, y + 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
             # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
@@ -417,8 +568,11 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "tm1", xm + 0.3, y - 7.0, xm + cm - 0.3, y)
             riser(cell, xm + 0.6, top_bus, xm + cm - 0.6, top_bus + 1.0, "m1", "m5")
             box(cell, "m5", xm + 0.6, y + cm / 2, xm + cm - 0.6, top_bus + 1.0)
-            riser(cell, link_x, top_bus, link_x + PAD, top_bus + 4.5, "m1", "tm2")
-            points["col"] = (link_x, top_bus + 2.25)
+            if name == "1":
+                # the de-Q resistor reaches the collector at the inner end of the bus
+                riser(cell, link_x, top_bus, link_x + PAD, top_bus + 4.5, "m1", "tm2")
+                points["col"] = (link_x, top_bus + 2.25)
+            points["link_pad"] = y + 12.0 + PAD + TM2_SPACE
             # input block's bottom plate up to the C_M riser
             if "base_tab" in points:
                 box(cell, "m5", xm - 2.5, points["base_tab"] - 0.6, xm, y - 4.5)
@@ -427,38 +581,69 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # landing of the replica's ground strap, beside the emitter rows
             points["landing"] = (xm + cm + 1.7, y - 8.0, link_x + PAD, y - 3.0)
             points["cd_tab"] = y + 13.0
+            points["cd_next"] = True
             y += 16.25
         elif row == "cd":
             side = sizes["cd"]
             mim = cmim(cell, side, CAP_X, y)
             keep_out(cell, *mim, 2.0)
-            box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            if points.pop("cd_next", False):
+                box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            else:
+                # the collector reaches a block drawn past the output row on Metal4, beside that row's cap
+                box(cell, "m4", 0.5, points["cd_tab"], CAP_X - 1.0, y - 3.0)
+                stack(cell, 0.5, y - 3.0, CAP_X + 6.0, y, "m4", "m5")
             middle = y + side / 2
-            box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-            pad(cell, pins, name + "d", middle, "tm1")
+            box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
+            via = pad(cell, pins, name + "d", middle, "tm1", tall(middle))
+            record_wire("rf", cell, name + "d", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
+                        [via])
             y += side + ROW_GAP
         elif row == "out":
             side = OUT_BLOCK
             mim = cmim(cell, side, CAP_X, y)
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
-            box(cell, "tm1", CAP_X + side - 1.0, middle - 2.25, link_x + PAD, middle + 2.25)
-            stack(cell, link_x, middle - 2.25, link_x + PAD, middle + 2.25, "tm1", "tm2")
-            points["out"] = (link_x, middle)
-            box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
-            pad(cell, pins, "out", middle, "m5")
+            points["out"] = link_tab(cell, y)
+            points.pop("cd_next", None)
+            box(cell, "m5", 0.5, middle - TALL_PAD / 2, CAP_X, middle + TALL_PAD / 2)
+            via = pad(cell, pins, "out", middle, "m5", tall(middle))
+            record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
             y += side + ROW_GAP
         elif row == "cs":
             side = sizes["cs"]
             upper = y + side - 6.0
-            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper)
-            # supply feed from the VCC bus, under the decoupling cap
             lower = y + 12.0
+            # the supply pad runs down the edge beside both resistor heads
+            area = (0, lower - sizes["feed"][0] / 2, PAD, upper + sizes["rsd"][0] / 2)
+            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper, area)
+            # supply feed from the VCC bus, under the decoupling cap
             w, l = sizes["feed"]
             left, right = resistor(cell, w, l, RES_X + 0.5, lower)
-            box(cell, "m1", left[0], upper - 1.0, left[2], lower)
-            points["vcc"] = riser(cell, right[0], lower - 1.5, right[0] + 2.5, lower + 1.5,
-                                  "m1", "m4")
+            # both heads fed along their whole length: a plate to the pin, a stack to Metal4
+            box(cell, "m1", 0, left[1], left[2], upper + 1.0)
+            box(cell, "m2", 0, left[1], left[2], upper + 1.0)
+            cuts(cell, "v1", PAD + 0.3, left[1] + 0.05, left[2] - 0.05, upper - PAD / 2 - 0.3,
+                 0.19, 0.29)
+            box(cell, "m1", right[0], right[1], RISER_X + 2.5, right[3])
+            points["vcc"] = riser(cell, RISER_X, right[1], RISER_X + 2.5, right[3], "m1", "m4")
+            record_dc(cell, "{side}%ss pin wire" % name, 7.0,
+                      (PAD + 0.5, left[1] - 0.3, PAD + 0.6, upper + 1.3), metal="m1", across="y")
+            record_dc(cell, "{side}%s supply feed, sup plate" % name, 7.0,
+                      (-0.1, left[3] + 0.5, left[2] + 0.15, left[3] + 0.6), metal=["m1", "m2"],
+                      across="x")
+            # the body is not on GatPoly, so the rppd's width is read at the end of its head poly
+            record_dc(cell, "{side}%s supply feed rppd width" % name, 7.0,
+                      (left[2] + 0.04, left[1] - 0.3, left[2] + 0.08, left[3] + 0.3), metal="poly",
+                      across="y")
+            record_dc(cell, "{side}%s supply feed, sup head" % name, 7.0,
+                      (left[0] + 0.1, left[1] - 0.3, left[0] + 0.2, left[3] + 0.3), metal="m1",
+                      across="y")
+            record_dc(cell, "{side}%s supply feed, vcc head" % name, 7.0,
+                      (right[0] + 0.1, right[1] - 0.3, right[0] + 0.2, right[3] + 0.3),
+                      metal="m1", across="y")
+            record_stack(cell, "{side}%s supply feed riser" % name, 7.0, points["vcc"], "m1", "m4")
+            record_stack(cell, "{side}%ss pad" % name, 7.0, area, "m1", "tm2")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -479,14 +664,22 @@ def branch():
     width = bias_x + 1.5 + 1.0
 
     y = 10.0
-    y, one = stage(cell, pins, first, "1", y, ["cbb", "cin", "npn", "cd", "cs"], link_x)
+    # each DC block of a link is drawn next to the collector rows that feed it
+    y, one = stage(cell, pins, first, "1", y, ["cs", "cbb", "cin", "npn", "cd"], link_x)
     split = y - 3.0
-    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
+    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "out", "cd", "cbb", "cs"], link_x)
     top = y
 
-    # interstage and output links on TopMetal2
-    box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, two["in"][1])
-    box(cell, "tm2", link_x + 1.0, two["col"][1] - 2.25, link_x + 3.5, two["out"][1])
+    # interstage and output links on TopMetal2, each from its pad beside the collector pin
+    for pin, pad_y, tab in (("1l", one["link_pad"], two["in"]), ("2l", two["link_pad"], two["out"])):
+        via = pad(cell, pins, pin, pad_y, "tm2")
+        box(cell, "tm2", 0, pad_y - PAD / 2, tab[2], pad_y + PAD / 2)
+        box(cell, "tm2", tab[0], pad_y - PAD / 2, tab[2], tab[3])
+        lane = (tab[0] + tab[2]) / 2
+        record_wire("rf", cell, pin, "tm2",
+                    [(PAD / 2, pad_y), (lane, pad_y), (lane, (tab[1] + tab[3]) / 2),
+                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)],
+                    [((tab[0], tab[1], CAP_X + 1.0, tab[3]), "tm1", "tm2")])
 
     # de-Q resistor from the first collector link to the first supply node
     sup_x, sup_y = one["sup"]
@@ -494,16 +687,24 @@ def branch():
     w, l = DEQ
     left, right = resistor(cell, w, l, link_x - 1.2, ydq)
     riser(cell, right[0], ydq - 1.2, link_x + PAD, ydq + 1.2, "m1", "tm2")
+    box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, ydq + 1.2)
     stack(cell, left[0], ydq - 0.4, left[2], ydq + 0.4, "m1", "m2")
     box(cell, "m2", sup_x, ydq - 0.4, left[2], ydq + 0.4)
     stack(cell, sup_x, ydq - 0.4, sup_x + 0.3, ydq + 0.4, "m1", "m2")
 
     # supply and bias buses in the channel
     vcc_rises = [one["vcc"], two["vcc"]]
-    for x1, y1, x2, y2 in vcc_rises:
+    for number, (x1, y1, x2, y2) in zip("12", vcc_rises):
         box(cell, "m4", x1, y1, vcc_x + 3.0, y2)
         stack(cell, vcc_x, y1, vcc_x + 3.0, y2, "m4", "tm1")
+        record_dc(cell, "{side}%s supply bus" % number, 7.0,
+                  ((x2 + vcc_x) / 2, y1 - 0.3, (x2 + vcc_x) / 2 + 0.1, y2 + 0.3),
+                  metal="m4", across="y")
+        record_stack(cell, "{side}%s supply bus drop" % number, 7.0, (vcc_x, y1, vcc_x + 3.0, y2),
+                     "m4", "tm1")
     box(cell, "tm1", vcc_x, min(r[1] for r in vcc_rises), vcc_x + 3.0, top)
+    record_dc(cell, "{side} vcc bus", 14.0, (vcc_x - 0.5, top - 3.0, vcc_x + 3.5, top - 2.9),
+              metal="tm1", across="x")
     for x1, y1, x2, y2 in (one["bias"], two["bias"]):
         box(cell, "m4", x1, y1, bias_x + 1.5, y2)
     box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
@@ -513,6 +714,9 @@ def branch():
     stack(cell, lx1, ly1, lx2, ly2, "m3", "tm2")
     ly0 = (ly1 + ly2) / 2
     box(cell, "tm2", lx1, ly0 - STRAP_LOW, width, ly0 + STRAP_HIGH)
+    # and joins the stage's own strap plate on TopMetal2, beside the C_M riser
+    plate = two["strap"]
+    box(cell, "tm2", plate[2] - 1.0, plate[1], lx1 + 1.0, plate[3])
 
     # Metal3 pieces: each stage's strip, and the VSS spine along the channel
     spine = link_x + SPINE_GAP
@@ -533,7 +737,44 @@ def plane(cell, pieces):
         area -= pya.Region(pya.DBox(*k).to_itype(ly.dbu))
     # drop slivers the cuts leave between close keep-outs
     area = area.sized(-500).sized(500)
-    cell.shapes(L["m3"]).insert(slotted(area, x1, y1, x2, y2))
+    metal = slotted(area, x1, y1, x2, y2)
+    cell.shapes(L["m3"]).insert(metal)
+    # Via3 fields onto the plane go in last, and only where the slots left Metal3 under a cut
+    for field in plane_vias.get(cell.name, []):
+        placed = pya.Region()
+        for cut in cut_boxes(*field, 0.19, 0.29):
+            placed.insert(pya.DBox(*cut).to_itype(ly.dbu))
+        inside = placed.inside(metal.sized(-50))
+        cell.shapes(L["v3"]).insert(inside)
+
+
+def cut_boxes(x1, y1, x2, y2, size, space):
+    pitch = size + space
+    nx = max(1, int((x2 - x1 + space + 1e-6) // pitch))
+    ny = max(1, int((y2 - y1 + space + 1e-6) // pitch))
+    x0 = snap((x1 + x2) / 2 - (nx * pitch - space) / 2)
+    y0 = snap((y1 + y2) / 2 - (ny * pitch - space) / 2)
+    return [(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+            for i in range(nx) for j in range(ny)]
+
+
+plane_vias = {}
+
+
+def strap_plate(cell, areas):
+    """Stack Metal4 to TopMetal2 over the given boxes, each with its own cut fields, onto the plane.
+
+    The boxes must not overlap. Each cut field keeps half a space from its box's edges,
+    so fields of neighbouring boxes keep their spacing across the joint.
+    """
+    for x1, y1, x2, y2 in areas:
+        for metal in ("m4", "m5", "tm1", "tm2"):
+            box(cell, metal, x1, y1, x2, y2)
+        for metal in ("m4", "m5", "tm1"):
+            cut, size, space, below, above = CUTS[metal]
+            inset = max(below, above, space / 2 + 0.01)
+            cuts(cell, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+        plane_vias.setdefault(cell.name, []).append((x1 + 0.16, y1 + 0.16, x2 - 0.16, y2 - 0.16))
 
 
 def slotted(region, x1, y1, x2, y2):
@@ -623,6 +864,7 @@ def pmos_array(cell, x0, y0):
 COLLECTOR_TRACKS = ["gatea", "gateb", "biasa", "biasb"]
 BASE_TRACKS = ["iref", "basea", "baseb"]
 TRACK_PITCH = 1.1
+BIAS_TRACK_W = 0.8
 GROUP_ROW_PITCH = 19.0
 
 
@@ -712,7 +954,25 @@ def npn_group(cell, y_top, straps_a, straps_b):
             else:
                 cy = collector_y[collector]
                 box(cell, "m1", x - 0.925, y + 1.25, x + 0.925, cy + 0.155)
-                via1_pad(cell, x, cy)
+                if name in ("repa", "repb"):
+                    # three cuts carry the replica's 0.8 mA within the Via1 limit
+                    box(cell, "m1", x - 0.625, cy - 0.155, x + 0.625, cy + 0.155)
+                    cuts(cell, "v1", x - 0.575, cy - 0.095, x + 0.575, cy + 0.095, 0.19, 0.29)
+                else:
+                    via1_pad(cell, x, cy)
+                if name in ("repa", "repb"):
+                    unit = "%s %d %d" % (name, r, c)
+                    record_dc(cell, unit + " collector v1", 0.8, (x - 0.7, cy - 0.2, x + 0.7, cy + 0.2),
+                              cut="v1")
+                    record_dc(cell, unit + " collector drop", 0.8,
+                              (x - 1.2, y + 2.0, x + 1.2, y + 2.1), metal="m1", across="x")
+                    record_dc(cell, unit + " emitter v1", 0.8,
+                              (x - 0.925, y - 0.785, x + 0.925, y + 0.785), cut="v1")
+                    record_dc(cell, unit + " emitter v2", 0.8, (x - 0.9, y - 0.76, x + 0.9, y + 0.76),
+                              cut="v2")
+                    record_stack(cell, unit + " island", 0.8,
+                                 (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2,
+                                  y + ISLAND[1] / 2), "m3", layer)
             by = base_y[base]
             box(cell, "m1", x - 0.975, by - 0.155, x + 0.975, y - 1.02)
             via1_pad(cell, x, by)
@@ -724,14 +984,21 @@ def npn_group(cell, y_top, straps_a, straps_b):
                 x1, x2 = group_left - 3.4, group_right
             else:
                 x1, x2 = group_left, group_right + 3.4
+            link = ("%s link row %d" % (net, r), 1.45) if net.startswith("bias") else (None, 0.0)
             if net in ("gatea", "biasa"):
                 x1 = -CENTRE_HALF + 1.0
-                strap_link(cell, straps_a[net[:-1]], ty, x1, -1)
+                strap_link(cell, straps_a[net[:-1]], ty, x1, -1, *link)
             if net in ("gateb", "biasb"):
                 x2 = CENTRE_HALF - 1.0
-                strap_link(cell, straps_b[net[:-1]], ty, x2, 1)
-            box(cell, "m2", x1, ty - 0.3, x2, ty + 0.3)
+                strap_link(cell, straps_b[net[:-1]], ty, x2, 1, *link)
+            half_width = BIAS_TRACK_W / 2 if net in ("biasa", "biasb") else 0.3
+            box(cell, "m2", x1, ty - half_width, x2, ty + half_width)
             ends.setdefault(net, []).append((x1, x2, ty))
+            if net in ("biasa", "biasb"):
+                record_dc(cell, "%s track row %d" % (net, r), 1.45,
+                          (x1 + 2.0 if net == "biasa" else x2 - 2.1, ty - 0.4,
+                           x1 + 2.1 if net == "biasa" else x2 - 2.0, ty + 0.4),
+                          metal="m2", across="y")
         y -= GROUP_ROW_PITCH
     return ends, rows_y, (group_left, group_right), replicas
 
@@ -822,6 +1089,7 @@ def enable_block(cell, x0, y0, straps):
     box(cell, "m1", inv_pbar[0], inv_nbar[1], inv_pbar[2], inv_pbar[3])
     box(cell, "m1", x0 - 1.5, gap - 0.3, gx, gap + 0.3)
     riser(cell, x0 - 2.5, gap - 1.0, x0 - 0.5, gap + 1.0, "m1", "m5")
+    antenna_diode(cell, x0 - 1.5, gap - 1.0, gap - 3.5)
     return (x0 - 2.5, x0 - 0.5, gap - 1.0), (n_bottom - 1.75, p_top + 1.5), right + 1.5
 
 
@@ -839,7 +1107,8 @@ top = ly.create_cell("core")
 # PMOS array of branch A, its straps ending at the centre region
 print("Drawing the PMOS mirror array")
 units = 1 + PMOS_OUTPUTS
-row_width = units * (PMOS_UNIT_FINGERS * 2.88 + 0.3) + (units + 1) * 0.5 + 2 * units * TAP_GAP
+unit_active = mos_active_width("pmos", PMOS_FINGER_W * PMOS_UNIT_FINGERS, PMOS_L, PMOS_UNIT_FINGERS)
+row_width = units * unit_active + (units + 1) * 0.5 + 2 * units * TAP_GAP
 array_x0 = -CENTRE_HALF - 12.5 - row_width
 straps_a, array_right, array_top = pmos_array(half, array_x0, 12.0)
 straps_b = {net: -(x + STRAP_W) for net, x in straps_a.items()}
@@ -906,6 +1175,15 @@ stack(half, right[0], rep_y - 0.3, right[2], rep_y + 0.3, "m1", "m2")
 box(half, "m2", -CENTRE_HALF + 1.0, rep_y - 0.3, right[2], rep_y + 0.3)
 strap_link(half, straps_a["bias"], rep_y, -CENTRE_HALF + 1.0, -1)
 
+# sink from the bias node down to the plane, hanging below the bias wire
+sink_x = -CENTRE_HALF + 6.0
+w, l = SINK
+low, high = sorted(rppd(half, w, l, sink_x - w / 2, rep_y - 3.0 - l))
+box(half, "m1", sink_x - 0.25, high[1], sink_x + 0.25, rep_y + 0.155)
+via1_pad(half, sink_x, rep_y)
+box(half, "m1", sink_x - 0.5, low[1] - 1.0, sink_x + 0.5, low[3])
+stack(half, sink_x - 0.5, low[1] - 1.0, sink_x + 0.5, low[1], "m1", "m3")
+
 # enable logic of branch A
 ena_riser, enable_span, _ = enable_block(half, -CENTRE_HALF + 3.0, 16.0, straps_a)
 ex1, ex2, ey = ena_riser
@@ -920,6 +1198,11 @@ stack(half, straps_a["bias"], STRAP_BOTTOM, straps_a["bias"] + STRAP_W, STRAP_BO
 box(half, "m4", column_x + branch_buses["bias"][0], STRAP_BOTTOM, straps_a["bias"] + STRAP_W,
     STRAP_BOTTOM + 1.5)
 stack(half, straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT, "m3", "tm2")
+record_stack(half, "{side} mirror vcc strap to rail", 1.6,
+             (straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT), "m3", "tm2")
+record_dc(half, "{side} mirror vcc strap", 1.6,
+          (straps_a["vcc"] - 0.3, HEIGHT - RAIL - 1.0, straps_a["vcc"] + STRAP_W + 0.3,
+           HEIGHT - RAIL - 0.9), metal="m3", across="x")
 
 # ground: stage strips and spines, centre plane, bottom strap
 plane(branch_cell, branch_buses["pieces"])
@@ -941,6 +1224,8 @@ box(top, "tm2", -HALF_W, HEIGHT - RAIL, HALF_W, HEIGHT)
 vx1, vx2 = branch_buses["vcc"]
 box(branch_cell, "tm1", vx1, COLUMN_TOP - 2.0, vx2, HEIGHT)
 cuts(branch_cell, "tv2", vx1 + 0.5, HEIGHT - RAIL + 0.5, vx2 - 0.5, HEIGHT - 0.5, 0.9, 1.06)
+record_dc(branch_cell, "{side} vcc bus to rail tv2", 14.0, (vx1, HEIGHT - RAIL, vx2, HEIGHT),
+          cut="tv2")
 
 # place both branches
 place(top, branch_cell, column_x, 0)
@@ -963,10 +1248,59 @@ for x in (column_x + 30.0, -column_x - 30.0):
     box(top, "tm2", x - 2.25, 0, x + 2.25, 7.0)
     label(top, "tm2", "vss", x, 2.25)
 label(top, "tm2", "vcc", 0, HEIGHT - RAIL / 2)
+record_dc(top, "vcc rail", 32.0, (5.0, HEIGHT - RAIL - 0.5, 5.1, HEIGHT + 0.5), metal="tm2",
+          across="y")
 
 target = os.environ.get("GDS", "build/core.gds")
 ly.write(target)
 print("Wrote %s" % target)
+
+
+# Sidecar: every wire record in core coordinates, both branches
+def placements(cell_name):
+    if cell_name == "branch":
+        return [("a", 1, column_x), ("b", -1, HALF_W)]
+    if cell_name == "mirror_half":
+        return [("a", 1, 0.0), ("b", -1, 0.0)]
+    return [("", 1, 0.0)]
+
+
+def moved_point(point, flip, dx):
+    return [round(flip * point[0] + dx, 4), round(point[1], 4)]
+
+
+def moved_box(area, flip, dx):
+    xs = sorted((flip * area[0] + dx, flip * area[2] + dx))
+    return [round(xs[0], 4), round(area[1], 4), round(xs[1], 4), round(area[3], 4)]
+
+
+sidecar = {"rf": [], "straps": [], "dc": []}
+for kind in ("rf", "straps"):
+    for entry in wires[kind]:
+        for side, flip, dx in placements(entry["cell"]):
+            sidecar[kind].append({
+                "pin": side + entry["pin"], "layer": entry["layer"],
+                "path": [moved_point(p, flip, dx) for p in entry["path"]],
+                "vias": [{"box": moved_box(b, flip, dx), "from": low, "to": high}
+                         for b, low, high in entry["vias"]],
+                "return": entry["ret"]})
+for entry in wires["dc"]:
+    for side, flip, dx in placements(entry["cell"]):
+        row = {"name": entry["name"].format(side=side), "current_ma": entry["current"]}
+        if entry["cut"]:
+            row["cut"] = entry["cut"]
+        else:
+            row["metal"] = entry["metal"]
+            row["across"] = entry["across"]
+        row["box"] = moved_box(entry["box"], flip, dx)
+        sidecar["dc"].append(row)
+names = [row["name"] for row in sidecar["dc"]]
+assert len(names) == len(set(names)), "duplicate DC path names"
+sidecar_path = os.path.splitext(target)[0] + ".wires.json"
+with open(sidecar_path, "w") as handle:
+    json.dump(sidecar, handle, indent=1)
+print("Wrote %s (%d RF wires, %d straps, %d DC paths)"
+      % (sidecar_path, len(sidecar["rf"]), len(sidecar["straps"]), len(sidecar["dc"])))
 
 # area, with the mirror counted as everything between the branch columns
 area = 2 * HALF_W * HEIGHT
