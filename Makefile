@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power model
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches model test check review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
+.PHONY: install benches model test check wiring drawn-checks review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
 	datasheet compression iip3 single-branch
 
 install:
@@ -35,11 +35,24 @@ build/model/branch.osdi: model/branch.va
 	@mkdir -p build/model
 	openvaf model/branch.va -o $@
 
-# Unit tests, the core's layout, then sign-off of every configuration
+# Wire estimate of the drawn core for the benches
+wiring: layout
+	$(PYTHON) -m goodmatch.wiring build/core.gds --out benches/wiring.inc
+
+# Own checks on the drawn core that the sign-off does not make: the committed
+# wire estimate, current density and antenna rules
+drawn-checks: layout
+	$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc
+	@diff -u benches/wiring.inc build/wiring.inc || \
+	  { echo "benches/wiring.inc differs from the estimate of the drawn core, run make wiring"; exit 1; }
+	$(PYTHON) -m goodmatch.density build/core.gds
+	$(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna
+
+# Unit tests, the core's layout and its own checks, then sign-off of every configuration
 test: model
 	$(PYTHON) -m pytest -q tests
 
-check: test layout model
+check: test layout model drawn-checks
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "Running signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -6,11 +6,11 @@
 .include benches/core.inc
 
 * Terminate branch B, still biased, in 50 ohm
-rterminate_in bin 0 50
-rterminate_out bout 0 50
+rterminate_in bin_x 0 50
+rterminate_out bout_x 0 50
 
-vport1 ain 0 dc 0 ac 1 portnum 1 z0 50
-vport2 aout 0 dc 0 ac 0 portnum 2 z0 50
+vport1 ain_x 0 dc 0 ac 1 portnum 1 z0 50
+vport2 aout_x 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
 .control

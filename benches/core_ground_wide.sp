@@ -5,7 +5,7 @@
 
 * Hybrids on the port ground
 .include netlist/hybrids.sp
-xports rfin rfout ain aout bin bout 0 hybrids
+xports rfin rfout ain_x aout_x bin_x bout_x 0 hybrids
 
 * Core on vss, so the drawn-ground element (lground) lies under the core alone
 .include benches/core.inc

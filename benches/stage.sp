@@ -7,10 +7,10 @@
 
 * 50-ohm source and loads, branch B terminated
 vsource source 0 dc 0 ac 1
-rsource source ain 50
-rload aout 0 50
-rterminate_in bin 0 50
-rterminate_out bout 0 50
+rsource source ain_x 50
+rload aout_x 0 50
+rterminate_in bin_x 0 50
+rterminate_out bout_x 0 50
 
 * Test currents into the resonant nodes, one at a time
 iprobe1 0 a1b dc 0 ac 0
@@ -27,7 +27,7 @@ echo idd_ma = $&idd_ma
 ac lin 1 24.125g 24.125g
 let stage1 = db(v(a1c)/v(a1b))
 let stage2 = db(v(a2c)/v(a2b))
-let branch = db(2*v(aout))
+let branch = db(2*v(aout_x))
 echo stage1_gain_db = $&stage1
 echo stage2_gain_db = $&stage2
 echo branch_s21_db = $&branch

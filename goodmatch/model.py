@@ -362,10 +362,10 @@ BRANCH_DECK = """\
 {ground}
 .include benches/core.inc
 
-vport1 ain 0 dc 0 ac 1 portnum 1 z0 50
-vport2 aout 0 dc 0 ac 0 portnum 2 z0 50
-vport3 bin 0 dc 0 ac 0 portnum 3 z0 50
-vport4 bout 0 dc 0 ac 0 portnum 4 z0 50
+vport1 ain_x 0 dc 0 ac 1 portnum 1 z0 50
+vport2 aout_x 0 dc 0 ac 0 portnum 2 z0 50
+vport3 bin_x 0 dc 0 ac 0 portnum 3 z0 50
+vport4 bout_x 0 dc 0 ac 0 portnum 4 z0 50
 .csparam Rbase=50
 
 .control
@@ -398,8 +398,8 @@ DRIVE_DECK = """\
 .include benches/core.inc
 
 * Terminate branch B, still biased, in 50 ohm
-rterminate_in bin 0 50
-rterminate_out bout 0 50
+rterminate_in bin_x 0 50
+rterminate_out bout_x 0 50
 
 * Step the available input power after a short settling time
 .param f0={f0} settle={settle} dwell={dwell} first={first} increment={increment}
@@ -407,8 +407,8 @@ rterminate_out bout 0 50
 bdrive drive 0 v = time < settle ? 0 :
 + sqrt(8*50*1e-3*pow(10, (first + increment*floor((time - settle)/dwell))/10))
 + * sin(2*3.141592653589793*f0*time)
-rsource drive ain 50
-rload aout 0 50
+rsource drive ain_x 50
+rload aout_x 0 50
 
 * Sample 40 points a period
 .tran {step} {stop} 0 {step}
@@ -417,7 +417,7 @@ rload aout 0 50
 run
 linearize
 let stepindex = floor((time - settle)/dwell)
-let out = v(aout)
+let out = v(aout_x)
 set filetype=ascii
 write drive.raw stepindex drive out
 .endc

@@ -71,11 +71,11 @@ def test_twice_the_width_halves_the_strip_resistance(tmp_path):
 
 
 @pytest.mark.parametrize("change, reason", [
-    (dict(rf=[{"pin": "a1c", "layer": "tm2", "path": [[0, 0], [100, 30]], "return": "m3"}]), "not along x or y"),
+    (dict(rf=[{"pin": "a1c", "layer": "tm2", "path": [[0, 0], [110, 30]], "return": "m3"}]), "no corner on"),
     (dict(rf=[{"pin": "a1c", "layer": "tm2", "path": [[0, 10], [100, 10]], "return": "m3"}]), "leaves tm2"),
     (dict(rf=[{"pin": "a1c", "layer": "tm2", "path": [[0, 0], [100, 0]], "return": "m3",
                "vias": [{"box": [50, 10, 60, 20], "from": "tm2", "to": "tm1"}]}]), "no tv2 cut"),
-    (dict(rf=[{"pin": "a1c", "layer": "m1", "path": [[1, 0], [1, 40]], "return": "m3"}]), "not under"),
+    (dict(rf=[{"pin": "a1c", "layer": ["m1", "m3"], "path": [[1, 0], [1, 40]], "return": "m3"}]), "a layer of the wire"),
     (dict(rf=[]), "no rf list"),
     (dict(rf=[{"pin": "a1e", "layer": "m1", "path": [[1, 0], [1, 40]], "return": None}]), "listed twice"),
 ])
