@@ -137,8 +137,29 @@ class Wire:
         share = self.r_metal_ohm / self.r_dc_ohm
         return share * sum(SHEET_TC1[m] for m in self.layers) / len(self.layers)
 
+    def _via_layers(self):
+        """Layers that the path may continue on after one of its via stacks."""
+        names = []
+        for via in self.vias:
+            for key in ("from", "to"):
+                name = via.get(key) if isinstance(via, dict) else None
+                if name in SHEET_OHM and name not in self.layers and name not in names:
+                    names.append(name)
+        return names
+
+    def _widths_at(self, x, y, axis):
+        """Width of each layer that carries the path at (x, y): the wire's own, or else a layer its vias lead to."""
+        widths = {metal: self.layout.extent_across(metal, x, y, axis) for metal in self.layers}
+        if all(widths.values()):
+            return widths
+        for metal in self._via_layers():
+            width = self.layout.extent_across(metal, x, y, axis)
+            if width:
+                return {metal: width}
+        return None
+
     def _on_metal(self, x, y):
-        return all(self.layout.extent_across(metal, x, y, "x") > 0 for metal in self.layers)
+        return self._widths_at(x, y, "x") is not None
 
     def _manhattan(self):
         """The path with each slanted step turned into an x run and a y run, whichever corner lies on the metal."""
@@ -166,13 +187,13 @@ class Wire:
             for index in range(count):
                 share = (index + 0.5) / count
                 x, y = x1 + share * (x2 - x1), y1 + share * (y2 - y1)
-                widths = {}
-                for metal in self.layers:
-                    widths[metal] = self.layout.extent_across(metal, x, y, axis)
-                    if widths[metal] == 0:
-                        raise DrawnError(f"{self.pin}: the path leaves {metal} at ({x:.2f}, {y:.2f})")
+                widths = self._widths_at(x, y, axis)
+                if widths is None:
+                    raise DrawnError(f"{self.pin}: the path leaves {'+'.join(self.layers)} at ({x:.2f}, {y:.2f})")
                 samples.append(widths)
-            segments.append(dict(start=(x1, y1), end=(x2, y2), axis=axis, length=length, samples=samples))
+            layers = sorted(samples[len(samples) // 2], key=bottom_um)
+            segments.append(dict(start=(x1, y1), end=(x2, y2), axis=axis, length=length, samples=samples,
+                                 layers=layers))
         if not segments:
             raise DrawnError(f"{self.pin}: the path has no length")
         return segments
@@ -182,8 +203,8 @@ class Wire:
         for segment in self.segments:
             piece = segment["length"] / len(segment["samples"])
             for widths in segment["samples"]:
-                direct += piece / sum(widths[m] / SHEET_OHM[m] for m in self.layers)
-                rf += piece / sum(widths[m] / (SHEET_OHM[m] * skin_factor(m)) for m in self.layers)
+                direct += piece / sum(width / SHEET_OHM[m] for m, width in widths.items())
+                rf += piece / sum(width / (SHEET_OHM[m] * skin_factor(m)) for m, width in widths.items())
             length += segment["length"]
         return direct, rf, length
 
@@ -209,39 +230,42 @@ class Wire:
             inductance += bar_inductance_h(height, x2 - x1, y2 - y1)
         return resistance, "; ".join(texts), inductance
 
-    def mean_width_um(self, segment):
-        widths = [sum(w.values()) for w in segment["samples"]]
+    @staticmethod
+    def mean_width_um(segment):
+        """Mean width of one of the segment's layers."""
+        widths = [sum(w.values()) / len(w) for w in segment["samples"]]
         return sum(widths) / len(widths)
 
-    def _cross_section(self):
-        """Thickness and lower face of the wire, parallel layers taken as one bar."""
-        lowest = min(self.layers, key=bottom_um)
-        highest = max(self.layers, key=top_um)
+    @staticmethod
+    def cross_section(layers):
+        """Thickness and lower face of a wire, parallel layers taken as one bar."""
+        lowest = min(layers, key=bottom_um)
+        highest = max(layers, key=top_um)
         return top_um(highest) - bottom_um(lowest), bottom_um(lowest)
 
-    def plane_um(self):
+    def plane_um(self, layers):
         """Height of the return's face toward the wire, which may lie above the wire or under it."""
         if self.plane is None:
             return None
-        thickness, bottom = self._cross_section()
+        thickness, bottom = self.cross_section(layers)
         if top_um(self.plane) <= bottom:
             return top_um(self.plane)
         if bottom_um(self.plane) >= bottom + thickness:
             return bottom_um(self.plane)
         raise DrawnError(f"{self.pin}: the return {self.plane} lies between the wire's layers {self.layers}")
 
-    def gap_um(self):
-        thickness, bottom = self._cross_section()
-        plane = self.plane_um()
+    def gap_um(self, layers):
+        thickness, bottom = self.cross_section(layers)
+        plane = self.plane_um(layers)
         return bottom - plane if plane <= bottom else plane - bottom - thickness
 
     def _inductance(self):
-        thickness, bottom = self._cross_section()
-        plane = self.plane_um()
-        centre = bottom + thickness / 2
         total = 0.0
         for index, segment in enumerate(self.segments):
-            width = min(self.mean_width_um(segment) / len(self.layers), 60.0)
+            thickness, bottom = self.cross_section(segment["layers"])
+            plane = self.plane_um(segment["layers"])
+            centre = bottom + thickness / 2
+            width = min(self.mean_width_um(segment), 60.0)
             total += bar_inductance_h(segment["length"], width, thickness, bottom, plane)
             # Parallel segments couple along their common axis
             for other in self.segments[index + 1:]:
@@ -295,10 +319,10 @@ def cross_check(wire_list):
     if best is None:
         raise DrawnError("no wire has a return under it, so the inductance cannot be cross-checked")
     wire, segment = best
-    thickness, bottom = wire._cross_section()
-    width = wire.mean_width_um(segment) / len(wire.layers)
-    height = wire.gap_um()
-    partial = bar_inductance_h(segment["length"], width, thickness, bottom, wire.plane_um())
+    thickness, bottom = wire.cross_section(segment["layers"])
+    width = wire.mean_width_um(segment)
+    height = wire.gap_um(segment["layers"])
+    partial = bar_inductance_h(segment["length"], width, thickness, bottom, wire.plane_um(segment["layers"]))
     strip = microstrip_inductance_h(segment["length"], width, thickness, height)
     return dict(pin=wire.pin, length=segment["length"], width=width, thickness=thickness, height=height,
                 partial=partial, strip=strip)

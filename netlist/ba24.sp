@@ -6,7 +6,7 @@
 xcore ain aout bin bout
 + a1b a1bb a1d a1c a1s a2b a2bb a2d a2c a2s
 + b1b b1bb b1d b1c b1s b2b b2bb b2d b2c b2s
-+ a1e a2e b1e b2e iref ena enb vcc vss core
++ a1e a2e b1e b2e a1l a2l b1l b2l iref ena enb vcc vss core
 
 * Wires on the core, from each pin to its outer node pin_x
 .include benches/wiring.inc
