@@ -91,6 +91,12 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 make check
 ```
 
+Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make. It estimates the wires again into `build/wiring.inc` and fails if that differs from the committed `benches/wiring.inc`, checks every DC path in the layout's wire list against the kit's current-density limit (`python3 -m goodmatch.density build/core.gds`), and runs the kit's antenna deck (`python3 -m goodmatch.antenna build/core.gds`). Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate and commit it:
+
+```
+make wiring
+```
+
 `.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench and both circuit faults. Most of the time goes to the P1dB transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
@@ -127,8 +133,8 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 | `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch), `hybrids` (the input and output hybrid with their sizes), the top level `ba24` and the model's top level `ba24_model` |
 | `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance` and `p1db_single` (run with `ena_level=0` or `enb_level=0`), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the drawn-ground estimate and the common ground) and `core.inc` (the core with both branches' inductors and ground straps) are shared by the decks |
-| `goodmatch/` | Python package: `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance` and `p1db_single` (run with `ena_level=0` or `enb_level=0`), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
+| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
