@@ -71,7 +71,7 @@ The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PM
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenVAF (to compile the behavioural model), Python 3.11 with numpy, scikit-rf and pytest, GNU make, and the sign-off command `signoff`. matplotlib 3 is needed only by `make datasheet`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenVAF (to compile the behavioural model), Python 3.11 with numpy, scikit-rf, pytest and the klayout module, GNU make, and the sign-off command `signoff`. matplotlib 3 is needed only by `make datasheet`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Install the Python package once:
 
