@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from goodmatch import density
+from goodmatch import antenna, density
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -41,3 +41,13 @@ def test_narrow_vcc_bus_fails_the_density_check(tmp_path, capsys):
     for side in "ab":
         line = re.search(rf"^{side} vcc bus\s+14\.00\s+0\.60 um tm1\s+9\.00\s+1\.56\s+over the limit$", text, re.M)
         assert line, f"the narrowed {side} vcc bus is not reported over the limit"
+
+
+def test_missing_enable_diode_fails_the_antenna_check(tmp_path, capsys):
+    gds = build(tmp_path, FAULTS / "enable_antenna_diode.patch")
+    print("running the kit's antenna deck on the patched core")
+    counts = antenna.run(gds, tmp_path / "antenna")
+    print(counts)
+    assert sum(counts.values()) > 0 and all(rule.startswith("Ant.") for rule in counts)
+    assert antenna.main([str(gds), "--dir", str(tmp_path / "antenna")]) == 1
+    assert "antenna: FAIL" in capsys.readouterr().out
