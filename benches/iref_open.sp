@@ -14,10 +14,10 @@ renable_b vdd enb 1k
 
 * Core, tanks and 50-ohm ports
 .include benches/core.inc
-rain ain 0 50
-raout aout 0 50
-rbin bin 0 50
-rbout bout 0 50
+rain ain_x 0 50
+raout aout_x 0 50
+rbin bin_x 0 50
+rbout bout_x 0 50
 
 .control
 save v(iref) v(a1bb) v(a2bb) v(b1bb) v(b2bb)

@@ -20,7 +20,7 @@ rport2 rfout 0 50
 .control
 save v(vdd) i(vsupply) v(iref) v(xdut.a1c) v(xdut.a2c) v(xdut.b1c) v(xdut.b2c)
 save @l.xdut.xtanka.xce1.lcore[i] @l.xdut.xtanka.xce2.lcore[i] @l.xdut.xtankb.xce1.lcore[i] @l.xdut.xtankb.xce2.lcore[i]
-save l.xdut.lreturna1#branch l.xdut.lreturna2#branch l.xdut.lreturnb1#branch l.xdut.lreturnb2#branch
+save l.xdut.llink_a1#branch l.xdut.llink_a2#branch l.xdut.llink_b1#branch l.xdut.llink_b2#branch
 save v(xdut.xcore.biasa) v(xdut.xcore.biasb) v(xdut.a2bb) v(xdut.b2bb)
 
 * Run 3 us, because the mirror gate charges its PMOS array from 100 uA and the
@@ -52,10 +52,10 @@ meas tran vc_b2_v avg v(xdut.b2c) from=2.8u to=3u
 * is that strap's current less the last stage's own emitter current. That is
 * its L_ce current, with the 1/576 share of the inductor model's parallel
 * resistor, and its base current through the 894-ohm feed.
-let strap_a1 = l.xdut.lreturna1#branch
-let strap_a2 = l.xdut.lreturna2#branch
-let strap_b1 = l.xdut.lreturnb1#branch
-let strap_b2 = l.xdut.lreturnb2#branch
+let strap_a1 = l.xdut.llink_a1#branch
+let strap_a2 = l.xdut.llink_a2#branch
+let strap_b1 = l.xdut.llink_b1#branch
+let strap_b2 = l.xdut.llink_b2#branch
 let feed_a2 = (v(xdut.xcore.biasa) - v(xdut.a2bb))/894
 let feed_b2 = (v(xdut.xcore.biasb) - v(xdut.b2bb))/894
 meas tran ea1 avg strap_a1 from=2.8u to=3u
