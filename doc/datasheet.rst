@@ -99,7 +99,7 @@ Every figure of this datasheet was simulated with the supply lead and the ground
 
 Return the hybrids' shunt capacitors and terminations to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold. Each stage's own strap from its emitters to its VSS pads is estimated at about 7 pH from the drawn geometry, and this estimate is part of every testbench.
 
-ENA and ENB are static. When one is low, that branch's mirror gate is pulled to VCC and its replica to VSS, so its stages carry no current, and the other branch carries on at the same current. The bias settles in 1.0 to 1.3 us after power-up or an enable edge, because the mirror PMOS array is large, so you should allow that time before you rely on the gain. With one branch off, the other still passes the signal through the hybrids, with less gain and less output swing. With ENB low the collector peak at -6 dBm output comes closest to the 1.5 V limit (see Results), because the output hybrid gives up about 3 dB of amplitude balance from RFOUT for its isolation, so branch A alone must swing harder for the same output.
+ENA and ENB are static. When one is low, that branch's mirror gate is pulled to VCC and its replica to VSS, so its stages carry no current, and the other branch carries on at the same current. The bias settles to within 1% in 0.72 to 0.86 us after power-up or an enable edge (enable testbench on the schematic, every corner), so you should allow 1 us before you rely on the gain. With IREF open, each bias node is held at VSS and the stages carry only leakage. Keep supply steps slow: a 100 mV step of VCC with a 1 ns edge moves the stage currents by up to 64% for some tens of ns, and a 100 ns edge by 10% (supply_step testbench, schematic, fast_cold). With one branch off, the other still passes the signal through the hybrids, with less gain and less output swing. With ENB low the collector peak at -6 dBm output comes closest to the 1.5 V limit (see Results), because the output hybrid gives up about 3 dB of amplitude balance from RFOUT for its isolation, so branch A alone must swing harder for the same output.
 
 The collectors sit near VCC. At 1.32 V a collector can swing only about 0.18 V before it reaches the specification's 1.5 V, which stays under the 1.6 V vce_max of the kit's npn13G2 model card. This swing, not compression, sets the largest input level above.
 
@@ -422,7 +422,7 @@ Damping and de-Q
    Series rppd resistors of 10 to 30 ohm sit in front of every base-bias and supply decoupling capacitor, because without them the tanks' returns left one branch potentially unstable below the band. A 35 ohm de-Q rppd on the interstage node holds its loaded Q near 3 (3.08 at typ, 3.06 at slow_cold and 3.57 at fast_cold after the tanks were tuned again on the extracted core). Each stage's supply node has its own 2 pF decoupling with 30 ohm of damping and an rppd feed from VCC (10 ohm for the first stage, 20 ohm for the last), so no RF loop closes through the supply lead. The last stage's 20 ohm feed drops 0.13 V, which keeps its collector peak below 1.5 V at 1.32 V.
 
 Bias
-   IREF feeds a reference of four npn13G2 units at 25 uA each, which hold the IREF pin at least 0.2 V below VCC at slow_cold. Each branch copies it with four npn13G2 mirror units into a PMOS diode, and a 1:14 PMOS mirror (each unit 1.28 mm wide and 2.5 um long) feeds a replica of two npn13G2 units at about 0.7 mA each. The length holds the replica current within 5% from 1.08 to 1.32 V, and the width keeps the PMOS near its saturation floor, with 51 mV of margin above saturation at slow_cold (``make review``, bias testbench). The replica's voltage reaches each stage's base-bias node through 894 ohm of rppd (two equal segments), and the replica's own base path is nine of the same segments, 4.02 kohm, so the stage of nine units runs at 4.5 times the replica current with matched base-current drops. The reference, mirror and replica units sit in one common-centroid group with dummies.
+   IREF feeds a reference of four npn13G2 units at 25 uA each, which hold the IREF pin at least 0.2 V below VCC at slow_cold. Each branch copies it with four npn13G2 mirror units into a PMOS diode, and a 1:14 PMOS mirror (each unit 768 um wide and 1.5 um long, two fingers) feeds a replica of two npn13G2 units at about 0.7 mA each. The length holds the replica current within 4.8% from 1.08 to 1.32 V while the mirror gate charges in time for the 1 us settling, and the width keeps the PMOS near its saturation floor, with 52.6 mV of margin above saturation at slow_cold (bias testbench on the schematic). A 40 kohm rppd from each bias node to VSS takes about 20 uA, so the bias nodes are held at VSS when IREF is open. The replica's voltage reaches each stage's base-bias node through 894 ohm of rppd (two equal segments), and the replica's own base path is nine of the same segments, 4.02 kohm, so the stage of nine units runs at 4.5 times the replica current with matched base-current drops. The reference, mirror and replica units sit in one common-centroid group with dummies.
 
 Enables
    A low enable pulls its branch's mirror gate to VCC through a PMOS and its replica node to VSS through an NMOS. Neither switch is in the current path when the branch is on, because a series switch and the PMOS mirror together do not fit the 0.13 V left at 1.08 V and slow_cold.

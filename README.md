@@ -114,7 +114,7 @@ The datasheet for a designer who integrates ba24 is `doc/datasheet.rst`, and the
 | IREF | bias input | 100 uA into the macro, at least 0.2 V below VCC |
 | ENA, ENB | digital inputs | branch enables, active high, 1.2 V CMOS levels |
 
-The bias settles in 1.0 to 1.3 us after power-up or an enable edge, because the mirror PMOS array is large.
+The bias settles to within 1% in 0.72 to 0.86 us after power-up or an enable edge (enable testbench on the schematic, every corner). With IREF open, a 40 kohm sink holds each bias node at VSS and the stages carry only leakage, below 0.1 nA (iref_open testbench, schematic). Supply edges reach the stages through their collectors: a 100 mV VCC step with a 1 ns edge moves the stage currents by 55 to 64% at the four corners, and an edge of 100 ns by 10% at fast_cold (supply_step testbench, schematic), so the supply should move no faster than about 1 mV/ns.
 
 Integration limits:
 
