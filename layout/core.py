@@ -162,6 +162,8 @@ mos_cells = {}
 
 
 ISLAND = (4.9, 8.0)
+# ring contacts stop short on the base side, to leave room for a wide base bus
+RING_TRIM = 0.75
 
 
 def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
@@ -172,7 +174,7 @@ def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
     A flipped unit is mirrored about its centre line, base towards +y.
     """
     place(cell, npn_cell, x, y, 0, flipped)
-    low, high = (-3.35, 2.9) if flipped else (-2.9, 3.35)
+    low, high = (-3.35, 2.9 - RING_TRIM) if flipped else (-2.9 + RING_TRIM, 3.35)
     for side in (-1, 1):
         contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
         stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
@@ -345,26 +347,34 @@ ROW_GAP = 4.0
 BOTTOM_STRAP = 6.0
 TM2_SPACE = 2.0
 UPPER_BUS_W = 4.0
-BASE_BUS_W = 2.0
+BASE_BUS_W = 3.5
 LOWER_BUS_W = 2.0
 COLLECTOR_LINK = (PAD + 0.25, PAD + 2.15)
 LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
 # risers beside the resistor rows stay clear of the plane under the link lane
 RISER_X = LINK_LANE[1] + 1.0
 STRIP_BOTTOM = 7.5
+# pads with room beside them stack over more area, for fewer ohms in their TopVia2 cuts
+TALL_PAD = 10.0
+C_PAD_END = 14.0
 
 
 def link_tab(cell, y):
     """Tap a DC block's top plate near its lower edge and rise to the link lane on TopMetal2."""
-    box(cell, "tm1", LINK_LANE[0], y + 1.0, CAP_X + 1.0, y + 1.0 + PAD)
-    return stack(cell, LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD, "tm1", "tm2")
+    stack(cell, LINK_LANE[0], y + 1.0, CAP_X + 1.0, y + 1.0 + PAD, "tm1", "tm2")
+    return (LINK_LANE[0], y + 1.0, LINK_LANE[1], y + 1.0 + PAD)
 
 
-def pad(cell, pins, name, y, low):
-    """Pin pad on TopMetal2 at the outer edge, centred on y, stacked down to low."""
-    riser(cell, 0, y - PAD / 2, PAD, y + PAD / 2, low, "tm2")
+def pad(cell, pins, name, y, low, area=None):
+    """Pin pad on TopMetal2 at the outer edge, labelled at y, stacked down to low over its area."""
+    area = area or (0, y - PAD / 2, PAD, y + PAD / 2)
+    riser(cell, *area, low, "tm2")
     pins[name] = (PAD / 2, y)
-    return ((0, y - PAD / 2, PAD, y + PAD / 2), low, "tm2")
+    return (area, low, "tm2")
+
+
+def tall(y, height=TALL_PAD):
+    return (0, y - height / 2, PAD, y + height / 2)
 
 
 def plate_ring(cell, mim, side):
@@ -414,14 +424,17 @@ def npn_row(cell, units, y, spine_x):
     return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
 
 
-def damped_cap(cell, pins, pin, side, damping, y, level):
+def damped_cap(cell, pins, pin, side, damping, y, level, area=None):
     """Draw a decoupling cap at y with its series damping rppd, pinned at level."""
     mim = cmim(cell, side, CAP_X, y)
     plate_ring(cell, mim, side)
     w, l = damping
     left, right = resistor(cell, w, l, RES_X + 0.5, level)
-    box(cell, "m1", 0, level - 1.0, left[2], level + 1.0)
-    via = pad(cell, pins, pin, level, "m1")
+    if area is None:
+        area = tall(level, max(w, PAD))
+        area = (area[0], max(area[1], y + 3.5), area[2], area[3])
+    box(cell, "m1", 0, area[1], left[2], area[3])
+    via = pad(cell, pins, pin, level, "m1", area)
     record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
     box(cell, "m1", right[0], level - 1.5, RISER_X + 2.5, level + 1.5)
     riser(cell, RISER_X, level - 1.5, RISER_X + 2.5, level + 1.5, "m1", "tm1")
@@ -454,8 +467,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             if name.endswith("1"):
-                box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-                via = pad(cell, pins, "in", middle, "tm1")
+                box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
+                via = pad(cell, pins, "in", middle, "tm1", tall(middle))
                 record_wire("rf", cell, "in", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
                             [via])
             else:
@@ -480,17 +493,19 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             for area in (upper_bus, lower_bus):
                 box(cell, "m1", *area)
                 box(cell, "m2", *area)
-            cuts(cell, "v1", PAD + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
+            cuts(cell, "v1", C_PAD_END + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
                  0.19, 0.29)
             cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
                  lower_bus[3] - 0.05, 0.19, 0.29)
             # the link narrows only beside the base pad
             box(cell, "m2", COLLECTOR_LINK[0], lower_bus[1], COLLECTOR_LINK[1], upper_bus[3])
-            box(cell, "m2", 0, lower_bus[1], COLLECTOR_LINK[1], y - PAD / 2 - 0.25)
             box(cell, "m2", 0, y + PAD / 2 + 0.25, COLLECTOR_LINK[1], upper_bus[3])
-            via = pad(cell, pins, name + "b", y, "m1")
+            # the base pad takes the edge below it, the strap reaches the edge above it only
+            via = pad(cell, pins, name + "b", y, "m1",
+                      (0, y - 12.0 + PAD / 2 + TM2_SPACE, PAD, y + PAD / 2))
             record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
-            via = pad(cell, pins, name + "c", y + 12.0, "m1")
+            via = pad(cell, pins, name + "c", y + 12.0, "m1",
+                      (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
             last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
             middle = (upper_bus[1] + upper_bus[3]) / 2
             record_wire("rf", cell, name + "c", ["m1", "m2"],
@@ -512,13 +527,13 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             record_dc(cell, "{side}%s lower-row collector bus v1" % name, 0.8 * (units // 2),
                       lower_bus, cut="v1")
             record_dc(cell, "{side}%s upper-row collector bus v1" % name, 0.8 * -(-units // 2),
-                      (PAD + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
+                      (C_PAD_END + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
             # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
             # at every point, reaching the edge at both VSS pads
             plate_end = xm - 4.5
             inner = PAD + TM2_SPACE
             upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
-            lower_plate = (0, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
+            lower_plate = (inner, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
             middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
             strap_plate(cell, [upper_plate, lower_plate, middle_plate])
             points["strap"] = lower_plate
@@ -534,7 +549,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                         [(PAD / 2, (upper_plate[1] + upper_plate[3]) / 2),
                          ((inner + plate_end) / 2, (upper_plate[1] + upper_plate[3]) / 2),
                          ((inner + plate_end) / 2, y + ROW_OFFSET)],
-                        [(middle_plate, "m3", "tm2")], None)
+                        [((inner, lower_plate[1], plate_end, upper_plate[3]), "m3", "tm2")], None)
             for k in range(units):
                 ux = NPN_FIRST + (k // 2) * NPN_PITCH
                 uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
@@ -543,7 +558,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
                           (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
             pins[name + "e"] = (PAD / 2, y + 6.0)
-            pins[name + "e/lower"] = (PAD / 2, y - 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
             # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
@@ -567,15 +581,21 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # landing of the replica's ground strap, beside the emitter rows
             points["landing"] = (xm + cm + 1.7, y - 8.0, link_x + PAD, y - 3.0)
             points["cd_tab"] = y + 13.0
+            points["cd_next"] = True
             y += 16.25
         elif row == "cd":
             side = sizes["cd"]
             mim = cmim(cell, side, CAP_X, y)
             keep_out(cell, *mim, 2.0)
-            box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            if points.pop("cd_next", False):
+                box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
+            else:
+                # the collector reaches a block drawn past the output row on Metal4, beside that row's cap
+                box(cell, "m4", 0.5, points["cd_tab"], CAP_X - 1.0, y - 3.0)
+                stack(cell, 0.5, y - 3.0, CAP_X + 6.0, y, "m4", "m5")
             middle = y + side / 2
-            box(cell, "tm1", 0, middle - 2.25, CAP_X + 1.0, middle + 2.25)
-            via = pad(cell, pins, name + "d", middle, "tm1")
+            box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
+            via = pad(cell, pins, name + "d", middle, "tm1", tall(middle))
             record_wire("rf", cell, name + "d", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
                         [via])
             y += side + ROW_GAP
@@ -585,16 +605,19 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             points["out"] = link_tab(cell, y)
-            box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
-            via = pad(cell, pins, "out", middle, "m5")
+            points.pop("cd_next", None)
+            box(cell, "m5", 0.5, middle - TALL_PAD / 2, CAP_X, middle + TALL_PAD / 2)
+            via = pad(cell, pins, "out", middle, "m5", tall(middle))
             record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
             y += side + ROW_GAP
         elif row == "cs":
             side = sizes["cs"]
             upper = y + side - 6.0
-            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper)
-            # supply feed from the VCC bus, under the decoupling cap
             lower = y + 12.0
+            # the supply pad runs down the edge beside both resistor heads
+            area = (0, lower - sizes["feed"][0] / 2, PAD, upper + sizes["rsd"][0] / 2)
+            damped_cap(cell, pins, name + "s", side, sizes["rsd"], y, upper, area)
+            # supply feed from the VCC bus, under the decoupling cap
             w, l = sizes["feed"]
             left, right = resistor(cell, w, l, RES_X + 0.5, lower)
             # both heads fed along their whole length: a plate to the pin, a stack to Metal4
@@ -620,8 +643,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                       (right[0] + 0.1, right[1] - 0.3, right[0] + 0.2, right[3] + 0.3),
                       metal="m1", across="y")
             record_stack(cell, "{side}%s supply feed riser" % name, 7.0, points["vcc"], "m1", "m4")
-            record_stack(cell, "{side}%ss pad" % name, 7.0,
-                         (0, upper - PAD / 2, PAD, upper + PAD / 2), "m1", "tm2")
+            record_stack(cell, "{side}%ss pad" % name, 7.0, area, "m1", "tm2")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -642,9 +664,10 @@ def branch():
     width = bias_x + 1.5 + 1.0
 
     y = 10.0
-    y, one = stage(cell, pins, first, "1", y, ["cbb", "cin", "npn", "cd", "cs"], link_x)
+    # each DC block of a link is drawn next to the collector rows that feed it
+    y, one = stage(cell, pins, first, "1", y, ["cs", "cbb", "cin", "npn", "cd"], link_x)
     split = y - 3.0
-    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
+    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "out", "cd", "cbb", "cs"], link_x)
     top = y
 
     # interstage and output links on TopMetal2, each from its pad beside the collector pin
@@ -655,7 +678,8 @@ def branch():
         lane = (tab[0] + tab[2]) / 2
         record_wire("rf", cell, pin, "tm2",
                     [(PAD / 2, pad_y), (lane, pad_y), (lane, (tab[1] + tab[3]) / 2),
-                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)], [(tab, "tm1", "tm2")])
+                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)],
+                    [((tab[0], tab[1], CAP_X + 1.0, tab[3]), "tm1", "tm2")])
 
     # de-Q resistor from the first collector link to the first supply node
     sup_x, sup_y = one["sup"]
