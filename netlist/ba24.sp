@@ -12,7 +12,10 @@ xcore ain aout bin bout
 .include benches/wiring.inc
 
 * Hybrids and tanks on the outer nodes
-xports rfin rfout ain_x aout_x bin_x bout_x vss hybrids
+* The hybrids return to the port ground, as the stages' links do. On the
+* macro's VSS they would sit lground (2 pH) away from the stages' ground, which
+* put the last collectors 3.7 dB apart at fast_cold.
+xports rfin rfout ain_x aout_x bin_x bout_x 0 hybrids
 xtanka a1b_x a1bb_x a1d_x a1c_x a1s_x a2b_x a2bb_x a2d_x a2c_x a2s_x tanks
 xtankb b1b_x b1bb_x b1d_x b1c_x b1s_x b2b_x b2bb_x b2d_x b2c_x b2s_x tanks
 

@@ -1,0 +1,17 @@
+Wiring and ground
+-----------------
+
+Wire estimate of the drawn core
+   The capacitance-only extraction leaves out the series resistance and inductance of the core's wires, so ``python3 -m goodmatch.wiring`` estimates them from the drawn geometry and writes ``benches/wiring.inc``, which every RF bench includes. The layout script lists each RF wire and ground strap with its centre line, its via stacks and the layer of its return path (``build/core.wires.json``). The estimate measures the width of the metal across the centre line every 0.5 um in the GDS and sums the squares, with parallel layers taken in parallel. Each via stack adds the cut resistance of every level over the number of cuts that the GDS holds in its box. Sheet and cut resistances are the target values of the SG13G2 process specification ("Resistances, Line Width Deltas, Temperature Coefficients" and "Contact & Via Resistances"), and each resistor carries the metals' temperature coefficient. TopMetal2 is five skin depths thick at 24.125 GHz, so each wire also has a parallel R and L section that adds the resistance of current in both faces at that frequency (2.76 times the DC value for TopMetal2, 2.02 for TopMetal1, 1.16 to 1.19 for Metal1 to Metal5) and little below it. The inductance is the partial self-inductance of each straight piece, summed over 36 filaments of uniform current, less the mutual inductance of its image in the return layer, plus the mutual inductance between parallel pieces and the partial inductance of each via stack as a vertical bar. Where the sidecar names no return, no image is taken.
+
+Cross-check of the inductance
+   The tool prints, for the longest straight piece over a return, the partial-inductance value beside the loop inductance of a microstrip in air from Hammerstad and Jensen's impedance with their thickness correction (L = Z0 / c). On the final layout this is the base wire a1b, 34.9 um of Metal1 4.78 um wide and 1.57 um under Metal3: 8.13 pH against 7.53 pH, a ratio of 1.080. On the earlier layout the interstage link a1l (73.3 um of TopMetal2, 4.72 um wide, 7.71 um over Metal3) gave 31.92 pH against 30.63 pH (1.042). The partial-inductance sum assumes uniform current, which is the higher value, so the benches carry the higher one. A bus that feeds its units along its length is counted over its whole length, so its resistance and inductance are overstated by up to three times.
+
+Wires of the first layout cost 4 dB at slow_hot
+   With the estimate of the layout as released in the benches, S21 at slow_hot fell from 20.25 to 16.28 dB (run ``signoff sim signoff/ba24.toml sp branch noise balance --corner typ,slow_hot,fast_cold --at wiring=0,1``, extracted core). Every pin riser from Metal1 had 4 TopVia2 and 16 TopVia1 cuts and cost 0.86 ohm, the base and collector buses of 1 um Metal1 added 2.5 ohm, and each stage strap was 1.15 ohm, of which 1.02 ohm lay in the pad's via stack. The layout now has plate straps of 53 mohm (72 mohm on the first sized layout), risers of 100 to 350 mohm and a 4.8 um base bus, and the cost at slow_hot is 0.84 dB.
+
+Current density of the first layout
+   ``python3 -m goodmatch.density`` on the released layout found 40 paths over the kit's limit, up to 19.4 times in the 0.30 um Metal1 heads of the supply-feed resistors and 4.0 times in the 1 um collector buses. On the final layout every one of the 306 listed paths is at or below its limit, the largest at 0.91 (the 0.8 um Metal2 bias tracks at 1.45 mA).
+
+Antenna rules of the first layout
+   The kit's antenna deck reported 12 markers on the released layout (Ant.b_TopMetal1, Ant.b_TopMetal2 and Ant.d_TopVia2, four each) at the enable inverter gates. With a dantenna at each gate the final layout has none, and the planted fault that leaves the diodes out brings the 12 markers back.
