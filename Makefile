@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power model
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches model test check wiring drawn-checks wiring-record review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
+.PHONY: install benches model test check wiring drawn-checks wiring-record wiring-record-transients review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
 	datasheet compression iip3 single-branch
 
 install:
@@ -48,14 +48,20 @@ drawn-checks: layout
 	$(PYTHON) -m goodmatch.density build/core.gds
 	$(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna
 
-# Locked rows' benches at every corner with the wire estimate and without it
-WIRING_BENCHES := sp branch noise p1db balance p1db_single power
+# Locked rows' benches at every corner with the wire estimate and without it,
+# the small-signal benches in one record and the transients in another
+WIRING_BENCHES := sp branch noise balance
+WIRING_TRANSIENTS := p1db p1db_single power
 
 wiring-record: layout
 	@sh tools/record.sh doc/runs/wiring.txt \
 	  "$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc" \
 	  "diff benches/wiring.inc build/wiring.inc && echo 'benches/wiring.inc is the estimate of the drawn core'" \
 	  "signoff sim $(CONFIG) $(WIRING_BENCHES) --corner $(REVIEW_CORNERS) --at wiring=0,1 --samples 0 -j 2 --out build/signoff/wiring"
+
+wiring-record-transients: layout
+	@sh tools/record.sh doc/runs/wiring_transients.txt \
+	  "signoff sim $(CONFIG) $(WIRING_TRANSIENTS) --corner $(REVIEW_CORNERS) --at wiring=0,1 --samples 0 -j 2 --out build/signoff/wiring.transients"
 
 # Unit tests, the core's layout and its own checks, then sign-off of every configuration
 test: model
