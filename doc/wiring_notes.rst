@@ -18,3 +18,12 @@ Antenna rules of the first layout
 
 Branches 3.7 dB apart with the hybrids behind the common ground
    Once each stage's VSS pads returned to the port ground through their own link, the hybrids still sat on the macro's VSS, 2 pH (lground) away. The last collectors were then 3.7 dB apart at fast_cold and 1.7 dB at typ without the wire estimate (2.4 and 1.0 dB with it), against 1 dB allowed. With the links taken back to VSS the two branches agreed within 0.5 dB, so the common ground between the hybrids and the stages caused it: its voltage enters both branches in phase while their signals are in quadrature. The hybrids now return to the port ground in ``netlist/ba24.sp``, like the links, and the branches agree within 0.63 dB at every corner with the estimate. This costs about 0.9 dB of S21 at slow_hot.
+
+Slow_hot gain below 18 dB on the final layout
+   On the final layout with the released tanks, S21 at slow_hot was 16.95 dB without the wire estimate and 16.11 dB with it, and 15.21 dB once the hybrids moved to the port ground. The larger pads and risers that cut the wire resistance add capacitance to every resonant node, and the mirror change lowered the stage current by about 2%. The tanks were retuned on the extracted core with the estimate in place, by a coordinate search on S21 at slow_hot with one branch's K held at 1.08 or more (slow_hot and fast_cold), S11 and S22 at -11.5 dB or less, flatness at 1 dB or less and the branch balance at 0.85 dB or less. Each attempt reran the decks of one signoff run (build/run/final_small) with new values:
+
+   - Gain alone, hybrids on VSS: 17.36 dB, K 1.09, but the branches 3.1 dB apart. Rejected.
+   - Gain with the balance bound, hybrids on VSS: the balance reached 1.08 dB only with S21 down at 15.9 dB. Rejected.
+   - Gain with every bound, hybrids on the port ground: L_be1 0.484, L_bc1 0.934, L_ce1 0.459, L_be2 0.868, L_bc2 0.955 and L_ce2 0.428 nH give 17.78 dB with the estimate and 19.24 dB without it, one branch's K 1.135 at fast_cold and a balance of 0.47 dB or less. Kept.
+
+   S21 at slow_hot stays 0.22 dB under the specification's 18 dB, and the wiring costs 1.46 dB there against a budget of 0.3 dB. The tanks cannot close this. The base wires (a1b, a2b, 1.26 ohm each) are the largest single cost.
