@@ -122,9 +122,10 @@ Integration limits:
 |---|---|---|
 | Supply lead | 0.3 nH and 0.2 ohm in every RF bench | the benches' `supply.inc` |
 | Common ground, macro VSS to the port ground | 6 pH or less holds K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The benches use 2 pH | `make ground` on the extracted core |
+| Each stage's ground link, its two VSS pads to the port ground | 3 pH and 15 mohm in every RF bench, so that with the drawn strap (53 mohm) each stage returns through 0.1 ohm or less | the benches' `integration.inc`, an assumption of the design |
 | Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -29.4 dBm with ENB low, -28.4 dBm with ENA low and -28.7 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
 
-The hybrids' shunt capacitors and terminations should return to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
+The hybrids' shunt capacitors and terminations should return to the same ground as the stages' VSS pads. In the benches both return to the port ground, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
 
 ## Files
 
