@@ -346,9 +346,10 @@ CAP_X = 16.0
 ROW_GAP = 4.0
 BOTTOM_STRAP = 6.0
 TM2_SPACE = 2.0
-UPPER_BUS_W = 4.0
-BASE_BUS_W = 3.5
-LOWER_BUS_W = 2.0
+# collector buses no wider than their DC needs, because their capacitance detunes the L_ce tanks
+UPPER_BUS_W = 1.6
+BASE_BUS_W = 2.0
+LOWER_BUS_W = 1.2
 COLLECTOR_LINK = (PAD + 0.25, PAD + 2.15)
 LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
 # risers beside the resistor rows stay clear of the plane under the link lane
@@ -356,7 +357,7 @@ RISER_X = LINK_LANE[1] + 1.0
 STRIP_BOTTOM = 7.5
 # pads with room beside them stack over more area, for fewer ohms in their TopVia2 cuts
 TALL_PAD = 10.0
-C_PAD_END = 14.0
+C_PAD_END = PAD
 
 
 def link_tab(cell, y):
@@ -489,7 +490,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # collector buses on Metal1 and Metal2, the lower row joined at the pad end
             bus_end = link_x + PAD if name == "1" else xm + cm - 0.6
             upper_bus = (0, top_bus, bus_end, top_bus + UPPER_BUS_W)
-            lower_bus = (0, bottom_bus - LOWER_BUS_W, lower_right, bottom_bus)
+            lower_bus = (COLLECTOR_LINK[0], bottom_bus - LOWER_BUS_W, lower_right, bottom_bus)
             for area in (upper_bus, lower_bus):
                 box(cell, "m1", *area)
                 box(cell, "m2", *area)
@@ -497,12 +498,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                  0.19, 0.29)
             cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
                  lower_bus[3] - 0.05, 0.19, 0.29)
-            # the link narrows only beside the base pad
             box(cell, "m2", COLLECTOR_LINK[0], lower_bus[1], COLLECTOR_LINK[1], upper_bus[3])
-            box(cell, "m2", 0, y + PAD / 2 + 0.25, COLLECTOR_LINK[1], upper_bus[3])
-            # the base pad takes the edge below it, the strap reaches the edge above it only
-            via = pad(cell, pins, name + "b", y, "m1",
-                      (0, y - 12.0 + PAD / 2 + TM2_SPACE, PAD, y + PAD / 2))
+            via = pad(cell, pins, name + "b", y, "m1")
             record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
             via = pad(cell, pins, name + "c", y + 12.0, "m1",
                       (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
@@ -513,8 +510,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # collector DC paths
             record_stack(cell, "{side}%sc pad" % name, 7.0, via[0], "m1", "tm2")
             record_dc(cell, "{side}%s collector feed" % name, 7.0,
-                      (PAD + 0.1, top_bus - 0.3, PAD + 0.2, via[0][3] + 0.3), metal=["m1", "m2"],
-                      across="y")
+                      (-0.1, via[0][1] - 0.1, PAD + 0.1, via[0][1] - 0.05), metal=["m1", "m2"],
+                      across="x")
             record_dc(cell, "{side}%s collector bus, upper row" % name, 0.8 * -(-units // 2),
                       (COLLECTOR_LINK[1] + 0.1, top_bus - 0.3, COLLECTOR_LINK[1] + 0.2,
                        upper_bus[3] + 0.3), metal=["m1", "m2"], across="y")
@@ -533,7 +530,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             plate_end = xm - 4.5
             inner = PAD + TM2_SPACE
             upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
-            lower_plate = (inner, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
+            lower_plate = (0, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
             middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
             strap_plate(cell, [upper_plate, lower_plate, middle_plate])
             points["strap"] = lower_plate
@@ -558,6 +555,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
                           (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
             pins[name + "e"] = (PAD / 2, y + 6.0)
+            pins[name + "e/lower"] = (PAD / 2, y - 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
             # base wire runs under the cap
             mim = cmim(cell, cm, xm, y - cm / 2)
@@ -606,8 +604,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             middle = y + side / 2
             points["out"] = link_tab(cell, y)
             points.pop("cd_next", None)
-            box(cell, "m5", 0.5, middle - TALL_PAD / 2, CAP_X, middle + TALL_PAD / 2)
-            via = pad(cell, pins, "out", middle, "m5", tall(middle))
+            box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
+            via = pad(cell, pins, "out", middle, "m5")
             record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
             y += side + ROW_GAP
         elif row == "cs":
@@ -664,10 +662,10 @@ def branch():
     width = bias_x + 1.5 + 1.0
 
     y = 10.0
-    # each DC block of a link is drawn next to the collector rows that feed it
+    # stage 1's supply row goes first, so its interstage block sits two rows above its collectors
     y, one = stage(cell, pins, first, "1", y, ["cs", "cbb", "cin", "npn", "cd"], link_x)
     split = y - 3.0
-    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "out", "cd", "cbb", "cs"], link_x)
+    y, two = stage(cell, pins, second, "2", y, ["cin", "npn", "cd", "out", "cbb", "cs"], link_x)
     top = y
 
     # interstage and output links on TopMetal2, each from its pad beside the collector pin
