@@ -579,18 +579,12 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             # landing of the replica's ground strap, beside the emitter rows
             points["landing"] = (xm + cm + 1.7, y - 8.0, link_x + PAD, y - 3.0)
             points["cd_tab"] = y + 13.0
-            points["cd_next"] = True
             y += 16.25
         elif row == "cd":
             side = sizes["cd"]
             mim = cmim(cell, side, CAP_X, y)
             keep_out(cell, *mim, 2.0)
-            if points.pop("cd_next", False):
-                box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
-            else:
-                # the collector reaches a block drawn past the output row on Metal4, beside that row's cap
-                box(cell, "m4", 0.5, points["cd_tab"], CAP_X - 1.0, y - 3.0)
-                stack(cell, 0.5, y - 3.0, CAP_X + 6.0, y, "m4", "m5")
+            box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
             middle = y + side / 2
             box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
             via = pad(cell, pins, name + "d", middle, "tm1", tall(middle))
@@ -603,7 +597,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             keep_out(cell, *mim, 2.0)
             middle = y + side / 2
             points["out"] = link_tab(cell, y)
-            points.pop("cd_next", None)
             box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
             via = pad(cell, pins, "out", middle, "m5")
             record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
