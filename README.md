@@ -71,7 +71,7 @@ The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PM
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenVAF (to compile the behavioural model), Python 3.11 with numpy, scikit-rf and pytest, GNU make, and the sign-off command `signoff`. matplotlib 3 is needed only by `make datasheet`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30 (to draw the core), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenVAF (to compile the behavioural model), Python 3.11 with numpy, scikit-rf, pytest and the klayout module, GNU make, and the sign-off command `signoff`. matplotlib 3 is needed only by `make datasheet`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Install the Python package once:
 
@@ -89,6 +89,12 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 
 ```
 make check
+```
+
+Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make. It estimates the wires again into `build/wiring.inc` and fails if that differs from the committed `benches/wiring.inc`, checks every DC path in the layout's wire list against the kit's current-density limit (`python3 -m goodmatch.density build/core.gds`), and runs the kit's antenna deck (`python3 -m goodmatch.antenna build/core.gds`). Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate and commit it:
+
+```
+make wiring
 ```
 
 `.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench and both circuit faults. Most of the time goes to the P1dB transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
@@ -116,9 +122,10 @@ Integration limits:
 |---|---|---|
 | Supply lead | 0.3 nH and 0.2 ohm in every RF bench | the benches' `supply.inc` |
 | Common ground, macro VSS to the port ground | 6 pH or less holds K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The benches use 2 pH | `make ground` on the extracted core |
+| Each stage's ground link, its two VSS pads to the port ground | 3 pH and 15 mohm in every RF bench, so that with the drawn strap (53 mohm) each stage returns through 0.1 ohm or less | the benches' `integration.inc`, an assumption of the design |
 | Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -29.4 dBm with ENB low, -28.4 dBm with ENA low and -28.7 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
 
-The hybrids' shunt capacitors and terminations should return to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
+The hybrids' shunt capacitors and terminations should return to the same ground as the stages' VSS pads. In the benches both return to the port ground, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
 
 ## Files
 
@@ -127,8 +134,8 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 | `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch), `hybrids` (the input and output hybrid with their sizes), the top level `ba24` and the model's top level `ba24_model` |
 | `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance` and `p1db_single` (run with `ena_level=0` or `enb_level=0`), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the drawn-ground estimate and the common ground) and `core.inc` (the core with both branches' inductors and ground straps) are shared by the decks |
-| `goodmatch/` | Python package: `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance` and `p1db_single` (run with `ena_level=0` or `enb_level=0`), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
+| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
