@@ -248,19 +248,21 @@ diode_cells = {}
 
 
 def antenna_diode(cell, x, wire_y, y):
-    """Place a dantenna centred on x with its top at y, joined up to a pin-driven Metal1 wire at wire_y.
+    """Place a dpantenna centred on x with its bottom at y, joined down to a pin-driven Metal1 wire at wire_y.
 
     Every gate input that a pin drives gets one, because the sign-off DRC runs no antenna rules.
+    The caller's NWell must cover the diode and be tied to VCC.
     """
     w, l = ANTENNA_DIODE
     if "cell" not in diode_cells:
-        diode_cells["cell"] = pcell("dantenna", w=um(w), l=um(l))
+        diode_cells["cell"] = pcell("dpantenna", w=um(w), l=um(l))
     diode = diode_cells["cell"]
-    place(cell, diode, x - w / 2, y - l)
-    metal = layer_boxes(diode, L["m1"], pya.DTrans(pya.DVector(snap(x - w / 2), snap(y - l))))[0]
+    place(cell, diode, x - w / 2, y)
+    metal = layer_boxes(diode, L["m1"], pya.DTrans(pya.DVector(snap(x - w / 2), snap(y))))[0]
     # Metal1 0.05 um beyond the cell's own keeps M1.c1 at the contacts
     box(cell, "m1", metal.left - 0.05, metal.bottom - 0.05, metal.right + 0.05, metal.top + 0.05)
-    box(cell, "m1", x - 0.25, metal.top, x + 0.25, wire_y)
+    box(cell, "m1", x - 0.25, wire_y, x + 0.25, metal.bottom)
+    return (x - w / 2, y, x + w / 2, y + l)
 
 
 def via1_pad(cell, x, y):
@@ -1080,7 +1082,10 @@ def enable_block(cell, x0, y0, straps):
     box(cell, "m1", inv_pbar[0], inv_nbar[1], inv_pbar[2], inv_pbar[3])
     box(cell, "m1", x0 - 1.5, gap - 0.3, gx, gap + 0.3)
     riser(cell, x0 - 2.5, gap - 1.0, x0 - 0.5, gap + 1.0, "m1", "m5")
-    antenna_diode(cell, x0 - 1.5, gap - 1.0, gap - 3.5)
+
+    # antenna diode above the riser, in the block's NWell widened to the left
+    diode = antenna_diode(cell, x0 - 1.5, gap + 0.9, gap + 1.5)
+    box(cell, "nwell", diode[0] - 0.5, yp - 0.75, x0 + 1.0, diode[3] + 0.5)
     return (x0 - 2.5, x0 - 0.5, gap - 1.0), (n_bottom - 1.75, p_top + 1.5), right + 1.5
 
 

@@ -54,7 +54,7 @@ xmbufna pulla offa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmbufpa pulla offa vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the pull-up gate rail to rail at any enable level
 xmpulla gatea pulla vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of the mirror units with 13 mV drop at slow_cold, 10x stronger than needed
 xmclampa biasa offa vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ discharges the stage base-bias nodes
-xdanta vss ena dantenna w=0.78u l=0.78u  $ antenna diode at the pin-driven inverter gate
+xdanta ena vcc dpantenna w=0.78u l=0.78u  $ antenna diode at the pin-driven inverter gate, a dpantenna because the dantenna model's 0.7 us transit time stalls the transients
 
 * Branch B mirror
 xqmirb0 gateb iref vss vss npn13G2 Nx=1  $ four units like the reference copy IREF into the PMOS diode
@@ -98,5 +98,5 @@ xmbufnb pullb offb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmbufpb pullb offb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the pull-up gate rail to rail at any enable level
 xmpullb gateb pullb vcc vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ sinks the 100 uA of the mirror units with 13 mV drop at slow_cold, 10x stronger than needed
 xmclampb biasb offb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ discharges the stage base-bias nodes
-xdantb vss enb dantenna w=0.78u l=0.78u  $ antenna diode at the pin-driven inverter gate
+xdantb enb vcc dpantenna w=0.78u l=0.78u  $ antenna diode at the pin-driven inverter gate, a dpantenna because the dantenna model's 0.7 us transit time stalls the transients
 .ends mirror
