@@ -14,7 +14,7 @@ Current density of the first layout
    ``python3 -m goodmatch.density`` on the released layout found 40 paths over the kit's limit, up to 19.4 times in the 0.30 um Metal1 heads of the supply-feed resistors and 4.0 times in the 1 um collector buses. On the final layout every one of the 306 listed paths is at or below its limit, the largest at 0.91 (the 0.8 um Metal2 bias tracks at 1.45 mA).
 
 Antenna rules of the first layout
-   The kit's antenna deck reported 12 markers on the released layout (Ant.b_TopMetal1, Ant.b_TopMetal2 and Ant.d_TopVia2, four each) at the enable inverter gates. With a dantenna at each gate the final layout has none, and the planted fault that leaves the diodes out brings the 12 markers back.
+   The kit's antenna deck reported 12 markers on the released layout (Ant.b_TopMetal1, Ant.b_TopMetal2 and Ant.d_TopVia2, four each) at the enable inverter gates. With an antenna diode at each gate (a dpantenna in the enable block's NWell) the final layout has none, and the planted fault that leaves the diodes out brings the 12 markers back.
 
 Branches 3.7 dB apart with the hybrids behind the common ground
    Once each stage's VSS pads returned to the port ground through their own link, the hybrids still sat on the macro's VSS, 2 pH (lground) away. The last collectors were then 3.7 dB apart at fast_cold and 1.7 dB at typ without the wire estimate (2.4 and 1.0 dB with it), against 1 dB allowed. With the links taken back to VSS the two branches agreed within 0.5 dB, so the common ground between the hybrids and the stages caused it: its voltage enters both branches in phase while their signals are in quadrature. The hybrids now return to the port ground in ``netlist/ba24.sp``, like the links, and the branches agree within 0.63 dB at every corner with the estimate. This costs about 0.9 dB of S21 at slow_hot.
