@@ -27,3 +27,6 @@ Slow_hot gain below 18 dB on the final layout
    - Gain with every bound, hybrids on the port ground: L_be1 0.484, L_bc1 0.934, L_ce1 0.459, L_be2 0.868, L_bc2 0.955 and L_ce2 0.428 nH give 17.78 dB with the estimate and 19.24 dB without it, one branch's K 1.135 at fast_cold and a balance of 0.47 dB or less. Kept.
 
    S21 at slow_hot stays 0.22 dB under the specification's 18 dB, and the wiring costs 1.46 dB there against a budget of 0.3 dB. The tanks cannot close this. With the retuned tanks, leaving out the resistance of one group of wires at a time gives 18.41 dB without the base wires (a1b, a2b, 1.26 ohm each), 17.92 dB without the straps, 17.90 dB without the collector wires and 17.80 dB or less for every other group, and 18.78 dB with no wire resistance at all (the decks of build/run/final_small, slow_hot).
+
+Collector peak with ENB low close to its limit
+   With the retuned tanks and the estimate, the p1db_single bench at fast_cold and 1.32 V puts the highest collector at 1.496 V with ENB low and 1.419 V with ENA low, at -6 dBm out (``signoff sim signoff/ba24.toml p1db_single --corner fast_cold``). The row holds by 4 mV, and the plan's 1.46 V budget is not met. The release gave 1.479 V for the same case.
