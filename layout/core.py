@@ -27,9 +27,14 @@ DUMMY_COLUMNS = 1
 PMOS_FINGER_W = 384.0
 PMOS_L = 1.5
 PMOS_FINGERS = 2
-PMOS_OUTPUTS = 14
+PMOS_OUTPUTS = 15
 PMOS_UNIT_FINGERS = 2
 SINK = (0.5, 80.0)
+
+# Largest DC currents over the corners, mA, with margin, for the current-density list
+STAGE_MA = 7.5
+UNIT_MA = 0.85
+BIAS_MA = 1.6
 
 INVERTER_N = 1.0
 INVERTER_P = 2.0
@@ -510,22 +515,22 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             record_wire("rf", cell, name + "c", ["m1", "m2"],
                         [(PAD / 2, y + 12.0), (PAD / 2, middle), (last, middle)], [via])
             # collector DC paths
-            record_stack(cell, "{side}%sc pad" % name, 7.0, via[0], "m1", "tm2")
-            record_dc(cell, "{side}%s collector feed" % name, 7.0,
+            record_stack(cell, "{side}%sc pad" % name, STAGE_MA, via[0], "m1", "tm2")
+            record_dc(cell, "{side}%s collector feed" % name, STAGE_MA,
                       (-0.1, via[0][1] - 0.1, PAD + 0.1, via[0][1] - 0.05), metal=["m1", "m2"],
                       across="x")
-            record_dc(cell, "{side}%s collector bus, upper row" % name, 0.8 * -(-units // 2),
+            record_dc(cell, "{side}%s collector bus, upper row" % name, UNIT_MA * -(-units // 2),
                       (COLLECTOR_LINK[1] + 0.1, top_bus - 0.3, COLLECTOR_LINK[1] + 0.2,
                        upper_bus[3] + 0.3), metal=["m1", "m2"], across="y")
-            record_dc(cell, "{side}%s collector bus, lower row" % name, 0.8 * (units // 2),
+            record_dc(cell, "{side}%s collector bus, lower row" % name, UNIT_MA * (units // 2),
                       (COLLECTOR_LINK[1] + 0.1, lower_bus[1] - 0.3, COLLECTOR_LINK[1] + 0.2,
                        bottom_bus + 0.3), metal=["m1", "m2"], across="y")
-            record_dc(cell, "{side}%s lower-row collector link" % name, 0.8 * (units // 2),
+            record_dc(cell, "{side}%s lower-row collector link" % name, UNIT_MA * (units // 2),
                       (COLLECTOR_LINK[0] - 0.15, y + 1.0, COLLECTOR_LINK[1] + 0.15, y + 1.1),
                       metal="m2", across="x")
-            record_dc(cell, "{side}%s lower-row collector bus v1" % name, 0.8 * (units // 2),
+            record_dc(cell, "{side}%s lower-row collector bus v1" % name, UNIT_MA * (units // 2),
                       lower_bus, cut="v1")
-            record_dc(cell, "{side}%s upper-row collector bus v1" % name, 0.8 * -(-units // 2),
+            record_dc(cell, "{side}%s upper-row collector bus v1" % name, UNIT_MA * -(-units // 2),
                       (C_PAD_END + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
             # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
             # at every point, reaching the edge at both VSS pads
@@ -540,8 +545,8 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 for metal in ("m3", "m4", "m5", "tm1"):
                     record_dc(cell, "{side}%s strap %s at %.2f" % (name, CUTS[metal][0],
                                                                    area[1] - y),
-                              7.0, area, cut=CUTS[metal][0])
-            record_dc(cell, "{side}%s strap tm2" % name, 7.0,
+                              STAGE_MA, area, cut=CUTS[metal][0])
+            record_dc(cell, "{side}%s strap tm2" % name, STAGE_MA,
                       (PAD + 0.1, lower_plate[1] - 0.5, PAD + 0.2, upper_plate[3] + 0.5),
                       metal="tm2", across="y")
             record_wire("straps", cell, name + "e", "tm2",
@@ -552,9 +557,9 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             for k in range(units):
                 ux = NPN_FIRST + (k // 2) * NPN_PITCH
                 uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
-                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), 0.8,
+                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), UNIT_MA,
                           (ux - 0.925, uy - 0.785, ux + 0.925, uy + 0.785), cut="v1")
-                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), 0.8,
+                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), UNIT_MA,
                           (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
             pins[name + "e"] = (PAD / 2, y + 6.0)
             pins[name + "e/lower"] = (PAD / 2, y - 6.0)
@@ -620,23 +625,23 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                  0.19, 0.29)
             box(cell, "m1", right[0], right[1], RISER_X + 2.5, right[3])
             points["vcc"] = riser(cell, RISER_X, right[1], RISER_X + 2.5, right[3], "m1", "m4")
-            record_dc(cell, "{side}%ss pin wire" % name, 7.0,
+            record_dc(cell, "{side}%ss pin wire" % name, STAGE_MA,
                       (PAD + 0.5, left[1] - 0.3, PAD + 0.6, upper + 1.3), metal="m1", across="y")
-            record_dc(cell, "{side}%s supply feed, sup plate" % name, 7.0,
+            record_dc(cell, "{side}%s supply feed, sup plate" % name, STAGE_MA,
                       (-0.1, left[3] + 0.5, left[2] + 0.15, left[3] + 0.6), metal=["m1", "m2"],
                       across="x")
             # the body is not on GatPoly, so the rppd's width is read at the end of its head poly
-            record_dc(cell, "{side}%s supply feed rppd width" % name, 7.0,
+            record_dc(cell, "{side}%s supply feed rppd width" % name, STAGE_MA,
                       (left[2] + 0.04, left[1] - 0.3, left[2] + 0.08, left[3] + 0.3), metal="poly",
                       across="y")
-            record_dc(cell, "{side}%s supply feed, sup head" % name, 7.0,
+            record_dc(cell, "{side}%s supply feed, sup head" % name, STAGE_MA,
                       (left[0] + 0.1, left[1] - 0.3, left[0] + 0.2, left[3] + 0.3), metal="m1",
                       across="y")
-            record_dc(cell, "{side}%s supply feed, vcc head" % name, 7.0,
+            record_dc(cell, "{side}%s supply feed, vcc head" % name, STAGE_MA,
                       (right[0] + 0.1, right[1] - 0.3, right[0] + 0.2, right[3] + 0.3),
                       metal="m1", across="y")
-            record_stack(cell, "{side}%s supply feed riser" % name, 7.0, points["vcc"], "m1", "m4")
-            record_stack(cell, "{side}%ss pad" % name, 7.0, area, "m1", "tm2")
+            record_stack(cell, "{side}%s supply feed riser" % name, STAGE_MA, points["vcc"], "m1", "m4")
+            record_stack(cell, "{side}%ss pad" % name, STAGE_MA, area, "m1", "tm2")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -690,13 +695,13 @@ def branch():
     for number, (x1, y1, x2, y2) in zip("12", vcc_rises):
         box(cell, "m4", x1, y1, vcc_x + 3.0, y2)
         stack(cell, vcc_x, y1, vcc_x + 3.0, y2, "m4", "tm1")
-        record_dc(cell, "{side}%s supply bus" % number, 7.0,
+        record_dc(cell, "{side}%s supply bus" % number, STAGE_MA,
                   ((x2 + vcc_x) / 2, y1 - 0.3, (x2 + vcc_x) / 2 + 0.1, y2 + 0.3),
                   metal="m4", across="y")
-        record_stack(cell, "{side}%s supply bus drop" % number, 7.0, (vcc_x, y1, vcc_x + 3.0, y2),
+        record_stack(cell, "{side}%s supply bus drop" % number, STAGE_MA, (vcc_x, y1, vcc_x + 3.0, y2),
                      "m4", "tm1")
     box(cell, "tm1", vcc_x, min(r[1] for r in vcc_rises), vcc_x + 3.0, top)
-    record_dc(cell, "{side} vcc bus", 14.0, (vcc_x - 0.5, top - 3.0, vcc_x + 3.5, top - 2.9),
+    record_dc(cell, "{side} vcc bus", 2 * STAGE_MA, (vcc_x - 0.5, top - 3.0, vcc_x + 3.5, top - 2.9),
               metal="tm1", across="x")
     for x1, y1, x2, y2 in (one["bias"], two["bias"]):
         box(cell, "m4", x1, y1, bias_x + 1.5, y2)
@@ -857,7 +862,7 @@ def pmos_array(cell, x0, y0):
 COLLECTOR_TRACKS = ["gatea", "gateb", "biasa", "biasb"]
 BASE_TRACKS = ["iref", "basea", "baseb"]
 TRACK_PITCH = 1.1
-BIAS_TRACK_W = 0.8
+BIAS_TRACK_W = 0.88
 GROUP_ROW_PITCH = 19.0
 
 
@@ -955,15 +960,15 @@ def npn_group(cell, y_top, straps_a, straps_b):
                     via1_pad(cell, x, cy)
                 if name in ("repa", "repb"):
                     unit = "%s %d %d" % (name, r, c)
-                    record_dc(cell, unit + " collector v1", 0.8, (x - 0.7, cy - 0.2, x + 0.7, cy + 0.2),
+                    record_dc(cell, unit + " collector v1", UNIT_MA, (x - 0.7, cy - 0.2, x + 0.7, cy + 0.2),
                               cut="v1")
-                    record_dc(cell, unit + " collector drop", 0.8,
+                    record_dc(cell, unit + " collector drop", UNIT_MA,
                               (x - 1.2, y + 2.0, x + 1.2, y + 2.1), metal="m1", across="x")
-                    record_dc(cell, unit + " emitter v1", 0.8,
+                    record_dc(cell, unit + " emitter v1", UNIT_MA,
                               (x - 0.925, y - 0.785, x + 0.925, y + 0.785), cut="v1")
-                    record_dc(cell, unit + " emitter v2", 0.8, (x - 0.9, y - 0.76, x + 0.9, y + 0.76),
+                    record_dc(cell, unit + " emitter v2", UNIT_MA, (x - 0.9, y - 0.76, x + 0.9, y + 0.76),
                               cut="v2")
-                    record_stack(cell, unit + " island", 0.8,
+                    record_stack(cell, unit + " island", UNIT_MA,
                                  (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2,
                                   y + ISLAND[1] / 2), "m3", layer)
             by = base_y[base]
@@ -977,7 +982,7 @@ def npn_group(cell, y_top, straps_a, straps_b):
                 x1, x2 = group_left - 3.4, group_right
             else:
                 x1, x2 = group_left, group_right + 3.4
-            link = ("%s link row %d" % (net, r), 1.45) if net.startswith("bias") else (None, 0.0)
+            link = ("%s link row %d" % (net, r), BIAS_MA) if net.startswith("bias") else (None, 0.0)
             if net in ("gatea", "biasa"):
                 x1 = -CENTRE_HALF + 1.0
                 strap_link(cell, straps_a[net[:-1]], ty, x1, -1, *link)
@@ -988,9 +993,9 @@ def npn_group(cell, y_top, straps_a, straps_b):
             box(cell, "m2", x1, ty - half_width, x2, ty + half_width)
             ends.setdefault(net, []).append((x1, x2, ty))
             if net in ("biasa", "biasb"):
-                record_dc(cell, "%s track row %d" % (net, r), 1.45,
-                          (x1 + 2.0 if net == "biasa" else x2 - 2.1, ty - 0.4,
-                           x1 + 2.1 if net == "biasa" else x2 - 2.0, ty + 0.4),
+                record_dc(cell, "%s track row %d" % (net, r), BIAS_MA,
+                          (x1 + 2.0 if net == "biasa" else x2 - 2.1, ty - half_width - 0.1,
+                           x1 + 2.1 if net == "biasa" else x2 - 2.0, ty + half_width + 0.1),
                           metal="m2", across="y")
         y -= GROUP_ROW_PITCH
     return ends, rows_y, (group_left, group_right), replicas
@@ -1220,7 +1225,7 @@ box(top, "tm2", -HALF_W, HEIGHT - RAIL, HALF_W, HEIGHT)
 vx1, vx2 = branch_buses["vcc"]
 box(branch_cell, "tm1", vx1, COLUMN_TOP - 2.0, vx2, HEIGHT)
 cuts(branch_cell, "tv2", vx1 + 0.5, HEIGHT - RAIL + 0.5, vx2 - 0.5, HEIGHT - 0.5, 0.9, 1.06)
-record_dc(branch_cell, "{side} vcc bus to rail tv2", 14.0, (vx1, HEIGHT - RAIL, vx2, HEIGHT),
+record_dc(branch_cell, "{side} vcc bus to rail tv2", 2 * STAGE_MA, (vx1, HEIGHT - RAIL, vx2, HEIGHT),
           cut="tv2")
 
 # place both branches

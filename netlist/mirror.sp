@@ -18,7 +18,7 @@ xqmira1 gatea iref vss vss npn13G2 Nx=1
 xqmira2 gatea iref vss vss npn13G2 Nx=1
 xqmira3 gatea iref vss vss npn13G2 Nx=1
 xmdioa gatea gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ one unit, weak inversion at 100 uA
-xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ fourteen units for 1:14; L = 1.5u settles the gate within 1 us and holds the supply span under 5%
+xmouta0 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ fifteen units for 1:15 buy back the gain that the drawn wiring costs; L = 1.5u settles the gate within 1 us and holds the supply span under 5%
 xmouta1 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmouta2 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmouta3 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
@@ -32,6 +32,7 @@ xmouta10 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.9
 xmouta11 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmouta12 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmouta13 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmouta14 biasa gatea vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 
 * Branch A replica, two units at 0.7 mA each
 xqrepa0 biasa basea returna vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
@@ -62,7 +63,7 @@ xqmirb1 gateb iref vss vss npn13G2 Nx=1
 xqmirb2 gateb iref vss vss npn13G2 Nx=1
 xqmirb3 gateb iref vss vss npn13G2 Nx=1
 xmdiob gateb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ one unit, weak inversion at 100 uA
-xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ fourteen units for 1:14; L = 1.5u settles the gate within 1 us and holds the supply span under 5%
+xmoutb0 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u  $ fifteen units for 1:15 buy back the gain that the drawn wiring costs; L = 1.5u settles the gate within 1 us and holds the supply span under 5%
 xmoutb1 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmoutb2 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmoutb3 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
@@ -76,6 +77,7 @@ xmoutb10 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.9
 xmoutb11 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmoutb12 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 xmoutb13 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
+xmoutb14 biasb gateb vcc vcc sg13_lv_pmos w=768u l=1.5u ng=2 as=261.12p ad=145.92p ps=1537.36u pd=768.76u
 
 * Branch B replica, two units at 0.7 mA each
 xqrepb0 biasb baseb returnb vss npn13G2 Nx=1  $ 0.7 mA a unit sets the stage density
