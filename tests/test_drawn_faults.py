@@ -39,7 +39,7 @@ def test_narrow_vcc_bus_fails_the_density_check(tmp_path, capsys):
     print(text)
     assert status == 1
     for side in "ab":
-        line = re.search(rf"^{side} vcc bus\s+14\.00\s+0\.60 um tm1\s+9\.00\s+1\.56\s+over the limit$", text, re.M)
+        line = re.search(rf"^{side} vcc bus\s+15\.00\s+0\.60 um tm1\s+9\.00\s+1\.67\s+over the limit$", text, re.M)
         assert line, f"the narrowed {side} vcc bus is not reported over the limit"
 
 
