@@ -541,12 +541,14 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
             strap_plate(cell, [upper_plate, lower_plate, middle_plate])
             points["strap"] = lower_plate
+            # the last stage's strap also returns its branch's replica
+            strap_ma = STAGE_MA + (BIAS_MA if name == "2" else 0.0)
             for area in (upper_plate, lower_plate, middle_plate):
                 for metal in ("m3", "m4", "m5", "tm1"):
                     record_dc(cell, "{side}%s strap %s at %.2f" % (name, CUTS[metal][0],
                                                                    area[1] - y),
-                              STAGE_MA, area, cut=CUTS[metal][0])
-            record_dc(cell, "{side}%s strap tm2" % name, STAGE_MA,
+                              strap_ma, area, cut=CUTS[metal][0])
+            record_dc(cell, "{side}%s strap tm2" % name, strap_ma,
                       (PAD + 0.1, lower_plate[1] - 0.5, PAD + 0.2, upper_plate[3] + 0.5),
                       metal="tm2", across="y")
             record_wire("straps", cell, name + "e", "tm2",
