@@ -115,7 +115,10 @@ DATASHEET_REVISION := $(shell git describe --always --dirty 2>/dev/null || echo 
 datasheet: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  { echo "make datasheet: matplotlib 3 is not installed (python3 -m pip install matplotlib)"; exit 1; }
-	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(REVIEW_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUN)
+# signoff sim exits non-zero when a row misses at a corner that its row does not
+# name (pdc at fast_cold, say), so the plots go on and stop only on missing output
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(REVIEW_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUN) || \
+	  echo "make datasheet: signoff sim reported a missed row or a failed run; the plots use what it wrote"
 	PNG=$(DATASHEET_RUN)/core_layout.png PNG_WIDTH=1000 $(KLAYOUT) -r layout/plot.py
 	$(PYTHON) -m goodmatch.datasheet $(DATASHEET_RUN) --out doc/datasheet --layout $(DATASHEET_RUN)/core_layout.png \
 	  --revision $(DATASHEET_REVISION)

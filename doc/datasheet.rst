@@ -3,7 +3,7 @@ ba24 datasheet
 
 ba24 is a 24.125 GHz balanced gain block for the receiver of an FMCW radar sensor on IHP SG13G2. You place it after the LNA, where it drives a passive mixer. An input lumped 90-degree branch-line hybrid splits the signal into two identical branches of two common-emitter npn13G2 stages, and an output hybrid recombines them. The reflections of the two branches cancel at RFIN and RFOUT and are absorbed in the rppd 50-ohm terminations of the hybrids' isolated ports, so both ports stay matched to 50 ohm while each branch is tuned for gain and stability. An HBT current mirror, set by emitter-area ratios from a 100 uA reference, biases each branch, and ENA and ENB switch the branches without a switch in the current path.
 
-Every stage uses pi-type parallel resonance. L_be, L_bc and L_ce resonate the base, feedback and collector capacitances at 24.125 GHz, and a cap_cmim Miller capacitor C_M across base and collector keeps L_bc within 1.2 nH. The inductors are lumped models with a Q of 12 and the hybrids are schematic blocks, both off the drawn core. The core contains both branches' transistors, C_M and the DC blocks, the decoupling, the bias and de-Q resistors and the mirror.
+Every stage uses pi-type parallel resonance. L_be, L_bc and L_ce resonate the base, feedback and collector capacitances at 24.125 GHz, and a cap_cmim Miller capacitor C_M across base and collector keeps L_bc within 1.2 nH. The inductors are lumped models with a Q of 12 and the hybrids are schematic blocks, both off the drawn core. The core contains both branches' transistors, C_M and the DC blocks, the decoupling, the bias and de-Q resistors, the mirror and the enables' antenna diodes. The extraction of the core gives capacitance only, so every testbench adds the series resistance and inductance of the core's wires and ground straps, estimated from the drawn geometry (``benches/wiring.inc``).
 
 .. code-block:: text
 
@@ -20,7 +20,7 @@ Every stage uses pi-type parallel resonance. L_be, L_bc and L_ce resonate the ba
 .. figure:: datasheet/core_layout.png
    :width: 100%
 
-   The drawn core, 656.4 x 360.4 um (0.237 mm2). The mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 78% of the area.
+   The drawn core, 435.1 x 405.0 um (0.176 mm2). The mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 67% of the area. The branch columns at the sides hold the stages, their capacitors and the pads for the off-core inductors.
 
 Pins
 ----
@@ -43,13 +43,13 @@ Pins
      - 1.2 V nominal
    * - VSS
      - ground
-     - Each stage's emitters return through their own strap to their own VSS pads.
+     - Each stage's emitters return through their own strap to their own two VSS pads, which must reach the port ground through their own link (see Integration). The mirror, decoupling and logic return to the macro's other VSS pads.
    * - IREF
      - bias input
      - 100 uA into the macro
    * - ENA, ENB
      - digital inputs
-     - Branch enables, active high, static 1.2 V CMOS levels
+     - Branch enables, active high, static 1.2 V CMOS levels. Each pin has an antenna diode to VCC, so it must not be driven above VCC.
 
 Operating conditions
 --------------------
@@ -93,13 +93,19 @@ Every figure of this datasheet was simulated with the supply lead and the ground
    * - Common ground, macro VSS to the port ground
      - 6 pH or less keeps K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The testbenches use 2 pH.
      - ``make ground`` on the extracted core
+   * - Each stage's ground link, its two VSS pads to the port ground
+     - 3 pH and 15 mohm a stage, as in every RF testbench. With the drawn strap (53 mohm at DC) each stage returns through 0.07 ohm at DC.
+     - the testbenches' ``integration.inc``, an assumption of the design
    * - Largest input level
-     - -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -29.4 dBm with ENB low, -28.4 dBm with ENA low and -28.7 dBm with both branches on, all at fast_cold
+     - -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -27.4 dBm with ENB low, -26.7 dBm with ENA low and -27.3 dBm with both branches on, all at fast_cold
      - the p1db testbenches' ``vc_limit_dbm`` less their small-signal gain, at fast_cold
+   * - Supply steps
+     - A 100 mV step of VCC with a 1 ns edge moves the stage currents by up to 61% for 10 to 25 ns (within 1% after about 150 ns), with the collectors at or below 1.447 V at -29.5 dBm input. A 100 ns edge moves them by 10% at fast_cold
+     - the supply_step testbench at every corner (the 100 ns edge on the schematic)
 
-Return the hybrids' shunt capacitors and terminations to the same ground as the core's VSS pads. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold. Each stage's own strap from its emitters to its VSS pads is estimated at about 7 pH from the drawn geometry, and this estimate is part of every testbench.
+Return the hybrids' shunt capacitors and terminations to the port ground, beside the stages' links. In the testbenches both return there, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. The common-ground limit above and the core-ground figures below were found with ``make ground`` on the released core, before the redraw and the wire estimate, and were not run again: with the core's ground apart from the hybrids' and ports' ground, K stayed above 1 from 0.1 to 150 GHz at every corner up to 15 pH. Each stage's strap from its emitters to its VSS pads is part of the wire estimate in every testbench (7.0 pH and 53 mohm).
 
-ENA and ENB are static. When one is low, that branch's mirror gate is pulled to VCC and its replica to VSS, so its stages carry no current, and the other branch carries on at the same current. The bias settles to within 1% in 0.72 to 0.86 us after power-up or an enable edge (enable testbench on the schematic, every corner), so you should allow 1 us before you rely on the gain. With IREF open, each bias node is held at VSS and the stages carry only leakage. Keep supply steps slow: a 100 mV step of VCC with a 1 ns edge moves the stage currents by up to 64% for some tens of ns, and a 100 ns edge by 10% (supply_step testbench, schematic, fast_cold). With one branch off, the other still passes the signal through the hybrids, with less gain and less output swing. With ENB low the collector peak at -6 dBm output comes closest to the 1.5 V limit (see Results), because the output hybrid gives up about 3 dB of amplitude balance from RFOUT for its isolation, so branch A alone must swing harder for the same output.
+ENA and ENB are static. When one is low, that branch's mirror gate is pulled to VCC and its replica to VSS, so its stages carry no current, and the other branch carries on at the same current. The bias settles to within 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high (enable testbench, every corner), so you should allow 1 us before you rely on the gain. With IREF open, each bias node is held at VSS (3 mV or less) and the stages carry only leakage (56 pA or less). Keep supply steps slow, as Integration gives. With one branch off, the other still passes the signal through the hybrids, with less gain and less output swing. With ENB low the collector peak at -6 dBm output comes closest to the 1.5 V limit (see Results), because the output hybrid gives up about 3 dB of amplitude balance from RFOUT for its isolation, so branch A alone must swing harder for the same output.
 
 The collectors sit near VCC. At 1.32 V a collector can swing only about 0.18 V before it reaches the specification's 1.5 V, which stays under the 1.6 V vce_max of the kit's npn13G2 model card. This swing, not compression, sets the largest input level above.
 
@@ -109,7 +115,7 @@ Results
 Extracted core at every corner
 ..............................
 
-Every figure in the table below comes from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the supply lead and the drawn-ground estimate. They were made by ``make datasheet DATASHEET_JOBS=2`` at revision 0ff647f, which ran ``signoff sim signoff/ba24.toml sp branch noise noise_band p1db power --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 2 --out build/signoff/datasheet``, and they are read from that run's ``spec/values.csv`` and printed figures. That table marks the whole-amplifier rows as met on the schematic because the hybrids stay schematic blocks, while the core in every run is the extracted one. Each corner runs at its own supply and temperature, except the rows marked 1.32 V, which the p1db testbench runs again at 1.32 V for the collector limit. The specification column gives the specification's limit, and a dash marks a figure that has none.
+Every figure in the table below comes from the extracted core (Magic's capacitance extraction of the drawn core) with the wire estimate, each stage's ground link, the lumped inductors, the schematic hybrids and the supply lead. They were made by ``make datasheet`` at revision dab49fc, which ran ``signoff sim signoff/ba24.toml sp branch noise noise_band p1db power --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out build/signoff/datasheet``, and they are read from that run's printed figures. The same decks at the same corners in the CI run give the same figures. Each corner runs at its own supply and temperature, except the rows marked 1.32 V, which the p1db testbench runs again at 1.32 V for the collector limit. The specification column gives the specification's limit, and a dash marks a figure that has none.
 
 .. list-table::
    :header-rows: 1
@@ -129,131 +135,145 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 1.32 V
    * - S21 at 24.125 GHz (dB)
      - 18 or more
-     - 25.16
-     - 19.80
-     - 23.55
-     - 30.32
+     - 24.41
+     - 19.49
+     - 23.47
+     - 28.58
    * - S21 flatness, 24.0 to 24.25 GHz (dB)
      - 1.5 or less
-     - 0.14
-     - 0.40
-     - 0.38
-     - 0.07
+     - 0.08
+     - 0.24
+     - 0.20
+     - 0.37
    * - S11, worst across 24.0 to 24.25 GHz (dB)
      - -10 or less
-     - -18.6
-     - -20.0
-     - -19.2
-     - -20.9
+     - -14.8
+     - -19.4
+     - -17.3
+     - -14.9
    * - S22, worst across 24.0 to 24.25 GHz (dB)
      - -10 or less
-     - -15.9
-     - -15.0
-     - -14.8
-     - -17.5
-   * - Rollett K, least from 0.1 to 60 GHz, whole amplifier (at 60 GHz)
+     - -12.7
+     - -13.9
+     - -13.4
+     - -13.1
+   * - Rollett K, least from 0.1 to 60 GHz, whole amplifier
      - above 1
-     - 1.62
-     - 1.40
-     - 1.41
-     - 2.06
+     - 5.52 at 21.9 GHz
+     - 8.88 at 20.5 GHz
+     - 6.06 at 21.1 GHz
+     - 3.20 at 23.7 GHz
    * - B1, least from 0.1 to 60 GHz, whole amplifier (at 60 GHz)
      - above 0
-     - 0.062
+     - 0.061
      - 0.051
-     - 0.052
-     - 0.078
+     - 0.051
+     - 0.077
    * - Rollett K, least from 0.1 to 60 GHz, one branch
      - above 1
-     - 1.76 at 19.0 GHz
-     - 2.42 at 17.9 GHz
-     - 2.00 at 18.2 GHz
-     - 1.35 at 19.8 GHz
+     - 1.77 at 21.2 GHz
+     - 2.62 at 19.7 GHz
+     - 1.96 at 20.3 GHz
+     - 1.22 at 23.1 GHz
    * - B1, least from 0.1 to 60 GHz, one branch (at 0.1 GHz)
      - above 0
-     - 0.0024
-     - 0.0032
-     - 0.0029
+     - 0.0025
+     - 0.0033
+     - 0.0031
      - 0.0017
    * - S21 of one branch between 50-ohm ports at 24.125 GHz (dB)
      - \-
-     - 28.98
-     - 24.00
-     - 27.80
-     - 33.93
+     - 27.48
+     - 22.99
+     - 26.77
+     - 31.80
    * - Noise figure at 24.125 GHz (dB)
      - 8 or less
-     - 4.98
-     - 6.17
-     - 4.67
-     - 3.81
+     - 5.11
+     - 6.37
+     - 4.75
+     - 3.85
    * - Noise figure, worst across 24.0 to 24.25 GHz (dB)
      - \-
-     - 5.00
-     - 6.17
-     - 4.68
-     - 3.82
+     - 5.13
+     - 6.37
+     - 4.76
+     - 3.85
    * - Small-signal gain of the transient sweep (dB)
      - \-
-     - 25.12
-     - 19.71
-     - 23.47
-     - 30.32
+     - 24.41
+     - 19.43
+     - 23.42
+     - 28.62
    * - Output P1dB at 24.125 GHz (dBm)
      - -6 or more at typ
-     - +2.21
-     - +0.23
-     - +0.68
-     - +3.46
+     - +1.67
+     - -0.12
+     - +0.34
+     - +2.94
    * - Input P1dB at 24.125 GHz (dBm)
      - \-
-     - -21.9
-     - -18.5
-     - -21.8
-     - -25.9
+     - -21.7
+     - -18.6
+     - -22.1
+     - -24.7
    * - Output P1dB at 24.125 GHz, 1.32 V (dBm)
      - \-
-     - +2.48
-     - +0.87
-     - +1.28
-     - +3.46
+     - +1.93
+     - +0.56
+     - +1.06
+     - +2.94
    * - Collector peak at -6 dBm output, 1.32 V (V)
      - 1.5 or less
-     - 1.310
-     - 1.313
-     - 1.310
+     - 1.311
+     - 1.308
+     - 1.308
      - 1.312
    * - Output level at which a collector first reaches 1.5 V, 1.32 V (dBm)
      - \-
-     - +1.8
      - +1.3
+     - +1.0
+     - +1.0
      - +1.3
-     - +1.6
    * - Supply power, both branches on (mW)
      - 40 or less at typ
-     - 33.4
-     - 28.7
-     - 28.4
-     - 38.3
-   * - Stage currents, first and last stage of each branch (mA)
+     - 35.0
+     - 30.0
+     - 29.3
+     - 40.2
+   * - Stage currents in L_ce, first and last stage of each branch (mA)
      - \-
-     - 5.59, 6.17
-     - 5.34, 5.87
-     - 5.31, 5.82
-     - 5.84, 6.45
+     - 5.77, 6.44
+     - 5.49, 6.13
+     - 5.43, 5.99
+     - 6.06, 6.74
+   * - Stage emitter current over replica current, first and last stage
+     - \-
+     - 4.62, 4.57
+     - 4.55, 4.52
+     - 4.53, 4.49
+     - 4.77, 4.70
+   * - Replica current of each branch (mA)
+     - \-
+     - 1.413
+     - 1.366
+     - 1.338
+     - 1.436
    * - IREF pin below VCC (V)
      - \-
      - 0.449
      - 0.385
-     - 0.250
+     - 0.251
      - 0.502
 
-The whole amplifier's least K and B1 fall at 60 GHz, the end of the span, at every corner. One branch's least B1 falls at 0.1 GHz, where its coupling capacitors leave both ports nearly open and lossless.
+The supply power is specified at typical only. At fast_cold and 1.32 V it is 40.2 mW.
 
-Mismatch, enables and balance
-.............................
+The whole amplifier's least B1 falls at 60 GHz, the end of the span, at every corner, and its least K near 20 to 24 GHz. One branch's least B1 falls at 0.1 GHz, where its coupling capacitors leave both ports nearly open and lossless.
 
-The following figures come from the run ``signoff run signoff/ba24.toml`` that ``make check`` made on a fresh clone of the design, on the same extracted core, each the worst over the corners or samples that its row names. The figures above agree with that run where both give one.
+Mismatch, enables, bias and balance
+...................................
+
+The following figures come from the run ``signoff run signoff/ba24.toml`` that ``make check`` made on a fresh clone of the design, on the same extracted core with the wire estimate, each the worst over the corners or samples that its row names. The figures above agree with that run where both give one.
 
 .. list-table::
    :header-rows: 1
@@ -265,31 +285,31 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - Where
    * - S11, 24.0 to 24.25 GHz, 30 mismatch samples (dB)
      - -10 or less
-     - -17.6
-     - typ
+     - -13.9
+     - typ, sample 26
    * - S22, 24.0 to 24.25 GHz, 30 mismatch samples (dB)
      - -10 or less
-     - -14.9
-     - typ
+     - -12.4
+     - typ, sample 22
    * - Rollett K of one branch, 30 mismatch samples
      - above 1
-     - 1.276
-     - fast_cold, sample 8
+     - 1.136
+     - fast_cold, sample 19
    * - Last-collector amplitudes of the two branches at 24.125 GHz (dB)
      - within 1
-     - 0.50
+     - 0.72
      - typ
    * - Collector peak at -6 dBm output, 1.32 V, ENA low (V)
      - 1.5 or less
-     - 1.412
-     - slow_hot
+     - 1.415
+     - fast_cold
    * - Collector peak at -6 dBm output, 1.32 V, ENB low (V)
      - 1.5 or less
-     - 1.479
+     - 1.492
      - fast_cold
    * - Branch current with its enable low, share of its on current
      - 0.01 or less
-     - 8.0e-9
+     - 7.6e-9
      - slow_hot
    * - Other branch's current while one enable is low, share
      - 0.97 to 1.03
@@ -303,8 +323,32 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - 50 or less
      - 14.4
      - slow_hot
+   * - Bias settled to 1% after power-up (ns)
+     - 1000 or less
+     - 873
+     - slow_hot
+   * - Bias settled to 1% after an enable returns high (ns)
+     - 1000 or less
+     - 909
+     - slow_hot
+   * - Stage current excursion after a 100 mV, 1 ns VCC step, at -29.5 dBm input
+     - within 10% of settled
+     - 61%, not met
+     - fast_cold
+   * - Collector peak while VCC steps from 1.32 to 1.22 V and back, at -29.5 dBm input (V)
+     - 1.5 or less
+     - 1.447
+     - fast_cold
+   * - Stage current with IREF open (uA)
+     - 1 or less
+     - 5.6e-5
+     - slow_hot
+   * - Base-bias node with IREF open (mV)
+     - 20 or less
+     - 3.0
+     - slow_hot
 
-In 30 mismatch samples at slow_hot (``make mismatch``, on the same extracted core), S21 at 24.125 GHz lies between 18.82 dB (sample 17) and 20.84 dB, with a mean of 19.94 dB.
+In 30 mismatch samples at slow_hot on the released core (``make mismatch``, not run again on the redrawn core), S21 at 24.125 GHz lay between 18.82 dB (sample 17) and 20.84 dB, with a mean of 19.94 dB.
 
 Behavioural model
 .................
@@ -323,30 +367,30 @@ The Verilog-A model (``model/branch.va``, user guide ``doc/model.rst``) is fitte
      - fast_cold
    * - S21 of the model at 24.125 GHz (dB)
      - \-
-     - 25.11
-     - 19.78
-     - 23.53
-     - 30.28
+     - 23.96
+     - 19.39
+     - 23.25
+     - 27.90
    * - S21 of the transistors in the same run (dB)
      - \-
-     - 25.16
-     - 19.80
-     - 23.55
-     - 30.32
+     - 24.41
+     - 19.49
+     - 23.47
+     - 28.58
    * - Model against transistors (dB)
      - 1 or less
-     - 0.047
-     - 0.017
-     - 0.025
-     - 0.041
+     - 0.45
+     - 0.099
+     - 0.22
+     - 0.68
    * - Gain drop with one branch off, the worse enable, model (dB)
      - 7 or less at typ, stretch
-     - 5.95
-     - 6.23
-     - 6.24
-     - 6.21
+     - 6.38
+     - 6.17
+     - 6.05
+     - 6.58
 
-The long records run the model at every corner, with one transistor run at typ beside each (``make compression``, ``make iip3`` and ``make single-branch``, recorded in ``doc/runs/`` and tabled in ``doc/records.rst``). Their main figures at 24.125 GHz:
+The long records were recorded on the released core, before the redraw and the wire estimate, and were not run again. They run the model at every corner, with one transistor run at typ beside each (``make compression``, ``make iip3`` and ``make single-branch``, recorded in ``doc/runs/`` and tabled in ``doc/records.rst``). Their main figures at 24.125 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -419,18 +463,21 @@ DC blocks
    The first stage's input block is 0.3 pF, which keeps one branch's K above 1 from 10 to 14 GHz. The interstage block is 2.0 pF, because 1 pF let K fall below 1 near 9 GHz and a sweep of every core part showed it as the lever on the negative output conductance below the band. The block in series with L_bc is 1.0 pF, well above five times C_M + Cbc, because a 0.4 pF block lowered K to 0.87 at fast_cold. The output block is 1.0 pF.
 
 Damping and de-Q
-   Series rppd resistors of 10 to 30 ohm sit in front of every base-bias and supply decoupling capacitor, because without them the tanks' returns left one branch potentially unstable below the band. A 35 ohm de-Q rppd on the interstage node holds its loaded Q near 3 (3.08 at typ, 3.06 at slow_cold and 3.57 at fast_cold after the tanks were tuned again on the extracted core). Each stage's supply node has its own 2 pF decoupling with 30 ohm of damping and an rppd feed from VCC (10 ohm for the first stage, 20 ohm for the last), so no RF loop closes through the supply lead. The last stage's 20 ohm feed drops 0.13 V, which keeps its collector peak below 1.5 V at 1.32 V.
+   Series rppd resistors of 10 to 30 ohm sit in front of every base-bias and supply decoupling capacitor, because without them the tanks' returns left one branch potentially unstable below the band. A 35 ohm de-Q rppd on the interstage node holds its loaded Q near 3 (3.06 to 3.57 on the released core, the last record of the stage testbench). Each stage's supply node has its own 2 pF decoupling with 30 ohm of damping and an rppd feed from VCC (10 ohm for the first stage, 20 ohm for the last), so no RF loop closes through the supply lead. The last stage's 20 ohm feed drops 0.13 V, which keeps its collector peak below 1.5 V at 1.32 V.
 
 Bias
-   IREF feeds a reference of four npn13G2 units at 25 uA each, which hold the IREF pin at least 0.2 V below VCC at slow_cold. Each branch copies it with four npn13G2 mirror units into a PMOS diode, and a 1:14 PMOS mirror (each unit 768 um wide and 1.5 um long, two fingers) feeds a replica of two npn13G2 units at about 0.7 mA each. The length holds the replica current within 4.8% from 1.08 to 1.32 V while the mirror gate charges in time for the 1 us settling, and the width keeps the PMOS near its saturation floor, with 52.6 mV of margin above saturation at slow_cold (bias testbench on the schematic). A 40 kohm rppd from each bias node to VSS takes about 20 uA, so the bias nodes are held at VSS when IREF is open. The replica's voltage reaches each stage's base-bias node through 894 ohm of rppd (two equal segments), and the replica's own base path is nine of the same segments, 4.02 kohm, so the stage of nine units runs at 4.5 times the replica current with matched base-current drops. The reference, mirror and replica units sit in one common-centroid group with dummies.
+   IREF feeds a reference of four npn13G2 units at 25 uA each, which hold the IREF pin at least 0.2 V below VCC at slow_cold. Each branch copies it with four npn13G2 mirror units into a PMOS diode, and a 1:15 PMOS mirror (each unit 768 um wide and 1.5 um long, two fingers) feeds a replica of two npn13G2 units at about 0.7 mA each. The length holds the replica current within 4.8% from 1.08 to 1.32 V while the mirror gate charges in time for the 1 us settling, and the width keeps the PMOS near its saturation floor, with 52.6 mV of margin above saturation at slow_cold (bias testbench on the schematic). A 40 kohm rppd from each bias node to VSS takes about 20 uA, so the bias nodes are held at VSS when IREF is open. The replica's voltage reaches each stage's base-bias node through 894 ohm of rppd (two equal segments), and the replica's own base path is nine of the same segments, 4.02 kohm, so the stage of nine units runs at 4.5 times the replica current with matched base-current drops (4.49 to 4.77 times in the testbenches, most at fast_cold, where the stages' collectors sit near VCC and the Early effect adds to their current). The replica units have the same emitter via stack as a stage unit. The reference, mirror and replica units sit in one common-centroid group with dummies. The fifteenth output of each branch was added to buy back the gain that the drawn wiring costs.
 
 Enables
-   A low enable pulls its branch's mirror gate to VCC through a PMOS and its replica node to VSS through an NMOS. Neither switch is in the current path when the branch is on, because a series switch and the PMOS mirror together do not fit the 0.13 V left at 1.08 V and slow_cold.
+   A low enable pulls its branch's mirror gate to VCC through a PMOS and its replica node to VSS through an NMOS. Neither switch is in the current path when the branch is on, because a series switch and the PMOS mirror together do not fit the 0.13 V left at 1.08 V and slow_cold. Each enable pin has a dpantenna to VCC at its inverter gate for the kit's antenna rules. The kit's model of the dantenna alternative has a transit time of 0.7 us, which stalled the transients.
+
+Wiring
+   The stage straps are plates of Metal4 to TopMetal2 over each stage's units, 53 mohm at DC, and each pad is stacked over as much area as its place allows. The base and collector wires stay narrow (a 2 um base bus, 1.6 and 1.2 um collector buses of Metal1 and Metal2), because wider ones added 40 to 81 fF to the collectors and detuned the tanks. Every path that carries DC is sized for the kit's current-density limit at its largest current over the corners.
 
 Plots
 -----
 
-Every plot below is generated by ``goodmatch/datasheet.py`` from the output of ``make datasheet`` (``signoff sim`` of the testbenches sp, branch, noise, noise_band, p1db and power at the four corners), on the extracted core with the lumped inductors, the schematic hybrids, the supply lead and the drawn-ground estimate. Each plot names its run on its face.
+Every plot below is generated by ``goodmatch/datasheet.py`` from the output of ``make datasheet`` (``signoff sim`` of the testbenches sp, branch, noise, noise_band, p1db and power at the four corners), on the extracted core with the wire estimate, the lumped inductors, the schematic hybrids and the supply lead. Each plot names its run on its face.
 
 .. figure:: datasheet/s_parameters.png
    :width: 100%
@@ -456,7 +503,7 @@ To draw the plots again, run::
 
    make datasheet
 
-It draws the core, runs the testbenches into ``build/signoff/datasheet`` with four jobs (``DATASHEET_JOBS`` sets the number) and writes ``doc/datasheet/*.png``. It needs matplotlib 3 and stops with a message when matplotlib is missing. With two jobs the run took about 30 minutes, most of it in the eight p1db transients, because the testbench runs at each corner's own supply and again at 1.32 V for the collector-peak row.
+It draws the core, runs the testbenches into ``build/signoff/datasheet`` with four jobs (``DATASHEET_JOBS`` sets the number) and writes ``doc/datasheet/*.png``. It needs matplotlib 3 and stops with a message when matplotlib is missing. With four jobs the run took about 9 minutes, most of it in the eight p1db transients, because the testbench runs at each corner's own supply and again at 1.32 V for the collector-peak row.
 
 Not covered
 -----------
@@ -465,7 +512,7 @@ The figures of this datasheet do not cover the following:
 
 - EM models of the inductors. Every inductor is the lumped model with a Q of 12 at 24.125 GHz, with no coupling between inductors and no self-resonance.
 - Thermal coupling between the stages and the mirror.
-- Inductance of the drawn ground beyond the hand estimate of about 7 pH a stage. Neither the capacitance-only extraction nor a field solver sees it.
+- The core's wiring beyond its lumped estimate: coupling between wires, distributed delay along the buses and substrate loss. No field solver has seen the core.
 - Silicon. Every figure is a simulation.
 
-Above the specification's span, one branch between 50-ohm ports is potentially unstable near 143 GHz (K of 0.39 at 142.8 GHz at fast_cold, ``make out-of-band``), set by the 7 pH stage straps. The whole amplifier keeps K above 1 to 150 GHz.
+Above the specification's span, one branch between 50-ohm ports was potentially unstable near 143 GHz on the released core (K of 0.39 at 142.8 GHz at fast_cold, ``make out-of-band``), set by its 7 pH stage straps, while the whole amplifier kept K above 1 to 150 GHz. ``make out-of-band`` was not run again on the redrawn core.

@@ -71,7 +71,7 @@ Saturation voltage floor
    The plan asks for a mirror PMOS saturation voltage of 70 mV or less at ss and -40 C. The PSP model's saturation voltage does not fall below about 85 to 90 mV in weak inversion at -40 C, even at a width of 6.4 mm, and the chosen device shows 98 mV at slow_cold. The margin of 30 mV above saturation, which is what the stage currents depend on, was met with 37 mV in the first cut and is 51 mV with the present mirror (``make bias`` record at slow_cold).
 
 Slow bias settling
-   The mirror gate of each branch carries several hundred pF of PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias therefore settled about 0.8 us after power-up or an enable edge in the first cut, and settles in 1.0 to 1.26 us with the fifteen PMOS units a branch of the present mirror (enable bench, within 1%). The power bench runs 3 us from power-up, and the enable bench holds each state for 10 us.
+   The mirror gate of each branch carries the PMOS gate capacitance, which only the 100 uA of the npn mirror device charges. The bias settled about 0.8 us after power-up or an enable edge in the first cut and 1.83 to 2.14 us in the released design (enable bench, within 1%). The entry "Bias settling above 1 us" below records the fix.
 
 Large bias spread under mismatch
    Every npn13G2 instance of the kit's mismatch model draws its own area factor with a sigma of 10%, whatever its emitter count. The reference and mirror device pair alone spreads the replica current by about 14%, and 30 samples at slow_cold gave replica currents from 0.67 to 1.34 mA. The 30 mismatch samples of the sp bench at typical spread the whole S21 from 22.7 to 26.7 dB. The entry "Branch unstable in a mismatch sample" records the fix.
@@ -183,6 +183,77 @@ One branch potentially unstable near 143 GHz
 Power bench probes on the extracted core
    The power bench read the mirror PMOS margin from a device inside the core. The extracted core numbers its devices anew, so the probe found nothing and voided the run. The margin is read in the bias bench, which simulates the mirror's schematic, and the power bench keeps the supply power, the stage currents in the off-core L_ce and the IREF headroom.
 
+Drawn core for tape-out
+-----------------------
+
+The entries below come from the extracted core with the wire estimate in the benches unless they name the schematic.
+
+Bias settling above 1 us
+   The enable bench printed 1.82 to 2.13 us to settle to 1% on the schematic, as in the CI run of the released design, because the npn mirror's 100 uA must slew several hundred pF of PMOS gate. Every PMOS unit of the mirror is now 768 um wide and 1.5 um long in two fingers (the same W/L, 0.36 times the gate area), which settled in 0.72 to 0.86 us at the four corners on the schematic. The shorter device moves the replica current 4.8% from 1.08 to 1.32 V at slow_cold, against 5.3% at 1.25 um and 6.0% at 1.0 um, and keeps 52.6 mV above saturation at slow_cold (bias bench, schematic). With fifteen outputs a branch (entry below) the bias settles in 761 to 873 ns after power-up and 813 to 909 ns after an enable edge (CI run).
+
+Bias nodes floating with IREF open
+   With IREF open the IREF pin sat at 0.24 to 0.39 V and the base-bias nodes at 0.54 to 0.72 V, held by leakage, with 0.06 to 0.19 uA a stage (iref_open bench, schematic). A 40 kohm rppd (w = 0.5 um, l = 80 um) from each bias node to VSS now holds the base-bias nodes at VSS and leaves only leakage in the stages (56 pA or less a stage and 3 mV or less on the base-bias nodes, CI run). It takes about 20 uA, 1.6% of the replica current.
+
+Supply steps reach the stages through their collectors
+   A 100 mV step of VCC with a 1 ns edge moved the stage currents by 55 to 64% at the four corners (supply_step bench on the schematic, 1.08 or 1.32 V and back), and by 62.7% with a collector at 1.505 V on the released core at fast_cold and 1.32 V. The collectors follow VCC within a nanosecond, and the 1 pF L_bc blocks, and for the last stage the 2 pF interstage block, carry that edge into the base-bias node, whose impedance is the 894 ohm feed and the 30 ohm damping. Three attempts were recorded on the schematic at fast_cold:
+
+   - The mirror PMOS at 0.6 times the length and the same W/L: 63.5%. With the bias node held by an ideal 1 uF the last stage's current still fell from 6.41 to 3.03 mA, so the PMOS coupling is not the path.
+   - 27 pF behind the 30 ohm damping at each base-bias node: 33%, and one branch's K fell from 1.28 to 1.10 at 7.7 GHz.
+   - The same capacitor behind 3.3 ohm and behind 1 ohm: K fell to 0.57 and 0.34.
+
+   An ideal 10 nF at each base-bias node gives 6%, but no RC network is near 30 ohm at 8 GHz and a few ohms below 300 MHz, so the base-bias network is unchanged and row ``supply_step_current`` stays in ``signoff/pending`` (53 to 61% on the extracted core, CI run). Slower edges help: 57% at 5 ns, 33% at 20 ns, 10.0% at 100 ns and 4.5% at 300 ns (fast_cold, schematic). The fix lies in the stages' coupling and damping.
+
+Probes lost after a reset
+   In the supply-step bench, inductor currents saved as device parameters (``@l...[i]``) came back as a single point after ``alterparam`` and ``reset``. The bench saves the inductor branch currents (``l...#branch``) instead, which survive the reset.
+
+First-stage current in its L_ce
+   The de-Q resistor across L_ce1 and the inductor model's own resistors carry about 10% of the first stage's collector current, so the L_ce1 current (5.46 mA at typ) understates the stage (6.09 mA of emitter current). The power bench compares each stage with its replica in emitter current, read from the stage's ground link.
+
+Antenna diodes stalled the transients
+   The first antenna diodes were kit dantenna devices from VSS to each enable pin. The kit's darea model inside dantenna has a transit time of 0.7 us, and every transient that ramps the supply or moves an enable stopped with "Timestep too small" (the enable bench at 0.19 ns) or made no progress (iref_open). ``.option rshunt`` and trapezoidal integration did not help. Each diode is now a 0.78 x 0.78 um dpantenna (transit time 1 ps), its anode on the enable net and its cathode the enable block's NWell at VCC. The kit's antenna deck counts it as protection: no markers with it, 12 with the diodes left out.
+
+Current density on the released layout
+   The first sidecar (80d1e52) showed 0.30 um Metal1 heads on the supply feeds at 7 mA (19.4 times the limit), 1 um collector buses and one-cut vias. The heads are now fed along their whole length from plates, and the buses, cuts and tracks are sized. Widening the collector pad put its Via1 field over the bus's own field on another grid, which gave 380 V1.a, 400 V1.b and 380 M2.c1 errors, so the bus field now starts beyond the pad.
+
+Layout fault no longer caught
+   Once the replica strap joined the stage-2 plate on TopMetal2, the planted fault that stops the landing stack at TopMetal1 left the replica still connected (found by reading the layout script). The fault now stops the strap 3 um short of the branch column, and LVS counts 57 nets against 55.
+
+rppd width read on the head
+   The kit draws the rppd body on PolyRes (128/0), not on GatPoly, so a current-density slice across the body measured no poly. The feed resistor's width is read on the head's GatPoly next to the body.
+
+Wire estimate of the drawn core
+   The capacitance-only extraction leaves out the series resistance and inductance of the core's wires, so ``python3 -m goodmatch.wiring`` estimates them from the drawn geometry and writes ``benches/wiring.inc``, which every RF bench includes. The layout script lists each RF wire and ground strap with its centre line, its via stacks and the layer of its return path (``build/core.wires.json``). The estimate measures the width of the metal across the centre line every 0.5 um in the GDS and sums the squares, with parallel layers taken in parallel. Each via stack adds the cut resistance of every level over the number of cuts that the GDS holds in its box. Sheet and cut resistances are the target values of the SG13G2 process specification ("Resistances, Line Width Deltas, Temperature Coefficients" and "Contact & Via Resistances"), and each resistor carries the metals' temperature coefficient. TopMetal2 is five skin depths thick at 24.125 GHz, so each wire also has a parallel R and L section that adds the resistance of current in both faces at that frequency (2.76 times the DC value for TopMetal2, 2.02 for TopMetal1, 1.16 to 1.19 for Metal1 to Metal5) and little below it. The inductance is the partial self-inductance of each straight piece, summed over 36 filaments of uniform current, less the mutual inductance of its image in the return layer, plus the mutual inductance between parallel pieces and the partial inductance of each via stack as a vertical bar. Where the sidecar names no return, no image is taken.
+
+Cross-check of the inductance
+   The tool prints, for the longest straight piece over a return, the partial-inductance value beside the loop inductance of a microstrip in air from Hammerstad and Jensen's impedance with their thickness correction (L = Z0 / c). On the final layout this is the base wire a1b, 34.8 um of Metal1 3.38 um wide and 1.57 um under Metal3: 9.90 pH against 9.14 pH, a ratio of 1.083. On the earlier layout the interstage link a1l (73.3 um of TopMetal2, 4.72 um wide, 7.71 um over Metal3) gave 31.92 pH against 30.63 pH (1.042). The partial-inductance sum assumes uniform current, which is the higher value, so the benches carry the higher one. A bus that feeds its units along its length is counted over its whole length, so its resistance and inductance are overstated by up to three times.
+
+Wires of the first layout cost 4 dB at slow_hot
+   With the estimate of the layout as released in the benches, S21 at slow_hot fell from 20.25 to 16.28 dB (run ``signoff sim signoff/ba24.toml sp branch noise balance --corner typ,slow_hot,fast_cold --at wiring=0,1``, extracted core). Every pin riser from Metal1 had 4 TopVia2 and 16 TopVia1 cuts and cost 0.86 ohm, the base and collector buses of 1 um Metal1 added 2.5 ohm, and each stage strap was 1.15 ohm, of which 1.02 ohm lay in the pad's via stack. The final layout has plate straps of 53 mohm, stacked pads of 0.12 to 0.3 ohm where there is room, and base and collector wires of 2.3 and 1.6 ohm with their pin risers (``benches/wiring.inc``).
+
+Current density of the first layout
+   ``python3 -m goodmatch.density`` on the released layout found 40 paths over the kit's limit, up to 19.4 times in the 0.30 um Metal1 heads of the supply-feed resistors and 4.0 times in the 1 um collector buses. On the final layout every one of the 306 listed paths is at or below its limit, the largest at 0.94 (the lower-row collector bus, 1.2 um of Metal1 and Metal2 at 3.4 mA).
+
+Antenna rules of the first layout
+   The kit's antenna deck reported 12 markers on the released layout (Ant.b_TopMetal1, Ant.b_TopMetal2 and Ant.d_TopVia2, four each) at the enable inverter gates. With an antenna diode at each gate (a dpantenna in the enable block's NWell) the final layout has none, and the planted fault that leaves the diodes out brings the 12 markers back.
+
+Branches 3.7 dB apart with the hybrids behind the common ground
+   Once each stage's VSS pads returned to the port ground through their own link, the hybrids still sat on the macro's VSS, 2 pH (lground) away. The last collectors were then 3.7 dB apart at fast_cold and 1.7 dB at typ without the wire estimate (2.4 and 1.0 dB with it), against 1 dB allowed. With the links taken back to VSS the two branches agreed within 0.5 dB, so the common ground between the hybrids and the stages caused it: its voltage enters both branches in phase while their signals are in quadrature. The hybrids now return to the port ground in ``netlist/ba24.sp``, like the links, and the branches agree within 0.63 dB at every corner with the estimate. This costs about 0.9 dB of S21 at slow_hot.
+
+Slow_hot gain below 18 dB after the redraw
+   The first redraw widened the buses and pads to cut the wire resistance, and the added capacitance on every resonant node (40 to 81 fF on the collectors, base-collector coupling from 1.4 to 6.0 fF) took S21 at slow_hot to 16.95 dB without the wire estimate and 16.11 dB with it (layout b4d7720, released tanks, extracted core). The buses and pads were then trimmed to what the current density needs (1.6 and 1.2 um collector buses, a 2 um base bus, 4.5 um pads), and the mirror change lowered the stage current by about 2%. Moving the hybrids to the port ground (entry above) cost about 0.9 dB more. The tanks were retuned on the extracted core of layout 907eb1e with its estimate in place, by a coordinate search on S21 at slow_hot with one branch's K held at 1.08 or more (slow_hot and fast_cold), S11 and S22 at -11.5 dB or less, flatness at 1 dB or less and the branch balance at 0.85 dB or less. Each attempt reran the decks of one signoff run with new values:
+
+   - Gain alone, hybrids on VSS: 17.36 dB, K 1.09, but the branches 3.1 dB apart. Rejected.
+   - Gain with the balance bound, hybrids on VSS: the balance reached 1.08 dB only with S21 down at 15.9 dB. Rejected.
+   - Gain with every bound, hybrids on the port ground: L_be1 0.484, L_bc1 0.934, L_ce1 0.459, L_be2 0.868, L_bc2 0.955 and L_ce2 0.428 nH give 17.78 dB with the estimate and 19.24 dB without it, one branch's K 1.135 at fast_cold and a balance of 0.47 dB or less. Kept.
+
+   With these tanks, leaving out the resistance of one group of wires at a time gave 18.41 dB without the base wires (a1b, a2b), 17.92 dB without the straps, 17.90 dB without the collector wires and 17.80 dB or less for every other group, and 18.78 dB with no wire resistance at all. The tanks alone could not close the gap, and the base wires could not be widened without adding the capacitance that the first redraw showed.
+
+Fifteen mirror outputs for the gain that the wiring costs
+   Each branch's PMOS mirror now has fifteen output units instead of fourteen, so the stages run about 7% above their former current. On the final layout, with the same estimate in both decks, S21 at slow_hot rose from 19.81 to 20.34 dB (sp, extracted core), and with the estimate of the final layout itself it is 19.49 dB, with one branch's K of 1.22 at fast_cold (``signoff sim signoff/ba24.toml sp branch --corner slow_hot,fast_cold``). Supply power at typ rose to 35.0 mW, the bias settles in 909 ns at slow_hot, and the bias tracks were widened to 0.88 um for their 1.5 mA. The 19.5 dB budget and the 0.3 dB budget for the wiring are still missed (S21 at slow_hot is 19.49 dB with the estimate and 21.86 dB without it in ``doc/runs/wiring.txt``, so the whole estimate costs 2.37 dB there) and stay in ``signoff/pending``.
+
+Collector peak with ENB low close to its limit
+   With the retuned tanks and the estimate, the p1db_single bench at fast_cold and 1.32 V put the highest collector at 1.496 V with ENB low and 1.419 V with ENA low at -6 dBm out, with fourteen mirror outputs. With fifteen the ENB case gives 1.492 V (CI run), because the larger current drops more in the last stage's 20 ohm feed. The row holds, but the plan's 1.46 V budget is not met. The release gave 1.479 V for the same case.
+
 Behavioural model
 -----------------
 
@@ -230,7 +301,7 @@ Tank slips that row s21 misses or the model refuses
 Drawn ground
 ------------
 
-The estimate below is a hand calculation from the drawn geometry of ``layout/core.py``. Neither the capacitance-only extraction nor any field solver sees it. The partial self-inductance of a flat bar is L = 0.2 pH/um x l x [ln(2l/(w + t)) + 0.5 + 0.2235 (w + t)/l], and the mutual inductance of two parallel bars at distance d is M = 0.2 pH/um x l x [ln(2l/d) - 1 + d/l], with Metal3 t = 0.49 um.
+The estimate below is the released design's hand calculation, which stood in the benches as ``lreturn`` until the wire estimate of the redrawn core replaced it (section "Drawn core for tape-out"). It is kept for its method. The estimate is a hand calculation from the drawn geometry of ``layout/core.py``. Neither the capacitance-only extraction nor any field solver sees it. The partial self-inductance of a flat bar is L = 0.2 pH/um x l x [ln(2l/(w + t)) + 0.5 + 0.2235 (w + t)/l], and the mutual inductance of two parallel bars at distance d is M = 0.2 pH/um x l x [ln(2l/d) - 1 + d/l], with Metal3 t = 0.49 um.
 
 Each stage's nine units sit in two rows about a shared base bus, five above and four below, at a pitch of 5.8 um. Each row's current uses about half of the 23.1 um plane strip (w = 11.5 um) over l = 33 um, which gives 15.1 pH, or 0.457 pH/um. Weighted by the equal emitter currents along the row, the path is 14.7 um for the five-unit row and 12.8 um for the four-unit row, so 6.7 and 5.9 pH. The two rows run 11.5 um apart with M = 0.22 pH/um, about 3.0 pH over the weighted length, so both rows in parallel give (6.3 + 3.0)/2 = 4.7 pH.
 

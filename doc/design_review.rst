@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise.
+The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. A review of the released design (its netlists, layout script, drawn core and dynamic cases) added F1 to F9, and a review of the revised plan added P1 to P5. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise, and results for F1 to P5 from the extracted core with the wire estimate in the benches, in the CI run that the README names.
 
 Findings
 --------
@@ -54,7 +54,7 @@ Findings
      - The drawn core needs DRC, LVS and extraction, which a configuration of kind models does not run.
      - blocker
      - signoff/core.toml of kind analog arrives with the layout.
-     - Not built yet, listed in signoff/pending.
+     - ``signoff run signoff/core.toml`` in CI: DRC, LVS, extraction, one branch's K and B1 at every corner and the layout fault.
    * - R9
      - At slow_hot the hybrid's loss counts at 358 K against a 290 K source, leaving 0.8 dB for the first stage's rise.
      - major
@@ -107,15 +107,100 @@ Findings
      - The reference, the mirror devices and the replicas are built from four, four and two unit instances in a common-centroid group with dummies, and a 2 pF interstage block damps the region below the band.
      - Row ``branch_k_mismatch``, 30 samples at fast_cold: least K 1.276 (sample 8) (0.873 in the first cut).
 
+   * - F1
+     - Metal current density on the released core exceeded the kit's limits: 1.0 um Metal1 collector buses at up to 3.5 mA, 0.30 um Metal1 heads on the supply-feed rppd at 6.3 mA (17.5 times), four Via1 cuts on the lower-row collector link at 2.8 mA and one Via1 cut on each replica collector.
+     - blocker
+     - Every path that carries DC is sized for the kit's limit at its largest current over the corners with margin (7.5 mA a stage, 0.85 mA a unit, 1.6 mA a bias track). The layout script lists each path with the slice where it is measured, and the check measures width or cut count from the GDS.
+     - ``python3 -m goodmatch.density build/core.gds`` in ``make check``: every one of the 306 listed paths at or below its limit, the largest at 0.94 (each lower-row collector bus, 3.4 mA in 1.2 um of Metal1 and Metal2). The released layout had 40 paths over the limit, up to 19.4 times. ``tests/test_drawn_faults.py`` narrows the VCC bus on a copy of the layout script and sees the check fail.
+   * - F2
+     - ENA and ENB reached a 0.39 um2 inverter gate through 142 um2 of metal (ratio 364 against 200) with no protection diode, and the sign-off DRC runs no antenna rules.
+     - blocker
+     - A dpantenna at each pin-driven gate, its NWell on VCC. A dantenna was drawn first, but the kit's model of it has a transit time of 0.7 us and stalled every transient that moves the supply or an enable.
+     - The kit's antenna deck on ``build/core.gds`` in ``make check`` (``python3 -m goodmatch.antenna``): no markers, 12 on the released layout. ``tests/test_drawn_faults.py`` leaves one diode out of a copy and sees the deck fail. ``signoff/pending`` holds the sign-off DRC's missing antenna rules as a 'tool:' row.
+   * - F3
+     - The capacitance-only extraction left out the resistance and inductance of the RF wiring and straps. With an estimate added, one branch's K fell to 0.985 at fast_cold and slow_hot S21 to 17.8 dB. The off-core link of each stage's pads was in no bench.
+     - blocker
+     - The RF wiring was redrawn (plate straps over each stage's units, link pins beside the collector pins, stacked pads), ``python3 -m goodmatch.wiring`` estimates every RF wire and strap from the GDS into ``benches/wiring.inc``, which every RF bench includes with each stage's ground link (``benches/integration.inc``). The hybrids return to the port ground beside the links. Fifteen mirror outputs a branch instead of fourteen buy back part of the gain that the wiring costs.
+     - ``make check`` regenerates the estimate and fails on any difference. Every locked row with the estimate in place (CI run): every row of the specification met, S21 19.49 dB at slow_hot at worst and one branch's K 1.219 at fast_cold. ``doc/runs/wiring.txt`` gives the rows with and without the estimate. The wiring costs 2.37 dB (21.86 dB without the estimate, 19.49 dB with it, the tanks tuned with it in place) at slow_hot against the plan's 0.3 dB, listed in ``signoff/pending``.
+   * - F4
+     - The replica's emitter stack was 6.1 ohm a unit against 1.9 ohm for a stage unit, and the nine units of a stage were wired unequally.
+     - major
+     - The replica units use the stage unit's emitter stack on their own Metal3 islands, and each stage's units sit under one TopMetal2 strap plate. The lower row's collectors still reach the pad through about 0.8 ohm more than the upper row's.
+     - The power bench prints each stage's emitter current against its replica's at every corner: 4.49 to 4.77, held by rows ``stage_replica_first`` and ``stage_replica_last`` at 4.14 to 4.86 against the 4.5 of the unit counts.
+   * - F5
+     - A 100 mV VCC step with a 1 ns edge moved each stage's current by -58% and +62% and put a collector at 1.505 V at the largest stated input.
+     - major
+     - Not fixed. The mirror PMOS is 0.6 times as long at the same W/L, but with the bias node held ideally the stage current still halves: the collectors follow VCC and couple the edge into the base-bias nodes through the 1 pF L_bc blocks and the 2 pF interstage block. Three attempts at the base-bias network are in the design notes.
+     - Rows ``supply_step_current`` (pending, 53 to 61% against 10%) and ``supply_step_collector`` (1.447 V at fast_cold) at every corner.
+   * - F6
+     - The README gave a settle time of 1.0 to 1.3 us where the enable bench printed 1.83 to 2.14 us.
+     - major
+     - The mirror PMOS gate area is 0.36 times what it was, and the README and datasheet give the enable bench's figures from the CI run.
+     - Rows ``powerup_settle``, ``ena_settle`` and ``enb_settle`` at every corner, 1000 ns at most: 873 ns after power-up and 909 ns after an enable edge, both at slow_hot, at worst (1.83 to 2.14 us before).
+   * - F7
+     - With IREF absent the bias nodes sat near 0.7 V, held only by leakage.
+     - minor
+     - A 40 kohm rppd from each bias node to VSS.
+     - Rows ``iref_open_current`` and ``iref_open_bias`` at every corner: 56 pA or less a stage and 3 mV or less on the base-bias nodes.
+   * - F8
+     - The model's 1 dB row holds by construction, and off the fitted band the model is wrong (one branch's K of -0.52 at 6.9 GHz against 1.77 on the transistors). It has no noise, no supply, IREF or enable pins and no collector-swing output.
+     - major
+     - Left to a later issue on the model.
+     - None yet.
+   * - F9
+     - S21 spread from 19.80 dB (slow_hot) to 30.32 dB (fast_cold), and the excess at fast_cold set the largest input and the smallest stability margin.
+     - major
+     - Left to the gain-step issue that follows, which adds a programmable gain step.
+     - None yet. The CI run of this design gives 19.49 dB at slow_hot to 28.58 dB at fast_cold, 9.1 dB.
+   * - P1
+     - Bias scaling alone cannot hold a step within 1.5 dB over the corners, because re is as large as 1/gm.
+     - major
+     - Left to the gain-step issue: bias scaling for at most the first 6 dB step, switched rppd attenuation for the others.
+     - None yet.
+   * - P2
+     - A gain step after the first stage cannot raise the largest input to -15 dBm, because the first stage clips near -20 dBm.
+     - major
+     - Left to the gain-step issue: attenuation at each branch input.
+     - None yet.
+   * - P3
+     - The PMOS outputs put about 11.6 pF between VCC and the bias node, and switching groups of them costs about 2.5 us to settle.
+     - major
+     - The mirror PMOS is 1.5 um long at the same W/L. The supply-step case runs at every corner, and its cause proved to lie in the stages (F5). The code-change case is left to the gain-step issue.
+     - ``supply_step`` at every corner (F5). gain_change is not built yet.
+   * - P4
+     - The 19.5 dB worst-corner budget with the wiring estimate had nothing to reach it with, because a 0.7 ohm strap acts as 6.3 ohm a unit.
+     - major
+     - Straps of 53 mohm at DC, 96 mohm at 24.125 GHz, with a 15 mohm link a stage (0.07 ohm in all at DC). The base and collector wires could not be made both short in resistance and light in capacitance: the wide first redraw cost 3.3 dB of detuning, so they were trimmed back.
+     - ``doc/runs/wiring.txt`` and row ``s21``: S21 at slow_hot 19.49 dB with the estimate and 21.86 dB without it, against the budget of 19.5 dB. The budget items stay in ``signoff/pending``.
+   * - P5
+     - A binary gain code passes through a state of up to 18 dB more gain during the skew between its pins.
+     - minor
+     - Left to the gain-step issue: a thermometer code on three pins.
+     - None yet.
+
 Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V on the first cut, 0.25 V in the present ``make bias`` record), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.
 
-Waveforms of the final design
------------------------------
+Waveforms of the released design
+--------------------------------
 
-The waveforms of the final design were read from these runs on the extracted core: ``signoff sim signoff/ba24.toml p1db --corner typ`` (at 1.2 and 1.32 V), ``signoff sim signoff/ba24.toml p1db_single --corner fast_cold`` (ENA low and ENB low, 1.32 V) and the sp and branch runs of ``make datasheet``. What they show:
+The waveforms of the released design, before the redraw of the core, were read from these runs on the extracted core: ``signoff sim signoff/ba24.toml p1db --corner typ`` (at 1.2 and 1.32 V), ``signoff sim signoff/ba24.toml p1db_single --corner fast_cold`` (ENA low and ENB low, 1.32 V) and the sp and branch runs of ``make datasheet``. What they show:
 
 - Swing and load. At -40 dBm input and typ, each last collector swings 0.055 V about 1.044 V and each first collector 0.011 V, with the two branches within 0.5 dB. Each branch then delivers half of the -14.9 dBm output, so its last collector sees about 94 ohm at the fundamental. At -20 dBm input (2 dB into compression) the last collectors swing 0.46 V, down to 0.52 V, and at -15 dBm to 0.32 V, where the stage saturates.
 - One branch off. The disabled branch's collectors sit at VCC and pick up at most 0.06 V from the hybrids at -10 dBm input. The enabled branch then carries the whole output, and at 1.32 V and fast_cold its last collector passes 1.5 V from about -25 dBm input and reaches 1.79 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input level of -29.5 dBm in the integration limits is set by this case. With ENB low the gain is 1.3 dB lower than with ENA low, because of the combiner's amplitude balance.
 - Full drive with both branches on. At 1.32 V and typ the last collectors reach 1.57 V at -20 dBm input and 1.71 V at -15 dBm, so the same input limit applies.
 - Gain outside the band. The whole amplifier's S21 peaks at 22.5 GHz at slow_hot (20.99 dB, 1.2 dB above its value at 24.125 GHz) and at 24.5 GHz at fast_cold, with a -3 dB width of about 5.5 GHz. It is above 0 dB only from about 11.5 to 32 GHz at slow_hot and to 37 GHz at fast_cold, is -9.1 dB or less from 40 GHz (fast_cold) and -31 dB or less from 48 to 60 GHz. One branch alone still gives 6 to 15 dB at 48 GHz and 2 to 10 dB at 60 GHz. The hybrids filter this in the amplifier, so a branch driven from other impedances than the hybrids' (in a test structure, for example) must be checked for stability again.
 - What the layout adds that the extraction does not show. The extraction is capacitance only. The ground straps are a hand estimate (about 7 pH each), the inductors are lumped models with no mutual coupling and no self-resonance, and the core's pads and the wiring to the off-core inductors and hybrids are not modelled. The one-branch dip in K near 143 GHz comes from the strap estimate and would move with the real strap inductance.
+
+Waveforms of the redrawn core
+-----------------------------
+
+The waveforms of the redrawn core were read from the run folders of the CI run that the README names, on the extracted core with the wire estimate in the benches: the p1db runs at typ (1.2 and 1.32 V) and at 1.32 V at the other corners, the p1db_single runs with ENA low and ENB low at every corner, the sp and branch sweeps from 0.1 to 60 GHz, and the enable, supply_step and iref_open transients. What they show:
+
+- Swing and load. At -40 dBm input and typ, the last collectors swing 0.055 V (branch A) and 0.051 V (branch B) about 1.03 V, and the first collectors 0.011 and 0.009 V. Each branch delivers half of the -15.7 dBm output ahead of the combiner's loss, so its last collector sees about 75 ohm at the fundamental. At -20 dBm input the last collectors swing 0.46 V, down to 0.53 V, and at -15 dBm 0.62 V, down to 0.35 V, where the stage saturates.
+- One branch off. The disabled branch's collectors sit 3 mV below VCC and pick up at most 0.12 V from the hybrids at -15 dBm input. At 1.32 V and fast_cold the enabled branch's last collector passes 1.5 V at -27.4 dBm input with ENB low and at -26.7 dBm with ENA low, and reaches 1.74 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input level of -29.5 dBm in the integration limits keeps 2 dB from this case. With ENB low the gain is 0.7 to 1.8 dB lower than with ENA low (1.8 dB at fast_cold), because of the combiner's amplitude balance.
+- Full drive with both branches on. At 1.32 V and fast_cold the last collectors pass 1.5 V at -27.3 dBm input and reach 1.74 V at -20 dBm, so the same input limit applies.
+- Gain outside the band. The whole amplifier's S21 peaks at 23.4 GHz at slow_hot (19.84 dB, 0.35 dB above its value at 24.125 GHz) and at 25.6 GHz at fast_cold (29.9 dB), with a -3 dB width of 4.3 to 4.9 GHz. It is above 0 dB from about 12 GHz to 32 GHz at slow_hot and to 37 GHz at fast_cold, is -8.7 dB or less from 40 GHz and -28.7 dB or less from 48 GHz. One branch alone still gives 13.4 dB at 48 GHz and 6.8 dB at 60 GHz at fast_cold, which the hybrids filter in the amplifier.
+- Power-up and enable edges. The branch current settles to 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high, and falls below 1% 11 to 21 ns after an enable goes low. Nothing overshoots.
+- Supply steps. A 100 mV step with a 1 ns edge moves each stage's current by 40 to 61% about 1 to 2 ns after the edge: at fast_cold the last stage falls to 2.9 mA when VCC steps down from 1.32 V and rises to 10.8 mA when it steps back. The currents return within 10% in 10 to 25 ns and within 1% in about 150 ns. At -29.5 dBm input the collectors stay at or below 1.447 V (fast_cold). During the 10 to 25 ns of the excursion the last stage carries up to 10.8 mA, which the current-density list does not count, because the kit's limits hold for the average current.
+- IREF open. The IREF pin rests at 109 to 122 mV, the base-bias nodes at 3 mV or less and each stage at 56 pA or less.
+- What the layout adds that no extraction shows. The extraction is capacitance only, and the wire estimate gives each wire its own series resistance and inductance with the return under it, but no coupling between different wires, no distributed delay and no substrate loss. It counts each bus over its whole length, which overstates a bus that feeds its units along its length by up to three times. The stage links to the port ground (3 pH and 15 mohm each) are an assumption for the integrator to meet. The inductors are lumped models with no mutual coupling and no self-resonance, and their pads and the wiring of the hybrids are not modelled.

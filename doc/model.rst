@@ -75,7 +75,7 @@ The include lines bring in the corner, the cells, the parameter file, the induct
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ba24.toml model --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 1`` on the extracted core, at commit f8d9f6f. S21 is taken at 24.125 GHz.
+The figures below come from the model bench at each corner in the run ``signoff run signoff/ba24.toml`` that ``.ci/run`` made on a fresh clone of this design, on the extracted core with the wire estimate in the block runs. S21 is taken at 24.125 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -89,39 +89,41 @@ The figures below come from ``signoff sim signoff/ba24.toml model --corner typ,s
      - Compression at the top step
      - Compression fit error
    * - typ
-     - 25.16 dB
-     - 25.11 dB
-     - 0.047 dB
-     - 5.95 dB
-     - 6.03 dB
-     - 2.19 dB
-     - 0.074 dB
+     - 24.41 dB
+     - 23.96 dB
+     - 0.45 dB
+     - 6.38 dB
+     - 6.70 dB
+     - 2.00 dB
+     - 0.048 dB
    * - slow_hot
-     - 19.80 dB
-     - 19.78 dB
+     - 19.49 dB
+     - 19.39 dB
+     - 0.099 dB
+     - 6.17 dB
+     - 6.28 dB
+     - 1.05 dB
      - 0.017 dB
-     - 6.23 dB
-     - 6.22 dB
-     - 1.09 dB
-     - 0.022 dB
    * - slow_cold
-     - 23.55 dB
-     - 23.53 dB
-     - 0.025 dB
+     - 23.47 dB
+     - 23.25 dB
+     - 0.22 dB
+     - 6.05 dB
      - 6.24 dB
-     - 6.24 dB
-     - 2.14 dB
-     - 0.034 dB
+     - 2.16 dB
+     - 0.030 dB
    * - fast_cold
-     - 30.32 dB
-     - 30.28 dB
-     - 0.041 dB
-     - 6.21 dB
-     - 6.32 dB
-     - 4.49 dB
-     - 0.26 dB
+     - 28.58 dB
+     - 27.90 dB
+     - 0.68 dB
+     - 6.58 dB
+     - 6.97 dB
+     - 3.17 dB
+     - 0.23 dB
 
-The drop with one branch off is the worse of ENA low and ENB low. In that run the drive sweep took 67 to 98 s a corner, and the sp runs, which run beside it two at a time, and the model run took 10 s or less each.
+On the released core, before the wire estimate, the error was 0.017 to 0.047 dB at the four corners (commit f8d9f6f). With the estimate in the block runs it is 0.10 to 0.68 dB, the most at fast_cold. The cause was not looked into.
+
+The drop with one branch off is the worse of ENA low and ENB low. In the run at f8d9f6f the drive sweep took 67 to 98 s a corner, and the sp runs, which run beside it two at a time, and the model run took 10 s or less each.
 
 Limits of the model
 -------------------

@@ -199,7 +199,7 @@ def plot_layout(picture, source, path):
     axes.set_axis_off()
     axes.set_title("ba24 core as drawn, with the inductors and hybrids off the core")
     _stamp(figure, source)
-    _save(figure, path, colors=24)
+    _save(figure, path, colors=8)
 
 
 # Command line

@@ -2,7 +2,7 @@
 
 ba24 is a 24.125 GHz balanced gain block for the receiver of an FMCW radar sensor on IHP SG13G2. It follows the LNA and drives a passive mixer. An input lumped 90-degree branch-line hybrid splits the signal into two identical branches of two common-emitter npn13G2 stages, and an output hybrid recombines them. Every stage uses pi-type parallel resonance: L_be, L_bc and L_ce resonate the base, feedback and collector capacitances at 24.125 GHz, and a cap_cmim Miller capacitor C_M across base and collector keeps L_bc within 1.2 nH. Because the branches' reflections cancel at the ports and are burnt in the isolated-port terminations, each branch is tuned for gain and stability, and the ports stay matched to 50 ohm. An HBT current mirror, set by emitter-area ratios from a 100 uA reference, biases each branch, and ENA and ENB switch the branches without a switch in the current path.
 
-The core (both branches' transistors, C_M and DC blocks, decoupling, bias and de-Q resistors and the mirror) is drawn by `layout/core.py`. The inductors and hybrids stay off the core as lumped models, and every figure below simulates the core as extracted from that layout.
+The core (both branches' transistors, C_M and DC blocks, decoupling, bias and de-Q resistors, the mirror and the enables' antenna diodes) is drawn by `layout/core.py`. The inductors and hybrids stay off the core as lumped models. Every figure below simulates the core as extracted from that layout, and every RF bench adds the series resistance and inductance of the core's wires and ground straps, which `python3 -m goodmatch.wiring` estimates from the drawn geometry because the extraction gives capacitance only.
 
 ```
                +-----------+  AIN  +-----------------+  AOUT  +------------+
@@ -18,56 +18,70 @@ The core (both branches' transistors, C_M and DC blocks, decoupling, bias and de
 
 ## Results
 
-The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the lumped inductors, the schematic hybrids, the drawn-ground estimate and the supply lead, in the run `signoff run signoff/ba24.toml` that `.ci/run` (`make check`) made on a fresh clone of this design, each from the bench that its row names. Later commits changed only documents, records, the pending list and the commands of the `make single-branch` record. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
+The figures below come from the extracted core (Magic's capacitance extraction of the drawn core) with the wire estimate of `benches/wiring.inc`, each stage's ground link, the lumped inductors, the schematic hybrids and the supply lead, in the run `signoff run signoff/ba24.toml` that `.ci/run` (`make check`) made on a fresh clone of this design, each from the bench that its row names. The figures of the drawn-core checks and of `doc/runs/wiring.txt` come from the same design. One branch's K and B1 are also held by `signoff run signoff/core.toml` on the same extraction. Each figure is the worst over the corners that its row names. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss and wcs, 1.08 V, 85 C), slow_cold (ss and wcs, 1.08 V, -40 C) and fast_cold (ff and bcs, 1.32 V, -40 C).
 
 | Figure | Specification | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| S21 at 24.125 GHz, typical | 18 dB or more | 25.16 dB | typ | sp | met |
-| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 25.16 dB | typ | sp | met |
-| S21 at 24.125 GHz | 18 dB or more | 19.80 dB | slow_hot | sp | met |
-| S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.40 dB | slow_hot | sp | met |
-| S11, 24.0 to 24.25 GHz | -10 dB or less | -18.6 dB | typ | sp | met |
-| S22, 24.0 to 24.25 GHz | -10 dB or less | -14.8 dB | slow_cold | sp | met |
-| S11, 30 mismatch samples | -10 dB or less | -17.6 dB | typ | sp | met |
-| S22, 30 mismatch samples | -10 dB or less | -14.9 dB | typ | sp | met |
-| Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 1.40 (at 60 GHz) | slow_hot | sp | met |
-| B1, 0.1 to 60 GHz, whole amplifier | above 0 | 0.051 | slow_hot | sp | met |
-| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.349 (at 19.8 GHz) | fast_cold | branch | met |
+| S21 at 24.125 GHz, typical | 18 dB or more | 24.41 dB | typ | sp | met |
+| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 24.41 dB | typ | sp | met |
+| S21 at 24.125 GHz | 18 dB or more | 19.49 dB | slow_hot | sp | met |
+| S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.37 dB | fast_cold | sp | met |
+| S11, 24.0 to 24.25 GHz | -10 dB or less | -14.8 dB | typ | sp | met |
+| S22, 24.0 to 24.25 GHz | -10 dB or less | -12.7 dB | typ | sp | met |
+| S11, 30 mismatch samples | -10 dB or less | -13.9 dB | typ, sample 26 | sp | met |
+| S22, 30 mismatch samples | -10 dB or less | -12.4 dB | typ, sample 22 | sp | met |
+| Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 3.20 (at 23.7 GHz) | fast_cold | sp | met |
+| B1, 0.1 to 60 GHz, whole amplifier | above 0 | 0.051 (at 60 GHz) | slow_hot | sp | met |
+| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.219 (at 23.1 GHz) | fast_cold | branch | met |
 | B1, 0.1 to 60 GHz, one branch | above 0 | 0.0017 (at 0.1 GHz) | fast_cold | branch | met |
-| Noise figure at 24.125 GHz | 8 dB or less | 6.17 dB | slow_hot | noise | met |
-| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +2.26 dBm | typ | p1db | met |
-| Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.313 V | slow_hot | p1db | met |
-| Supply power, typical | 40 mW or less | 33.4 mW | typ | power | met |
-| Model against transistors, S21 at 24.125 GHz (model fitted to the extracted core) | 1 dB or less | 0.047 dB | typ | model | met |
-| Gain drop with one branch off, on the model, stretch | 7 dB or less | 5.95 dB | typ | model | met |
+| Noise figure at 24.125 GHz | 8 dB or less | 6.37 dB | slow_hot | noise | met |
+| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +1.67 dBm | typ | p1db | met |
+| Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.312 V | fast_cold | p1db | met |
+| Supply power, typical | 40 mW or less | 35.0 mW | typ | power | met |
+| Model against transistors, S21 at 24.125 GHz (model fitted to the extracted core) | 1 dB or less | 0.68 dB | fast_cold | model | met |
+| Gain drop with one branch off, on the model, stretch | 7 dB or less | 6.38 dB | typ | model | met |
 
-The project's own rows hold what the design review asked for, at every corner on the same extracted core:
+The project's own rows hold what the design reviews asked for, at every corner on the same extracted core:
 
-| Figure | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.50 dB | typ | balance |
-| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.412 V | slow_hot | p1db_single |
-| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.479 V | fast_cold | p1db_single |
-| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.276 | sample 8 | branch |
-| Branch current with its enable low, share of its on current | 0.01 or less | 8.0e-9 | slow_hot | enable |
-| Other branch's current while one enable is low, share | 0.97 to 1.03 | 1.001 | slow_cold | enable |
-| Branch current after its enable returns, share | 0.99 to 1.01 | 1.000 | every corner | enable |
-| Mirror gate below VCC with its enable low | 50 mV or less | 14.4 mV | slow_hot | enable |
+| Figure | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.72 dB | typ | balance | met |
+| Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.415 V | fast_cold | p1db_single | met |
+| Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.492 V | fast_cold | p1db_single | met |
+| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.136 | sample 19 | branch | met |
+| Branch current with its enable low, share of its on current | 0.01 or less | 7.6e-9 | slow_hot | enable | met |
+| Other branch's current while one enable is low, share | 0.97 to 1.03 | 1.001 | slow_cold | enable | met |
+| Branch current after its enable returns, share | 0.99 to 1.01 | 1.000 | every corner | enable | met |
+| Mirror gate below VCC with its enable low | 50 mV or less | 14.4 mV | slow_hot | enable | met |
+| Bias settled to 1% after power-up | 1000 ns or less | 873 ns | slow_hot | enable | met |
+| Bias settled to 1% after an enable returns high | 1000 ns or less | 909 ns | slow_hot | enable | met |
+| Stage current excursion after a 100 mV, 1 ns VCC step, at -29.5 dBm in | within 10% of settled | 61% | fast_cold | supply_step | not met, pending |
+| Collector peak while VCC steps from 1.32 to 1.22 V and back, at -29.5 dBm in | 1.5 V or less | 1.447 V | fast_cold | supply_step | met |
+| Stage current with IREF open | 1 uA or less | 5.6e-5 uA | slow_hot | iref_open | met |
+| Base-bias node with IREF open | 20 mV or less | 3.0 mV | slow_hot | iref_open | met |
+| First stage's emitter current over its replica's | 4.14 to 4.86 | 4.77 | fast_cold | power | met |
+| Last stage's emitter current over its replica's | 4.14 to 4.86 | 4.70 | fast_cold | power | met |
 
-The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.8 dBm at typ, +1.3 dBm at slow_hot and slow_cold and +1.6 dBm at fast_cold, against an output P1dB of +0.9 to +3.6 dBm at 1.32 V. With ENA low it is -2.8 to -3.0 dBm, and with ENB low -4.5 to -5.4 dBm. These come from the same run.
+`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`. Every one of the 306 DC paths that the layout lists is at or below the kit's current-density limit at its largest current over the corners, the largest at 0.94 of the limit (each lower-row collector bus, 3.4 mA in 1.2 um of Metal1 and Metal2). The kit's antenna deck reports no marker.
 
-The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns (the earlier sweep from -50 dBm gave +2.21 dBm at typ). On the first cut's schematic a copy of the bench that held each step for 3 ns gave 0.1 dB more at typical.
+With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, but the base and collector wires of each stage are 2.3 and 1.6 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). The transients with and without it (`make wiring-record-transients`, about 2 hours) were not run, so the p1db, p1db_single and power rows are known only with the estimate, from the CI run.
 
-The core measures 656.4 x 360.4 um (0.237 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.185 mm2 (78%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap cut short of the plane) is caught by LVS. The crossings of the corners, the ground sweep, K and B1 to 150 GHz and 30 mismatch samples at slow_hot are recorded in `doc/runs/` and summed up in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
+The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.3 dBm at typ and fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.6 to +2.9 dBm at 1.32 V. With ENA low it is -3.3 to -3.0 dBm, and with ENB low -5.8 to -5.2 dBm. These come from the same run.
 
-## Release
+The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns.
 
-`signoff run signoff/ba24.toml --release` and `signoff run signoff/core.toml --release` were both run on a clone of revision de0d201 (with the model compiled and the core drawn), and both ended in SIGNOFF PASS. CI then ran on 94b6760, which changed only how the model's block runs include the benches' supply, with the same model figures. For ba24 that is 28 of 28 specification items, the lock and both planted faults. For the core it is DRC, LVS, extraction, the branch rows at the four corners and the layout fault. Nothing of the specification is open. `signoff/pending` still holds four items of the project's own that a release note must carry, and none of them is a row of the specification:
+The core measures 435.1 x 405.0 um (0.176 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.118 mm2 (67%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap stopped short of the branch column) is caught by LVS. The crossings of the corners, the ground sweep, K and B1 to 150 GHz and 30 mismatch samples at slow_hot in `doc/runs/` were recorded on the released core before the redraw and were not run again. What is not met or not built yet is listed in `signoff/pending`.
 
-- `core_fault_lvs_report`: with the layout fault planted, LVS reports only two of the four floating replica emitters. The fault is caught either way.
-- `branch_k_143ghz`: one branch alone between 50-ohm ports is potentially unstable near 143 GHz at fast_cold, outside the specification's 0.1 to 60 GHz. The whole amplifier holds K above 1 to 150 GHz.
-- `two_tone_im3_slope`: the transistor two-tone record at typ does not show a clean 3 dB per dB slope where its IIP3 is read, so the transistor IIP3 beside the model's is uncertain. At -30 dBm a tone the two agree within 0.1 dB.
-- `single_branch_enb_p1db`: in the last `make single-branch` the transistor P1dB run with ENB low at typ and 1.2 V stopped with 'timestep too small' at the last step of its sweep, so the figure beside the model's comes from the earlier run of that case.
+## Status
+
+This revision is not released. `signoff run signoff/ba24.toml` ends in SIGNOFF OPEN with every row of the specification met and one project row open, and `signoff run signoff/core.toml` in SIGNOFF PASS. `signoff/pending` holds these items:
+
+- `ba24:spec:supply_step_current`: a 100 mV supply step with a 1 ns edge moves the stage currents by 53 to 61%. The collectors follow VCC and couple the edge into the base-bias nodes through the L_bc and interstage blocks, and three recorded attempts at the base-bias network did not fix it (`doc/design_notes.rst`).
+- `core_antenna` (tool): the sign-off DRC runs no antenna rules, so `make check` runs the kit's antenna deck in its place.
+- `wiring_budget` and `s21_budget`: the wiring costs 2.37 dB of S21 (21.86 dB without the estimate and 19.49 dB with it, `doc/runs/wiring.txt`) at slow_hot against the plan's 0.3 dB, and the worst-corner S21 is 19.49 dB against the plan's 19.5 dB. Neither is a row of the specification.
+- `core_fault_lvs_report` (tool): with the layout fault planted, LVS names only one of the two floating replica emitters of each branch. The fault is caught either way.
+- `branch_k_143ghz`: one branch alone between 50-ohm ports was potentially unstable near 143 GHz at fast_cold on the released core, outside the specification's 0.1 to 60 GHz, and `make out-of-band` has not been run on the redrawn core.
+- `two_tone_im3_slope` and `single_branch_enb_p1db`: the long records on the released core left the transistor IIP3 and the ENB-low P1dB beside the model's uncertain. They were not run again.
 
 ## Using it
 
@@ -97,7 +111,7 @@ Before the sign-off, `make check` runs the checks on the drawn core that `signof
 make wiring
 ```
 
-`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench and both circuit faults. Most of the time goes to the P1dB transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
+`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took @CITIME@ minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -112,20 +126,21 @@ The datasheet for a designer who integrates ba24 is `doc/datasheet.rst`, and the
 | VCC | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | VSS | ground | |
 | IREF | bias input | 100 uA into the macro, at least 0.2 V below VCC |
-| ENA, ENB | digital inputs | branch enables, active high, 1.2 V CMOS levels |
+| ENA, ENB | digital inputs | branch enables, active high, 1.2 V CMOS levels, each with an antenna diode to VCC, so never driven above VCC |
 
-The bias settles to within 1% in 0.72 to 0.86 us after power-up or an enable edge (enable testbench on the schematic, every corner). With IREF open, a 40 kohm sink holds each bias node at VSS and the stages carry only leakage, below 0.1 nA (iref_open testbench, schematic). Supply edges reach the stages through their collectors: a 100 mV VCC step with a 1 ns edge moves the stage currents by 55 to 64% at the four corners, and an edge of 100 ns by 10% at fast_cold (supply_step testbench, schematic), so the supply should move no faster than about 1 mV/ns.
+The bias settles to within 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high (enable bench, every corner, in the CI run above). With IREF open, a 40 kohm sink holds each bias node at VSS (3 mV or less) and the stages carry only leakage, 56 pA or less (iref_open bench). Supply edges reach the stages through their collectors: a 100 mV VCC step with a 1 ns edge moves the stage currents by 53 to 61% at the four corners (supply_step bench), and an edge of 100 ns by 10% at fast_cold (supply_step bench on the schematic), so the supply should move no faster than about 1 mV/ns.
 
 Integration limits:
 
 | Item | Limit | Where it comes from |
 |---|---|---|
 | Supply lead | 0.3 nH and 0.2 ohm in every RF bench | the benches' `supply.inc` |
-| Common ground, macro VSS to the port ground | 6 pH or less holds K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The benches use 2 pH | `make ground` on the extracted core |
-| Each stage's ground link, its two VSS pads to the port ground | 3 pH and 15 mohm in every RF bench, so that with the drawn strap (53 mohm) each stage returns through 0.1 ohm or less | the benches' `integration.inc`, an assumption of the design |
-| Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -29.4 dBm with ENB low, -28.4 dBm with ENA low and -28.7 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
+| Common ground, macro VSS to the port ground | 2 pH in every RF bench. On the released core, before the redraw and the wire estimate, 6 pH or less held K above 1 from 0.1 to 60 GHz at every corner and one branch alone held it from 0 to 4 pH | `make ground`, not run again on the redrawn core |
+| Each stage's ground link, its two VSS pads to the port ground | 3 pH and 15 mohm in every RF bench, so that with the drawn strap (53 mohm at DC) each stage returns through 0.07 ohm at DC | the benches' `integration.inc`, an assumption of the design |
+| Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -27.4 dBm with ENB low, -26.7 dBm with ENA low and -27.3 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
+| Supply steps | a 100 mV step with a 1 ns edge moves the stage currents by up to 61% for 10 to 25 ns, within 1% after about 150 ns, with the collectors at or below 1.447 V at -29.5 dBm input | the supply_step bench at every corner |
 
-The hybrids' shunt capacitors and terminations should return to the same ground as the stages' VSS pads. In the benches both return to the port ground, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. With the core's ground apart from the hybrids' and ports' ground, K stays above 1 from 0.1 to 150 GHz at every corner up to 15 pH, and 20 pH leaves the amplifier potentially unstable near 38 to 40 GHz at typ and slow_cold (`make ground`, bench `core_ground_wide`).
+The hybrids' shunt capacitors and terminations should return to the same ground as the stages' VSS pads. In the benches both return to the port ground, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. On the released core, with the core's ground apart from the hybrids' and ports' ground, K stayed above 1 from 0.1 to 150 GHz at every corner up to 15 pH (`make ground`, bench `core_ground_wide`, not run again on the redrawn core).
 
 ## Files
 
@@ -134,8 +149,8 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 | `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch), `hybrids` (the input and output hybrid with their sizes), the top level `ba24` and the model's top level `ba24_model` |
 | `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance` and `p1db_single` (run with `ena_level=0` or `enb_level=0`), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
-| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_single` (run with `ena_level=0` or `enb_level=0`), `supply_step` (100 mV VCC steps at the largest stated input) and `iref_open` (power-up with IREF open), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
+| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
