@@ -52,16 +52,17 @@ drawn-checks: layout
 # the small-signal benches in one record and the transients in another
 WIRING_BENCHES := sp branch noise balance
 WIRING_TRANSIENTS := p1db p1db_single power
+WIRING_JOBS ?= 2
 
 wiring-record: layout
 	@sh tools/record.sh doc/runs/wiring.txt \
 	  "$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc" \
 	  "diff benches/wiring.inc build/wiring.inc && echo 'benches/wiring.inc is the estimate of the drawn core'" \
-	  "signoff sim $(CONFIG) $(WIRING_BENCHES) --corner $(REVIEW_CORNERS) --at wiring=0,1 --samples 0 -j 2 --out build/signoff/wiring"
+	  "signoff sim $(CONFIG) $(WIRING_BENCHES) --corner $(REVIEW_CORNERS) --at wiring=0,1 --samples 0 -j $(WIRING_JOBS) --out build/signoff/wiring"
 
 wiring-record-transients: layout
 	@sh tools/record.sh doc/runs/wiring_transients.txt \
-	  "signoff sim $(CONFIG) $(WIRING_TRANSIENTS) --corner $(REVIEW_CORNERS) --at wiring=0,1 --samples 0 -j 2 --out build/signoff/wiring.transients"
+	  "signoff sim $(CONFIG) $(WIRING_TRANSIENTS) --corner $(REVIEW_CORNERS) --at wiring=0,1 --samples 0 -j $(WIRING_JOBS) --out build/signoff/wiring.transients"
 
 # Unit tests, the core's layout and its own checks, then sign-off of every configuration
 test: model

@@ -64,7 +64,7 @@ The project's own rows hold what the design reviews asked for, at every corner o
 
 `make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`. Every one of the 306 DC paths that the layout lists is at or below the kit's current-density limit at its largest current over the corners, the largest at 0.94 of the limit (each lower-row collector bus, 3.4 mA in 1.2 um of Metal1 and Metal2). The kit's antenna deck reports no marker.
 
-With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, but the base and collector wires of each stage are 2.3 and 1.6 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). The transients with and without it (`make wiring-record-transients`, about 2 hours) were not run, so the p1db, p1db_single and power rows are known only with the estimate, from the CI run.
+With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, but the base and collector wires of each stage are 2.3 and 1.6 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.4 to 1.2 dB and moves the collector peaks by 10 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
 
 The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.3 dBm at typ and fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.6 to +2.9 dBm at 1.32 V. With ENA low it is -3.3 to -3.0 dBm, and with ENB low -5.8 to -5.2 dBm. These come from the same run.
 
@@ -111,7 +111,7 @@ Before the sign-off, `make check` runs the checks on the drawn core that `signof
 make wiring
 ```
 
-`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took @CITIME@ minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
+`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
