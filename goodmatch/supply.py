@@ -99,7 +99,7 @@ def step_figures(folder, frequency=F0_HZ):
         worst_share({name: np.array([quiet_away_final[name]]) for name in STAGES}, quiet_back_before),
         worst_share({name: np.array([quiet_back_final[name]]) for name in STAGES}, quiet_away_before),
     )
-    level = max(worst_share({name: np.array([back_before[name]]) for name in STAGES}, away_before), 0.0)
+    level = worst_share({name: np.array([back_before[name]]) for name in STAGES}, away_before)
     return {
         "step_current_error": max(window, recovery),
         "step_window_error": window,
