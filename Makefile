@@ -11,12 +11,13 @@ PYTHON ?= python3
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 
-# Main benches at typical, one table each
-benches: model
-	@for bench in $(MAIN_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
-	  cat build/signoff/ba24.sim.$$bench/spec/table.md; echo; \
-	done
+# Main benches at typical in one run, so that the core is extracted once
+BENCH_RUN := build/signoff/benches
+BENCH_JOBS ?= 2
+
+benches: layout model
+	@signoff sim $(CONFIG) $(MAIN_BENCHES) --corner typ -j $(BENCH_JOBS) --out $(BENCH_RUN); status=$$?; \
+	  echo; cat $(BENCH_RUN)/spec/table.md || exit 1; exit $$status
 
 # Core layout, build/core.gds, and its picture in doc/
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
