@@ -1,0 +1,63 @@
+"""Small drawn nets with known resistances"""
+
+import klayout.db as kdb
+
+# Metal2 bar 10 x 1 um at 0.088 ohm/sq: 0.88 ohm end to end
+BAR = dict(length=10.0, width=1.0)
+BAR_OHM = 0.088 * 10.0
+
+# Two npn13G2-like cells at the bar's far end, each with its base pin 2 um long on the bar
+UNIT_X = (6.0, 8.0)
+
+
+def _box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer).insert(kdb.DBox(x1, y1, x2, y2))
+
+
+def _npn_cell(layout):
+    """A stand-in for the kit's npn13G2: Metal1 base and collector pins, Metal2 emitter pin, E B C labels."""
+    cell = layout.create_cell("npn13G2")
+    m1, m2 = layout.layer(8, 0), layout.layer(10, 0)
+    m1_pin, m2_pin, text = layout.layer(8, 2), layout.layer(10, 2), layout.layer(63, 0)
+    for layer in (m1, m1_pin):
+        _box(cell, layer, -0.5, -0.5, 0.5, 0.5)
+        _box(cell, layer, -0.5, 2.0, 0.5, 2.5)
+    for layer in (m2, m2_pin):
+        _box(cell, layer, -0.5, -2.5, 0.5, -1.5)
+    for label, y in (("B", 0.0), ("C", 2.25), ("E", -2.0)):
+        cell.shapes(text).insert(kdb.DText(label, 0.0, y))
+    return cell
+
+
+def write_bar(path, pin="a1b", units=True, pin_at=0.0):
+    """A Metal1 bar along x from 0 to 10 um, its pin on a TopMetal2 pad above x = pin_at."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    layer = {name: layout.layer(*number) for name, number in dict(
+        m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0),
+        m5=(67, 0), tv1=(125, 0), tm1=(126, 0), tv2=(133, 0), tm2=(134, 0), pin=(134, 2)).items()}
+    _box(top, layer["m2"], 0, 0, BAR["length"], BAR["width"])
+    if units:
+        npn = _npn_cell(layout)
+        for x in UNIT_X:
+            top.insert(kdb.DCellInstArray(npn.cell_index(), kdb.DTrans(x, 0.5)))
+            for name in ("m1",):
+                _box(top, layer[name], x - 0.5, 0.0, x + 0.5, 1.0)
+            # Via1 from each unit's base up to the bar
+            for dx in (-0.3, 0.1):
+                for dy in (0.1, 0.6):
+                    _box(top, layer["v1"], x + dx, dy, x + dx + 0.19, dy + 0.19)
+    # Stack of four TopVia2-size cuts from the bar's start to the pad, one cut a layer
+    x = pin_at
+    stack = ["m2", "v2", "m3", "v3", "m4", "v4", "m5", "tv1", "tm1", "tv2", "tm2"]
+    for name in stack:
+        if name.startswith(("v", "tv")):
+            size = {"tv1": 0.42, "tv2": 0.9}.get(name, 0.19)
+            _box(top, layer[name], x + 0.05, 0.05, x + 0.05 + size, 0.05 + size)
+        elif name != "m2":
+            _box(top, layer[name], x, 0, x + 1.0, 1.0)
+    _box(top, layer["pin"], x, 0, x + 1.0, 1.0)
+    top.shapes(layer["pin"]).insert(kdb.DText(pin, x + 0.5, 0.5))
+    layout.write(str(path))
+    return path
