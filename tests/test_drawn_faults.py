@@ -38,9 +38,12 @@ def test_narrow_vcc_bus_fails_the_density_check(tmp_path, capsys):
     text = capsys.readouterr().out
     print(text)
     assert status == 1
-    for side in "ab":
-        line = re.search(rf"^{side} vcc bus\s+15\.00\s+0\.60 um tm1\s+9\.00\s+1\.67\s+over the limit$", text, re.M)
-        assert line, f"the narrowed {side} vcc bus is not reported over the limit"
+    # Both branches' supply currents, about 15 mA with the margin, on 0.6 um of TopMetal1
+    for side in (-1, 1):
+        lines = [line for line in re.findall(r"^over\s+vcc\s+(1[45]\.\d+) mA in 0\.60 um tm1 at "
+                                             r"\((-?[\d.]+), [\d.]+\)\s+9\.000\s+(1\.6\d)$", text, re.M)
+                 if float(line[1]) * side > 0]
+        assert lines, f"the narrowed vcc bus at {'negative' if side < 0 else 'positive'} x is not reported over the limit"
 
 
 def test_missing_enable_diode_fails_the_antenna_check(tmp_path, capsys):
