@@ -5,7 +5,7 @@ MAIN_BENCHES := sp branch noise p1db power model
 REVIEW_CORNERS := typ,slow_hot,slow_cold,fast_cold
 PYTHON ?= python3
 
-.PHONY: install benches model test check wiring drawn-checks wiring-record wiring-record-transients review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
+.PHONY: install benches model test check wiring currents drawn-checks wiring-record wiring-record-transients review hybrid stage bias power layout plot crossings ground out-of-band mismatch \
 	datasheet compression iip3 single-branch
 
 install:
@@ -40,12 +40,23 @@ build/model/branch.osdi: model/branch.va
 wiring: layout
 	$(PYTHON) -m goodmatch.wiring build/core.gds --out benches/wiring.inc
 
+# Terminal currents of the core's devices at every corner, for the density check
+CURRENTS_RUN := build/signoff/currents
+
+currents:
+	signoff sim $(CONFIG) dc_currents --corner $(REVIEW_CORNERS) --schematic --samples 0 -j 2 --out $(CURRENTS_RUN)
+	$(PYTHON) -m goodmatch.currents $(CURRENTS_RUN)/spec/dc_currents --out benches/dc_currents.csv
+
 # Own checks on the drawn core that the sign-off does not make: the committed
-# wire estimate, current density and antenna rules
+# wire estimate and current table, current density and antenna rules
 drawn-checks: layout
 	$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc
 	@diff -u benches/wiring.inc build/wiring.inc || \
 	  { echo "benches/wiring.inc differs from the estimate of the drawn core, run make wiring"; exit 1; }
+	signoff sim $(CONFIG) dc_currents --corner $(REVIEW_CORNERS) --schematic --samples 0 -j 2 --out $(CURRENTS_RUN)
+	$(PYTHON) -m goodmatch.currents $(CURRENTS_RUN)/spec/dc_currents --out build/dc_currents.csv
+	@diff -u benches/dc_currents.csv build/dc_currents.csv || \
+	  { echo "benches/dc_currents.csv differs from the simulated currents, run make currents"; exit 1; }
 	$(PYTHON) -m goodmatch.density build/core.gds
 	$(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna
 

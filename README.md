@@ -62,7 +62,16 @@ The project's own rows hold what the design reviews asked for, at every corner o
 | First stage's emitter current over its replica's | 4.14 to 4.86 | 4.77 | fast_cold | power | met |
 | Last stage's emitter current over its replica's | 4.14 to 4.86 | 4.70 | fast_cold | power | met |
 
-`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`. Every one of the 306 DC paths that the layout lists is at or below the kit's current-density limit at its largest current over the corners, the largest at 0.94 of the limit (each lower-row collector bus, 3.4 mA in 1.2 um of Metal1 and Metal2). The kit's antenna deck reports no marker.
+`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`, and the kit's antenna deck reports no marker. The current-density check fails on this revision's layout (`python3 -m goodmatch.density build/core.gds`, run on this layout outside CI). It traces every DC path of the drawn nets at the currents of `benches/dc_currents.csv` raised by 10%, and 37 pieces are over the kit's limit:
+
+| Piece | Current | Limit | Ratio |
+|---|---|---|---|
+| Metal1 of the upper-row collector bus at its riser pad, 1.6 um (b2c, a2c, b1c, a1c) | 2.96, 2.51, 2.61, 2.20 mA | 1.6 mA | 1.85, 1.57, 1.63, 1.37 |
+| Metal2 of the same bus beside the pad, 1.6 um (b2c, b1c) | 4.46, 4.06 mA | 3.2 mA | 1.39, 1.27 |
+| Metal1 head of each de-Q resistor, 0.3 um, supply side | 0.43 mA | 0.36 mA | 1.19 |
+| Via1 at the de-Q head and at the end of its supply wire, 2 cuts | 0.86 mA | 0.8 mA | 1.07 |
+
+The lower-row collector buses stay within the limit (Metal1 at 0.98, Metal2 at 1.00). The two branches are drawn alike, but the check gives their upper-row buses ratios up to 0.28 apart, because the resistance network comes from KLayout's square counting, which divides mirror-image shapes differently, so a ratio is resolved to about 20%.
 
 With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, but the base and collector wires of each stage are 2.3 and 1.6 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.3 to 1.3 dB and moves the collector peaks by 11 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
 
@@ -93,11 +102,13 @@ Install the Python package once:
 make install
 ```
 
-Run the main benches (sp, branch, noise, p1db, power and the model bench) at the typical corner and print their tables:
+Run the main benches (sp, branch, noise, p1db, power and the model bench) at the typical corner and print their table:
 
 ```
 make benches
 ```
+
+`make benches` draws the core and compiles the model first, then runs every bench in one `signoff sim` call, so the core is extracted once, and prints the table of the rows that the benches hold. `MAIN_BENCHES=power` runs one bench, and `BENCH_JOBS` sets the cores (2 by default). On a fresh clone, `make install` and `make benches` took 6.5 minutes here with two cores, with other jobs on the machine.
 
 Run the tests, compile the model (`make model` writes `build/model/branch.osdi`), draw the core (`make layout` writes `build/core.gds`) and sign off every configuration in `signoff/` (`ba24.toml` for the whole amplifier, `core.toml` for the drawn core with its DRC, LVS and extraction):
 
@@ -105,11 +116,19 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 make check
 ```
 
-Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make. It estimates the wires again into `build/wiring.inc` and fails if that differs from the committed `benches/wiring.inc`, checks every DC path in the layout's wire list against the kit's current-density limit (`python3 -m goodmatch.density build/core.gds`), and runs the kit's antenna deck (`python3 -m goodmatch.antenna build/core.gds`). Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate and commit it:
+Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make. It estimates the wires again into `build/wiring.inc` and fails if that differs from the committed `benches/wiring.inc`, simulates the DC terminal currents of the core's devices at every corner and fails if they differ from the committed `benches/dc_currents.csv`, checks every DC path of the drawn nets against the kit's current-density limit (`python3 -m goodmatch.density build/core.gds`), and runs the kit's antenna deck (`python3 -m goodmatch.antenna build/core.gds`). Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate and commit it:
 
 ```
 make wiring
 ```
+
+After a change to the core's netlist, rewrite the current table and commit it:
+
+```
+make currents
+```
+
+The density check finds the nets with KLayout's LayoutToNetlist and extracts each net's resistance network with KLayout's pex module. Every device terminal that carries DC (the npn13G2 units' collectors, bases and emitters, the rppd heads and the MOS source and drain strips) is a port. It carries the largest current of its class over the four corners, where a class is the device kind, the terminal and the pins that the device's terminals reach (for example every first-stage collector on pin a1c), raised by 10% because the stage currents follow IREF one for one and no IREF tolerance is stated. Capacitor plates, gates and the antenna diodes carry none. The net's pin returns the current, or on a net without a pin the terminal with the largest current of unknown direction. Each metal piece is judged where a line across it is narrowest, at the current that crosses that line on its layer, so that a stacked bus is judged layer by layer at each layer's share. Each cut field is judged at its count. The check prints every terminal with the worst piece on its path to where its current leaves the net, then every piece over the limit, and fails on any of them or on a terminal whose class is not in the table.
 
 `.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
@@ -149,8 +168,8 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 | `netlist/` | one SPICE subcircuit per block: `inductor`, `hybrid`, `stage`, `mirror`, `core`, `tanks` (the six inductors of a branch), `hybrids` (the input and output hybrid with their sizes), the top level `ba24` and the model's top level `ba24_model` |
 | `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
-| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_single` (run with `ena_level=0` or `enb_level=0`), `supply_step` (100 mV VCC steps at the largest stated input) and `iref_open` (power-up with IREF open), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
-| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
+| `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_single` (run with `ena_level=0` or `enb_level=0`), `supply_step` (100 mV VCC steps at the largest stated input) and `iref_open` (power-up with IREF open), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve), `two_tone` (the transistor two-tone run) and `dc_currents` (every device's DC terminal currents, which `make currents` writes into `dc_currents.csv` for the density check). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
+| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `connectivity` (its nets, device terminals and resistance networks), `currents` (the table of the core's DC terminal currents), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
