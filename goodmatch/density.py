@@ -480,7 +480,12 @@ def check(gds, table_path=TABLE, out=None):
     everything = []
     areas = cut_areas(drawing.layout, drawing.top)
     for name in sorted(ports):
-        pieces, count = check_net(drawing, name, ports[name], areas, out)
+        try:
+            pieces, count = check_net(drawing, name, ports[name], areas, out)
+        except DrawnError as error:
+            print(f"{name:6s} cannot be measured: {error}", file=out)
+            failures += 1
+            continue
         everything += pieces
         failures += count
     over = sorted((piece for piece in everything if piece.ratio > 1),

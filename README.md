@@ -128,7 +128,7 @@ After a change to the core's netlist, rewrite the current table and commit it:
 make currents
 ```
 
-The density check finds the nets with KLayout's LayoutToNetlist and extracts each net's resistance network with KLayout's pex module. Every device terminal that carries DC (the npn13G2 units' collectors, bases and emitters, the rppd heads and the MOS source and drain strips) is a port. It carries the largest current of its class over the four corners, where a class is the device kind, the terminal and the pins that the device's terminals reach (for example every first-stage collector on pin a1c), raised by 10% because the stage currents follow IREF one for one and no IREF tolerance is stated. Capacitor plates, gates and the antenna diodes carry none. The net's pin returns the current, or on a net without a pin the terminal with the largest current of unknown direction. Each metal piece is judged where a line across it is narrowest, at the current that crosses that line on its layer, so that a stacked bus is judged layer by layer at each layer's share. Each cut field is judged at its count. The check prints every terminal with the worst piece on its path to where its current leaves the net, then every piece over the limit, and fails on any of them or on a terminal whose class is not in the table.
+The density check finds the nets with KLayout's LayoutToNetlist and extracts each net's resistance network with KLayout's pex module. Every device terminal that carries DC (the npn13G2 units' collectors, bases and emitters, the rppd heads and the MOS source and drain strips) is a port. It carries the largest current of its class over the four corners, where a class is the device kind, the terminal and the pins that the device's terminals reach (for example every first-stage collector on pin a1c), raised by 10% because the stage currents follow IREF one for one and no IREF tolerance is stated. Capacitor plates, gates and the antenna diodes carry none. The net's pin returns the current, or on a net without a pin the terminal with the largest current of unknown direction. Each metal piece is judged where a line across it is narrowest, at the current that crosses that line on its layer, so that a stacked bus is judged layer by layer at each layer's share. Each cut field is judged at its count. The check prints every terminal that carries 1 uA or more with the worst piece on its path to where its current leaves the net, then every piece over the limit, and fails on any of them or on a terminal whose class is not in the table.
 
 `.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
 
