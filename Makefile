@@ -40,13 +40,14 @@ wiring: layout
 	$(PYTHON) -m goodmatch.wiring build/core.gds --out benches/wiring.inc
 
 # Own checks on the drawn core that the sign-off does not make: the committed
-# wire estimate, current density and antenna rules
+# wire estimate, the feed of each signal-entry terminal, current density and antenna rules
 drawn-checks: layout
 	$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc
 	@diff -u benches/wiring.inc build/wiring.inc || \
 	  { echo "benches/wiring.inc differs from the estimate of the drawn core, run make wiring"; exit 1; }
 	$(PYTHON) -m goodmatch.density build/core.gds
 	$(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna
+	$(PYTHON) -m goodmatch.feeds build/core.gds
 
 # Locked rows' benches at every corner with the wire estimate and without it,
 # the small-signal benches in one record and the transients in another

@@ -21,7 +21,13 @@ STACK = ["poly", "cont", "m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5", "
 DEVICE_CELL = re.compile(r"^(npn13G2|cmim|rppd|pmos|nmos|dpantenna)(\$\d+)?$")
 NPN_LABELS = (63, 0)
 NPN_ROLES = {"E": "emitter", "B": "base", "C": "collector"}
+MIM = (36, 0)
+# Kit cap_cmim, capacitance per area
+CMIM_F_PER_UM2 = 1.5e-15
 PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2)}
+
+# Elements below this are joins, not resistors
+ZERO_OHM = 1e-6
 
 
 @dataclass
@@ -32,6 +38,7 @@ class Terminal:
     layer: str
     polygon: kdb.Polygon
     net: str = None
+    value: float = None  # ohm of an rppd, farad of a cmim
 
     @property
     def name(self):
@@ -133,6 +140,22 @@ def _diode_terminals(layout, cell):
     return [("anode", "m1", anodes[0])]
 
 
+def _rppd_ohm(layout, cell):
+    index = layout.find_layer(*NPN_LABELS)
+    for shape in ([] if index is None else cell.shapes(index).each()):
+        match = re.search(r"\br=([0-9.eE+-]+)", shape.text_string) if shape.is_text() else None
+        if match:
+            return float(match.group(1))
+    return None
+
+
+def _cmim_farad(layout, cell):
+    area = _cell_shapes(layout, cell, MIM).area() * layout.dbu ** 2
+    return area * CMIM_F_PER_UM2 if area > 0 else None
+
+
+VALUE_OF = {"rppd": _rppd_ohm, "cmim": _cmim_farad}
+
 TERMINALS_OF = {"npn13G2": _npn_terminals, "cmim": _cmim_terminals, "rppd": _rppd_terminals,
                 "pmos": _mos_terminals, "nmos": _mos_terminals, "dpantenna": _diode_terminals}
 
@@ -153,11 +176,13 @@ def device_terminals(layout, top):
                     continue
                 kind = match.group(1)
                 if child.cell_index() not in templates:
-                    templates[child.cell_index()] = TERMINALS_OF[kind](layout, child)
+                    value = VALUE_OF[kind](layout, child) if kind in VALUE_OF else None
+                    templates[child.cell_index()] = (TERMINALS_OF[kind](layout, child), value)
                 origin = placed.disp
                 instance_name = f"{kind}@{origin.x * layout.dbu:.3f},{origin.y * layout.dbu:.3f}"
-                for role, layer, polygon in templates[child.cell_index()]:
-                    found.append(Terminal(kind, instance_name, role, layer, polygon.transformed(placed)))
+                pieces, value = templates[child.cell_index()]
+                for role, layer, polygon in pieces:
+                    found.append(Terminal(kind, instance_name, role, layer, polygon.transformed(placed), value=value))
 
     visit(top, kdb.ICplxTrans())
     return found
@@ -457,22 +482,50 @@ def extract_network(geometry, ports, dbu, name="net", cut_area_um2=None):
     raw = kpex.RNetExtractor(dbu).extract(technology(cut_area_um2), layers, {}, polygon_ports)
 
     names = {number: layer for layer, number in numbering.items()}
+    raw_nodes = list(raw.each_node())
+    raw_elements = list(raw.each_element())
+    position = {node.object_id(): number for number, node in enumerate(raw_nodes)}
+
+    # Merge the nodes that the extractor joins with no resistance (within one via
+    # field's landing), so that no loop of zero-ohm elements is left to the solver
+    parent = list(range(len(raw_nodes)))
+
+    def root(number):
+        while parent[number] != number:
+            parent[number] = parent[parent[number]]
+            number = parent[number]
+        return number
+
+    for element in raw_elements:
+        if element.resistance() < ZERO_OHM:
+            a, b = root(position[element.a().object_id()]), root(position[element.b().object_id()])
+            if a != b:
+                parent[max(a, b)] = min(a, b)
     nodes, node_of, port_nodes = [], {}, {}
-    for node in raw.each_node():
-        node_of[node.object_id()] = len(nodes)
-        nodes.append(dict(layer=names[node.layer()], box=node.location(), kind=str(node.type())))
+    for number, node in enumerate(raw_nodes):
+        top = root(number)
+        if top not in node_of:
+            node_of[top] = len(nodes)
+            nodes.append(dict(layer=names[raw_nodes[top].layer()], box=kdb.DBox(raw_nodes[top].location()),
+                              kind=str(raw_nodes[top].type())))
+        merged = nodes[node_of[top]]
+        merged["box"] = merged["box"] + node.location()
         if node.type() == kpex.RNodeType.PolygonPort:
             port = owners[(node.layer(), node.port_index())]
-            port_nodes.setdefault(port, []).append(len(nodes) - 1)
+            if node_of[top] not in port_nodes.get(port, []):
+                port_nodes.setdefault(port, []).append(node_of[top])
     elements = []
-    for element in raw.each_element():
-        a, b = node_of[element.a().object_id()], node_of[element.b().object_id()]
+    for element in raw_elements:
+        if element.resistance() < ZERO_OHM:
+            continue
+        a = node_of[root(position[element.a().object_id()])]
+        b = node_of[root(position[element.b().object_id()])]
         if nodes[a]["layer"] == nodes[b]["layer"]:
             layer, kind = nodes[a]["layer"], "metal"
         else:
             low, high = sorted((nodes[a]["layer"], nodes[b]["layer"]), key=METALS.index)
             layer, kind = CUTS[METALS.index(low)], "cut"
-        elements.append(Element(a, b, max(element.resistance(), 1e-9), layer, kind))
+        elements.append(Element(a, b, element.resistance(), layer, kind))
 
     # Join the pieces of one port with a tie far below any drawn resistance
     missing = sorted(set(ports) - set(port_nodes))
@@ -484,3 +537,37 @@ def extract_network(geometry, ports, dbu, name="net", cut_area_um2=None):
         for other in members[1:]:
             elements.append(Element(members[0], other, 1e-9, nodes[other]["layer"], "tie"))
     return Network(name, nodes, elements, port_of)
+
+
+# RF pins of the core and the units they serve
+
+RF_PINS = (["ain", "bin"]
+           + [f"{branch}{stage}{suffix}" for stage in "12" for branch in "ab"
+              for suffix in ("b", "bb", "d", "c", "s", "l", "e")]
+           + ["aout", "bout"])
+BASE_PIN = re.compile(r"^[ab][12]b$")
+
+
+def stage_units(drawing):
+    """Instances of the npn13G2 units whose base is on a stage's base pin."""
+    units = set()
+    for name, pins in drawing.pins.items():
+        if BASE_PIN.match(name):
+            for pin in pins:
+                units |= {t.instance for t in drawing.net(pin.net).terminals_of("npn13G2", "base")}
+    return units
+
+
+def unit_terminals(drawing, net, units=None):
+    """Terminals of stage units on a net."""
+    units = stage_units(drawing) if units is None else units
+    return [t for t in drawing.net(net).terminals if t.kind == "npn13G2" and t.instance in units]
+
+
+def pin_net(drawing, pin):
+    if pin not in drawing.pins:
+        raise DrawnError(f"{drawing.path}: no pin {pin}")
+    nets = {each.net for each in drawing.pins[pin]}
+    if len(nets) != 1:
+        raise DrawnError(f"{drawing.path}: pin {pin} lies on {len(nets)} nets ({', '.join(sorted(nets))})")
+    return nets.pop()

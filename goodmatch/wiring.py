@@ -1,22 +1,31 @@
 """Series resistance and inductance of the core's RF wires and ground straps"""
 
 import argparse
+import cmath
 import math
 import sys
 from pathlib import Path
 
-from goodmatch.drawn import (CUT_OHM, SHEET_OHM, SHEET_TC1, THICKNESS_UM, DrawnError, Layout, bottom_um,
-                             cuts_between, read_sidecar, sidecar_path, top_um)
+import klayout.db as kdb
+import numpy
+
+from goodmatch.connectivity import RF_PINS, Drawing, pin_net, stage_units, unit_terminals
+from goodmatch.drawn import CUTS, METALS, SHEET_OHM, SHEET_TC1, THICKNESS_UM, DrawnError, bottom_um, top_um
 from goodmatch.values import F0_HZ
 
 MU0 = 4e-7 * math.pi
 LIGHT_M_S = 299792458.0
 ETA0_OHM = MU0 * LIGHT_M_S
 
-# Width samples along a segment, and filaments across a bar
-SAMPLE_STEP_UM = 0.5
+# Filaments across a bar
 FILAMENTS_ACROSS = 12
 FILAMENTS_THROUGH = 3
+
+# Pieces carrying less of the pin's current than this add no inductance
+LEAST_SHARE = 1e-3
+# Points along a piece where its return is looked for
+PLANE_SAMPLES = (0.1, 0.3, 0.5, 0.7, 0.9)
+WIDEST_UM = 60.0
 
 # Smallest element values, so that wiring=0 leaves no zero element
 FLOOR_OHM = 1e-6
@@ -26,16 +35,20 @@ INCLUDE = "benches/wiring.inc"
 
 # Each link pin's wire ends at the L_ce spiral's terminal, where its collector wire ends too
 OUTER_NODES = {"a1l": "a1c_x", "a2l": "a2c_x", "b1l": "b1c_x", "b2l": "b2c_x"}
+GROUND_NETS = ("vss",)
+
+# Wires cross-checked besides the longest run of all
+CROSS_CHECKED = ("a1b", "a1c")
 
 
 # Inductance of straight filaments and bars
 
 def _second_integral(u, d):
-    return u * math.asinh(u / d) - math.hypot(u, d)
+    return u * numpy.arcsinh(u / d) - numpy.hypot(u, d)
 
 
 def filament_mutual_h(start1, end1, start2, end2, distance_um):
-    """Mutual inductance of two parallel filaments, positions along their common axis in um."""
+    """Mutual inductance of two parallel filaments, positions along their common axis in um (arrays too)."""
     d = distance_um
     value = (_second_integral(end1 - start2, d) - _second_integral(start1 - start2, d)
              - _second_integral(end1 - end2, d) + _second_integral(start1 - end2, d))
@@ -45,23 +58,23 @@ def filament_mutual_h(start1, end1, start2, end2, distance_um):
 def _filaments(width_um, thickness_um, z_bottom_um):
     """Cross-section positions (across, height) of a bar's filaments and their own mean distance."""
     step_w, step_t = width_um / FILAMENTS_ACROSS, thickness_um / FILAMENTS_THROUGH
-    points = [((i + 0.5) * step_w - width_um / 2, z_bottom_um + (j + 0.5) * step_t)
-              for i in range(FILAMENTS_ACROSS) for j in range(FILAMENTS_THROUGH)]
-    return points, 0.2235 * (step_w + step_t)
+    across = (numpy.arange(FILAMENTS_ACROSS) + 0.5) * step_w - width_um / 2
+    height = z_bottom_um + (numpy.arange(FILAMENTS_THROUGH) + 0.5) * step_t
+    across, height = (grid.ravel() for grid in numpy.meshgrid(across, height))
+    return across, height, 0.2235 * (step_w + step_t)
 
 
 def bar_inductance_h(length_um, width_um, thickness_um, z_bottom_um=0.0, plane_um=None):
     """Partial self-inductance of a straight bar, less its mutual with its image in a return plane at plane_um."""
-    points, own = _filaments(width_um, thickness_um, z_bottom_um)
-    total = 0.0
-    for across1, height1 in points:
-        for across2, height2 in points:
-            distance = math.hypot(across1 - across2, height1 - height2) or own
-            total += filament_mutual_h(0, length_um, 0, length_um, distance)
-            if plane_um is not None:
-                image = 2 * plane_um - height2
-                total -= filament_mutual_h(0, length_um, 0, length_um, math.hypot(across1 - across2, height1 - image))
-    return total / len(points) ** 2
+    across, height, own = _filaments(width_um, thickness_um, z_bottom_um)
+    spread = across[:, None] - across[None, :]
+    distance = numpy.hypot(spread, height[:, None] - height[None, :])
+    distance[distance == 0] = own
+    total = filament_mutual_h(0, length_um, 0, length_um, distance).sum()
+    if plane_um is not None:
+        image = 2 * plane_um - height[None, :]
+        total -= filament_mutual_h(0, length_um, 0, length_um, numpy.hypot(spread, height[:, None] - image)).sum()
+    return float(total) / len(across) ** 2
 
 
 def microstrip_inductance_h(length_um, width_um, thickness_um, height_um):
@@ -78,254 +91,324 @@ def microstrip_inductance_h(length_um, width_um, thickness_um, height_um):
 
 # Resistance
 
+def skin_depth_um(metal, frequency_hz=F0_HZ):
+    resistivity = SHEET_OHM[metal] * THICKNESS_UM[metal] * 1e-6
+    return math.sqrt(resistivity / (math.pi * frequency_hz * MU0)) * 1e6
+
+
 def skin_factor(metal, frequency_hz=F0_HZ):
-    """Resistance at frequency_hz over that at DC, with the current in both faces of a wide line."""
-    thickness = THICKNESS_UM[metal] * 1e-6
-    resistivity = SHEET_OHM[metal] * thickness
-    depth = math.sqrt(resistivity / (math.pi * frequency_hz * MU0))
-    ratio = thickness / (2 * depth)
-    return max(1.0, ratio / (1 - math.exp(-ratio)))
+    """Resistance at frequency_hz over that at DC of a slab carrying current in both faces.
+
+    The slab's internal impedance over its DC resistance is x coth(x), x = (1 + j) t / 2 delta.
+    """
+    if metal not in THICKNESS_UM:
+        raise DrawnError(f"unknown metal {metal!r}")
+    x = (1 + 1j) * THICKNESS_UM[metal] / (2 * skin_depth_um(metal, frequency_hz))
+    return (x / cmath.tanh(x)).real
 
 
-# One wire from the sidecar
+# Pieces of a net's resistance network
+
+def _center(box):
+    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
+
+
+def _height_um(metal):
+    return (bottom_um(metal) + top_um(metal)) / 2
+
+
+class Piece:
+    """One element of the network with its drawn geometry and its share of the pin's current."""
+
+    def __init__(self, element, nodes, share):
+        self.layer, self.kind, self.ohm = element.layer, element.kind, element.ohm
+        first, second = nodes[element.a], nodes[element.b]
+        self.share = share
+        (x1, y1), (x2, y2) = _center(first["box"]), _center(second["box"])
+        if self.kind == "cut":
+            low, high = sorted((first["layer"], second["layer"]), key=METALS.index)
+            box = first["box"] if first["layer"] == low else second["box"]
+            self.axis = "z"
+            self.start, self.end = _height_um(low), _height_um(high)
+            self.at = _center(box)
+            self.width = max(math.sqrt(max(box.width() * box.height(), 1e-4)), 0.1)
+            self.thickness = self.width
+            return
+        dx, dy = x2 - x1, y2 - y1
+        self.axis = "x" if abs(dx) >= abs(dy) else "y"
+        self.length = abs(dx) + abs(dy)
+        if self.axis == "x":
+            self.start, self.end, across = x1, x2, (y1 + y2) / 2
+            extent = max(first["box"].height(), second["box"].height())
+        else:
+            self.start, self.end, across = y1, y2, (x1 + x2) / 2
+            extent = max(first["box"].width(), second["box"].width())
+        self.at = across
+        self.middle = ((x1 + x2) / 2, (y1 + y2) / 2)
+        # The squares that the extractor counted give the drawn width; a piece it
+        # rated at no resistance takes the width of its end nodes instead
+        if self.ohm > 1e-4 and self.length > 0.05:
+            self.width = SHEET_OHM[self.layer] * self.length / self.ohm
+        else:
+            self.width = extent
+        self.width = min(max(self.width, 0.1), WIDEST_UM)
+        self.thickness = THICKNESS_UM[self.layer]
+        self.bottom = bottom_um(self.layer)
+        self.plane = None
+        self.plane_layer = None
+
+    @property
+    def vertical(self):
+        return self.axis == "z"
+
+    def clip(self, region, dbu):
+        """Drop the part of the piece that lies in region; False if nothing is left."""
+        if self.vertical:
+            point = kdb.DBox(*self.at, *self.at).enlarged(0.001, 0.001).to_itype(dbu)
+            return region.interacting(kdb.Region(point)).is_empty()
+        low, high = sorted((self.start, self.end))
+        if self.axis == "x":
+            line = kdb.DBox(low, self.at - 0.001, high, self.at + 0.001)
+        else:
+            line = kdb.DBox(self.at - 0.001, low, self.at + 0.001, high)
+        left = kdb.Region(line.to_itype(dbu)) - region
+        if left.is_empty():
+            return False
+        box = left.bbox().to_dtype(dbu)
+        low, high = (box.left, box.right) if self.axis == "x" else (box.bottom, box.top)
+        if high - low < 1e-3:
+            return False
+        self.start, self.end = (low, high) if self.end >= self.start else (high, low)
+        self.length = high - low
+        along = (low + high) / 2
+        self.middle = (along, self.at) if self.axis == "x" else (self.at, along)
+        return True
+
+    def oriented(self):
+        """Start, end and current with the start below the end."""
+        if self.end >= self.start:
+            return self.start, self.end, self.share
+        return self.end, self.start, -self.share
+
+
+def _return_plane(drawing, piece, grounds):
+    """Height of the nearest ground metal under or over the piece along most of its length, and its layer."""
+    points = []
+    for fraction in PLANE_SAMPLES:
+        along = piece.start + fraction * (piece.end - piece.start)
+        x, y = (along, piece.at) if piece.axis == "x" else (piece.at, along)
+        points.append(kdb.DPoint(x, y).to_itype(drawing.dbu))
+    best = None
+    for metal in METALS:
+        if metal == piece.layer:
+            continue
+        hits = 0
+        for point in points:
+            net = drawing.l2n.probe_net(drawing.regions[metal], point)
+            hits += net is not None and (net.name or net.expanded_name()) in grounds
+        if 2 * hits <= len(points):
+            continue
+        height = top_um(metal) if bottom_um(metal) < piece.bottom else bottom_um(metal)
+        gap = abs(height - (piece.bottom if height < piece.bottom else piece.bottom + piece.thickness))
+        if best is None or gap < best[0]:
+            best = (gap, height, metal)
+    return (None, None) if best is None else best[1:]
+
+
+def _pair_inductance(pieces):
+    """Sum over ordered pairs of share * share * mutual inductance, the pieces all along one axis."""
+    if not pieces:
+        return 0.0
+    oriented = numpy.array([piece.oriented() for piece in pieces])
+    start, end, share = oriented[:, 0], oriented[:, 1], oriented[:, 2]
+    if pieces[0].vertical:
+        x = numpy.array([piece.at[0] for piece in pieces])
+        y = numpy.array([piece.at[1] for piece in pieces])
+        distance = numpy.hypot(x[:, None] - x[None, :], y[:, None] - y[None, :])
+        image = None
+    else:
+        across = numpy.array([piece.at for piece in pieces])
+        height = numpy.array([piece.bottom + piece.thickness / 2 for piece in pieces])
+        plane = numpy.array([numpy.nan if piece.plane is None else piece.plane for piece in pieces])
+        spread = across[:, None] - across[None, :]
+        distance = numpy.hypot(spread, height[:, None] - height[None, :])
+        image = numpy.hypot(spread, height[:, None] - (2 * plane[None, :] - height[None, :]))
+    own = numpy.array([0.2235 * (piece.width + piece.thickness) for piece in pieces])
+    distance = numpy.maximum(distance, own[:, None])
+    mutual = filament_mutual_h(start[:, None], end[:, None], start[None, :], end[None, :], distance)
+    if image is not None:
+        mirrored = filament_mutual_h(start[:, None], end[:, None], start[None, :], end[None, :], image)
+        mutual -= numpy.nan_to_num(mirrored, nan=0.0)
+    numpy.fill_diagonal(mutual, 0.0)
+    total = float(share @ mutual @ share)
+
+    # Own partial inductance of each piece over its filaments
+    for piece, value in zip(pieces, share):
+        if piece.vertical:
+            own_h = bar_inductance_h(abs(piece.end - piece.start), piece.width, piece.thickness)
+        else:
+            own_h = bar_inductance_h(piece.length, piece.width, piece.thickness, piece.bottom, piece.plane)
+        total += value * value * own_h
+    return total
+
+
+# One wire: a pin to the device terminals of its net
+
+def load_shares(loads, frequency_hz=F0_HZ):
+    """Share of the pin's current that each load terminal takes.
+
+    Units share equally. Elsewhere each terminal takes its device's admittance at
+    frequency_hz with the far end taken as AC ground (1/R of an rppd, wC of a cmim),
+    so a damping resistor of 30 ohm outweighs a bias feed of 900 ohm.
+    """
+    if all(t.kind == "npn13G2" for t in loads):
+        return {t.name: 1.0 / len(loads) for t in loads}
+    weights = {}
+    for terminal in loads:
+        if terminal.value is None or terminal.value <= 0:
+            raise DrawnError(f"{terminal.name}: no value to weight its share by")
+        if terminal.kind == "rppd":
+            weights[terminal.name] = 1.0 / terminal.value
+        elif terminal.kind == "cmim":
+            weights[terminal.name] = 2 * math.pi * frequency_hz * terminal.value
+        else:
+            raise DrawnError(f"{terminal.name}: no share rule for a {terminal.kind}")
+    total = sum(weights.values())
+    return {name: weight / total for name, weight in weights.items()}
+
 
 class Wire:
-    def __init__(self, layout, entry, kind):
-        if not isinstance(entry, dict):
-            raise DrawnError(f"{kind} entry is not an object: {entry!r}")
-        self.kind = kind
-        self.pin = entry.get("pin")
-        if not isinstance(self.pin, str) or not self.pin.isidentifier():
-            raise DrawnError(f"{kind} entry has no usable pin: {entry.get('pin')!r}")
-        layers = entry.get("layer")
-        self.layers = [layers] if isinstance(layers, str) else layers
-        if not isinstance(self.layers, list) or not self.layers or any(m not in SHEET_OHM for m in self.layers):
-            raise DrawnError(f"{self.pin}: layer is not a metal or a list of metals: {layers!r}")
-        path = entry.get("path")
-        try:
-            self.path = [(float(x), float(y)) for x, y in path]
-        except (TypeError, ValueError):
-            raise DrawnError(f"{self.pin}: path is not a list of [x, y] points: {path!r}") from None
-        if len(self.path) < 2:
-            raise DrawnError(f"{self.pin}: a path needs two points or more")
-        self.vias = entry.get("vias", [])
-        if not isinstance(self.vias, list):
-            raise DrawnError(f"{self.pin}: vias is not a list")
-        self.plane = entry.get("return")
-        if self.plane is not None:
-            if self.plane not in SHEET_OHM:
-                raise DrawnError(f"{self.pin}: return is not a metal: {self.plane!r}")
-            if self.plane in self.layers:
-                raise DrawnError(f"{self.pin}: the return {self.plane} is a layer of the wire itself")
-        self.layout = layout
-        self.segments = self._segments()
-        self.r_metal_ohm, self.r_rf_metal_ohm, self.length_um = self._metal_resistance()
-        self.r_via_ohm, self.via_text, self.l_via_h = self._vias()
-        self.l_h = self._inductance() + self.l_via_h
+    def __init__(self, drawing, pin, units):
+        self.pin = pin
+        self.net = pin_net(drawing, pin)
+        net = drawing.net(self.net)
+        self.loads = unit_terminals(drawing, self.net, units) or list(net.terminals)
+        if not self.loads:
+            raise DrawnError(f"{pin}: net {self.net} reaches no device terminal")
+        self.kind = "strap" if pin.endswith("e") else "rf"
+        network = drawing.network(self.net)
+        shares = load_shares(self.loads)
+        voltages, flows = network.solve(shares, pin)
+        self.r_dc_ohm = float(sum(value * voltages[network.ports[port]] for port, value in shares.items()))
 
-    @property
-    def r_dc_ohm(self):
-        return self.r_metal_ohm + self.r_via_ohm
+        # Weight every element by the square of its current
+        heat = {}
+        r_rf, r_cut, tc_sum = 0.0, 0.0, 0.0
+        for element, flow in zip(network.elements, flows):
+            power = flow * flow * element.ohm
+            heat[element.layer] = heat.get(element.layer, 0.0) + power
+            if element.kind == "metal":
+                r_rf += power * skin_factor(element.layer)
+                tc_sum += power * SHEET_TC1[element.layer]
+            else:
+                r_rf += power
+                r_cut += power
+        self.r_rf_ohm, self.r_cut_ohm = r_rf, r_cut
+        self.tc1 = tc_sum / self.r_dc_ohm if self.r_dc_ohm > 0 else 0.0
+        self.heat = heat
 
-    @property
-    def r_rf_ohm(self):
-        return self.r_rf_metal_ohm + self.r_via_ohm
-
-    @property
-    def tc1(self):
-        """Temperature coefficient of the whole series resistance; the cuts are taken as constant."""
-        share = self.r_metal_ohm / self.r_dc_ohm
-        return share * sum(SHEET_TC1[m] for m in self.layers) / len(self.layers)
-
-    def _via_layers(self):
-        """Layers that the path may continue on after one of its via stacks."""
-        names = []
-        for via in self.vias:
-            for key in ("from", "to"):
-                name = via.get(key) if isinstance(via, dict) else None
-                if name in SHEET_OHM and name not in self.layers and name not in names:
-                    names.append(name)
-        return names
-
-    def _widths_at(self, x, y, axis):
-        """Width of each layer that carries the path at (x, y): the wire's own, or else a layer its vias lead to."""
-        widths = {metal: self.layout.extent_across(metal, x, y, axis) for metal in self.layers}
-        if all(widths.values()):
-            return widths
-        for metal in self._via_layers():
-            width = self.layout.extent_across(metal, x, y, axis)
-            if width:
-                return {metal: width}
-        return None
-
-    def _on_metal(self, x, y):
-        return self._widths_at(x, y, "x") is not None
-
-    def _manhattan(self):
-        """The path with each slanted step turned into an x run and a y run, whichever corner lies on the metal."""
-        points = [self.path[0]]
-        for (x1, y1), (x2, y2) in zip(self.path, self.path[1:]):
-            if x1 != x2 and y1 != y2:
-                corners = [corner for corner in ((x2, y1), (x1, y2)) if self._on_metal(*corner)]
-                if not corners:
-                    raise DrawnError(f"{self.pin}: step ({x1}, {y1}) to ({x2}, {y2}) has no corner on {self.layers}")
-                points.append(corners[0])
-            points.append((x2, y2))
-        return points
-
-    def _segments(self):
-        """Straight pieces of the path: (start, end, axis, width of each layer)."""
-        segments = []
-        path = self._manhattan()
-        for (x1, y1), (x2, y2) in zip(path, path[1:]):
-            if x1 == x2 and y1 == y2:
+        # Pieces that carry the current, and their return
+        grounds = set(GROUND_NETS) | {pin_net(drawing, name) for name in drawing.pins
+                                      if name in RF_PINS and name.endswith("e")}
+        grounds.discard(self.net)
+        # A MIM plate and its partner 40 nm away hold the field between them, so the metal
+        # inside a plate adds its resistance (to the plate's middle) but no inductance
+        plates = kdb.Region([t.polygon for t in net.terminals if t.kind == "cmim"])
+        self.pieces = []
+        for element, flow in zip(network.elements, flows):
+            if element.kind == "tie" or abs(flow) < LEAST_SHARE:
                 continue
-            axis = "x" if y1 == y2 else "y"
-            length = abs(x2 - x1) + abs(y2 - y1)
-            count = max(5, math.ceil(length / SAMPLE_STEP_UM))
-            samples = []
-            for index in range(count):
-                share = (index + 0.5) / count
-                x, y = x1 + share * (x2 - x1), y1 + share * (y2 - y1)
-                widths = self._widths_at(x, y, axis)
-                if widths is None:
-                    raise DrawnError(f"{self.pin}: the path leaves {'+'.join(self.layers)} at ({x:.2f}, {y:.2f})")
-                samples.append(widths)
-            layers = sorted(samples[len(samples) // 2], key=bottom_um)
-            segments.append(dict(start=(x1, y1), end=(x2, y2), axis=axis, length=length, samples=samples,
-                                 layers=layers))
-        if not segments:
-            raise DrawnError(f"{self.pin}: the path has no length")
-        return segments
+            piece = Piece(element, network.nodes, float(flow))
+            if not piece.vertical and piece.length < 1e-3:
+                continue
+            if not plates.is_empty() and not piece.clip(plates, drawing.dbu):
+                continue
+            if not piece.vertical and self.kind == "rf":
+                piece.plane, piece.plane_layer = _return_plane(drawing, piece, grounds)
+            self.pieces.append(piece)
+        self.l_h = sum(_pair_inductance([p for p in self.pieces if p.axis == axis]) for axis in "xyz")
+        self.path_um = sum(abs(p.share) * p.length for p in self.pieces if not p.vertical)
 
-    def _metal_resistance(self):
-        direct, rf, length = 0.0, 0.0, 0.0
-        for segment in self.segments:
-            piece = segment["length"] / len(segment["samples"])
-            for widths in segment["samples"]:
-                direct += piece / sum(width / SHEET_OHM[m] for m, width in widths.items())
-                rf += piece / sum(width / (SHEET_OHM[m] * skin_factor(m)) for m, width in widths.items())
-            length += segment["length"]
-        return direct, rf, length
+    @property
+    def returns(self):
+        layers = {p.plane_layer for p in self.pieces if not p.vertical and p.plane_layer}
+        return "+".join(sorted(layers, key=METALS.index)) or "none"
 
-    def _vias(self):
-        resistance, texts, inductance = 0.0, [], 0.0
-        for via in self.vias:
-            try:
-                low, high, box = via["from"], via["to"], via["box"]
-            except (KeyError, TypeError):
-                raise DrawnError(f"{self.pin}: a via needs box, from and to: {via!r}") from None
-            counts = []
-            for cut in cuts_between(low, high):
-                count = self.layout.cut_count(cut, box)
-                if count == 0:
-                    raise DrawnError(f"{self.pin}: no {cut} cut in the via box {box}")
-                resistance += CUT_OHM[cut] / count
-                counts.append(f"{count} {cut}")
-            texts.append(", ".join(counts))
-            # A via stack is a vertical bar as wide as its box, with no return under it
-            x1, y1, x2, y2 = (float(value) for value in box)
-            lower, upper = sorted((low, high), key=bottom_um)
-            height = top_um(upper) - bottom_um(lower)
-            inductance += bar_inductance_h(height, x2 - x1, y2 - y1)
-        return resistance, "; ".join(texts), inductance
+    @property
+    def layers(self):
+        """Layers holding a twentieth of the resistance or more, bottom up."""
+        order = METALS + CUTS
+        kept = [layer for layer, power in self.heat.items() if power >= 0.05 * self.r_dc_ohm]
+        return sorted(kept, key=lambda name: (bottom_um(name) if name in METALS
+                                              else bottom_um(METALS[CUTS.index(name)]) + 0.5, order.index(name)))
 
-    @staticmethod
-    def mean_width_um(segment):
-        """Mean width of one of the segment's layers."""
-        widths = [sum(w.values()) / len(w) for w in segment["samples"]]
-        return sum(widths) / len(widths)
-
-    @staticmethod
-    def cross_section(layers):
-        """Thickness and lower face of a wire, parallel layers taken as one bar."""
-        lowest = min(layers, key=bottom_um)
-        highest = max(layers, key=top_um)
-        return top_um(highest) - bottom_um(lowest), bottom_um(lowest)
-
-    def plane_um(self, layers):
-        """Height of the return's face toward the wire, which may lie above the wire or under it."""
-        if self.plane is None:
-            return None
-        thickness, bottom = self.cross_section(layers)
-        if top_um(self.plane) <= bottom:
-            return top_um(self.plane)
-        if bottom_um(self.plane) >= bottom + thickness:
-            return bottom_um(self.plane)
-        raise DrawnError(f"{self.pin}: the return {self.plane} lies between the wire's layers {self.layers}")
-
-    def gap_um(self, layers):
-        thickness, bottom = self.cross_section(layers)
-        plane = self.plane_um(layers)
-        return bottom - plane if plane <= bottom else plane - bottom - thickness
-
-    def _inductance(self):
-        total = 0.0
-        for index, segment in enumerate(self.segments):
-            thickness, bottom = self.cross_section(segment["layers"])
-            plane = self.plane_um(segment["layers"])
-            centre = bottom + thickness / 2
-            width = min(self.mean_width_um(segment), 60.0)
-            total += bar_inductance_h(segment["length"], width, thickness, bottom, plane)
-            # Parallel segments couple along their common axis
-            for other in self.segments[index + 1:]:
-                if other["axis"] != segment["axis"]:
-                    continue
-                total += 2 * self._pair_mutual_h(segment, other, centre, plane, width, thickness)
-        return total
-
-    @staticmethod
-    def _pair_mutual_h(first, second, centre, plane, width, thickness):
-        along = 0 if first["axis"] == "x" else 1
-        across = 1 - along
-        s1, e1 = first["start"][along], first["end"][along]
-        s2, e2 = second["start"][along], second["end"][along]
-        sign = 1.0 if (e1 - s1) * (e2 - s2) > 0 else -1.0
-        if sign < 0:
-            s2, e2 = e2, s2
-        offset = abs(first["start"][across] - second["start"][across])
-        distance = max(offset, 0.2235 * (width + thickness))
-        value = filament_mutual_h(s1, e1, s2, e2, distance)
-        if plane is not None:
-            value -= filament_mutual_h(s1, e1, s2, e2, math.hypot(offset, 2 * (centre - plane)))
-        return sign * value
+    def load_text(self):
+        kinds = sorted({f"{t.kind} {t.role}" for t in self.loads})
+        return f"{len(self.loads)} x {', '.join(kinds)}"
 
 
-def wires(layout, data):
-    found = []
-    for kind in ("rf", "straps"):
-        entries = data.get(kind)
-        if not isinstance(entries, list) or not entries:
-            raise DrawnError(f"the sidecar has no {kind} list")
-        found += [Wire(layout, entry, kind) for entry in entries]
-    pins = [wire.pin for wire in found]
-    repeated = sorted({pin for pin in pins if pins.count(pin) > 1})
-    if repeated:
-        raise DrawnError(f"pins listed twice: {', '.join(repeated)}")
-    return found
+def wires(drawing):
+    missing = [pin for pin in RF_PINS if pin not in drawing.pins]
+    if missing:
+        raise DrawnError(f"{drawing.path}: RF pins not drawn: {', '.join(missing)}")
+    units = stage_units(drawing)
+    if not units:
+        raise DrawnError(f"{drawing.path}: no npn13G2 unit on a stage base pin")
+    return [Wire(drawing, pin, units) for pin in RF_PINS]
 
 
-# Cross-check on one wire
+# Cross-check on the longest straight run
 
-def cross_check(wire_list):
-    """Partial-inductance method against the microstrip formula on the longest straight piece over a return."""
-    best = None
-    for wire in wire_list:
-        if wire.plane is None:
+def straight_runs(wire):
+    """Straight runs of collinear horizontal pieces of one layer and width, over one return."""
+    groups = {}
+    for piece in wire.pieces:
+        if piece.vertical or piece.plane is None:
             continue
-        for segment in wire.segments:
-            if best is None or segment["length"] > best[1]["length"]:
-                best = (wire, segment)
-    if best is None:
-        raise DrawnError("no wire has a return under it, so the inductance cannot be cross-checked")
-    wire, segment = best
-    thickness, bottom = wire.cross_section(segment["layers"])
-    width = wire.mean_width_um(segment)
-    height = wire.gap_um(segment["layers"])
-    partial = bar_inductance_h(segment["length"], width, thickness, bottom, wire.plane_um(segment["layers"]))
-    strip = microstrip_inductance_h(segment["length"], width, thickness, height)
-    return dict(pin=wire.pin, length=segment["length"], width=width, thickness=thickness, height=height,
-                partial=partial, strip=strip)
+        key = (piece.layer, piece.axis, round(piece.at * 10), piece.plane)
+        groups.setdefault(key, []).append(piece)
+    runs = []
+    for (layer, axis, at, plane), pieces in groups.items():
+        spans = sorted((min(p.start, p.end), max(p.start, p.end), p) for p in pieces)
+        current = None
+        for low, high, piece in spans:
+            if current and low <= current["high"] + 0.01 and abs(piece.width / current["width"] - 1) < 0.15:
+                current["high"] = max(current["high"], high)
+                current["pieces"].append(piece)
+                continue
+            current = dict(layer=layer, axis=axis, at=at, plane=plane, low=low, high=high, width=piece.width,
+                           pieces=[piece], pin=wire.pin)
+            runs.append(current)
+    for run in runs:
+        run["length"] = run["high"] - run["low"]
+        lengths = [p.length for p in run["pieces"]]
+        run["width"] = sum(p.width * p.length for p in run["pieces"]) / sum(lengths)
+    return runs
+
+
+def cross_check(wire_list, pin=None):
+    """Partial-inductance method against Hammerstad and Jensen's microstrip on the longest straight run.
+
+    The run is the longest of all wires, or of the one wire named by pin.
+    """
+    runs = [run for wire in wire_list if pin in (None, wire.pin) for run in straight_runs(wire)]
+    if not runs:
+        raise DrawnError(f"no straight piece of {pin or 'any wire'} has a return under it, "
+                         "so the inductance cannot be cross-checked")
+    run = max(runs, key=lambda item: item["length"])
+    thickness, bottom = THICKNESS_UM[run["layer"]], bottom_um(run["layer"])
+    height = bottom - run["plane"] if run["plane"] <= bottom else run["plane"] - bottom - thickness
+    partial = bar_inductance_h(run["length"], run["width"], thickness, bottom, run["plane"])
+    strip = microstrip_inductance_h(run["length"], run["width"], thickness, height)
+    return dict(pin=run["pin"], layer=run["layer"], length=run["length"], width=run["width"], thickness=thickness,
+                height=height, partial=partial, strip=strip)
+
+
+def cross_check_text(check):
+    return (f"cross-check on {check['pin']}, {check['length']:.1f} um straight on {check['layer']}, "
+            f"{check['width']:.2f} um wide, {check['thickness']:.2f} um thick, {check['height']:.2f} um over its "
+            f"return: partial inductances {check['partial'] * 1e12:.2f} pH, Hammerstad and Jensen microstrip "
+            f"{check['strip'] * 1e12:.2f} pH, ratio {check['partial'] / check['strip']:.3f}")
 
 
 # The bench include
@@ -345,10 +428,11 @@ def skin_section(wire, frequency_hz=F0_HZ):
     return resistance, 2 * resistance / (2 * math.pi * frequency_hz)
 
 
-def include_text(wire_list, gds, sidecar):
+def include_text(wire_list, gds):
     lines = [
-        f"* Generated by python3 -m goodmatch.wiring from {gds} and {sidecar} (make wiring), do not edit",
-        "* Series R and L of every RF wire and ground strap of the drawn core, pin to pin_x;",
+        f"* Generated by python3 -m goodmatch.wiring from {gds} (make wiring), do not edit",
+        "* Series R and L of every RF wire and ground strap of the drawn core, pin to pin_x,",
+        "* from each pin to the device terminals of its net, each fed its share of the current;",
         "* the wire of each link pin (a1l, a2l, b1l, b2l) ends on its collector's outer node",
         "* The parameter wiring (1, set in benches/ground.inc) scales every value, and wiring=0",
         "* leaves the wires out. R follows the metals' temperature coefficient, and each skin",
@@ -359,7 +443,7 @@ def include_text(wire_list, gds, sidecar):
         skin_r, skin_l = skin_section(wire)
         lines += [
             "",
-            f"* {pin}: {wire.length_um:.1f} um of {'+'.join(wire.layers)}, return {wire.plane or 'none'}, "
+            f"* {pin}: to {wire.load_text()}, on {'+'.join(wire.layers)}, return {wire.returns}, "
             f"R {wire.r_dc_ohm * 1e3:.1f} mohm at DC and {wire.r_rf_ohm * 1e3:.1f} mohm at 24.125 GHz, "
             f"L {wire.l_h * 1e12:.2f} pH",
             f"rwire_{pin} {pin} {pin}_m {_value(wire.r_dc_ohm, FLOOR_OHM)} tc1={wire.tc1:.3e}",
@@ -371,12 +455,12 @@ def include_text(wire_list, gds, sidecar):
 
 
 def table(wire_list):
-    rows = [f"{'pin':6s} {'kind':6s} {'layer':10s} {'length um':>9s} {'return':>6s} {'R dc mohm':>9s} "
-            f"{'R rf mohm':>9s} {'of it cuts':>10s} {'L pH':>7s}  cuts"]
+    rows = [f"{'pin':5s} {'kind':5s} {'net':5s} {'loads':>5s} {'layers':24s} {'return':8s} {'path um':>7s} "
+            f"{'R dc mohm':>9s} {'R rf mohm':>9s} {'of it cuts':>10s} {'L pH':>7s}"]
     for wire in wire_list:
-        rows.append(f"{wire.pin:6s} {wire.kind:6s} {'+'.join(wire.layers):10s} {wire.length_um:9.1f} "
-                    f"{wire.plane or '-':>6s} {wire.r_dc_ohm * 1e3:9.1f} {wire.r_rf_ohm * 1e3:9.1f} "
-                    f"{wire.r_via_ohm * 1e3:10.1f} {wire.l_h * 1e12:7.2f}  {wire.via_text or '-'}")
+        rows.append(f"{wire.pin:5s} {wire.kind:5s} {wire.net:5s} {len(wire.loads):5d} {'+'.join(wire.layers):24s} "
+                    f"{wire.returns:8s} {wire.path_um:7.1f} {wire.r_dc_ohm * 1e3:9.1f} {wire.r_rf_ohm * 1e3:9.1f} "
+                    f"{wire.r_cut_ohm * 1e3:10.1f} {wire.l_h * 1e12:7.2f}")
     return "\n".join(rows)
 
 
@@ -384,26 +468,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m goodmatch.wiring",
                                      description="Estimate the core's wire R and L and write the bench include.")
     parser.add_argument("gds", nargs="?", default="build/core.gds", help="drawn core (default build/core.gds)")
-    parser.add_argument("--sidecar", help="wire list (default: the GDS path with .wires.json)")
     parser.add_argument("--out", default=INCLUDE, help=f"include to write (default {INCLUDE})")
     arguments = parser.parse_args(argv)
-    sidecar = arguments.sidecar or str(sidecar_path(arguments.gds))
-    print(f"wiring: {arguments.gds} with {sidecar}", flush=True)
+    print(f"wiring: {arguments.gds}, nets from the drawing", flush=True)
     try:
-        layout = Layout(arguments.gds)
-        wire_list = wires(layout, read_sidecar(sidecar))
-        check = cross_check(wire_list)
+        drawing = Drawing(arguments.gds)
+        wire_list = wires(drawing)
+        checks = [cross_check(wire_list)] + [cross_check(wire_list, pin) for pin in CROSS_CHECKED]
     except DrawnError as error:
         print(f"wiring: FAIL, {error}")
         return 1
     print(table(wire_list))
-    print(f"cross-check on {check['pin']}, {check['length']:.1f} um straight, {check['width']:.2f} um wide, "
-          f"{check['thickness']:.2f} um thick, {check['height']:.2f} um over its return: "
-          f"partial inductances {check['partial'] * 1e12:.2f} pH, microstrip formula {check['strip'] * 1e12:.2f} pH, "
-          f"ratio {check['partial'] / check['strip']:.3f}")
+    for check in checks:
+        print(cross_check_text(check))
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(include_text(wire_list, arguments.gds, sidecar))
+    out.write_text(include_text(wire_list, arguments.gds))
     print(f"wiring: wrote {out}")
     return 0
 
