@@ -222,10 +222,15 @@ rppd width read on the head
    The kit draws the rppd body on PolyRes (128/0), not on GatPoly, so a current-density slice across the body measured no poly. The feed resistor's width is read on the head's GatPoly next to the body.
 
 Wire estimate of the drawn core
-   The capacitance-only extraction leaves out the series resistance and inductance of the core's wires, so ``python3 -m goodmatch.wiring`` estimates them from the drawn geometry and writes ``benches/wiring.inc``, which every RF bench includes. The layout script lists each RF wire and ground strap with its centre line, its via stacks and the layer of its return path (``build/core.wires.json``). The estimate measures the width of the metal across the centre line every 0.5 um in the GDS and sums the squares, with parallel layers taken in parallel. Each via stack adds the cut resistance of every level over the number of cuts that the GDS holds in its box. Sheet and cut resistances are the target values of the SG13G2 process specification ("Resistances, Line Width Deltas, Temperature Coefficients" and "Contact & Via Resistances"), and each resistor carries the metals' temperature coefficient. TopMetal2 is five skin depths thick at 24.125 GHz, so each wire also has a parallel R and L section that adds the resistance of current in both faces at that frequency (2.76 times the DC value for TopMetal2, 2.02 for TopMetal1, 1.16 to 1.19 for Metal1 to Metal5) and little below it. The inductance is the partial self-inductance of each straight piece, summed over 36 filaments of uniform current, less the mutual inductance of its image in the return layer, plus the mutual inductance between parallel pieces and the partial inductance of each via stack as a vertical bar. Where the sidecar names no return, no image is taken.
+   The capacitance-only extraction leaves out the series resistance and inductance of the core's wires, so ``python3 -m goodmatch.wiring`` estimates them from the drawn geometry and writes ``benches/wiring.inc``, which every RF bench includes. The wire list comes from the drawing, not from the layout script. ``goodmatch.connectivity`` traces the nets of the flattened GDS with KLayout's LayoutToNetlist (Contact, Metal1 to TopMetal2 and their vias, MIM and Vmim), names them from the pin labels on TopMetal2, and places on them the terminals of every kit device cell in the hierarchy: the npn13G2 emitter on its Metal2 pin and base and collector on their Metal1 pins, each cap_cmim plate (Metal5 below, TopMetal1 above), each rppd head and each MOS diffusion and gate. Each net's resistance network is extracted with ``klayout.pex`` from the sheet and cut resistances of the SG13G2 process specification (target values, "Resistances, Line Width Deltas, Temperature Coefficients" and "Contact & Via Resistances"), with a port at the pin and at every terminal.
+
+   Each RF pin gets one entry, from the pin to the device terminals of its net. The nine units of a stage share the current equally; on a net without units each rppd or cap_cmim takes the share of its admittance at 24.125 GHz with its far end at AC ground, so a 10 ohm damping resistor outweighs a 450 ohm bias feed. R is the dissipated power at 1 A, so every element counts at the square of its current, and the emitter entries include each unit's Via2 cuts from the kit's emitter pin up. The skin factor of each metal is Re{x coth x} with x = (1 + j) t / 2 delta for current in both faces: 1.00 for Metal1 to Metal5, 1.49 for TopMetal1 and 2.53 for TopMetal2. Each element carrying 0.1% of the current or more is a straight piece whose width is the squares that the extractor counted, so a unit stub is never read as bus. L is the sum over pairs of pieces of their currents times their partial mutual inductance, each piece of 36 filaments less its image in the nearest VSS or strap metal under or over most of its length, with every cut as a vertical bar. Metal inside a cap_cmim plate counts for R (to the plate's middle) but not for L, because the other plate 40 nm away carries the return.
 
 Cross-check of the inductance
-   The tool prints, for the longest straight piece over a return, the partial-inductance value beside the loop inductance of a microstrip in air from Hammerstad and Jensen's impedance with their thickness correction (L = Z0 / c). On the final layout this is the base wire a1b, 34.8 um of Metal1 3.38 um wide and 1.57 um under Metal3: 9.90 pH against 9.14 pH, a ratio of 1.083. On the earlier layout the interstage link a1l (73.3 um of TopMetal2, 4.72 um wide, 7.71 um over Metal3) gave 31.92 pH against 30.63 pH (1.042). The partial-inductance sum assumes uniform current, which is the higher value, so the benches carry the higher one. A bus that feeds its units along its length is counted over its whole length, so its resistance and inductance are overstated by up to three times.
+   The tool prints, for the longest straight run over a return and for the longest runs of a1b and a1c, the partial-inductance value beside the loop inductance of a microstrip in air from Hammerstad and Jensen's impedance with their thickness correction (L = Z0 / c), both at the run's drawn width. On the present layout (``make wiring``) the base bus a1b, 23.2 um of Metal1 2.01 um wide and 1.57 um under Metal3, gives 8.25 pH against 7.78 pH (1.061). The collector bus a1c, 17.0 um of Metal2 1.94 um wide 0.54 um over Metal3, gives 3.72 against 3.09 pH (1.204), and the supply strap a1s, 47.0 um of Metal2 0.80 um wide, 15.94 against 13.13 pH (1.213). Uniform current reads higher than the edge-crowded current of a strip close over its return, so the benches carry the higher value.
+
+Feed of each signal-entry terminal
+   Because the extraction merges each base net into one node, the include can hold resistance only between a pin and its outer node. ``python3 -m goodmatch.feeds`` (run by ``make drawn-checks``) therefore computes, on the base net's resistance network, the resistance from every other device terminal on that net (the input block's plate, C_M's plate, later an attenuator) to the nine units taken together, each fed an equal share, and fails above 0.3 ohm. At that bound the part that the benches cannot hold costs under 0.05 dB a stage. It also prints the terminals on the collector nets without a bound. On the present layout every entry fails: the input block's plate reads 3.88 ohm in stage 1 and 2.67 ohm in stage 2, C_M's base plate 3.14 ohm, and on the collector side C_M's plate reads 4.6 ohm and the de-Q head 4.1 ohm. ``tests/faults/input_plate_far_end.patch`` narrows the input block's Metal5 strap to the far-end riser, and ``tests/test_feed_faults.py`` requires the check to fail on it.
 
 Wires of the first layout cost 4 dB at slow_hot
    With the estimate of the layout as released in the benches, S21 at slow_hot fell from 20.25 to 16.28 dB (run ``signoff sim signoff/ba24.toml sp branch noise balance --corner typ,slow_hot,fast_cold --at wiring=0,1``, extracted core). Every pin riser from Metal1 had 4 TopVia2 and 16 TopVia1 cuts and cost 0.86 ohm, the base and collector buses of 1 um Metal1 added 2.5 ohm, and each stage strap was 1.15 ohm, of which 1.02 ohm lay in the pad's via stack. The final layout has plate straps of 53 mohm, stacked pads of 0.12 to 0.3 ohm where there is room, and base and collector wires of 2.3 and 1.6 ohm with their pin risers (``benches/wiring.inc``).

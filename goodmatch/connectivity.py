@@ -207,6 +207,7 @@ class Drawing:
         if cell is None:
             raise DrawnError(f"{path}: no top cell {top}")
         self.dbu = self.layout.dbu
+        self._cut_areas = None
         self.terminals = device_terminals(self.layout, cell)
         cell.flatten(-1, True)
         self.top = cell
@@ -301,7 +302,9 @@ class Drawing:
             for terminal in self.net(name).terminals:
                 ports.setdefault(terminal.name, []).append((terminal.layer, terminal.polygon))
         geometry = {layer: self.shapes(name, layer) for layer in METALS + CUTS}
-        return extract_network(geometry, ports, self.dbu, name, cut_areas(self.layout, self.top))
+        if self._cut_areas is None:
+            self._cut_areas = cut_areas(self.layout, self.top)
+        return extract_network(geometry, ports, self.dbu, name, self._cut_areas)
 
 
 # Resistance network
@@ -348,7 +351,7 @@ class Element:
     b: int
     ohm: float
     layer: str
-    kind: str  # "metal" or "cut"
+    kind: str  # "metal", "cut" or "tie" (joins the polygons of one port)
 
 
 class Network:
@@ -414,7 +417,7 @@ class Network:
         for node, position in index.items():
             voltages[node] = solved[position]
         flows = numpy.array([(voltages[e.a] - voltages[e.b]) / e.ohm for e in self.elements])
-        return voltages, flows
+        return voltages, numpy.nan_to_num(flows, nan=0.0)
 
     def _reach(self, start):
         neighbours = {}

@@ -64,7 +64,7 @@ The project's own rows hold what the design reviews asked for, at every corner o
 
 `make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`. Every one of the 306 DC paths that the layout lists is at or below the kit's current-density limit at its largest current over the corners, the largest at 0.94 of the limit (each lower-row collector bus, 3.4 mA in 1.2 um of Metal1 and Metal2). The kit's antenna deck reports no marker.
 
-With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, but the base and collector wires of each stage are 2.3 and 1.6 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.3 to 1.3 dB and moves the collector peaks by 11 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
+With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The figures in this section and in `doc/runs/` were simulated with the earlier estimate, which took its wires from the layout script's list: stage straps of 53 mohm at DC (96 mohm at 24.125 GHz) and base and collector wires of 2.3 and 1.6 ohm. The present `benches/wiring.inc` takes every wire from the drawn nets and weights each piece by the current it carries. It gives each stage's strap 129 to 135 mohm at DC (154 to 165 mohm at 24.125 GHz) with each unit's Via2 cuts, base wires of 1.54 ohm and collector wires of 1.31 to 1.33 ohm, and it has not been simulated yet. The base and collector wires stay long because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.3 to 1.3 dB and moves the collector peaks by 11 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
 
 The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.3 dBm at typ and fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.6 to +2.9 dBm at 1.32 V. With ENA low it is -3.3 to -3.0 dBm, and with ENB low -5.8 to -5.2 dBm. These come from the same run.
 
@@ -105,7 +105,7 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 make check
 ```
 
-Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make. It estimates the wires again into `build/wiring.inc` and fails if that differs from the committed `benches/wiring.inc`, checks every DC path in the layout's wire list against the kit's current-density limit (`python3 -m goodmatch.density build/core.gds`), and runs the kit's antenna deck (`python3 -m goodmatch.antenna build/core.gds`). Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate and commit it:
+Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make. It estimates the wires again into `build/wiring.inc` and fails if that differs from the committed `benches/wiring.inc`, checks every DC path in the layout's wire list against the kit's current-density limit (`python3 -m goodmatch.density build/core.gds`), runs the kit's antenna deck (`python3 -m goodmatch.antenna build/core.gds`), and bounds the resistance from each signal-entry terminal of a base net to its units at 0.3 ohm (`python3 -m goodmatch.feeds build/core.gds`). Each of them fails on a missing or unreadable input. The feed check fails on the present layout, where the input block and C_M join each base net 2.7 to 3.9 ohm from its units. After a change to the layout, rewrite the estimate and commit it:
 
 ```
 make wiring
@@ -150,7 +150,7 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 | `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
 | `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_single` (run with `ena_level=0` or `enb_level=0`), `supply_step` (100 mV VCC steps at the largest stated input) and `iref_open` (power-up with IREF open), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve) and `two_tone` (the transistor two-tone run). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
-| `goodmatch/` | Python package: `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
+| `goodmatch/` | Python package: `connectivity` (nets, device terminals and resistance networks of the drawn core), `wiring` (the wire estimate of the drawn core), `feeds` (the per-terminal feed check), `density` (current density of its DC paths), `antenna` (the kit's antenna rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
