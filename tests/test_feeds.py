@@ -43,6 +43,18 @@ def test_bound_decides(tmp_path, capsys):
     assert "feeds: pass, 1 entry terminals" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("order", [(9.5, 3.0), (3.0, 9.5)])
+def test_worst_entry_in_either_order(tmp_path, capsys, order):
+    gds = net_case.write_bar(tmp_path / "core.gds", entry_at=order)
+    assert feeds.main([str(gds), "--bound", "3.6"]) == 1
+    text = capsys.readouterr().out
+    print(text)
+    far = CUTS_OHM + 0.088 * 3.0 + BETWEEN_OHM
+    worst = float(text.split("worst ")[1].split(" ohm")[0])
+    assert "feeds: FAIL, 1 of 2 entry terminals above 3.60 ohm" in text
+    assert worst == pytest.approx(far, abs=0.01)
+
+
 def test_base_net_without_entry_fails(tmp_path):
     drawing = Drawing(net_case.write_bar(tmp_path / "core.gds"))
     with pytest.raises(DrawnError, match="no signal-entry terminal on the base net of a1b"):

@@ -44,7 +44,7 @@ def write_bar(path, pin="a1b", units=True, pin_at=0.0, width=None, plane=False, 
     """A Metal2 bar along x from 0 to 10 um, its pin on a TopMetal2 pad above x = pin_at.
 
     With plane, a Metal4 VSS plane lies over the bar from x = 2 to 14 um, its pin at x = 13.
-    With entry_at, an rppd's first head joins the bar at that x through four Via1 cuts,
+    With entry_at (an x or a list of them), an rppd's first head joins the bar there through four Via1 cuts,
     like the units, and its second head lies below the bar on its own.
     """
     layout = kdb.Layout()
@@ -70,11 +70,14 @@ def write_bar(path, pin="a1b", units=True, pin_at=0.0, width=None, plane=False, 
             for dx in (-0.3, 0.1):
                 for dy in (0.1, 0.6):
                     _box(top, layer["v1"], x + dx, dy, x + dx + 0.19, dy + 0.19)
-    if entry_at is not None:
-        top.insert(kdb.DCellInstArray(_rppd_cell(layout).cell_index(), kdb.DTrans(entry_at, 0.5)))
+    entries = [] if entry_at is None else [entry_at] if isinstance(entry_at, (int, float)) else list(entry_at)
+    if entries:
+        resistor = _rppd_cell(layout)
+    for x in entries:
+        top.insert(kdb.DCellInstArray(resistor.cell_index(), kdb.DTrans(x, 0.5)))
         for dx in (-0.3, 0.1):
             for dy in (0.1, 0.6):
-                _box(top, layer["v1"], entry_at + dx, dy, entry_at + dx + 0.19, dy + 0.19)
+                _box(top, layer["v1"], x + dx, dy, x + dx + 0.19, dy + 0.19)
     # Stack of four TopVia2-size cuts from the bar's start to the pad, one cut a layer
     x = pin_at
     stack = ["m2", "v2", "m3", "v3", "m4", "v4", "m5", "tv1", "tm1", "tv2", "tm2"]
