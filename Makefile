@@ -48,7 +48,9 @@ currents:
 	$(PYTHON) -m goodmatch.currents $(CURRENTS_RUN)/spec/dc_currents --out benches/dc_currents.csv
 
 # Own checks on the drawn core that the sign-off does not make: the committed
-# wire estimate and current table, current density and antenna rules
+# wire estimate and current table, current density, antenna rules and the feed
+# of each signal-entry terminal. The last three all run, and any failure fails
+# the target.
 drawn-checks: layout
 	$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc
 	@diff -u benches/wiring.inc build/wiring.inc || \
@@ -57,8 +59,11 @@ drawn-checks: layout
 	$(PYTHON) -m goodmatch.currents $(CURRENTS_RUN)/spec/dc_currents --out build/dc_currents.csv
 	@diff -u benches/dc_currents.csv build/dc_currents.csv || \
 	  { echo "benches/dc_currents.csv differs from the simulated currents, run make currents"; exit 1; }
-	$(PYTHON) -m goodmatch.density build/core.gds
-	$(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna
+	@status=0; \
+	  $(PYTHON) -m goodmatch.density build/core.gds || status=1; \
+	  $(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna || status=1; \
+	  $(PYTHON) -m goodmatch.feeds build/core.gds || status=1; \
+	  exit $$status
 
 # Locked rows' benches at every corner with the wire estimate and without it,
 # the small-signal benches in one record and the transients in another
