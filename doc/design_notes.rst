@@ -239,9 +239,9 @@ Current density of the first layout
    ``python3 -m goodmatch.density`` on the released layout found 40 paths over the kit's limit, up to 19.4 times in the 0.30 um Metal1 heads of the supply-feed resistors and 4.0 times in the 1 um collector buses. On the redrawn layout every one of the 306 paths that the layout script listed was at or below its limit, the largest at 0.94 (the lower-row collector bus, 1.2 um of Metal1 and Metal2 at 3.4 mA). That check added the limits of a stacked bus's layers and saw only the paths that the script declared, and the check that replaced it (next entry) finds the redrawn layout over the limit.
 
 Current density from the drawn nets
-   The density check no longer reads the layout script's list. It traces the nets of the GDS, puts a port on every device terminal that carries DC and solves each net's resistance network from KLayout's pex module. The terminal currents come from the dc_currents bench on the schematic core at every corner (``make currents``), the largest of each class, with 10% added for IREF. Fast_cold gives the largest current of every class: 0.76 mA a first-stage collector, 6.85 mA a first-stage feed and 0.78 mA a de-Q resistor. A metal piece is judged where a line across it is narrowest. Its current is the sum over the layer's resistor elements that cross that line, because the extractor's elements are straight lines between nodes, and a piece carries several of them in parallel. An element that cuts a corner crosses the line beside the metal, so each run of metal takes the crossings out to halfway to the next run. The first version took the width from each element's own resistance and length, which read the spreading resistance at a 0.19 um via as a line 0.9 um wide and put 2.46 times the limit where the bus is 1.6 um wide.
+   The density check no longer reads the layout script's list. It traces the nets of the GDS, puts a port on every device terminal that carries DC and solves each net's resistance network from KLayout's pex module. The terminal currents come from the dc_currents bench on the schematic core at every corner (``make currents``), the largest of each class, with 10% added for IREF. Fast_cold gives the largest current of every class but the base currents (largest at slow_hot, 2.6 uA a unit): 0.76 mA a first-stage collector, 6.86 mA a first-stage feed and 0.81 mA a de-Q resistor. A metal piece is judged where a line across it is narrowest. Its current is the sum over the layer's resistor elements that cross that line, because the extractor's elements are straight lines between nodes, and a piece carries several of them in parallel. An element that cuts a corner crosses the line beside the metal, so each run of metal takes the crossings out to halfway to the next run. The first version took the width from each element's own resistance and length, which read the spreading resistance at a 0.19 um via as a line 0.9 um wide and put 2.46 times the limit where the bus is 1.6 um wide.
 
-   On the redrawn layout, 37 pieces are over the limit (README). Metal1 of each upper-row collector bus carries 2.2 to 3.0 mA where it meets its riser pad, 1.37 to 1.85 times its 1.6 mA. Near the pad the Via1 rows move the current from Metal2 to Metal1, so there Metal1 carries more than its share by conductance. The de-Q resistor's 0.3 um supply-side head carries half the de-Q current on each side, 0.43 mA, and its two Via1 cuts 0.86 mA. The lower-row buses stay at 0.98 (Metal1) and 1.00 (Metal2). The two branches are mirror images, but branch B's buses read 0.1 to 0.3 higher than branch A's, because the square counting divides mirrored shapes differently. The per-layer currents still add up to the stage's current at every cross-section checked. The layout script of commit d35865b (de-Q heads fed along their length, wider Metal2 on the collector buses) was drawn and checked here as well. Its de-Q heads and lower-row buses pass, and Metal1 of the upper-row buses is still 1.02 to 1.38 times its limit at the pads.
+   On the redrawn layout, 72 pieces are over the limit (README). Metal1 of each upper-row collector bus carries 2.2 to 3.0 mA where it meets its riser pad, 1.40 to 1.85 times its 1.6 mA, and Metal2 beside it 1.27 to 1.52 times. Near the pad the Via1 rows move the current between the layers, so there neither layer keeps its share by conductance. The lower-row buses are 1.02 to 1.04 times the limit on Metal1 and 1.09 to 1.11 on Metal2 at the link. The de-Q resistor's 0.3 um supply-side head carries half the de-Q current on each side, 0.44 mA, and its two Via1 cuts 0.89 mA. The two branches are mirror images, but their buses read up to 0.26 apart, because the square counting divides mirrored shapes differently. The per-layer currents still add up to the row's current at every cross-section checked. The layout script of commit d35865b (de-Q heads fed along their length, wider Metal2 on the collector buses) was drawn and checked here as well. Its de-Q heads and lower-row buses pass, and Metal1 of the upper-row buses is still 1.02 to 1.38 times its limit at the pads.
 
 Antenna rules of the first layout
    The kit's antenna deck reported 12 markers on the released layout (Ant.b_TopMetal1, Ant.b_TopMetal2 and Ant.d_TopVia2, four each) at the enable inverter gates. With an antenna diode at each gate (a dpantenna in the enable block's NWell) the final layout has none, and the planted fault that leaves the diodes out brings the 12 markers back.

@@ -62,16 +62,18 @@ The project's own rows hold what the design reviews asked for, at every corner o
 | First stage's emitter current over its replica's | 4.14 to 4.86 | 4.77 | fast_cold | power | met |
 | Last stage's emitter current over its replica's | 4.14 to 4.86 | 4.70 | fast_cold | power | met |
 
-`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`, and the kit's antenna deck reports no marker. The current-density check fails on this revision's layout (`python3 -m goodmatch.density build/core.gds`, run on this layout outside CI). It traces every DC path of the drawn nets at the currents of `benches/dc_currents.csv` raised by 10%, and 37 pieces are over the kit's limit:
+`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`, and the kit's antenna deck reports no marker. The current-density check fails on this revision's layout (`python3 -m goodmatch.density build/core.gds`, run on this layout outside CI). It traces every DC path of the drawn nets at the currents of `benches/dc_currents.csv` raised by 10%, and 72 pieces are over the kit's limit, the worst of each kind being:
 
 | Piece | Current | Limit | Ratio |
 |---|---|---|---|
-| Metal1 of the upper-row collector bus at its riser pad, 1.6 um (b2c, a2c, b1c, a1c) | 2.96, 2.51, 2.61, 2.20 mA | 1.6 mA | 1.85, 1.57, 1.63, 1.37 |
-| Metal2 of the same bus beside the pad, 1.6 um (b2c, b1c) | 4.46, 4.06 mA | 3.2 mA | 1.39, 1.27 |
-| Metal1 head of each de-Q resistor, 0.3 um, supply side | 0.43 mA | 0.36 mA | 1.19 |
-| Via1 at the de-Q head and at the end of its supply wire, 2 cuts | 0.86 mA | 0.8 mA | 1.07 |
+| Metal1 of the upper-row collector bus at its riser pad, 1.6 um (b2c, b1c, a2c, a1c) | 2.96, 2.60, 2.55, 2.24 mA | 1.6 mA | 1.85, 1.63, 1.59, 1.40 |
+| Metal2 of the same bus at the pad, 1.6 um (a2c, b2c, a1c, b1c) | 4.87, 4.46, 4.42, 4.06 mA | 3.2 mA | 1.52, 1.39, 1.38, 1.27 |
+| Metal2 of the lower-row collector bus at its link, 1.2 um (stage 1, stage 2) | 2.65, 2.61 mA | 2.4 mA | 1.11, 1.09 |
+| Metal1 of the lower-row collector bus, 1.2 um (stage 1, stage 2) | 1.25, 1.23 mA | 1.2 mA | 1.04, 1.02 |
+| Metal1 head of each de-Q resistor, 0.3 um, supply side | 0.44 mA | 0.36 mA | 1.23 |
+| Via1 of the de-Q head and of the end of its supply wire, 2 cuts | 0.89 mA | 0.8 mA | 1.11 |
 
-The lower-row collector buses stay within the limit (Metal1 at 0.98, Metal2 at 1.00). The two branches are drawn alike, but the check gives their upper-row buses ratios up to 0.28 apart, because the resistance network comes from KLayout's square counting, which divides mirror-image shapes differently, so a ratio is resolved to about 20%.
+The two branches are drawn alike, but the check gives their upper-row buses ratios up to 0.26 apart, because the resistance network comes from KLayout's square counting, which divides mirror-image shapes differently, so a ratio is resolved to about 20%.
 
 With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The figures in this section and in `doc/runs/` were simulated with the earlier estimate, which took its wires from the layout script's list: stage straps of 53 mohm at DC (96 mohm at 24.125 GHz) and base and collector wires of 2.3 and 1.6 ohm. The present `benches/wiring.inc` takes every wire from the drawn nets and weights each piece by the current it carries. It gives each stage's strap 129 to 135 mohm at DC (154 to 165 mohm at 24.125 GHz) with each unit's Via2 cuts, base wires of 1.54 ohm and collector wires of 1.31 to 1.33 ohm, and it has not been simulated yet. The base and collector wires stay long because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.3 to 1.3 dB and moves the collector peaks by 11 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
 
