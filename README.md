@@ -124,7 +124,7 @@ Before the sign-off, `make check` runs the checks on the drawn core that `signof
 make wiring
 ```
 
-After a change to the core's netlist, rewrite the current table and commit it:
+After a change to the core's netlist or to `benches/wiring.inc`, whose wire resistance moves the currents a little, rewrite the current table and commit it:
 
 ```
 make currents
@@ -132,7 +132,7 @@ make currents
 
 The density check finds the nets with KLayout's LayoutToNetlist and extracts each net's resistance network with KLayout's pex module. Every device terminal that carries DC (the npn13G2 units' collectors, bases and emitters, the rppd heads and the MOS source and drain strips) is a port. It carries the largest current of its class over the four corners, where a class is the device kind, the terminal and the pins that the device's terminals reach (for example every first-stage collector on pin a1c), raised by 10% because the stage currents follow IREF one for one and no IREF tolerance is stated. Capacitor plates, gates and the antenna diodes carry none. The net's pin returns the current, or on a net without a pin the terminal with the largest current of unknown direction. Each metal piece is judged where a line across it is narrowest, at the current that crosses that line on its layer, so that a stacked bus is judged layer by layer at each layer's share. Each cut field is judged at its count. The check prints every terminal that carries 1 uA or more with the worst piece on its path to where its current leaves the net, then every piece over the limit, and fails on any of them or on a terminal whose class is not in the table.
 
-`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault.
+`.ci/run` installs the Python packages and runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took 27 minutes, with the model bench, both circuit faults, the drawn-core checks and their tests. Most of the time goes to the P1dB and supply-step transients on the extracted core, about 4 to 6 minutes each, and to the core's extraction, about 4 minutes for each configuration and fault. The tests added since then were timed here on a shared machine but CI has not been run with them: the README's main command on a fresh clone (`tests/test_main_command.py`) takes about 4 minutes, each planted density fault about 45 seconds, and the density check itself about 30 seconds.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
