@@ -17,7 +17,7 @@ BENCH_JOBS ?= 2
 
 benches: layout model
 	@signoff sim $(CONFIG) $(MAIN_BENCHES) --corner typ -j $(BENCH_JOBS) --out $(BENCH_RUN); status=$$?; \
-	  echo; $(PYTHON) -m goodmatch.tables $(CONFIG) $(BENCH_RUN) $(MAIN_BENCHES) || exit 1; exit $$status
+	  echo; cat $(BENCH_RUN)/spec/table.md || exit 1; exit $$status
 
 # Core layout, build/core.gds, and its picture in doc/
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

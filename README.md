@@ -110,7 +110,7 @@ Run the main benches (sp, branch, noise, p1db, power and the model bench) at the
 make benches
 ```
 
-`make benches` draws the core and compiles the model first, then runs every bench in one `signoff sim` call, so the core is extracted once, and prints each bench's rows as a table (`python3 -m goodmatch.tables`). `MAIN_BENCHES=power` runs one bench, and `BENCH_JOBS` sets the cores (2 by default). On a fresh clone, `make install` and `make benches` took 6.5 minutes here with two cores, with other jobs on the machine.
+`make benches` draws the core and compiles the model first, then runs every bench in one `signoff sim` call, so the core is extracted once, and prints the run's table of rows. `MAIN_BENCHES=power` runs one bench, and `BENCH_JOBS` sets the cores (2 by default). On a fresh clone, `make install` and `make benches` took 6.5 minutes here with two cores, with other jobs on the machine.
 
 Run the tests, compile the model (`make model` writes `build/model/branch.osdi`), draw the core (`make layout` writes `build/core.gds`) and sign off every configuration in `signoff/` (`ba24.toml` for the whole amplifier, `core.toml` for the drawn core with its DRC, LVS and extraction):
 
