@@ -16,6 +16,7 @@ BASE_FEED_SEGMENTS = 2
 REPLICA_FEED = (1.0, 1.485)
 REPLICA_FEED_SEGMENTS = 9
 DEQ = (5.5, 0.5)
+DEQ_PLATE = 1.6
 OUT_BLOCK = 25.8
 VCC_DECOUPLING = 57.7
 
@@ -35,6 +36,7 @@ SINK = (0.5, 80.0)
 STAGE_MA = 7.5
 UNIT_MA = 0.85
 BIAS_MA = 1.6
+DEQ_MA = 0.9
 
 INVERTER_N = 1.0
 INVERTER_P = 2.0
@@ -171,7 +173,57 @@ ISLAND = (4.9, 8.0)
 RING_TRIM = 0.75
 
 
-def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
+# Emitter stack of a wide unit, in unit coordinates with the base towards -y.
+# The kit cell's eight Via1 cuts alone are 1.1 ohm, so Metal1 wings beside the
+# base and collector strips carry more Via1 cuts up to a Metal2 pad, which
+# stops short of the base bus and the substrate rail.
+EMITTER_BRIDGE = (-2.5, -0.785, 2.5, 0.77)
+EMITTER_WINGS = [(-2.5, -2.77, -1.16, 3.92), (1.16, -2.77, 2.5, 3.92)]
+EMITTER_PAD = (-2.49, -2.74, 2.49, 1.14)
+EMITTER_V1_COLUMNS = [0.59, 1.07, 1.55, 2.03]
+EMITTER_V1_ROWS = [-0.735 + 0.48 * j for j in range(-4, 4)]
+EMITTER_V2_FIELD = (-2.39, -2.69, 2.39, 1.09)
+
+
+def unit_box(x, y, area, flipped):
+    x1, y1, x2, y2 = area
+    return (x + x1, y - y2, x + x2, y - y1) if flipped else (x + x1, y + y1, x + x2, y + y2)
+
+
+def inside(inner, outer, margin):
+    return (inner[0] >= outer[0] + margin - 1e-6 and inner[1] >= outer[1] + margin - 1e-6 and
+            inner[2] <= outer[2] - margin + 1e-6 and inner[3] <= outer[3] - margin + 1e-6)
+
+
+def emitter_cuts():
+    """Via1 cuts of a wide emitter, in unit coordinates, clear of the kit cell's own."""
+    found = []
+    for column in EMITTER_V1_COLUMNS:
+        for left in (column, -column - 0.19):
+            for bottom in EMITTER_V1_ROWS:
+                cut = (left, bottom, left + 0.19, bottom + 0.19)
+                if not inside(cut, EMITTER_PAD, 0.05):
+                    continue
+                if any(inside(cut, metal, 0.05) for metal in [EMITTER_BRIDGE] + EMITTER_WINGS):
+                    found.append(cut)
+    return found
+
+
+def wide_emitter(cell, x, y, flipped):
+    """Draw a wide emitter stack from the kit cell's Metal1 up to a Metal3 pad."""
+    for area in [EMITTER_BRIDGE] + EMITTER_WINGS:
+        box(cell, "m1", *unit_box(x, y, area, flipped))
+    for cut in emitter_cuts():
+        box(cell, "v1", *unit_box(x, y, cut, flipped))
+    pad = unit_box(x, y, EMITTER_PAD, flipped)
+    box(cell, "m2", *pad)
+    box(cell, "m3", *pad)
+    for cut in cut_boxes(*unit_box(x, y, EMITTER_V2_FIELD, flipped), 0.19, 0.29):
+        box(cell, "v2", *cut)
+    return pad
+
+
+def npn(cell, x, y, emitter="m3", flipped=False, ring="m3", wide=False):
     """Place one unit npn13G2 with its substrate ring contacted on both sides.
 
     The emitter's own via stack ends on the Metal3 plane, or on a top metal strap.
@@ -184,8 +236,11 @@ def npn(cell, x, y, emitter="m3", flipped=False, ring="m3"):
         contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
         stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
               "m1", ring)
-    e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
-    stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
+    if wide:
+        wide_emitter(cell, x, y, flipped)
+    else:
+        e1, e2 = (-0.745, 0.76) if flipped else (-0.76, 0.745)
+        stack(cell, x - 0.9, y + e1, x + 0.9, y + e2, "m2", "m3")
     if emitter != "m3":
         # a strap unit keeps the stage unit's emitter stack and rises from its own Metal3 island
         island = (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2, y + ISLAND[1] / 2)
@@ -355,7 +410,7 @@ BOTTOM_STRAP = 6.0
 TM2_SPACE = 2.0
 # collector buses no wider than their DC needs, because their capacitance detunes the L_ce tanks
 UPPER_BUS_W = 1.6
-BASE_BUS_W = 2.0
+BASE_BUS_W = 2.4
 LOWER_BUS_W = 1.2
 COLLECTOR_LINK = (PAD + 0.25, PAD + 2.15)
 LINK_LANE = (PAD + TM2_SPACE, PAD + TM2_SPACE + 4.5)
@@ -395,6 +450,10 @@ def plate_ring(cell, mim, side):
 
 NPN_FIRST = 10.0
 ROW_OFFSET = 4.15
+# C_M beyond the last unit, with the base landing between them
+CM_OFFSET = 8.15
+UPPER_BUS_M2_EXTRA = 1.0
+LANDING_DEPTH = 10.85
 RING_RAIL = (5.5, 7.0)
 SPINE_GAP = 6.0
 
@@ -413,23 +472,59 @@ def npn_row(cell, units, y, spine_x):
         x = NPN_FIRST + (k // 2) * NPN_PITCH
         if row == 0:
             yu = y + ROW_OFFSET
-            npn(cell, x, yu, ring="m2")
+            npn(cell, x, yu, ring="m2", wide=True)
             box(cell, "m1", x - 0.975, y + 0.5, x + 0.975, yu - 1.02)
             box(cell, "m1", x - 0.925, yu + 1.25, x + 0.925, yu + 4.1)
         else:
             yl = y - ROW_OFFSET
-            npn(cell, x, yl, flipped=True, ring="m2")
+            npn(cell, x, yl, flipped=True, ring="m2", wide=True)
             box(cell, "m1", x - 0.975, yl + 1.02, x + 0.975, y - 0.5)
             box(cell, "m1", x - 0.925, yl - 4.1, x + 0.925, yl - 1.25)
 
-    # substrate ties: lower ring columns up to the upper ones, then the rail to the spine
+    # substrate ties: ring columns up to the rail, then the rail to the spine. The columns
+    # stop short of the base bus's Metal2, so the lower row's ring ties through the substrate.
     for k in range(lower + 1):
         x = NPN_FIRST - NPN_PITCH / 2 + k * NPN_PITCH
-        box(cell, "m2", x - 0.2, y - ROW_OFFSET - 3.05, x + 0.2, y + ROW_OFFSET + 3.05)
+        box(cell, "m2", x - 0.2, y + BASE_BUS_W / 2 + 0.21, x + 0.2, y + ROW_OFFSET + 3.05)
+        box(cell, "m2", x - 0.2, y - ROW_OFFSET - 3.05, x + 0.2, y - BASE_BUS_W / 2 - 0.21)
     box(cell, "m2", NPN_FIRST - NPN_PITCH / 2 - 0.2, y + RING_RAIL[0], spine_x + 3.0,
         y + RING_RAIL[1])
     stack(cell, spine_x + 0.5, y + RING_RAIL[0], spine_x + 3.0, y + RING_RAIL[1], "m2", "m3")
     return NPN_FIRST + (upper - 1) * NPN_PITCH + 3.15
+
+
+def base_landing(cell, y, lower_right, plate_end, xm, cm, mim_top, cin_right):
+    """Stack the base bus up to the input block's bottom plate and C_M's top plate.
+
+    The landing sits at the end of the base bus beside the last units, below the bus
+    and clear of the ground strap, so both plates reach the units through a full-width
+    stack. Returns the landing's box and the left edge of its TopMetal1.
+    """
+    x1 = lower_right + 0.25
+    x2 = xm - 1.5
+    bottom = y - ROW_OFFSET - LANDING_DEPTH
+    top = y - 0.5
+    # Metal1 and Metal2 up into the bus, Metal3 inside a hole in the ground plane
+    box(cell, "m1", x1, bottom, x2, y + BASE_BUS_W / 2)
+    box(cell, "m2", x1, bottom, x2, y + BASE_BUS_W / 2)
+    cuts(cell, "v1", x1 + 0.05, bottom + 0.05, x2 - 0.05, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
+    box(cell, "m3", x1 + 0.5, bottom, x2, top)
+    keep_out(cell, x1 + 0.5, bottom, x2, top, 0.6)
+    cuts(cell, "v2", x1 + 0.55, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
+    # Metal4 and Metal5 clear of the strap plates, down onto the input block's plate
+    inner = plate_end + 0.25
+    box(cell, "m4", inner, bottom, x2, top)
+    box(cell, "m5", inner, min(bottom, mim_top - 1.0), x2, top)
+    for cut in ("v3", "v4"):
+        cuts(cell, cut, inner + 0.05, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
+    if cin_right < x2:
+        box(cell, "m5", cin_right - 2.0, mim_top - 10.0, x2, y - ROW_OFFSET - 3.6 - 0.21)
+    # TopMetal1 for C_M, a TopMetal1 space from the strap plates and the input block
+    tm1 = plate_end + 1.7
+    tm1_bottom = mim_top + 2.2
+    box(cell, "tm1", tm1, tm1_bottom, x2, top)
+    cuts(cell, "tv1", tm1 + 0.42, tm1_bottom + 0.42, x2 - 0.42, top - 0.42, 0.42, 0.42)
+    return (x1, bottom, tm1, top)
 
 
 def damped_cap(cell, pins, pin, side, damping, y, level, area=None):
@@ -487,27 +582,44 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             y += side + 0.6 + 10.25
         elif row == "npn":
             # two rows of units about a shared base bus
+            assert units % 2, "the base landing sits past the shorter lower row"
             row_right = npn_row(cell, units, y, link_x + SPINE_GAP)
             lower_right = NPN_FIRST + (units // 2 - 1) * NPN_PITCH + 3.15
             top_bus = y + ROW_OFFSET + 4.1
             bottom_bus = y - ROW_OFFSET - 4.1
-            # C_M's base riser sits past the shorter lower row
-            xm = row_right + (2.0 if units % 2 else 5.0)
-            box(cell, "m1", 0, y - BASE_BUS_W / 2, xm - 0.5, y + BASE_BUS_W / 2)
-            # collector buses on Metal1 and Metal2, the lower row joined at the pad end
+            plate_end = row_right - 2.5
+            xm = row_right + CM_OFFSET
+            landing = base_landing(cell, y, lower_right, plate_end, xm, cm,
+                                   points["base_tab"] - 0.6, points["cin_right"])
+            # base bus on Metal1 and Metal2, clear of the lower-row collector link
+            box(cell, "m1", 0, y - BASE_BUS_W / 2, landing[0] + 0.5, y + BASE_BUS_W / 2)
+            box(cell, "m2", COLLECTOR_LINK[1] + 0.21, y - BASE_BUS_W / 2, landing[0] + 0.5,
+                y + BASE_BUS_W / 2)
+            cuts(cell, "v1", COLLECTOR_LINK[1] + 0.26, y - BASE_BUS_W / 2 + 0.05,
+                 landing[0] - 0.35, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
+            # collector buses on Metal1 and Metal2, the lower row joined at the pad end.
+            # Metal2 is wider than Metal1 where the current is largest, so that Metal1's
+            # share by conductance stays within its limit without adding Metal1 capacitance.
             bus_end = link_x + PAD if name == "1" else xm + cm - 0.6
             upper_bus = (0, top_bus, bus_end, top_bus + UPPER_BUS_W)
             lower_bus = (COLLECTOR_LINK[0], bottom_bus - LOWER_BUS_W, lower_right, bottom_bus)
+            upper_m2 = (0, top_bus, NPN_FIRST + 2 * NPN_PITCH + 1.0,
+                        top_bus + UPPER_BUS_W + UPPER_BUS_M2_EXTRA)
+            lower_m2 = (COLLECTOR_LINK[0], lower_bus[1] - 0.2, lower_right,
+                        y - ROW_OFFSET - 3.05 - 0.21)
             for area in (upper_bus, lower_bus):
                 box(cell, "m1", *area)
                 box(cell, "m2", *area)
+            box(cell, "m2", *upper_m2)
+            box(cell, "m2", *lower_m2)
             cuts(cell, "v1", C_PAD_END + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
                  0.19, 0.29)
             cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
                  lower_bus[3] - 0.05, 0.19, 0.29)
-            box(cell, "m2", COLLECTOR_LINK[0], lower_bus[1], COLLECTOR_LINK[1], upper_bus[3])
+            box(cell, "m2", COLLECTOR_LINK[0], lower_m2[1], COLLECTOR_LINK[1], upper_bus[3])
             via = pad(cell, pins, name + "b", y, "m1")
-            record_wire("rf", cell, name + "b", "m1", [(PAD / 2, y), (xm - 1.25, y)], [via])
+            record_wire("rf", cell, name + "b", ["m1", "m2"], [(PAD / 2, y), (row_right + 0.75, y)],
+                        [via])
             via = pad(cell, pins, name + "c", y + 12.0, "m1",
                       (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
             last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
@@ -521,10 +633,10 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                       across="x")
             record_dc(cell, "{side}%s collector bus, upper row" % name, UNIT_MA * -(-units // 2),
                       (COLLECTOR_LINK[1] + 0.1, top_bus - 0.3, COLLECTOR_LINK[1] + 0.2,
-                       upper_bus[3] + 0.3), metal=["m1", "m2"], across="y")
+                       upper_m2[3] + 0.3), metal=["m1", "m2"], across="y")
             record_dc(cell, "{side}%s collector bus, lower row" % name, UNIT_MA * (units // 2),
-                      (COLLECTOR_LINK[1] + 0.1, lower_bus[1] - 0.3, COLLECTOR_LINK[1] + 0.2,
-                       bottom_bus + 0.3), metal=["m1", "m2"], across="y")
+                      (COLLECTOR_LINK[1] + 0.1, lower_m2[1] - 0.3, COLLECTOR_LINK[1] + 0.2,
+                       lower_m2[3] + 0.1), metal=["m1", "m2"], across="y")
             record_dc(cell, "{side}%s lower-row collector link" % name, UNIT_MA * (units // 2),
                       (COLLECTOR_LINK[0] - 0.15, y + 1.0, COLLECTOR_LINK[1] + 0.15, y + 1.1),
                       metal="m2", across="x")
@@ -534,7 +646,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                       (C_PAD_END + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
             # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
             # at every point, reaching the edge at both VSS pads
-            plate_end = xm - 4.5
             inner = PAD + TM2_SPACE
             upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
             lower_plate = (0, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
@@ -559,20 +670,18 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             for k in range(units):
                 ux = NPN_FIRST + (k // 2) * NPN_PITCH
                 uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
-                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), UNIT_MA,
-                          (ux - 0.925, uy - 0.785, ux + 0.925, uy + 0.785), cut="v1")
-                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), UNIT_MA,
-                          (ux - 0.9, uy - 0.76, ux + 0.9, uy + 0.76), cut="v2")
+                pad_box = unit_box(ux, uy, EMITTER_PAD, k % 2 == 1)
+                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), UNIT_MA, pad_box,
+                          cut="v1")
+                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), UNIT_MA, pad_box,
+                          cut="v2")
             pins[name + "e"] = (PAD / 2, y + 6.0)
             pins[name + "e/lower"] = (PAD / 2, y - 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
-            # base wire runs under the cap
+            # base wire runs under the cap, and the top plate joins the landing on TopMetal1
             mim = cmim(cell, cm, xm, y - cm / 2)
             keep_out(cell, *mim, 2.0)
-            riser(cell, xm - 2.5, y - 7.0, xm, y - 4.5, "m1", "tm1")
-            box(cell, "m1", xm - 2.0, y - 7.0, xm - 0.5, y + 0.5)
-            box(cell, "tm1", xm - 2.5, y - 7.0, xm + cm - 0.3, y - 4.5)
-            box(cell, "tm1", xm + 0.3, y - 7.0, xm + cm - 0.3, y)
+            box(cell, "tm1", landing[2], y - 1.5, xm + cm - 0.5, y + 1.2)
             riser(cell, xm + 0.6, top_bus, xm + cm - 0.6, top_bus + 1.0, "m1", "m5")
             box(cell, "m5", xm + 0.6, y + cm / 2, xm + cm - 0.6, top_bus + 1.0)
             if name == "1":
@@ -580,11 +689,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 riser(cell, link_x, top_bus, link_x + PAD, top_bus + 4.5, "m1", "tm2")
                 points["col"] = (link_x, top_bus + 2.25)
             points["link_pad"] = y + 12.0 + PAD + TM2_SPACE
-            # input block's bottom plate up to the C_M riser
-            if "base_tab" in points:
-                box(cell, "m5", xm - 2.5, points["base_tab"] - 0.6, xm, y - 4.5)
-                box(cell, "m5", min(points["cin_right"] - 1.0, xm - 2.5), points["base_tab"] - 0.6,
-                    xm, points["base_tab"])
             # landing of the replica's ground strap, beside the emitter rows
             points["landing"] = (xm + cm + 1.7, y - 8.0, link_x + PAD, y - 3.0)
             points["cd_tab"] = y + 13.0
@@ -656,7 +760,7 @@ def branch():
     first, second = STAGES["1"], STAGES["2"]
     widest = max(CAP_X + max(first["cs"], second["cs"], OUT_BLOCK) + 0.6,
                  NPN_FIRST + (-(-max(first["units"], second["units"]) // 2) - 1) * NPN_PITCH
-                 + 3.15 + 5.0 + max(first["cm"], second["cm"]) + 0.6,
+                 + 3.15 + CM_OFFSET + max(first["cm"], second["cm"]) + 0.6,
                  CAP_X + max(first["cbb"], second["cbb"]) + 9.0)
     link_x = widest + 2.0
     vcc_x = link_x + 6.5
@@ -686,11 +790,24 @@ def branch():
     ydq = sup_y + 3.0
     w, l = DEQ
     left, right = resistor(cell, w, l, link_x - 1.2, ydq)
-    riser(cell, right[0], ydq - 1.2, link_x + PAD, ydq + 1.2, "m1", "tm2")
+    # both heads fed along their whole length: the collector side by its riser, the
+    # supply side by a Metal1 and Metal2 plate beside the head
+    col_riser = riser(cell, right[0], right[1], link_x + PAD, right[3], "m1", "tm2")
     box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, ydq + 1.2)
-    stack(cell, left[0], ydq - 0.4, left[2], ydq + 0.4, "m1", "m2")
-    box(cell, "m2", sup_x, ydq - 0.4, left[2], ydq + 0.4)
-    stack(cell, sup_x, ydq - 0.4, sup_x + 0.3, ydq + 0.4, "m1", "m2")
+    head = (left[0] - DEQ_PLATE, left[1], left[2], left[3])
+    box(cell, "m1", *head)
+    box(cell, "m2", *head)
+    cuts(cell, "v1", head[0] + 0.05, head[1] + 0.05, left[0] - 0.05, head[3] - 0.05, 0.19, 0.29)
+    box(cell, "m2", sup_x - 1.2, ydq - 0.5, head[0] + 0.1, ydq + 0.5)
+    sup_end = stack(cell, sup_x - 1.2, ydq - 0.5, sup_x + 0.3, ydq + 0.5, "m1", "m2")
+    record_dc(cell, "{side} de-Q head, supply side v1", DEQ_MA, head, cut="v1")
+    record_dc(cell, "{side} de-Q head, supply side", DEQ_MA,
+              (head[0] + 0.3, head[1] - 0.3, head[0] + 0.4, head[3] + 0.3), metal="m1", across="y")
+    record_dc(cell, "{side} de-Q supply wire", DEQ_MA,
+              ((sup_x + head[0]) / 2, ydq - 0.8, (sup_x + head[0]) / 2 + 0.1, ydq + 0.8),
+              metal="m2", across="y")
+    record_dc(cell, "{side} de-Q supply end v1", DEQ_MA, sup_end, cut="v1")
+    record_stack(cell, "{side} de-Q head, collector side", DEQ_MA, col_riser, "m1", "tm2")
 
     # supply and bias buses in the channel
     vcc_rises = [one["vcc"], two["vcc"]]
@@ -939,7 +1056,7 @@ def npn_group(cell, y_top, straps_a, straps_b):
             if name in ("repa", "repb"):
                 # lower row's branch-B replicas rise to TopMetal1 only, to pass under branch A's strap
                 layer = "tm1" if (name == "repb" and r % 2 == 1) else "tm2"
-                npn(cell, x, y, layer)
+                npn(cell, x, y, layer, wide=True)
                 replicas.setdefault(name, []).append((x, y, r))
             else:
                 npn(cell, x, y)
@@ -966,10 +1083,9 @@ def npn_group(cell, y_top, straps_a, straps_b):
                               cut="v1")
                     record_dc(cell, unit + " collector drop", UNIT_MA,
                               (x - 1.2, y + 2.0, x + 1.2, y + 2.1), metal="m1", across="x")
-                    record_dc(cell, unit + " emitter v1", UNIT_MA,
-                              (x - 0.925, y - 0.785, x + 0.925, y + 0.785), cut="v1")
-                    record_dc(cell, unit + " emitter v2", UNIT_MA, (x - 0.9, y - 0.76, x + 0.9, y + 0.76),
-                              cut="v2")
+                    pad_box = unit_box(x, y, EMITTER_PAD, False)
+                    record_dc(cell, unit + " emitter v1", UNIT_MA, pad_box, cut="v1")
+                    record_dc(cell, unit + " emitter v2", UNIT_MA, pad_box, cut="v2")
                     record_stack(cell, unit + " island", UNIT_MA,
                                  (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2,
                                   y + ISLAND[1] / 2), "m3", layer)
