@@ -472,7 +472,7 @@ Enables
    A low enable pulls its branch's mirror gate to VCC through a PMOS and its replica node to VSS through an NMOS. Neither switch is in the current path when the branch is on, because a series switch and the PMOS mirror together do not fit the 0.13 V left at 1.08 V and slow_cold. Each enable pin has a dpantenna to VCC at its inverter gate for the kit's antenna rules. The kit's model of the dantenna alternative has a transit time of 0.7 us, which stalled the transients.
 
 Wiring
-   The stage straps are plates of Metal4 to TopMetal2 over each stage's units, 53 mohm at DC, and each pad is stacked over as much area as its place allows. The base and collector wires stay narrow (a 2 um base bus, 1.6 and 1.2 um collector buses of Metal1 and Metal2), because wider ones added 40 to 81 fF to the collectors and detuned the tanks. Every path that carries DC is sized for the kit's current-density limit at its largest current over the corners.
+   The stage straps are plates of Metal4 to TopMetal2 over each stage's units, 53 mohm at DC, and each pad is stacked over as much area as its place allows. The base and collector wires stay narrow (a 2.4 um base bus of Metal1 and Metal2, and collector buses of 1.6 and 1.2 um Metal1 with Metal2 of 2.6 and 2.24 um where their current is largest), because wider ones added 40 to 81 fF to the collectors and detuned the tanks. Each stage's input block and C_M land on a via stack at the end of the base bus beside the units, and each unit's emitter rises to the ground strip through 32 Via1 and 40 Via2 cuts. Every path that carries DC is sized for the kit's current-density limit at its largest current over the corners.
 
 Plots
 -----

@@ -174,15 +174,15 @@ RING_TRIM = 0.75
 
 
 # Emitter stack of a wide unit, in unit coordinates with the base towards -y.
-# The kit cell's eight Via1 cuts alone are 1.1 ohm, so Metal1 wings beside the
-# base and collector strips carry more Via1 cuts up to a Metal2 pad, which
-# stops short of the base bus and the substrate rail.
+# The kit cell's eight Via1 cuts alone are 1.1 ohm, so a Metal1 bridge between
+# the cell's base and collector strips carries more Via1 cuts out to a Metal2
+# pad. Neither reaches past those strips, because emitter metal beside the base
+# and collector wiring added tens of fF to the tanks' nodes.
 EMITTER_BRIDGE = (-2.5, -0.785, 2.5, 0.77)
-EMITTER_WINGS = [(-2.5, -2.77, -1.16, 3.92), (1.16, -2.77, 2.5, 3.92)]
-EMITTER_PAD = (-2.49, -2.74, 2.49, 1.14)
+EMITTER_PAD = (-2.49, -0.785, 2.49, 1.14)
 EMITTER_V1_COLUMNS = [0.59, 1.07, 1.55, 2.03]
-EMITTER_V1_ROWS = [-0.735 + 0.48 * j for j in range(-4, 4)]
-EMITTER_V2_FIELD = (-2.39, -2.69, 2.39, 1.09)
+EMITTER_V1_ROWS = [-0.735 + 0.48 * j for j in range(0, 4)]
+EMITTER_V2_FIELD = (-2.39, -0.735, 2.39, 1.09)
 
 
 def unit_box(x, y, area, flipped):
@@ -204,15 +204,14 @@ def emitter_cuts():
                 cut = (left, bottom, left + 0.19, bottom + 0.19)
                 if not inside(cut, EMITTER_PAD, 0.05):
                     continue
-                if any(inside(cut, metal, 0.05) for metal in [EMITTER_BRIDGE] + EMITTER_WINGS):
+                if inside(cut, EMITTER_BRIDGE, 0.05):
                     found.append(cut)
     return found
 
 
 def wide_emitter(cell, x, y, flipped):
     """Draw a wide emitter stack from the kit cell's Metal1 up to a Metal3 pad."""
-    for area in [EMITTER_BRIDGE] + EMITTER_WINGS:
-        box(cell, "m1", *unit_box(x, y, area, flipped))
+    box(cell, "m1", *unit_box(x, y, EMITTER_BRIDGE, flipped))
     for cut in emitter_cuts():
         box(cell, "v1", *unit_box(x, y, cut, flipped))
     pad = unit_box(x, y, EMITTER_PAD, flipped)
@@ -452,8 +451,8 @@ NPN_FIRST = 10.0
 ROW_OFFSET = 4.15
 # C_M beyond the last unit, with the base landing between them
 CM_OFFSET = 8.15
-UPPER_BUS_M2_EXTRA = 1.0
 LANDING_DEPTH = 10.85
+LANDING_JOINT = 1.3
 RING_RAIL = (5.5, 7.0)
 SPINE_GAP = 6.0
 
@@ -504,21 +503,26 @@ def base_landing(cell, y, lower_right, plate_end, xm, cm, mim_top, cin_right):
     x2 = xm - 1.5
     bottom = y - ROW_OFFSET - LANDING_DEPTH
     top = y - 0.5
-    # Metal1 and Metal2 up into the bus, Metal3 inside a hole in the ground plane
-    box(cell, "m1", x1, bottom, x2, y + BASE_BUS_W / 2)
-    box(cell, "m2", x1, bottom, x2, y + BASE_BUS_W / 2)
-    cuts(cell, "v1", x1 + 0.05, bottom + 0.05, x2 - 0.05, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
-    box(cell, "m3", x1 + 0.5, bottom, x2, top)
-    keep_out(cell, x1 + 0.5, bottom, x2, top, 0.6)
-    cuts(cell, "v2", x1 + 0.55, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
-    # Metal4 and Metal5 clear of the strap plates, down onto the input block's plate
-    inner = plate_end + 0.25
+    inner = plate_end + 1.0
+    # Metal1 only beside the bus, where it faces the substrate; Metal2 down the pillars
+    joint = y - BASE_BUS_W / 2 - LANDING_JOINT
+    box(cell, "m1", x1, joint, inner + 2.0, y + BASE_BUS_W / 2)
+    box(cell, "m2", x1, joint, x2, y + BASE_BUS_W / 2)
+    box(cell, "m2", inner, bottom, x2, joint)
+    cuts(cell, "v1", x1 + 0.05, joint + 0.05, inner + 1.95, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
+    # Metal3 to Metal5 pillars inside a wide hole in the ground strip, clear of the strap
+    # plates, to keep the base's capacitance to the emitter return small
+    box(cell, "m3", inner, bottom, x2, top)
+    keep_out(cell, x1 + 0.9, bottom, x2, top, 1.5)
+    cuts(cell, "v2", inner + 0.05, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
     box(cell, "m4", inner, bottom, x2, top)
     box(cell, "m5", inner, min(bottom, mim_top - 1.0), x2, top)
     for cut in ("v3", "v4"):
         cuts(cell, cut, inner + 0.05, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
     if cin_right < x2:
-        box(cell, "m5", cin_right - 2.0, mim_top - 10.0, x2, y - ROW_OFFSET - 3.6 - 0.21)
+        bridge = box(cell, "m5", cin_right - 2.0, mim_top - 6.0, inner + 1.0,
+                     y - ROW_OFFSET - 3.6 - 0.21)
+        keep_out(cell, *bridge, 0.5)
     # TopMetal1 for C_M, a TopMetal1 space from the strap plates and the input block
     tm1 = plate_end + 1.7
     tm1_bottom = mim_top + 2.2
@@ -597,29 +601,36 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 y + BASE_BUS_W / 2)
             cuts(cell, "v1", COLLECTOR_LINK[1] + 0.26, y - BASE_BUS_W / 2 + 0.05,
                  landing[0] - 0.35, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
+            # the strip is slotted over the bus, which then returns on the strap's Metal4,
+            # because Metal3 right over its Metal2 added several fF from base to emitter
+            keep_out(cell, COLLECTOR_LINK[1] + 0.21, y - BASE_BUS_W / 2, landing[0],
+                     y + BASE_BUS_W / 2, 1.0)
             # collector buses on Metal1 and Metal2, the lower row joined at the pad end.
             # Metal2 is wider than Metal1 where the current is largest, so that Metal1's
             # share by conductance stays within its limit without adding Metal1 capacitance.
             bus_end = link_x + PAD if name == "1" else xm + cm - 0.6
             upper_bus = (0, top_bus, bus_end, top_bus + UPPER_BUS_W)
             lower_bus = (COLLECTOR_LINK[0], bottom_bus - LOWER_BUS_W, lower_right, bottom_bus)
-            upper_m2 = (0, top_bus, NPN_FIRST + 2 * NPN_PITCH + 1.0,
-                        top_bus + UPPER_BUS_W + UPPER_BUS_M2_EXTRA)
-            lower_m2 = (COLLECTOR_LINK[0], lower_bus[1] - 0.2, lower_right,
+            first_unit = NPN_FIRST + 1.0
+            upper_m2 = (0, top_bus, first_unit, top_bus + UPPER_BUS_W + 1.0)
+            lower_m2 = (COLLECTOR_LINK[0], lower_bus[1] - 0.2, first_unit,
                         y - ROW_OFFSET - 3.05 - 0.21)
             for area in (upper_bus, lower_bus):
                 box(cell, "m1", *area)
                 box(cell, "m2", *area)
             box(cell, "m2", *upper_m2)
             box(cell, "m2", *lower_m2)
+            box(cell, "m2", first_unit, top_bus, NPN_FIRST + 2 * NPN_PITCH + 1.0,
+                top_bus + UPPER_BUS_W + 0.4)
+            box(cell, "m2", first_unit, lower_bus[1] - 0.2, lower_right, lower_bus[3])
             cuts(cell, "v1", C_PAD_END + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
                  0.19, 0.29)
             cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
                  lower_bus[3] - 0.05, 0.19, 0.29)
             box(cell, "m2", COLLECTOR_LINK[0], lower_m2[1], COLLECTOR_LINK[1], upper_bus[3])
             via = pad(cell, pins, name + "b", y, "m1")
-            record_wire("rf", cell, name + "b", ["m1", "m2"], [(PAD / 2, y), (row_right + 0.75, y)],
-                        [via])
+            record_wire("rf", cell, name + "b", ["m1", "m2"], [(PAD / 2, y), (row_right + 0.25, y)],
+                        [via], ret="m4")
             via = pad(cell, pins, name + "c", y + 12.0, "m1",
                       (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
             last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH

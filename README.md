@@ -62,9 +62,9 @@ The project's own rows hold what the design reviews asked for, at every corner o
 | First stage's emitter current over its replica's | 4.14 to 4.86 | 4.77 | fast_cold | power | met |
 | Last stage's emitter current over its replica's | 4.14 to 4.86 | 4.70 | fast_cold | power | met |
 
-`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`. Every one of the 306 DC paths that the layout lists is at or below the kit's current-density limit at its largest current over the corners, the largest at 0.94 of the limit (each lower-row collector bus, 3.4 mA in 1.2 um of Metal1 and Metal2). The kit's antenna deck reports no marker.
+`make check` also runs the checks on the drawn core that `signoff` does not make, in the same CI run. The wire estimate made again from `build/core.gds` equals the committed `benches/wiring.inc`. Every one of the 326 DC paths that the layout lists is at or below the kit's current-density limit at its largest current over the corners, the largest at 0.91 of the limit (each bias track, 1.6 mA in 0.88 um of Metal2). The kit's antenna deck reports no marker.
 
-With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, but the base and collector wires of each stage are 2.3 and 1.6 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.3 to 1.3 dB and moves the collector peaks by 11 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
+With the wire estimate in place the core's wiring and ground resistance cost more than the plan allows. The stage straps are 53 mohm at DC (96 mohm at 24.125 GHz) and with the 15 mohm link each stage returns through 0.07 ohm at DC, to which the units' emitter via stacks add 0.058 ohm (not yet in the estimate), but the base and collector wires of each stage are 1.4 and 1.5 ohm with their pin risers, because wider wires add capacitance to the resonant nodes. The mirror was raised from fourteen to fifteen outputs a branch to buy back gain, which leaves the worst-corner S21 at 19.49 dB against the plan's 19.5 dB. `doc/runs/wiring.txt` records the small-signal rows (sp, branch, noise and balance) at every corner with the estimate and without it (`make wiring-record`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows the same way (`make wiring-record-transients WIRING_JOBS=8`, 30 minutes). The estimate lowers the output P1dB by 0.3 to 1.3 dB and moves the collector peaks by 11 mV or less. That record ends with exit status 1 only because `signoff sim` judges row pdc at every corner it runs, and at fast_cold the supply power is 40.2 mW, where the specification sets it at typical alone.
 
 The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.3 dBm at typ and fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.6 to +2.9 dBm at 1.32 V. With ENA low it is -3.3 to -3.0 dBm, and with ENB low -5.8 to -5.2 dBm. These come from the same run.
 
