@@ -263,13 +263,13 @@ Input block and C_M fed through the far end of the base bus
    Each stage's input block and C_M joined the base bus at its far end through a Metal5 neck, one riser of 25 cuts on each of Via1 to Via4 and a Metal1 strip. From each plate to the nine units, each unit drawing its ninth of the current, the drawn net gave 2.78 ohm (input block) and 2.82 ohm (C_M) in the first stage and 2.37 and 2.82 ohm in the second. Both plates now land on a stack at the end of the base bus beside the last units: Metal2 down 15 um below the bus, Metal3 to Metal5 pillars clear of the strap plates, TopMetal1 for C_M's top plate and Metal1 only beside the bus. The base bus is 2.4 um of Metal1 and Metal2, and C_M sits 6 um further out to make room. The plates now reach the units through 0.39 and 0.37 ohm in the first stage and 0.33 and 0.37 ohm in the second.
 
 Base and collector capacitance of the first repair
-   The first repair met 0.28 ohm from each plate, but it put Metal1 emitter wings with 44 more Via1 cuts beside each unit's base and collector wiring, a Metal2 emitter pad 0.21 um from the Metal2 base bus, and the landing's Metal1 over the substrate. The extraction gave each base 45 to 50 fF more (32 to 82 fF on a1b, mostly to the emitter strip) and each collector 18 fF more, and S21 fell from 19.49 to 17.06 dB at slow_hot and from 24.41 to 22.93 dB at typ. The wings are gone, the emitter pad stays between the cell's base and collector strips, the ground strip is slotted over the base bus (which now returns on the strap's Metal4), the landing keeps 1.5 um from the strip and 1 um from the strap plates, and Metal2 of the collector buses is widened only where their current needs it. The base nodes now carry 11 to 13 fF more than before the repairs and the collectors about 5 fF, and S21 is 18.91 dB at slow_hot and 24.17 dB at typ.
+   The first repair reached 0.23 to 0.28 ohm from each plate, but it put Metal1 emitter wings with 44 more Via1 cuts beside each unit's base and collector wiring, a Metal2 emitter pad 0.21 um from the Metal2 base bus, and the landing's Metal1 over the substrate. The extraction gave each base 45 to 50 fF more (32 to 82 fF on a1b, mostly to the emitter strip) and each collector 18 fF more, and S21 fell from 19.49 to 17.06 dB at slow_hot and from 24.41 to 22.93 dB at typ. The wings are gone, the emitter pad stays between the cell's base and collector strips, the ground strip is slotted over the base bus (which now returns on the strap's Metal4), the landing keeps 1.5 um from the strip and 1 um from the strap plates, and Metal2 of the collector buses is widened only where their current needs it. The base nodes now carry 11 to 13 fF more than before the repairs and the collectors about 5 fF, and S21 is 18.91 dB at slow_hot and 24.17 dB at typ.
 
 Landing too close to the input block
    The landing's TopMetal1 first sat 1.61 um from the second stage's input block top plate (TM1.b, 1.64 um). It now starts 2.2 um above that plate's MIM.
 
 Emitter via stacks above the kit cell
-   The kit's npn13G2 cell has its emitter terminal on Metal1. Its emitter window joins Metal1 directly in the kit's LVS rules (``connect(emwind_drw, metal1_con)`` in ``libs.tech/klayout/tech/lvs/rule_decks/bjt_connections.lvs``) and in Magic's technology file (contact type nec between nemitter and metal1, ``libs.tech/magic/ihp-sg13g2.tech``, line 275), and the Metal2 pin (10/2) sits above the cell's eight Via1 cuts. The subcircuit joins its emitter pin straight to the VBIC device (``sg13g2_hbt_mod.lib``, line 48), whose re of 7.13 ohm times 4/Nx (line 98) is the device's own, so each stack is counted from the cell's Via1 cuts. Those eight cuts and the twelve Via2 cuts above them were 1.885 ohm a unit, 0.21 ohm a stage. Each stage and replica unit now has a Metal1 bridge between the cell's base and collector strips with 24 more Via1 cuts (32 in all) and a 5 x 1.9 um Metal2 pad with 40 Via2 cuts onto Metal3, 0.52 ohm a unit and 0.058 ohm a stage. With the 53 mohm strap and the 15 mohm link each stage returns through about 0.13 ohm.
+   The kit's npn13G2 cell has its emitter terminal on Metal1. Its emitter window joins Metal1 directly in the kit's LVS rules (``connect(emwind_drw, metal1_con)``, ``libs.tech/klayout/tech/lvs/rule_decks/bjt_connections.lvs``, line 42) and in Magic's technology file (contact type nec between nemitter and metal1, ``libs.tech/magic/ihp-sg13g2.tech``, line 275), and the Metal2 pin (10/2) sits above the cell's eight Via1 cuts. The subcircuit joins its emitter pin straight to the VBIC device (``sg13g2_hbt_mod.lib``, line 48), whose re of 7.13 ohm times 4/Nx (line 98) is the device's own, so each stack is counted from the cell's Via1 cuts. Those eight cuts and the twelve Via2 cuts above them were 1.885 ohm a unit, 0.21 ohm a stage. Each stage and replica unit now has a Metal1 bridge between the cell's base and collector strips with 24 more Via1 cuts (32 in all) and a 5 x 1.9 um Metal2 pad with 40 Via2 cuts onto Metal3, 0.52 ohm a unit and 0.058 ohm a stage. With the 53 mohm strap and the 15 mohm link each stage returns through about 0.13 ohm.
 
 Metal1 share of the collector buses
    A bus of Metal1 and Metal2 shares its current by conductance, so Metal1 carried 44% of it: 1.89 mA in 1.6 um of the upper bus (1.18 times its limit) and 1.51 mA in 1.2 um of the lower bus (1.26 times). Metal2 is now widened to 2.6 um over the upper bus and 2.24 um over the lower bus between the pad end and the first unit, and to 2.0 and 1.4 um up to the third unit column, where their currents are largest. Metal1 carries 0.88 and 0.85 of its limit there and at most 0.86 along the rest, and Metal2 at most 0.55. ``python3 -m goodmatch.density`` still adds the layers' limits and prints 0.62 and 0.60 for these buses.
@@ -278,7 +278,7 @@ De-Q heads
    Each de-Q resistor (rppd 5.5 x 0.5 um, up to 0.88 mA) had two Via1 cuts at each end, 1.1 times the cut limit, and 0.3 um Metal1 heads fed over 0.8 um of their 5.46 um. The supply-side head now has a Metal1 and Metal2 plate beside it along its whole length with 33 Via1 cuts, and a 1 um Metal2 wire takes it to the supply node over 6 Via1 cuts (0.15 mA a cut). The collector-side riser covers the whole head.
 
 Base wire on two layers in the wire estimate
-   The base wire is now listed as Metal1 and Metal2 with its return on Metal4. The estimate then measured a1b 4.14 um wide over 34.3 um, because it still counts the unit stubs and the landing as bus, and gave 1.37 ohm and 13.4 pH against 2.32 ohm and 14.6 pH, with the microstrip cross-check at 8.69 against 7.39 pH (ratio 1.175). Its declared path ends where the landing's Metal1 ends, because the estimate refuses a path that leaves its layers.
+   The base wire is now listed as Metal1 and Metal2 with its return on Metal4. The estimate then measured a1b 4.14 um wide over 34.3 um, because it still counts the unit stubs and the landing as bus, and gave 1.37 ohm and 13.4 pH against 2.32 ohm and 14.6 pH, with the microstrip cross-check at 8.69 against 7.39 pH (ratio 1.175). Its declared path ends where the landing's Metal1 ends, because the estimate refuses a path that leaves its layers. With this estimate S21 is 19.51 dB at slow_hot and 24.79 dB at typ, but one branch's K at fast_cold falls to 1.059 at 23.4 GHz, against 1.173 with the former estimate on the same layout and 1.219 on the layout before these repairs (``signoff sim signoff/ba24.toml branch --corner fast_cold --samples 0``, extracted core), because the base wires' resistance damped the branch. Neither figure carries the input block's and C_M's feed or the emitter stacks, which the estimate does not yet list.
 
 Behavioural model
 -----------------
