@@ -105,7 +105,16 @@ def _npn_terminals(layout, cell):
     roles = sorted(role for role, _, _ in found)
     if roles != ["base", "collector", "emitter"]:
         raise DrawnError(f"npn13G2 cell {cell.name}: pins give {roles}, not one base, collector and emitter")
-    return found
+
+    # The kit's LVS deck ties the emitter window to Metal1, so the emitter's own Via1
+    # cuts are wiring: take the Metal1 under the Metal2 pin as the terminal
+    emitter = next(polygon for role, _, polygon in found if role == "emitter")
+    under = [p for p in _cell_shapes(layout, cell, LAYERS["m1"]).each()
+             if p.bbox().overlaps(emitter.bbox()) and not any(p == q for _, _, q in found)]
+    if len(under) != 1:
+        raise DrawnError(f"npn13G2 cell {cell.name}: {len(under)} Metal1 shapes under the emitter pin, not one")
+    return [(role, metal, polygon) if role != "emitter" else (role, "m1", under[0])
+            for role, metal, polygon in found]
 
 
 def _cmim_terminals(layout, cell):

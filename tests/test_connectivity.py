@@ -70,7 +70,7 @@ def test_drawing_finds_pin_and_unit_terminals(tmp_path):
     assert roles == [("npn13G2", "base"), ("npn13G2", "base")]
     assert [pin.name for pin in net.pins] == ["a1b"]
     emitters = [t for t in drawing.terminals if t.role == "emitter"]
-    assert len(emitters) == 2 and all(t.layer == "m2" and t.net != "a1b" for t in emitters)
+    assert len(emitters) == 2 and all(t.layer == "m1" and t.net != "a1b" for t in emitters)
 
     # Pin to both bases: one cut a layer up to the pad, four Via1 cuts a unit, the bar
     network = drawing.network("a1b")

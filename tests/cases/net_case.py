@@ -15,15 +15,18 @@ def _box(cell, layer, x1, y1, x2, y2):
 
 
 def _npn_cell(layout):
-    """A stand-in for the kit's npn13G2: Metal1 base and collector pins, Metal2 emitter pin, E B C labels."""
+    """A stand-in for the kit's npn13G2: Metal1 base and collector pins, Metal2 emitter pin over a
+    Metal1 emitter and one Via1 cut, E B C labels."""
     cell = layout.create_cell("npn13G2")
-    m1, m2 = layout.layer(8, 0), layout.layer(10, 0)
+    m1, m2, v1 = layout.layer(8, 0), layout.layer(10, 0), layout.layer(19, 0)
     m1_pin, m2_pin, text = layout.layer(8, 2), layout.layer(10, 2), layout.layer(63, 0)
     for layer in (m1, m1_pin):
         _box(cell, layer, -0.5, -0.5, 0.5, 0.5)
         _box(cell, layer, -0.5, 2.0, 0.5, 2.5)
     for layer in (m2, m2_pin):
         _box(cell, layer, -0.5, -2.5, 0.5, -1.5)
+    _box(cell, m1, -0.4, -2.4, 0.4, -1.6)
+    _box(cell, v1, -0.095, -2.095, 0.095, -1.905)
     for label, y in (("B", 0.0), ("C", 2.25), ("E", -2.0)):
         cell.shapes(text).insert(kdb.DText(label, 0.0, y))
     return cell
