@@ -290,6 +290,62 @@ De-Q heads
 Base wire on two layers in the wire estimate
    The base wire is now listed as Metal1 and Metal2 with its return on Metal4. The estimate then measured a1b 4.14 um wide over 34.3 um, because it still counts the unit stubs and the landing as bus, and gave 1.37 ohm and 13.4 pH against 2.32 ohm and 14.6 pH, with the microstrip cross-check at 8.69 against 7.39 pH (ratio 1.175). Its declared path ends where the landing's Metal1 ends, because the estimate refuses a path that leaves its layers. With this estimate S21 is 19.51 dB at slow_hot and 24.79 dB at typ, but one branch's K at fast_cold falls to 1.059 at 23.4 GHz, against 1.173 with the former estimate on the same layout and 1.219 on the layout before these repairs (``signoff sim signoff/ba24.toml branch --corner fast_cold --samples 0``, extracted core), because the base wires' resistance damped the branch. Neither figure carries the input block's and C_M's feed or the emitter stacks, which the estimate does not yet list.
 
+Plate feeds above the per-terminal bound
+   ``python3 -m goodmatch.feeds build/core.gds`` solves each base net drawn in the GDS from each plate to the nine units, each unit fed an equal share. On the landing above it gave 0.527 ohm (input block) and 0.568 ohm (C_M) in the first stage and 0.473 and 0.567 ohm in the second, against the 0.3 ohm bound. The current left the landing's pillars on Metal2 at the bus's end and ran the whole bus on 2.4 um of Metal1 and Metal2, which took about 0.15 ohm, and the step from the pillars into the bus took about as much again. The change was held to 4 fF more on a base node and 2 fF on a collector, measured on ``signoff extract signoff/core.toml core`` (the capacitance to ground and to every other net of a1b, a2b, a1c and a2c against the extraction of the layout above). Every attempt is listed below, with the input block's and C_M's figures of each stage. Branch B gives the same figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Stage 1, ohm
+        - Stage 2, ohm
+        - a1b, a2b
+        - a1c, a2c
+      * - 1
+        - Pillars up to the bus's top edge
+        - 0.473, 0.495
+        - 0.420, 0.495
+        - not extracted
+        - not extracted
+      * - 2
+        - Metal3 (2.4 um) on the bus from x = 20 um, joined to the pillars by a Metal3 neck as tall as the landing's joint, Metal4 under the first stage's Metal5 bridge, C_M's TopMetal1 as tall as C_M
+        - 0.359, 0.375
+        - 0.326, 0.375
+        - +4.83, +3.10 fF
+        - +0.13, +0.06 fF
+      * - 3
+        - Metal3 3.4 um wide along the whole bus from x = 7 um, the strip's hole 1 um from it, the strap's Metal4 left out 0.5 um round it
+        - 0.283, 0.301
+        - 0.250, 0.301
+        - +6.20, +4.47 fF
+        - +0.10, +0.04 fF
+      * - 4
+        - As 3, the landing's Metal2 only beside the bus, Metal4 left out 1 um round the bus, TopMetal1 from the landing to C_M 2.7 um either side of the bus
+        - 0.296, 0.296
+        - 0.262, 0.296
+        - +4.30, +2.65 fF
+        - +0.15, +0.09 fF
+      * - 5
+        - As 4, the strip's hole and the gap in Metal4 1.4 um from the bus's Metal3, that TopMetal1 1.3 um short of C_M
+        - 0.296, 0.293
+        - 0.262, 0.294
+        - +2.70, +1.04 fF
+        - +0.06, +0.00 fF
+      * - 6
+        - As 5, collector buses without Metal1 between the pad and the first unit (entry below)
+        - 0.296, 0.293
+        - 0.262, 0.294
+        - +2.68, +1.02 fF
+        - -1.00, -1.07 fF
+
+   Attempt 6 is the layout now. The bus's Metal3 faces the strap's Metal5 across the gap in Metal4, as the bus's Metal2 faced Metal4 before, and most of the base's added capacitance is to its emitter. a1b gains about 1.7 fF more than a2b, mostly from the Metal4 under the first stage's bridge, which the second stage does not have. That Metal4 is needed for the first stage's input block (0.304 ohm without it). Tried and dropped, on the resistance alone: C_M 2 um or 3.5 um nearer the landing (C_M 0.392 and 0.410 ohm, because the landing gets narrower), the strap plates ending 1 to 3 um earlier so that the pillars start nearer the units (no gain once the neck had Metal3), Metal3 on the bus not joined to the pillars' Metal3 (0.445 and 0.467 ohm), Metal4 under only the last 2 to 4 um of the bridge (0.301 to 0.307 ohm on the input block), a bridge down to the input block's lower edge (0.323 ohm), and pillars 0.5 um above the bus's Metal2 (worse, because their Via2 cuts there have no Metal2 under them). Note that a TopMetal1 box or strip that covers C_M's own TopMetal1 raised C_M's figure by 6 to 11 mohm, so the added TopMetal1 stops short of it.
+
+   The first drawings of attempts 3 to 5 failed DRC. The bus's Via2 field overlapped the neck's field on another grid (V2.a, M3.c1), the middle strap plate was split into pieces too narrow for their TopVia1 and TopVia2 fields (TV1, TV2 and TM2 rules), the added TopMetal1 stood 1.14 um from C_M's TopMetal1 (TM1.b), and the plane kept a sliver under the gap in Metal4 that took Via3 cuts (M4.c1). The strap plate now leaves Metal4, its Via4 cuts and the plane out of one slot box, and ``signoff run signoff/core.toml --only drc`` passes.
+
+Collector Metal1 at the pad end
+   The density check from the drawn nets found 35 pieces over the kit's limit on the layout above (and 36 with the terminal currents of the new wire estimate), all Metal1 of the collector buses between the pad and the first unit: up to 2.25 mA in 1.6 um (1.41 times) on the second stage's upper bus and 1.22 mA in 1.2 um on the lower buses. The pad's stack feeds Metal1 directly, so Metal1 took its share by conductance there. Metal1 now starts at x = 9 um, and Metal2 (2.6 um upper, 2.24 um lower) carries the stage's current from the pad. ``make drawn-checks`` then passes, the largest at 0.90 of the limit (1.4 um of Metal2 on the first stage's lower bus).
+
 Behavioural model
 -----------------
 

@@ -1,6 +1,5 @@
 """Drawn core geometry and the kit's wiring figures"""
 
-import json
 from pathlib import Path
 
 import klayout.db as kdb
@@ -54,7 +53,7 @@ def cuts_between(low, high):
 
 
 class DrawnError(ValueError):
-    """A layout or sidecar that is missing, incomplete or does not fit the drawn geometry."""
+    """A layout that is missing, incomplete or does not fit the drawn geometry."""
 
 
 class Layout:
@@ -161,19 +160,3 @@ class Layout:
                 return bbox.width() * self.dbu
         return 0.0
 
-
-def sidecar_path(gds):
-    return Path(gds).with_suffix(".wires.json")
-
-
-def read_sidecar(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DrawnError(f"{path}: no such sidecar")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DrawnError(f"{path}: not JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise DrawnError(f"{path}: the top level is not an object")
-    return data

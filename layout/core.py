@@ -1,5 +1,4 @@
 # ba24 core layout
-import json
 import os
 
 import pya
@@ -32,12 +31,6 @@ PMOS_OUTPUTS = 15
 PMOS_UNIT_FINGERS = 2
 SINK = (0.5, 80.0)
 
-# Largest DC currents over the corners, mA, with margin, for the current-density list
-STAGE_MA = 7.5
-UNIT_MA = 0.85
-BIAS_MA = 1.6
-DEQ_MA = 0.9
-
 INVERTER_N = 1.0
 INVERTER_P = 2.0
 PULL_UP = (20.0, 4)
@@ -62,27 +55,6 @@ CUTS = {"m1": ("v1", 0.19, 0.29, 0.05, 0.05), "m2": ("v2", 0.19, 0.29, 0.05, 0.0
         "m3": ("v3", 0.19, 0.29, 0.05, 0.05), "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
         "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
 GRID = 0.005
-
-
-# Wire records for the sidecar, in the coordinates of the cell that draws them
-wires = {"rf": [], "straps": [], "dc": []}
-
-
-def record_wire(kind, cell, pin, layer, path, vias=(), ret="m3"):
-    wires[kind].append(dict(cell=cell.name, pin=pin, layer=layer, path=[list(p) for p in path],
-                            vias=[(tuple(b), low, high) for b, low, high in vias], ret=ret))
-
-
-def record_dc(cell, name, current, area, metal=None, cut=None, across=None):
-    wires["dc"].append(dict(cell=cell.name, name=name, current=current, box=tuple(area),
-                            metal=metal, cut=cut, across=across))
-
-
-def record_stack(cell, name, current, area, low, high):
-    """Record every cut layer of a stack from low to high as its own DC entry."""
-    levels = METALS[METALS.index(low):METALS.index(high)]
-    for metal in levels:
-        record_dc(cell, "%s %s" % (name, CUTS[metal][0]), current, area, cut=CUTS[metal][0])
 
 
 # Primitives
@@ -354,18 +326,12 @@ def keep_out(cell, x1, y1, x2, y2, margin):
         tuple(snap(v) for v in (x1 - margin, y1 - margin, x2 + margin, y2 + margin)))
 
 
-def strap_link(cell, strap_x, y, x_end, flip=1, name=None, current=0.0):
+def strap_link(cell, strap_x, y, x_end, flip=1):
     """Join a Metal2 end at x_end to a PMOS array strap, crossing the array's bands on Metal4."""
     inner = x_end - flip * 1.6
-    end = riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
+    riser(cell, min(inner, x_end), y - 0.5, max(inner, x_end), y + 0.5, "m2", "m4")
     box(cell, "m4", strap_x, y - 0.5, inner, y + 0.5)
-    drop = stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
-    if name:
-        record_stack(cell, name + " end", current, end, "m2", "m4")
-        middle = (strap_x + STRAP_W + inner) / 2
-        record_dc(cell, name, current, (middle, y - 0.8, middle + 0.1, y + 0.8), metal="m4",
-                  across="y")
-        record_stack(cell, name + " drop", current, drop, "m3", "m4")
+    stack(cell, strap_x, y - 0.5, strap_x + STRAP_W, y + 0.5, "m3", "m4")
 
 
 def resistor(cell, w, l, x, y, segments=1):
@@ -453,6 +419,10 @@ ROW_OFFSET = 4.15
 CM_OFFSET = 8.15
 LANDING_DEPTH = 10.85
 LANDING_JOINT = 1.3
+BUS_M3_START = 7.0
+BUS_M3_HALF = 1.7
+STRIP_SLOT = 1.4
+COLLECTOR_M1_START = 9.0
 RING_RAIL = (5.5, 7.0)
 SPINE_GAP = 6.0
 
@@ -502,19 +472,21 @@ def base_landing(cell, y, lower_right, plate_end, xm, cm, mim_top, cin_right):
     x1 = lower_right + 0.25
     x2 = xm - 1.5
     bottom = y - ROW_OFFSET - LANDING_DEPTH
-    top = y - 0.5
+    top = y + BASE_BUS_W / 2
     inner = plate_end + 1.0
-    # Metal1 only beside the bus, where it faces the substrate; Metal2 down the pillars
+    # Metal1 and Metal2 only beside the bus, where they face the substrate
     joint = y - BASE_BUS_W / 2 - LANDING_JOINT
     box(cell, "m1", x1, joint, inner + 2.0, y + BASE_BUS_W / 2)
     box(cell, "m2", x1, joint, x2, y + BASE_BUS_W / 2)
-    box(cell, "m2", inner, bottom, x2, joint)
     cuts(cell, "v1", x1 + 0.05, joint + 0.05, inner + 1.95, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
     # Metal3 to Metal5 pillars inside a wide hole in the ground strip, clear of the strap
     # plates, to keep the base's capacitance to the emitter return small
     box(cell, "m3", inner, bottom, x2, top)
     keep_out(cell, x1 + 0.9, bottom, x2, top, 1.5)
-    cuts(cell, "v2", inner + 0.05, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
+    cuts(cell, "v2", inner + 0.05, joint + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
+    # Metal3 neck from the pillar to the bus's Metal3 as tall as the joint
+    box(cell, "m3", x1, joint, inner, top)
+    cuts(cell, "v2", x1 + 0.05, joint + 0.05, inner - 0.05, top - 0.05, 0.19, 0.29)
     box(cell, "m4", inner, bottom, x2, top)
     box(cell, "m5", inner, min(bottom, mim_top - 1.0), x2, top)
     for cut in ("v3", "v4"):
@@ -523,6 +495,8 @@ def base_landing(cell, y, lower_right, plate_end, xm, cm, mim_top, cin_right):
         bridge = box(cell, "m5", cin_right - 2.0, mim_top - 6.0, inner + 1.0,
                      y - ROW_OFFSET - 3.6 - 0.21)
         keep_out(cell, *bridge, 0.5)
+        # Metal4 under the bridge halves its sheet resistance
+        stack(cell, bridge[0], bridge[1], inner, bridge[3], "m4", "m5")
     # TopMetal1 for C_M, a TopMetal1 space from the strap plates and the input block
     tm1 = plate_end + 1.7
     tm1_bottom = mim_top + 2.2
@@ -541,8 +515,7 @@ def damped_cap(cell, pins, pin, side, damping, y, level, area=None):
         area = tall(level, max(w, PAD))
         area = (area[0], max(area[1], y + 3.5), area[2], area[3])
     box(cell, "m1", 0, area[1], left[2], area[3])
-    via = pad(cell, pins, pin, level, "m1", area)
-    record_wire("rf", cell, pin, "m1", [(PAD / 2, level), (left[2], level)], [via])
+    pad(cell, pins, pin, level, "m1", area)
     box(cell, "m1", right[0], level - 1.5, RISER_X + 2.5, level + 1.5)
     riser(cell, RISER_X, level - 1.5, RISER_X + 2.5, level + 1.5, "m1", "tm1")
     box(cell, "tm1", RISER_X, level - 1.5, CAP_X + 1.0, level + 1.5)
@@ -575,9 +548,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             middle = y + side / 2
             if name.endswith("1"):
                 box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
-                via = pad(cell, pins, "in", middle, "tm1", tall(middle))
-                record_wire("rf", cell, "in", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
-                            [via])
+                pad(cell, pins, "in", middle, "tm1", tall(middle))
             else:
                 points["in"] = link_tab(cell, y)
             # bottom plate reaches the C_M riser of the row above
@@ -601,10 +572,13 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                 y + BASE_BUS_W / 2)
             cuts(cell, "v1", COLLECTOR_LINK[1] + 0.26, y - BASE_BUS_W / 2 + 0.05,
                  landing[0] - 0.35, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
-            # the strip is slotted over the bus, which then returns on the strap's Metal4,
-            # because Metal3 right over its Metal2 added several fF from base to emitter
-            keep_out(cell, COLLECTOR_LINK[1] + 0.21, y - BASE_BUS_W / 2, landing[0],
-                     y + BASE_BUS_W / 2, 1.0)
+            # Metal3 of the bus in a slot of the strip, with no strap Metal4 above it (below),
+            # because the emitter's Metal3 or Metal4 right beside it adds several fF to the base
+            keep_out(cell, COLLECTOR_LINK[1] + 0.21, y - BUS_M3_HALF, landing[0], y + BUS_M3_HALF,
+                     STRIP_SLOT)
+            box(cell, "m3", BUS_M3_START, y - BUS_M3_HALF, plate_end + 1.5, y + BUS_M3_HALF)
+            cuts(cell, "v2", BUS_M3_START + 0.05, y - BASE_BUS_W / 2 + 0.05, landing[0] - 0.35,
+                 y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
             # collector buses on Metal1 and Metal2, the lower row joined at the pad end.
             # Metal2 is wider than Metal1 where the current is largest, so that Metal1's
             # share by conductance stays within its limit without adding Metal1 capacitance.
@@ -615,77 +589,34 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             upper_m2 = (0, top_bus, first_unit, top_bus + UPPER_BUS_W + 1.0)
             lower_m2 = (COLLECTOR_LINK[0], lower_bus[1] - 0.2, first_unit,
                         y - ROW_OFFSET - 3.05 - 0.21)
+            # no Metal1 between the pad and the first unit, where Metal1's share of the
+            # whole stage current would pass its limit
             for area in (upper_bus, lower_bus):
-                box(cell, "m1", *area)
+                box(cell, "m1", COLLECTOR_M1_START, area[1], area[2], area[3])
                 box(cell, "m2", *area)
             box(cell, "m2", *upper_m2)
             box(cell, "m2", *lower_m2)
             box(cell, "m2", first_unit, top_bus, NPN_FIRST + 2 * NPN_PITCH + 1.0,
                 top_bus + UPPER_BUS_W + 0.4)
             box(cell, "m2", first_unit, lower_bus[1] - 0.2, lower_right, lower_bus[3])
-            cuts(cell, "v1", C_PAD_END + 0.3, upper_bus[1] + 0.05, xm - 1.0, upper_bus[3] - 0.05,
-                 0.19, 0.29)
-            cuts(cell, "v1", lower_bus[0] + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
+            cuts(cell, "v1", COLLECTOR_M1_START + 0.05, upper_bus[1] + 0.05, xm - 1.0,
+                 upper_bus[3] - 0.05, 0.19, 0.29)
+            cuts(cell, "v1", COLLECTOR_M1_START + 0.05, lower_bus[1] + 0.05, lower_bus[2] - 0.05,
                  lower_bus[3] - 0.05, 0.19, 0.29)
             box(cell, "m2", COLLECTOR_LINK[0], lower_m2[1], COLLECTOR_LINK[1], upper_bus[3])
-            via = pad(cell, pins, name + "b", y, "m1")
-            record_wire("rf", cell, name + "b", ["m1", "m2"], [(PAD / 2, y), (row_right + 0.25, y)],
-                        [via], ret="m4")
-            via = pad(cell, pins, name + "c", y + 12.0, "m1",
+            pad(cell, pins, name + "b", y, "m1")
+            pad(cell, pins, name + "c", y + 12.0, "m1",
                       (0, y + 12.0 - PAD / 2, C_PAD_END, y + 12.0 + PAD / 2))
-            last = NPN_FIRST + (-(-units // 2) - 1) * NPN_PITCH
-            middle = (upper_bus[1] + upper_bus[3]) / 2
-            record_wire("rf", cell, name + "c", ["m1", "m2"],
-                        [(PAD / 2, y + 12.0), (PAD / 2, middle), (last, middle)], [via])
-            # collector DC paths
-            record_stack(cell, "{side}%sc pad" % name, STAGE_MA, via[0], "m1", "tm2")
-            record_dc(cell, "{side}%s collector feed" % name, STAGE_MA,
-                      (-0.1, via[0][1] - 0.1, PAD + 0.1, via[0][1] - 0.05), metal=["m1", "m2"],
-                      across="x")
-            record_dc(cell, "{side}%s collector bus, upper row" % name, UNIT_MA * -(-units // 2),
-                      (COLLECTOR_LINK[1] + 0.1, top_bus - 0.3, COLLECTOR_LINK[1] + 0.2,
-                       upper_m2[3] + 0.3), metal=["m1", "m2"], across="y")
-            record_dc(cell, "{side}%s collector bus, lower row" % name, UNIT_MA * (units // 2),
-                      (COLLECTOR_LINK[1] + 0.1, lower_m2[1] - 0.3, COLLECTOR_LINK[1] + 0.2,
-                       lower_m2[3] + 0.1), metal=["m1", "m2"], across="y")
-            record_dc(cell, "{side}%s lower-row collector link" % name, UNIT_MA * (units // 2),
-                      (COLLECTOR_LINK[0] - 0.15, y + 1.0, COLLECTOR_LINK[1] + 0.15, y + 1.1),
-                      metal="m2", across="x")
-            record_dc(cell, "{side}%s lower-row collector bus v1" % name, UNIT_MA * (units // 2),
-                      lower_bus, cut="v1")
-            record_dc(cell, "{side}%s upper-row collector bus v1" % name, UNIT_MA * -(-units // 2),
-                      (C_PAD_END + 0.3, upper_bus[1], xm - 1.0, upper_bus[3]), cut="v1")
             # ground strap: plates from Metal4 to TopMetal2 over both rows, down to the strip
             # at every point, reaching the edge at both VSS pads
             inner = PAD + TM2_SPACE
             upper_plate = (0, y + PAD / 2 + TM2_SPACE, plate_end, y + 12.0 - PAD / 2 - TM2_SPACE)
             lower_plate = (0, y - upper_plate[3] + y, plate_end, y - upper_plate[1] + y)
             middle_plate = (inner, lower_plate[3], plate_end, upper_plate[1])
-            strap_plate(cell, [upper_plate, lower_plate, middle_plate])
+            # no Metal4 over the bus's Metal3, so that the base faces the strap on Metal5
+            slot = (inner, y - BUS_M3_HALF - STRIP_SLOT, plate_end, y + BUS_M3_HALF + STRIP_SLOT)
+            strap_plate(cell, [upper_plate, lower_plate, middle_plate], slot)
             points["strap"] = lower_plate
-            # the last stage's strap also returns its branch's replica
-            strap_ma = STAGE_MA + (BIAS_MA if name == "2" else 0.0)
-            for area in (upper_plate, lower_plate, middle_plate):
-                for metal in ("m3", "m4", "m5", "tm1"):
-                    record_dc(cell, "{side}%s strap %s at %.2f" % (name, CUTS[metal][0],
-                                                                   area[1] - y),
-                              strap_ma, area, cut=CUTS[metal][0])
-            record_dc(cell, "{side}%s strap tm2" % name, strap_ma,
-                      (PAD + 0.1, lower_plate[1] - 0.5, PAD + 0.2, upper_plate[3] + 0.5),
-                      metal="tm2", across="y")
-            record_wire("straps", cell, name + "e", "tm2",
-                        [(PAD / 2, (upper_plate[1] + upper_plate[3]) / 2),
-                         ((inner + plate_end) / 2, (upper_plate[1] + upper_plate[3]) / 2),
-                         ((inner + plate_end) / 2, y + ROW_OFFSET)],
-                        [((inner, lower_plate[1], plate_end, upper_plate[3]), "m3", "tm2")], None)
-            for k in range(units):
-                ux = NPN_FIRST + (k // 2) * NPN_PITCH
-                uy = y + ROW_OFFSET if k % 2 == 0 else y - ROW_OFFSET
-                pad_box = unit_box(ux, uy, EMITTER_PAD, k % 2 == 1)
-                record_dc(cell, "{side}%s unit %d emitter v1" % (name, k + 1), UNIT_MA, pad_box,
-                          cut="v1")
-                record_dc(cell, "{side}%s unit %d emitter v2" % (name, k + 1), UNIT_MA, pad_box,
-                          cut="v2")
             pins[name + "e"] = (PAD / 2, y + 6.0)
             pins[name + "e/lower"] = (PAD / 2, y - 6.0)
             # C_M: the collector drops onto its bottom plate from the bus above, so no
@@ -693,6 +624,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             mim = cmim(cell, cm, xm, y - cm / 2)
             keep_out(cell, *mim, 2.0)
             box(cell, "tm1", landing[2], y - 1.5, xm + cm - 0.5, y + 1.2)
+            box(cell, "tm1", landing[2], y - cm / 2 - 1.0, xm - 1.3, y + cm / 2 + 1.0)
             riser(cell, xm + 0.6, top_bus, xm + cm - 0.6, top_bus + 1.0, "m1", "m5")
             box(cell, "m5", xm + 0.6, y + cm / 2, xm + cm - 0.6, top_bus + 1.0)
             if name == "1":
@@ -711,9 +643,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             box(cell, "m5", 0.5, points["cd_tab"], CAP_X + 6.0, y)
             middle = y + side / 2
             box(cell, "tm1", 0, middle - TALL_PAD / 2, CAP_X + 1.0, middle + TALL_PAD / 2)
-            via = pad(cell, pins, name + "d", middle, "tm1", tall(middle))
-            record_wire("rf", cell, name + "d", "tm1", [(PAD / 2, middle), (CAP_X + 1.0, middle)],
-                        [via])
+            pad(cell, pins, name + "d", middle, "tm1", tall(middle))
             y += side + ROW_GAP
         elif row == "out":
             side = OUT_BLOCK
@@ -722,8 +652,7 @@ def stage(cell, pins, sizes, name, y, order, link_x):
             middle = y + side / 2
             points["out"] = link_tab(cell, y)
             box(cell, "m5", 0.5, middle - 2.25, CAP_X, middle + 2.25)
-            via = pad(cell, pins, "out", middle, "m5")
-            record_wire("rf", cell, "out", "m5", [(PAD / 2, middle), (CAP_X + 1.0, middle)], [via])
+            pad(cell, pins, "out", middle, "m5")
             y += side + ROW_GAP
         elif row == "cs":
             side = sizes["cs"]
@@ -742,23 +671,6 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                  0.19, 0.29)
             box(cell, "m1", right[0], right[1], RISER_X + 2.5, right[3])
             points["vcc"] = riser(cell, RISER_X, right[1], RISER_X + 2.5, right[3], "m1", "m4")
-            record_dc(cell, "{side}%ss pin wire" % name, STAGE_MA,
-                      (PAD + 0.5, left[1] - 0.3, PAD + 0.6, upper + 1.3), metal="m1", across="y")
-            record_dc(cell, "{side}%s supply feed, sup plate" % name, STAGE_MA,
-                      (-0.1, left[3] + 0.5, left[2] + 0.15, left[3] + 0.6), metal=["m1", "m2"],
-                      across="x")
-            # the body is not on GatPoly, so the rppd's width is read at the end of its head poly
-            record_dc(cell, "{side}%s supply feed rppd width" % name, STAGE_MA,
-                      (left[2] + 0.04, left[1] - 0.3, left[2] + 0.08, left[3] + 0.3), metal="poly",
-                      across="y")
-            record_dc(cell, "{side}%s supply feed, sup head" % name, STAGE_MA,
-                      (left[0] + 0.1, left[1] - 0.3, left[0] + 0.2, left[3] + 0.3), metal="m1",
-                      across="y")
-            record_dc(cell, "{side}%s supply feed, vcc head" % name, STAGE_MA,
-                      (right[0] + 0.1, right[1] - 0.3, right[0] + 0.2, right[3] + 0.3),
-                      metal="m1", across="y")
-            record_stack(cell, "{side}%s supply feed riser" % name, STAGE_MA, points["vcc"], "m1", "m4")
-            record_stack(cell, "{side}%ss pad" % name, STAGE_MA, area, "m1", "tm2")
             points["sup"] = (left[0], upper)
             y += side + ROW_GAP + 2.0
     return y, points
@@ -787,14 +699,9 @@ def branch():
 
     # interstage and output links on TopMetal2, each from its pad beside the collector pin
     for pin, pad_y, tab in (("1l", one["link_pad"], two["in"]), ("2l", two["link_pad"], two["out"])):
-        via = pad(cell, pins, pin, pad_y, "tm2")
+        pad(cell, pins, pin, pad_y, "tm2")
         box(cell, "tm2", 0, pad_y - PAD / 2, tab[2], pad_y + PAD / 2)
         box(cell, "tm2", tab[0], pad_y - PAD / 2, tab[2], tab[3])
-        lane = (tab[0] + tab[2]) / 2
-        record_wire("rf", cell, pin, "tm2",
-                    [(PAD / 2, pad_y), (lane, pad_y), (lane, (tab[1] + tab[3]) / 2),
-                     (CAP_X + 1.0, (tab[1] + tab[3]) / 2)],
-                    [((tab[0], tab[1], CAP_X + 1.0, tab[3]), "tm1", "tm2")])
 
     # de-Q resistor from the first collector link to the first supply node
     sup_x, sup_y = one["sup"]
@@ -803,36 +710,21 @@ def branch():
     left, right = resistor(cell, w, l, link_x - 1.2, ydq)
     # both heads fed along their whole length: the collector side by its riser, the
     # supply side by a Metal1 and Metal2 plate beside the head
-    col_riser = riser(cell, right[0], right[1], link_x + PAD, right[3], "m1", "tm2")
+    riser(cell, right[0], right[1], link_x + PAD, right[3], "m1", "tm2")
     box(cell, "tm2", link_x + 1.0, one["col"][1] - 2.25, link_x + 3.5, ydq + 1.2)
     head = (left[0] - DEQ_PLATE, left[1], left[2], left[3])
     box(cell, "m1", *head)
     box(cell, "m2", *head)
     cuts(cell, "v1", head[0] + 0.05, head[1] + 0.05, left[0] - 0.05, head[3] - 0.05, 0.19, 0.29)
     box(cell, "m2", sup_x - 1.2, ydq - 0.5, head[0] + 0.1, ydq + 0.5)
-    sup_end = stack(cell, sup_x - 1.2, ydq - 0.5, sup_x + 0.3, ydq + 0.5, "m1", "m2")
-    record_dc(cell, "{side} de-Q head, supply side v1", DEQ_MA, head, cut="v1")
-    record_dc(cell, "{side} de-Q head, supply side", DEQ_MA,
-              (head[0] + 0.3, head[1] - 0.3, head[0] + 0.4, head[3] + 0.3), metal="m1", across="y")
-    record_dc(cell, "{side} de-Q supply wire", DEQ_MA,
-              ((sup_x + head[0]) / 2, ydq - 0.8, (sup_x + head[0]) / 2 + 0.1, ydq + 0.8),
-              metal="m2", across="y")
-    record_dc(cell, "{side} de-Q supply end v1", DEQ_MA, sup_end, cut="v1")
-    record_stack(cell, "{side} de-Q head, collector side", DEQ_MA, col_riser, "m1", "tm2")
+    stack(cell, sup_x - 1.2, ydq - 0.5, sup_x + 0.3, ydq + 0.5, "m1", "m2")
 
     # supply and bias buses in the channel
     vcc_rises = [one["vcc"], two["vcc"]]
-    for number, (x1, y1, x2, y2) in zip("12", vcc_rises):
+    for x1, y1, x2, y2 in vcc_rises:
         box(cell, "m4", x1, y1, vcc_x + 3.0, y2)
         stack(cell, vcc_x, y1, vcc_x + 3.0, y2, "m4", "tm1")
-        record_dc(cell, "{side}%s supply bus" % number, STAGE_MA,
-                  ((x2 + vcc_x) / 2, y1 - 0.3, (x2 + vcc_x) / 2 + 0.1, y2 + 0.3),
-                  metal="m4", across="y")
-        record_stack(cell, "{side}%s supply bus drop" % number, STAGE_MA, (vcc_x, y1, vcc_x + 3.0, y2),
-                     "m4", "tm1")
     box(cell, "tm1", vcc_x, min(r[1] for r in vcc_rises), vcc_x + 3.0, top)
-    record_dc(cell, "{side} vcc bus", 2 * STAGE_MA, (vcc_x - 0.5, top - 3.0, vcc_x + 3.5, top - 2.9),
-              metal="tm1", across="x")
     for x1, y1, x2, y2 in (one["bias"], two["bias"]):
         box(cell, "m4", x1, y1, bias_x + 1.5, y2)
     box(cell, "m4", bias_x, 2.0, bias_x + 1.5, max(one["bias"][3], two["bias"][3]))
@@ -889,19 +781,30 @@ def cut_boxes(x1, y1, x2, y2, size, space):
 plane_vias = {}
 
 
-def strap_plate(cell, areas):
+def strap_plate(cell, areas, slot=None):
     """Stack Metal4 to TopMetal2 over the given boxes, each with its own cut fields, onto the plane.
 
     The boxes must not overlap. Each cut field keeps half a space from its box's edges,
-    so fields of neighbouring boxes keep their spacing across the joint.
+    so fields of neighbouring boxes keep their spacing across the joint. Metal4, its
+    Via4 cuts and the plane leave out the slot box.
     """
+    hole = pya.Region()
+    if slot:
+        hole.insert(pya.DBox(*slot).to_itype(ly.dbu))
+        keep_out(cell, *slot, 0.0)
     for x1, y1, x2, y2 in areas:
-        for metal in ("m4", "m5", "tm1", "tm2"):
+        plate = pya.Region(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)).to_itype(ly.dbu))
+        cell.shapes(L["m4"]).insert(plate - hole)
+        for metal in ("m5", "tm1", "tm2"):
             box(cell, metal, x1, y1, x2, y2)
         for metal in ("m4", "m5", "tm1"):
             cut, size, space, below, above = CUTS[metal]
             inset = max(below, above, space / 2 + 0.01)
-            cuts(cell, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+            for cut_box in cut_boxes(x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space):
+                if metal == "m4" and not hole.interacting(
+                        pya.Region(pya.DBox(*cut_box).enlarged(below, below).to_itype(ly.dbu))).is_empty():
+                    continue
+                box(cell, cut, *cut_box)
         plane_vias.setdefault(cell.name, []).append((x1 + 0.16, y1 + 0.16, x2 - 0.16, y2 - 0.16))
 
 
@@ -1088,18 +991,6 @@ def npn_group(cell, y_top, straps_a, straps_b):
                     cuts(cell, "v1", x - 0.575, cy - 0.095, x + 0.575, cy + 0.095, 0.19, 0.29)
                 else:
                     via1_pad(cell, x, cy)
-                if name in ("repa", "repb"):
-                    unit = "%s %d %d" % (name, r, c)
-                    record_dc(cell, unit + " collector v1", UNIT_MA, (x - 0.7, cy - 0.2, x + 0.7, cy + 0.2),
-                              cut="v1")
-                    record_dc(cell, unit + " collector drop", UNIT_MA,
-                              (x - 1.2, y + 2.0, x + 1.2, y + 2.1), metal="m1", across="x")
-                    pad_box = unit_box(x, y, EMITTER_PAD, False)
-                    record_dc(cell, unit + " emitter v1", UNIT_MA, pad_box, cut="v1")
-                    record_dc(cell, unit + " emitter v2", UNIT_MA, pad_box, cut="v2")
-                    record_stack(cell, unit + " island", UNIT_MA,
-                                 (x - ISLAND[0] / 2, y - ISLAND[1] / 2, x + ISLAND[0] / 2,
-                                  y + ISLAND[1] / 2), "m3", layer)
             by = base_y[base]
             box(cell, "m1", x - 0.975, by - 0.155, x + 0.975, y - 1.02)
             via1_pad(cell, x, by)
@@ -1111,21 +1002,15 @@ def npn_group(cell, y_top, straps_a, straps_b):
                 x1, x2 = group_left - 3.4, group_right
             else:
                 x1, x2 = group_left, group_right + 3.4
-            link = ("%s link row %d" % (net, r), BIAS_MA) if net.startswith("bias") else (None, 0.0)
             if net in ("gatea", "biasa"):
                 x1 = -CENTRE_HALF + 1.0
-                strap_link(cell, straps_a[net[:-1]], ty, x1, -1, *link)
+                strap_link(cell, straps_a[net[:-1]], ty, x1, -1)
             if net in ("gateb", "biasb"):
                 x2 = CENTRE_HALF - 1.0
-                strap_link(cell, straps_b[net[:-1]], ty, x2, 1, *link)
+                strap_link(cell, straps_b[net[:-1]], ty, x2, 1)
             half_width = BIAS_TRACK_W / 2 if net in ("biasa", "biasb") else 0.3
             box(cell, "m2", x1, ty - half_width, x2, ty + half_width)
             ends.setdefault(net, []).append((x1, x2, ty))
-            if net in ("biasa", "biasb"):
-                record_dc(cell, "%s track row %d" % (net, r), BIAS_MA,
-                          (x1 + 2.0 if net == "biasa" else x2 - 2.1, ty - half_width - 0.1,
-                           x1 + 2.1 if net == "biasa" else x2 - 2.0, ty + half_width + 0.1),
-                          metal="m2", across="y")
         y -= GROUP_ROW_PITCH
     return ends, rows_y, (group_left, group_right), replicas
 
@@ -1328,11 +1213,6 @@ stack(half, straps_a["bias"], STRAP_BOTTOM, straps_a["bias"] + STRAP_W, STRAP_BO
 box(half, "m4", column_x + branch_buses["bias"][0], STRAP_BOTTOM, straps_a["bias"] + STRAP_W,
     STRAP_BOTTOM + 1.5)
 stack(half, straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT, "m3", "tm2")
-record_stack(half, "{side} mirror vcc strap to rail", 1.6,
-             (straps_a["vcc"], HEIGHT - RAIL, straps_a["vcc"] + STRAP_W, HEIGHT), "m3", "tm2")
-record_dc(half, "{side} mirror vcc strap", 1.6,
-          (straps_a["vcc"] - 0.3, HEIGHT - RAIL - 1.0, straps_a["vcc"] + STRAP_W + 0.3,
-           HEIGHT - RAIL - 0.9), metal="m3", across="x")
 
 # ground: stage strips and spines, centre plane, bottom strap
 plane(branch_cell, branch_buses["pieces"])
@@ -1354,8 +1234,6 @@ box(top, "tm2", -HALF_W, HEIGHT - RAIL, HALF_W, HEIGHT)
 vx1, vx2 = branch_buses["vcc"]
 box(branch_cell, "tm1", vx1, COLUMN_TOP - 2.0, vx2, HEIGHT)
 cuts(branch_cell, "tv2", vx1 + 0.5, HEIGHT - RAIL + 0.5, vx2 - 0.5, HEIGHT - 0.5, 0.9, 1.06)
-record_dc(branch_cell, "{side} vcc bus to rail tv2", 2 * STAGE_MA, (vx1, HEIGHT - RAIL, vx2, HEIGHT),
-          cut="tv2")
 
 # place both branches
 place(top, branch_cell, column_x, 0)
@@ -1378,59 +1256,11 @@ for x in (column_x + 30.0, -column_x - 30.0):
     box(top, "tm2", x - 2.25, 0, x + 2.25, 7.0)
     label(top, "tm2", "vss", x, 2.25)
 label(top, "tm2", "vcc", 0, HEIGHT - RAIL / 2)
-record_dc(top, "vcc rail", 32.0, (5.0, HEIGHT - RAIL - 0.5, 5.1, HEIGHT + 0.5), metal="tm2",
-          across="y")
 
 target = os.environ.get("GDS", "build/core.gds")
 ly.write(target)
 print("Wrote %s" % target)
 
-
-# Sidecar: every wire record in core coordinates, both branches
-def placements(cell_name):
-    if cell_name == "branch":
-        return [("a", 1, column_x), ("b", -1, HALF_W)]
-    if cell_name == "mirror_half":
-        return [("a", 1, 0.0), ("b", -1, 0.0)]
-    return [("", 1, 0.0)]
-
-
-def moved_point(point, flip, dx):
-    return [round(flip * point[0] + dx, 4), round(point[1], 4)]
-
-
-def moved_box(area, flip, dx):
-    xs = sorted((flip * area[0] + dx, flip * area[2] + dx))
-    return [round(xs[0], 4), round(area[1], 4), round(xs[1], 4), round(area[3], 4)]
-
-
-sidecar = {"rf": [], "straps": [], "dc": []}
-for kind in ("rf", "straps"):
-    for entry in wires[kind]:
-        for side, flip, dx in placements(entry["cell"]):
-            sidecar[kind].append({
-                "pin": side + entry["pin"], "layer": entry["layer"],
-                "path": [moved_point(p, flip, dx) for p in entry["path"]],
-                "vias": [{"box": moved_box(b, flip, dx), "from": low, "to": high}
-                         for b, low, high in entry["vias"]],
-                "return": entry["ret"]})
-for entry in wires["dc"]:
-    for side, flip, dx in placements(entry["cell"]):
-        row = {"name": entry["name"].format(side=side), "current_ma": entry["current"]}
-        if entry["cut"]:
-            row["cut"] = entry["cut"]
-        else:
-            row["metal"] = entry["metal"]
-            row["across"] = entry["across"]
-        row["box"] = moved_box(entry["box"], flip, dx)
-        sidecar["dc"].append(row)
-names = [row["name"] for row in sidecar["dc"]]
-assert len(names) == len(set(names)), "duplicate DC path names"
-sidecar_path = os.path.splitext(target)[0] + ".wires.json"
-with open(sidecar_path, "w") as handle:
-    json.dump(sidecar, handle, indent=1)
-print("Wrote %s (%d RF wires, %d straps, %d DC paths)"
-      % (sidecar_path, len(sidecar["rf"]), len(sidecar["straps"]), len(sidecar["dc"])))
 
 # area, with the mirror counted as everything between the branch columns
 area = 2 * HALF_W * HEIGHT

@@ -10,8 +10,6 @@ write_core() draws a top cell "core" with:
   on TopMetal1 under the strip's end.
 """
 
-import json
-
 import klayout.db as kdb
 
 BUS_WIDTH_M1 = 2.0
@@ -55,25 +53,3 @@ def write_core(path, bus_width_m1=BUS_WIDTH_M1, topvia2_cuts=TOPVIA2_CUTS, layer
     layout.write(str(path))
     return path
 
-
-def sidecar(dc=None, rf=None, straps=None):
-    return {
-        "rf": rf if rf is not None else [
-            {"pin": "a1c", "layer": "tm2", "path": [[0, 0], [100, 0]],
-             "vias": [{"box": [100, -2, 104, 2], "from": "tm2", "to": "tm1"}], "return": "m3"},
-        ],
-        "straps": straps if straps is not None else [
-            {"pin": "a1e", "layer": ["m1", "m2"], "path": [[1, 0], [1, 40]], "vias": [], "return": None},
-        ],
-        "dc": dc if dc is not None else [
-            {"name": "bus", "current_ma": 1.5, "metal": "m1", "box": [-1, 19.9, 3, 20.1], "across": "x"},
-            {"name": "bus, both layers", "current_ma": 3.0, "metal": ["m1", "m2"], "box": [-1, 19.9, 3, 20.1],
-             "across": "x"},
-            {"name": "via field", "current_ma": 2.0, "cut": "v1", "box": [9.5, -0.5, 12.5, 2.5]},
-        ],
-    }
-
-
-def write_sidecar(path, **lists):
-    path.write_text(json.dumps(sidecar(**lists)))
-    return path
