@@ -339,12 +339,12 @@ Plate feeds above the per-terminal bound
         - +2.68, +1.02 fF
         - -1.00, -1.07 fF
 
-   Attempt 6 is the layout now. The bus's Metal3 faces the strap's Metal5 across the gap in Metal4, as the bus's Metal2 faced Metal4 before, and most of the base's added capacitance is to its emitter. a1b gains about 1.7 fF more than a2b, mostly from the Metal4 under the first stage's bridge, which the second stage does not have. That Metal4 is needed for the first stage's input block (0.304 ohm without it). Tried and dropped, on the resistance alone: C_M 2 um or 3.5 um nearer the landing (C_M 0.392 and 0.410 ohm, because the landing gets narrower), the strap plates ending 1 to 3 um earlier so that the pillars start nearer the units (no gain once the neck had Metal3), Metal3 on the bus not joined to the pillars' Metal3 (0.445 and 0.467 ohm), Metal4 under only the last 2 to 4 um of the bridge (0.301 to 0.307 ohm on the input block), a bridge down to the input block's lower edge (0.323 ohm), and pillars 0.5 um above the bus's Metal2 (worse, because their Via2 cuts there have no Metal2 under them). Note that a TopMetal1 box or strip that covers C_M's own TopMetal1 raised C_M's figure by 6 to 11 mohm, so the added TopMetal1 stops short of it.
+   Attempt 6 is the layout now. With it, ``signoff sim signoff/ba24.toml sp branch --corner slow_hot,fast_cold --samples 0 -j 2`` (extracted core, wire estimate of this layout) gives a whole S21 of 19.77 dB at slow_hot and one branch's K of 1.137 at 23.3 GHz at fast_cold. The layout before these attempts was not simulated in the same run. The bus's Metal3 faces the strap's Metal5 across the gap in Metal4, as the bus's Metal2 faced Metal4 before, and most of the base's added capacitance is to its emitter. a1b gains about 1.7 fF more than a2b, mostly from the Metal4 under the first stage's bridge, which the second stage does not have. That Metal4 is needed for the first stage's input block (0.304 ohm without it). Tried and dropped, on the resistance alone: C_M 2 um or 3.5 um nearer the landing (C_M 0.392 and 0.410 ohm, because the landing gets narrower), the strap plates ending 1 to 3 um earlier so that the pillars start nearer the units (no gain once the neck had Metal3), Metal3 on the bus not joined to the pillars' Metal3 (0.445 and 0.467 ohm), Metal4 under only the last 2 to 4 um of the bridge (0.301 to 0.307 ohm on the input block), a bridge down to the input block's lower edge (0.323 ohm), and pillars 0.5 um above the bus's Metal2 (worse, because their Via2 cuts there have no Metal2 under them). Note that a TopMetal1 box or strip that covers C_M's own TopMetal1 raised C_M's figure by 6 to 11 mohm, so the added TopMetal1 stops short of it.
 
    The first drawings of attempts 3 to 5 failed DRC. The bus's Via2 field overlapped the neck's field on another grid (V2.a, M3.c1), the middle strap plate was split into pieces too narrow for their TopVia1 and TopVia2 fields (TV1, TV2 and TM2 rules), the added TopMetal1 stood 1.14 um from C_M's TopMetal1 (TM1.b), and the plane kept a sliver under the gap in Metal4 that took Via3 cuts (M4.c1). The strap plate now leaves Metal4, its Via4 cuts and the plane out of one slot box, and ``signoff run signoff/core.toml --only drc`` passes.
 
 Collector Metal1 at the pad end
-   The density check from the drawn nets found 35 pieces over the kit's limit on the layout above (and 36 with the terminal currents of the new wire estimate), all Metal1 of the collector buses between the pad and the first unit: up to 2.25 mA in 1.6 um (1.41 times) on the second stage's upper bus and 1.22 mA in 1.2 um on the lower buses. The pad's stack feeds Metal1 directly, so Metal1 took its share by conductance there. Metal1 now starts at x = 9 um, and Metal2 (2.6 um upper, 2.24 um lower) carries the stage's current from the pad. ``make drawn-checks`` then passes, the largest at 0.90 of the limit (1.4 um of Metal2 on the first stage's lower bus).
+   The density check from the drawn nets found 35 pieces over the kit's limit on the layout above (and 36 with the terminal currents of the new wire estimate), all Metal1 of the collector buses between the pad and the first unit: up to 2.25 mA in 1.6 um (1.41 times) on the second stage's upper bus and 1.22 mA in 1.2 um on the lower buses. The pad's stack feeds Metal1 directly, so Metal1 took its share by conductance there. Metal1 now starts at x = 9 um, and Metal2 (2.6 um upper, 2.24 um lower) carries the stage's current from the pad. ``make drawn-checks`` then passes, the largest at 0.90 of the limit (1.4 um of Metal2 on the first stage's lower bus). The planted narrowing of the lower bus's Metal2 (``tests/faults/lower_bus_metal2.patch``) now also draws that bus's Metal1 on to the collector link, because without Metal1 at the pad end its lower row was cut off from the pad, and the check could not solve the net.
 
 Behavioural model
 -----------------
