@@ -363,7 +363,8 @@ def straight_runs(wire):
     """Straight runs of collinear horizontal pieces of one layer and width, over one return."""
     groups = {}
     for piece in wire.pieces:
-        if piece.vertical or piece.plane is None:
+        # a piece held at the widest width is part of a plate or landing, not a line
+        if piece.vertical or piece.plane is None or piece.width >= WIDEST_UM:
             continue
         key = (piece.layer, piece.axis, round(piece.at * 10), piece.plane)
         groups.setdefault(key, []).append(piece)
