@@ -241,7 +241,7 @@ Current density of the first layout
 Current density from the drawn nets
    The density check no longer reads the layout script's list. It traces the nets of the GDS, puts a port on every device terminal that carries DC and solves each net's resistance network from KLayout's pex module. The terminal currents come from the dc_currents bench on the schematic core at every corner (``make currents``), the largest of each class, with 10% added for IREF. Fast_cold gives the largest current of every class but the base currents (largest at slow_hot, 2.6 uA a unit): 0.76 mA a first-stage collector, 6.86 mA a first-stage feed and 0.81 mA a de-Q resistor. A metal piece is judged where a line across it is narrowest. Its current is the sum over the layer's resistor elements that cross that line, because the extractor's elements are straight lines between nodes, and a piece carries several of them in parallel. An element that cuts a corner crosses the line beside the metal, so each run of metal takes the crossings out to halfway to the next run. The first version took the width from each element's own resistance and length, which read the spreading resistance at a 0.19 um via as a line 0.9 um wide and put 2.46 times the limit where the bus is 1.6 um wide.
 
-   On the redrawn layout, 72 pieces are over the limit (README). Metal1 of each upper-row collector bus carries 2.2 to 3.0 mA where it meets its riser pad, 1.40 to 1.85 times its 1.6 mA, and Metal2 beside it 1.27 to 1.52 times. Near the pad the Via1 rows move the current between the layers, so there neither layer keeps its share by conductance. The lower-row buses are 1.02 to 1.04 times the limit on Metal1 and 1.09 to 1.11 on Metal2 at the link. The de-Q resistor's 0.3 um supply-side head carries half the de-Q current on each side, 0.44 mA, and its two Via1 cuts 0.89 mA. The two branches are mirror images, but their buses read up to 0.26 apart, because the square counting divides mirrored shapes differently. The per-layer currents still add up to the row's current at every cross-section checked. The layout script of commit d35865b (de-Q heads fed along their length, wider Metal2 on the collector buses) was drawn and checked here as well. Its de-Q heads and lower-row buses pass, and Metal1 of the upper-row buses is still 1.02 to 1.38 times its limit at the pads.
+   On the layout before the repairs of the next section, 72 pieces were over the limit. Metal1 of each upper-row collector bus carries 2.2 to 3.0 mA where it meets its riser pad, 1.40 to 1.85 times its 1.6 mA, and Metal2 beside it 1.27 to 1.52 times. Near the pad the Via1 rows move the current between the layers, so there neither layer keeps its share by conductance. The lower-row buses are 1.02 to 1.04 times the limit on Metal1 and 1.09 to 1.11 on Metal2 at the link. The de-Q resistor's 0.3 um supply-side head carries half the de-Q current on each side, 0.44 mA, and its two Via1 cuts 0.89 mA. The two branches are mirror images, but their buses read up to 0.26 apart, because the square counting divides mirrored shapes differently. The per-layer currents still add up to the row's current at every cross-section checked. The layout script of commit d35865b (de-Q heads fed along their length, wider Metal2 on the collector buses) was drawn and checked here as well. Its de-Q heads and lower-row buses pass, and Metal1 of the upper-row buses is still 1.02 to 1.38 times its limit at the pads.
 
 Antenna rules of the first layout
    The kit's antenna deck reported 12 markers on the released layout (Ant.b_TopMetal1, Ant.b_TopMetal2 and Ant.d_TopVia2, four each) at the enable inverter gates. With an antenna diode at each gate (a dpantenna in the enable block's NWell) the final layout has none, and the planted fault that leaves the diodes out brings the 12 markers back.
@@ -282,13 +282,13 @@ Emitter via stacks above the kit cell
    The kit's npn13G2 cell has its emitter terminal on Metal1. Its emitter window joins Metal1 directly in the kit's LVS rules (``connect(emwind_drw, metal1_con)``, ``libs.tech/klayout/tech/lvs/rule_decks/bjt_connections.lvs``, line 42) and in Magic's technology file (contact type nec between nemitter and metal1, ``libs.tech/magic/ihp-sg13g2.tech``, line 275), and the Metal2 pin (10/2) sits above the cell's eight Via1 cuts. The subcircuit joins its emitter pin straight to the VBIC device (``sg13g2_hbt_mod.lib``, line 48), whose re of 7.13 ohm times 4/Nx (line 98) is the device's own, so each stack is counted from the cell's Via1 cuts. Those eight cuts and the twelve Via2 cuts above them were 1.885 ohm a unit, 0.21 ohm a stage. Each stage and replica unit now has a Metal1 bridge between the cell's base and collector strips with 24 more Via1 cuts (32 in all) and a 5 x 1.9 um Metal2 pad with 40 Via2 cuts onto Metal3, 0.52 ohm a unit and 0.058 ohm a stage. With the 53 mohm strap and the 15 mohm link each stage returns through about 0.13 ohm.
 
 Metal1 share of the collector buses
-   A bus of Metal1 and Metal2 shares its current by conductance, so Metal1 carried 44% of it: 1.89 mA in 1.6 um of the upper bus (1.18 times its limit) and 1.51 mA in 1.2 um of the lower bus (1.26 times). Metal2 is now widened to 2.6 um over the upper bus and 2.24 um over the lower bus between the pad end and the first unit, and to 2.0 and 1.4 um up to the third unit column, where their currents are largest. Metal1 carries 0.88 and 0.85 of its limit there and at most 0.86 along the rest, and Metal2 at most 0.55. ``python3 -m goodmatch.density`` still adds the layers' limits and prints 0.62 and 0.60 for these buses.
+   A bus of Metal1 and Metal2 shares its current by conductance, so Metal1 carried 44% of it: 1.89 mA in 1.6 um of the upper bus (1.18 times its limit) and 1.51 mA in 1.2 um of the lower bus (1.26 times). Metal2 is now widened to 2.6 um over the upper bus and 2.24 um over the lower bus between the pad end and the first unit, and to 2.0 and 1.4 um up to the third unit column, where their currents are largest. Metal1 carries 0.88 and 0.85 of its limit there and at most 0.86 along the rest, and Metal2 at most 0.55. The density check from the drawn nets found Metal1 still over its limit between the pad and the first unit, which the entry "Collector Metal1 at the pad end" below repairs.
 
 De-Q heads
    Each de-Q resistor (rppd 5.5 x 0.5 um, up to 0.88 mA) had two Via1 cuts at each end, 1.1 times the cut limit, and 0.3 um Metal1 heads fed over 0.8 um of their 5.46 um. The supply-side head now has a Metal1 and Metal2 plate beside it along its whole length with 33 Via1 cuts, and a 1 um Metal2 wire takes it to the supply node over 6 Via1 cuts (0.15 mA a cut). The collector-side riser covers the whole head.
 
 Base wire on two layers in the wire estimate
-   The base wire is now listed as Metal1 and Metal2 with its return on Metal4. The estimate then measured a1b 4.14 um wide over 34.3 um, because it still counts the unit stubs and the landing as bus, and gave 1.37 ohm and 13.4 pH against 2.32 ohm and 14.6 pH, with the microstrip cross-check at 8.69 against 7.39 pH (ratio 1.175). Its declared path ends where the landing's Metal1 ends, because the estimate refuses a path that leaves its layers. With this estimate S21 is 19.51 dB at slow_hot and 24.79 dB at typ, but one branch's K at fast_cold falls to 1.059 at 23.4 GHz, against 1.173 with the former estimate on the same layout and 1.219 on the layout before these repairs (``signoff sim signoff/ba24.toml branch --corner fast_cold --samples 0``, extracted core), because the base wires' resistance damped the branch. Neither figure carries the input block's and C_M's feed or the emitter stacks, which the estimate does not yet list.
+   The base wire is now listed as Metal1 and Metal2 with its return on Metal4. The estimate then measured a1b 4.14 um wide over 34.3 um, because it still counts the unit stubs and the landing as bus, and gave 1.37 ohm and 13.4 pH against 2.32 ohm and 14.6 pH, with the microstrip cross-check at 8.69 against 7.39 pH (ratio 1.175). Its declared path ends where the landing's Metal1 ends, because the estimate refuses a path that leaves its layers. With this estimate S21 is 19.51 dB at slow_hot and 24.79 dB at typ, but one branch's K at fast_cold falls to 1.059 at 23.4 GHz, against 1.173 with the former estimate on the same layout and 1.219 on the layout before these repairs (``signoff sim signoff/ba24.toml branch --corner fast_cold --samples 0``, extracted core), because the base wires' resistance damped the branch. Neither figure carries the input block's and C_M's feed or the emitter stacks. The estimate from the drawn nets (section "Drawn core for tape-out", entry "Wire estimate of the drawn core") has since replaced the declared path, and the branch's K with it is given under "Emitter terminal on Metal2 in the first drawn-net estimate" below.
 
 Plate feeds above the per-terminal bound
    ``python3 -m goodmatch.feeds build/core.gds`` solves each base net drawn in the GDS from each plate to the nine units, each unit fed an equal share. On the landing above it gave 0.527 ohm (input block) and 0.568 ohm (C_M) in the first stage and 0.473 and 0.567 ohm in the second, against the 0.3 ohm bound. The current left the landing's pillars on Metal2 at the bus's end and ran the whole bus on 2.4 um of Metal1 and Metal2, which took about 0.15 ohm, and the step from the pillars into the bus took about as much again. The change was held to 4 fF more on a base node and 2 fF on a collector, measured on ``signoff extract signoff/core.toml core`` (the capacitance to ground and to every other net of a1b, a2b, a1c and a2c against the extraction of the layout above). Every attempt is listed below, with the input block's and C_M's figures of each stage. Branch B gives the same figures.
@@ -345,6 +345,18 @@ Plate feeds above the per-terminal bound
 
 Collector Metal1 at the pad end
    The density check from the drawn nets found 35 pieces over the kit's limit on the layout above (and 36 with the terminal currents of the new wire estimate), all Metal1 of the collector buses between the pad and the first unit: up to 2.25 mA in 1.6 um (1.41 times) on the second stage's upper bus and 1.22 mA in 1.2 um on the lower buses. The pad's stack feeds Metal1 directly, so Metal1 took its share by conductance there. Metal1 now starts at x = 9 um, and Metal2 (2.6 um upper, 2.24 um lower) carries the stage's current from the pad. ``make drawn-checks`` then passes, the largest at 0.90 of the limit (1.4 um of Metal2 on the first stage's lower bus). The planted narrowing of the lower bus's Metal2 (``tests/faults/lower_bus_metal2.patch``) now also draws that bus's Metal1 on to the collector link, because without Metal1 at the pad end its lower row was cut off from the pad, and the check could not solve the net.
+
+Emitter terminal on Metal2 in the first drawn-net estimate
+   The first estimate from the drawn nets took each unit's emitter terminal at the kit cell's Metal2 pin, so it left out the cell's own Via1 cuts, which the kit's LVS rules place in the wiring (entry "Emitter via stacks above the kit cell"). The terminal is now the cell's Metal1 under that pin, and each stage's strap entry rose by about 32 mohm, to 110 to 116 mohm at DC on the layout now. With it and the landing of attempt 6, ``signoff sim signoff/ba24.toml sp branch noise balance`` on the extracted core gives the figures of the CI run that the README names.
+
+Bound of the per-terminal check
+   The per-terminal bound of 0.3 ohm was first set as a tenth of T1's figure. A run on a copy of the netlists with a resistor in series with every input block and C_M of the four stages (``signoff sim signoff/ba24.toml sp --schematic --corner slow_hot,typ --samples 0``, one run for each value) gave a whole S21 at slow_hot of 19.002, 18.952, 18.902 and 18.802 dB for 0.001, 0.3, 0.6 and 1.2 ohm, and 21.465, 21.412, 21.359 and 21.254 dB at typ. So 0.3 ohm at every plate leaves about 0.05 dB of S21 out of the benches, and the bound stays at 0.3 ohm.
+
+Cross-check on a plate
+   The estimate's cross-check takes the longest straight run of a wire. On the base net with its landing, that was a 6 um piece of the landing whose width from the squares of the resistance network reached the 60 um ceiling, so the microstrip formula was applied to a plate. Pieces at that ceiling are now left out of the cross-check, which then takes a 3.4 um run of the base bus's Metal3 (ratio 0.72, short enough for the end effects to count).
+
+Mirror-image spread of the square counting
+   The two branches are drawn as mirror images, but the square-counting extractor divides mirrored shapes differently. The density check reads their buses up to 0.26 apart in ratio on the layout before the repairs, and the wire estimate gives a2e and b2e 3.19 and 3.15 pH. The figures of both branches are printed, and the checks judge each on its own.
 
 Behavioural model
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. A review of the released design (its netlists, layout script, drawn core and dynamic cases) added F1 to F9, and a review of the revised plan added P1 to P5. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise, and results for F1 to P5 from the extracted core with the wire estimate in the benches, in the CI run that the README names.
+The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. A review of the released design (its netlists, layout script, drawn core and dynamic cases) added F1 to F9, a review of the revised plan added P1 to P5, and a review of the tape-out repairs and of the plan for the wire lists added T1 to T13 and Q1 to Q5, of which T1 to T5, T13 and Q1 are fixed in this design and listed here. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise, and results for F1 to Q1 from the extracted core with the wire estimate in the benches, in the CI run that the README names. The drawn-core figures of T1 to Q1 come from ``make drawn-checks`` in the same run.
 
 Findings
 --------
@@ -145,27 +145,27 @@ Findings
    * - F8
      - The model's 1 dB row holds by construction, and off the fitted band the model is wrong (one branch's K of -0.52 at 6.9 GHz against 1.77 on the transistors). It has no noise, no supply, IREF or enable pins and no collector-swing output.
      - major
-     - Left to a later issue on the model.
+     - Left to later work on the model.
      - None yet.
    * - F9
      - S21 spread from 19.80 dB (slow_hot) to 30.32 dB (fast_cold), and the excess at fast_cold set the largest input and the smallest stability margin.
      - major
-     - Left to the gain-step issue that follows, which adds a programmable gain step.
+     - Left to the programmable gain step, which is not built yet.
      - None yet. The CI run of this design gives 19.49 dB at slow_hot to 28.58 dB at fast_cold, 9.1 dB.
    * - P1
      - Bias scaling alone cannot hold a step within 1.5 dB over the corners, because re is as large as 1/gm.
      - major
-     - Left to the gain-step issue: bias scaling for at most the first 6 dB step, switched rppd attenuation for the others.
+     - Left to the gain step, not built yet: bias scaling for at most the first 6 dB step, switched rppd attenuation for the others.
      - None yet.
    * - P2
      - A gain step after the first stage cannot raise the largest input to -15 dBm, because the first stage clips near -20 dBm.
      - major
-     - Left to the gain-step issue: attenuation at each branch input.
+     - Left to the gain step, not built yet: attenuation at each branch input.
      - None yet.
    * - P3
      - The PMOS outputs put about 11.6 pF between VCC and the bias node, and switching groups of them costs about 2.5 us to settle.
      - major
-     - The mirror PMOS is 1.5 um long at the same W/L. The supply-step case runs at every corner, and its cause proved to lie in the stages (F5). The code-change case is left to the gain-step issue.
+     - The mirror PMOS is 1.5 um long at the same W/L. The supply-step case runs at every corner, and its cause proved to lie in the stages (F5). The code-change case is left to the gain step.
      - ``supply_step`` at every corner (F5). gain_change is not built yet.
    * - P4
      - The 19.5 dB worst-corner budget with the wiring estimate had nothing to reach it with, because a 0.7 ohm strap acts as 6.3 ohm a unit.
@@ -175,8 +175,43 @@ Findings
    * - P5
      - A binary gain code passes through a state of up to 18 dB more gain during the skew between its pins.
      - minor
-     - Left to the gain-step issue: a thermometer code on three pins.
+     - Left to the gain step, not built yet: a thermometer code on three pins.
      - None yet.
+   * - T1
+     - Each stage's input block and C_M joined the base net at the far end of its bus through a Metal5 neck, one 25-cut riser and a Metal1 strip, 2.6 to 3.9 ohm ahead of the units that no bench carried, because the extraction merges the net and the wire list held only the pin's wire.
+     - major
+     - Both plates land on a via stack at the end of the base bus beside the last units, and a 3.4 um Metal3 runs along the bus in a slot of the ground strip. A per-terminal check computes, on the drawn net's resistance network, the resistance from each plate to the nine units, each drawing its ninth, and fails above 0.3 ohm. On the schematic 1 ohm at all eight plates costs 0.17 dB of S21 at slow_hot, so the bound leaves about 0.05 dB out of the benches. The layout keeps the base nodes within 3 fF of their capacitance before the fix.
+     - ``python3 -m goodmatch.feeds`` in ``make drawn-checks``: 0.262 to 0.296 ohm, against 2.67 to 3.88 ohm before. ``tests/test_feed_faults.py`` plants the plate back at the far end (2.50 ohm) and sees the check fail.
+   * - T2
+     - Each unit's emitter rose to the strap through 8 Via1 and 12 Via2 cuts, 1.885 ohm a unit and 0.21 ohm a stage, and no bench carried it.
+     - major
+     - The kit's LVS rules tie the npn13G2 emitter window to Metal1, and the model's re belongs to the device, so each stack is counted from the cell's Metal1. Each unit now has a Metal1 bridge with 32 Via1 cuts and a Metal2 pad with 40 Via2 cuts, 0.52 ohm a unit. The wire include takes each strap from the units' Metal1 to the pins.
+     - The include's strap entries (``a1e`` and its equals) are 110 to 116 mohm at DC. With the 15 mohm link each stage returns through 0.125 to 0.131 ohm against the plan's 0.1 ohm, which stays in ``signoff/pending`` (``stage_return_budget``).
+   * - T3
+     - The current-density check added the limits of a stacked bus's layers, so Metal1 of the lower-row collector bus sat at 1.26 times its limit where the check printed 0.94.
+     - blocker
+     - The check solves each net's resistance network for the terminal currents, so each layer carries its share by conductance, and judges every metal piece at its cross-section and every cut field at its count. The collector buses carry their extra current on wider Metal2, and Metal1 starts at the first unit.
+     - ``python3 -m goodmatch.density`` in ``make drawn-checks``: worst piece at 0.90 of its limit (Metal2 of a lower-row collector bus). ``tests/test_density_faults.py`` plants a lower bus with its Metal2 cut to 0.3 um and sees Metal1 fail at 2.8 times.
+   * - T4
+     - The wire estimate counted unit stubs in a bus's width, cross-checked its inductance at the same wrong width and gave the thin metals a skin factor of 1.16 to 1.19.
+     - major
+     - The estimate takes every wire from the drawn net: widths from the squares of the resistance network, the skin factor from each metal's thickness and skin depth (1.00 for Metal1 to Metal5, 1.49 for TopMetal1, 2.53 for TopMetal2), each piece weighted by the current it carries. A second method, Hammerstad and Jensen's microstrip on the longest straight run at its drawn width, is printed beside it.
+     - ``make drawn-checks`` regenerates ``benches/wiring.inc`` and fails on any difference. Cross-check ratios 1.22 (a1s, 46 um of Metal2), 1.21 (a1c) and 0.72 (a1b, a 3.4 um run).
+   * - T5
+     - Both lists held only what the layout script declared: the de-Q heads (2 Via1 cuts at 0.88 mA) and the lower row's own bus and link were in neither.
+     - major
+     - Both lists come from the drawn connectivity (KLayout's LayoutToNetlist for the nets and device terminals, its pex module for each net's resistance network), and the layout script declares no list. Every DC-carrying terminal is judged at its current at the largest corner from ``benches/dc_currents.csv``, which the ``dc_currents`` bench simulates, raised by 10%. The de-Q heads have 33 Via1 cuts along the supply-side head and 6 at the supply end.
+     - ``make drawn-checks``: every piece on 61 nets at or below the limit. ``tests/test_density_faults.py`` plants a second de-Q resistor on 0.2 um Metal1 jumpers that no list declares and sees the check fail at 2.4 times.
+   * - T13
+     - On a fresh clone, ``make install`` and then ``make benches`` stopped after 9 s, because the target did not draw the core.
+     - major
+     - ``make benches`` draws the core and compiles the model first, and runs the main benches in one ``signoff sim`` call, so the core is extracted once.
+     - ``.ci/run`` runs ``make benches MAIN_BENCHES=power`` on its fresh clone before ``make check``.
+   * - Q1
+     - A list of wires per net cannot hold T1, because the input block, C_M and the units share one extracted node.
+     - major
+     - The per-terminal check of T1 on each base net's resistance network, with its stated bound. The collector nets' entry terminals are printed but not bounded (C_M's collector plate 4.8 ohm in series with about 370 ohm of reactance, the de-Q head 3.2 ohm in series with 35 ohm).
+     - As T1.
 
 Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V on the first cut, 0.25 V in the present ``make bias`` record), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.
 

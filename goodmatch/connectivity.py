@@ -10,7 +10,7 @@ import numpy
 import scipy.sparse
 import scipy.sparse.linalg
 
-from goodmatch.drawn import CUT_OHM, CUTS, LAYERS, METALS, SHEET_OHM, TOP_CELL, DrawnError
+from goodmatch.drawn import CUT_OHM, CUTS, LAYERS, METALS, SHEET_OHM, TOP_CELL, DrawnError, read_layout
 
 # Layers traced besides the metals and their cuts
 EXTRA_LAYERS = {"mim": (36, 0), "vmim": (129, 0)}
@@ -197,24 +197,32 @@ def device_terminals(layout, top):
     return found
 
 
+class Groups:
+    """Disjoint sets of the numbers 0 to count - 1; each set is named by its smallest member."""
+
+    def __init__(self, count):
+        self.parent = list(range(count))
+
+    def root(self, number):
+        while self.parent[number] != number:
+            self.parent[number] = self.parent[self.parent[number]]
+            number = self.parent[number]
+        return number
+
+    def join(self, first, second):
+        a, b = self.root(first), self.root(second)
+        if a != b:
+            self.parent[max(a, b)] = min(a, b)
+
+
 # Nets of the drawn core
 
 class Drawing:
     """The drawn core's nets, traced with LayoutToNetlist over the flattened layout."""
 
     def __init__(self, path, top=TOP_CELL):
-        path = Path(path)
-        if not path.is_file():
-            raise DrawnError(f"{path}: no such layout")
-        self.path = path
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise DrawnError(f"{path}: cannot read it ({error})") from None
-        cell = self.layout.cell(top)
-        if cell is None:
-            raise DrawnError(f"{path}: no top cell {top}")
+        self.path = Path(path)
+        self.layout, cell = read_layout(path, top)
         self.dbu = self.layout.dbu
         self._cut_areas = None
         self.terminals = device_terminals(self.layout, cell)
@@ -500,19 +508,11 @@ def extract_network(geometry, ports, dbu, name="net", cut_area_um2=None):
 
     # Merge the nodes that the extractor joins with no resistance (within one via
     # field's landing), so that no loop of zero-ohm elements is left to the solver
-    parent = list(range(len(raw_nodes)))
-
-    def root(number):
-        while parent[number] != number:
-            parent[number] = parent[parent[number]]
-            number = parent[number]
-        return number
-
+    joined = Groups(len(raw_nodes))
+    root = joined.root
     for element in raw_elements:
         if element.resistance() < ZERO_OHM:
-            a, b = root(position[element.a().object_id()]), root(position[element.b().object_id()])
-            if a != b:
-                parent[max(a, b)] = min(a, b)
+            joined.join(position[element.a().object_id()], position[element.b().object_id()])
     nodes, node_of, port_nodes = [], {}, {}
     for number, node in enumerate(raw_nodes):
         top = root(number)

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 import numpy
 
-from goodmatch.connectivity import Drawing, cut_areas, extract_network
+from goodmatch.connectivity import Drawing, Groups, cut_areas, extract_network
 from goodmatch.currents import TABLE, CurrentError, class_key, read_table
 from goodmatch.drawn import CUTS, METALS, SHEET_OHM, DrawnError
 
@@ -201,13 +201,7 @@ def cut_fields(network, flows_ma):
     for layer, indices in by_layer.items():
         gap = FIELD_GAP_UM.get(layer, 0.35)
         boxes = [network.nodes[network.elements[index].a]["box"] for index in indices]
-        parent = list(range(len(indices)))
-
-        def root(item):
-            while parent[item] != item:
-                parent[item] = parent[parent[item]]
-                item = parent[item]
-            return item
+        joined = Groups(len(indices))
 
         # Join cuts whose boxes come within the gap, found through a coarse grid
         cell = max(gap, 1.0) * 2
@@ -222,10 +216,10 @@ def cut_fields(network, flows_ma):
                 for ny in (ky - 1, ky, ky + 1):
                     for other in grid.get((nx, ny), []):
                         if other > position and grown.overlaps(boxes[other].enlarged(gap / 2, gap / 2)):
-                            parent[root(other)] = root(position)
+                            joined.join(other, position)
         groups = {}
         for position in range(len(indices)):
-            groups.setdefault(root(position), []).append(position)
+            groups.setdefault(joined.root(position), []).append(position)
         for members in groups.values():
             xs = [boxes[m].center().x for m in members]
             ys = [boxes[m].center().y for m in members]

@@ -56,22 +56,28 @@ class DrawnError(ValueError):
     """A layout that is missing, incomplete or does not fit the drawn geometry."""
 
 
+def read_layout(path, top=TOP_CELL):
+    """A GDS file's layout and its top cell, or a DrawnError that says what is missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise DrawnError(f"{path}: no such layout")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DrawnError(f"{path}: cannot read it ({error})") from None
+    cell = layout.cell(top)
+    if cell is None:
+        raise DrawnError(f"{path}: no top cell {top}")
+    return layout, cell
+
+
 class Layout:
     """The drawn core, flattened per layer into merged regions."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise DrawnError(f"{path}: no such layout")
-        self.path = path
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise DrawnError(f"{path}: cannot read it ({error})") from None
-        self.top = self.layout.cell(TOP_CELL)
-        if self.top is None:
-            raise DrawnError(f"{path}: no top cell {TOP_CELL}")
+        self.path = Path(path)
+        self.layout, self.top = read_layout(path)
         self.dbu = self.layout.dbu
         self._regions = {}
 

@@ -8,9 +8,10 @@ from goodmatch.connectivity import Drawing, pin_net, stage_units, unit_terminals
 from goodmatch.drawn import DrawnError
 
 # The extraction merges each base net into one node, so the benches cannot hold the
-# resistance between an entry terminal and the units. At 0.3 ohm, about a tenth of the
-# 2.6 to 3.4 ohm that the tape-out review found, the part left out costs under 0.05 dB
-# a stage (that review's rerun put 0.7 dB of S21 on about 3 ohm ahead of each stage).
+# resistance between an entry terminal and the units. On the schematic at slow_hot, 1 ohm
+# in series with every input block and C_M of the four stages cost 0.17 dB of whole S21,
+# so the bound of 0.3 ohm, about a tenth of the 2.6 to 3.4 ohm that the tape-out review
+# found, leaves out about 0.05 dB in all.
 BOUND_OHM = 0.3
 
 STAGE_BASE = re.compile(r"^[ab][12]b$")

@@ -1,36 +1,12 @@
 """Planted layout faults that the current-density check must catch"""
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 from goodmatch import density
+from tests.layout_copy import FAULTS, draw
 
-ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
 OVER = re.compile(r"^over\s+(\S+)\s+([\d.]+) mA in ([\d.]+) um (\w+) at \((-?[\d.]+), (-?[\d.]+)\)\s+[\d.]+\s+([\d.]+)$",
                   re.M)
-
-
-def draw(tmp_path, patch):
-    """Draw the core from a patched copy of layout/core.py; return its GDS and the script's output."""
-    copy = tmp_path / "layout" / "core.py"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "layout" / "core.py", copy)
-    print(f"applying {patch.name} to a copy of layout/core.py")
-    result = subprocess.run(["patch", "-p1", "-F0", "-d", str(tmp_path), "-i", str(patch)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, f"{patch.name} does not apply:\n{result.stdout}{result.stderr}"
-    gds = tmp_path / "core.gds"
-    environment = dict(os.environ, GDS=str(gds),
-                       KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    print("drawing the patched core")
-    result = subprocess.run(["klayout", "-zz", "-r", str(copy)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
-    return gds, result.stdout
 
 
 def over_pieces(gds, capsys):

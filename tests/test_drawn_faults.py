@@ -1,39 +1,13 @@
 """Planted layout faults that the own checks on the drawn core must catch"""
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
-
-import pytest
 
 from goodmatch import antenna, density
-
-ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
-
-
-def build(tmp_path, patch):
-    """Draw the core from a patched copy of layout/core.py and return its GDS."""
-    copy = tmp_path / "layout" / "core.py"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "layout" / "core.py", copy)
-    print(f"applying {patch.name} to a copy of layout/core.py")
-    result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
-    assert result.returncode == 0, f"{patch.name} does not apply:\n{result.stdout}{result.stderr}"
-    gds = tmp_path / "core.gds"
-    environment = dict(os.environ, GDS=str(gds),
-                       KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    print("drawing the patched core")
-    result = subprocess.run(["klayout", "-zz", "-r", str(copy)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
-    return gds
+from tests.layout_copy import FAULTS, draw
 
 
 def test_narrow_vcc_bus_fails_the_density_check(tmp_path, capsys):
-    gds = build(tmp_path, FAULTS / "narrow_vcc_bus.patch")
+    gds, _ = draw(tmp_path, FAULTS / "narrow_vcc_bus.patch")
     status = density.main([str(gds)])
     text = capsys.readouterr().out
     print(text)
@@ -47,7 +21,7 @@ def test_narrow_vcc_bus_fails_the_density_check(tmp_path, capsys):
 
 
 def test_missing_enable_diode_fails_the_antenna_check(tmp_path, capsys):
-    gds = build(tmp_path, FAULTS / "enable_antenna_diode.patch")
+    gds, _ = draw(tmp_path, FAULTS / "enable_antenna_diode.patch")
     print("running the kit's antenna deck on the patched core")
     counts = antenna.run(gds, tmp_path / "antenna")
     print(counts)

@@ -1,37 +1,13 @@
 """Planted input-plate feed that the per-terminal check must catch"""
 
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 from goodmatch import feeds
 from goodmatch.connectivity import Drawing, pin_net
+from tests.layout_copy import FAULTS, draw
 
-ROOT = Path(__file__).resolve().parent.parent
-PATCH = ROOT / "tests" / "faults" / "input_plate_far_end.patch"
+PATCH = FAULTS / "input_plate_far_end.patch"
 
 # Input pin of each stage, on the input block's far plate
 STAGE_INPUTS = {"a1b": "ain", "b1b": "bin", "a2b": "a1l", "b2b": "b1l"}
-
-
-def draw(folder, patch=None):
-    """Draw the core from a copy of layout/core.py, patched if asked; return its GDS."""
-    copy = folder / "layout" / "core.py"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "layout" / "core.py", copy)
-    if patch is not None:
-        print(f"applying {patch.name} to a copy of layout/core.py")
-        result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
-        assert result.returncode == 0, f"{patch.name} does not apply to layout/core.py:\n{result.stdout}{result.stderr}"
-    gds = folder / "core.gds"
-    environment = dict(os.environ, GDS=str(gds),
-                       KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    print(f"drawing the {'patched' if patch else 'committed'} core")
-    result = subprocess.run(["klayout", "-zz", "-r", str(copy)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
-    return gds
 
 
 def input_plate_ohm(gds):
@@ -49,8 +25,8 @@ def input_plate_ohm(gds):
 
 
 def test_input_plate_at_the_far_end_fails_the_feed_check(tmp_path, capsys):
-    committed = input_plate_ohm(draw(tmp_path / "committed"))
-    gds = draw(tmp_path / "patched", PATCH)
+    committed = input_plate_ohm(draw(tmp_path / "committed")[0])
+    gds, _ = draw(tmp_path / "patched", PATCH)
     patched = input_plate_ohm(gds)
     for pin in STAGE_INPUTS:
         print(f"{pin}: input plate {committed[pin]:.3f} ohm committed, {patched[pin]:.3f} ohm patched")
