@@ -191,7 +191,7 @@ Findings
      - The current-density check added the limits of a stacked bus's layers, so Metal1 of the lower-row collector bus sat at 1.26 times its limit where the check printed 0.94.
      - blocker
      - The check solves each net's resistance network for the terminal currents, so each layer carries its share by conductance, and judges every metal piece at its cross-section and every cut field at its count. The collector buses carry their extra current on wider Metal2, and Metal1 starts at the first unit.
-     - ``python3 -m goodmatch.density`` in ``make drawn-checks``: worst piece at 0.90 of its limit (Metal2 of a lower-row collector bus). ``tests/test_density_faults.py`` plants a lower bus with its Metal2 cut to 0.3 um and sees Metal1 fail at 2.8 times.
+     - ``python3 -m goodmatch.density`` in ``make drawn-checks``: worst piece at 0.90 of its limit (Metal2 of a lower-row collector bus). ``tests/test_density_faults.py`` plants a lower bus with its Metal2 cut to 0.3 um and sees its Metal1 fail at 2.79 times its limit.
    * - T4
      - The wire estimate counted unit stubs in a bus's width, cross-checked its inductance at the same wrong width and gave the thin metals a skin factor of 1.16 to 1.19.
      - major
@@ -201,7 +201,7 @@ Findings
      - Both lists held only what the layout script declared: the de-Q heads (2 Via1 cuts at 0.88 mA) and the lower row's own bus and link were in neither.
      - major
      - Both lists come from the drawn connectivity (KLayout's LayoutToNetlist for the nets and device terminals, its pex module for each net's resistance network), and the layout script declares no list. Every DC-carrying terminal is judged at its current at the largest corner from ``benches/dc_currents.csv``, which the ``dc_currents`` bench simulates, raised by 10%. The de-Q heads have 33 Via1 cuts along the supply-side head and 6 at the supply end.
-     - ``make drawn-checks``: every piece on 61 nets at or below the limit. ``tests/test_density_faults.py`` plants a second de-Q resistor on 0.2 um Metal1 jumpers that no list declares and sees the check fail at 2.4 times.
+     - ``make drawn-checks``: every piece on 61 nets at or below the limit. ``tests/test_density_faults.py`` plants a second de-Q resistor on 0.2 um Metal1 jumpers that no list declares and sees the check fail at 2.36 times the limit.
    * - T13
      - On a fresh clone, ``make install`` and then ``make benches`` stopped after 9 s, because the target did not draw the core.
      - major
