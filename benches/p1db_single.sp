@@ -18,6 +18,9 @@ rsource drive rfin 50
 rload rfout 0 50
 
 * Sample 40 points a period and stop just short of a 32nd step
+* Gear integration, because the trapezoidal rule stopped with 'timestep too small'
+* at the supply lead before the first step at fast_cold and typ with one branch off
+.option method=gear
 .tran 1.03627p 33.995n 0 1.03627p
 
 .control
