@@ -94,10 +94,10 @@ Every figure of this datasheet was simulated with the supply lead and the ground
      - 6 pH or less keeps K above 1 from 0.1 to 60 GHz at every corner (8 pH gives 0.79 at 20.6 GHz at fast_cold). One branch alone between 50-ohm ports holds it from 0 to 4 pH. The testbenches use 2 pH.
      - ``make ground`` on the extracted core
    * - Each stage's ground link, its two VSS pads to the port ground
-     - 3 pH and 15 mohm a stage, as in every RF testbench. With the drawn strap (53 mohm at DC) each stage returns through 0.07 ohm at DC.
+     - 3 pH and 15 mohm a stage, as in every RF testbench. With the drawn strap and the units' emitter stacks (110 to 116 mohm at DC) each stage returns through 0.125 to 0.131 ohm at DC.
      - the testbenches' ``integration.inc``, an assumption of the design
    * - Largest input level
-     - -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -27.4 dBm with ENB low, -26.7 dBm with ENA low and -27.3 dBm with both branches on, all at fast_cold
+     - -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -28.2 dBm with ENB low, -27.5 dBm with ENA low and -28.1 dBm with both branches on, all at fast_cold
      - the p1db testbenches' ``vc_limit_dbm`` less their small-signal gain, at fast_cold
    * - Supply steps
      - A 100 mV step of VCC with a 1 ns edge moves the stage currents by up to 61% for 10 to 25 ns (within 1% after about 150 ns), with the collectors at or below 1.447 V at -29.5 dBm input. A 100 ns edge moves them by 10% at fast_cold
@@ -135,10 +135,10 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 1.32 V
    * - S21 at 24.125 GHz (dB)
      - 18 or more
-     - 24.41
-     - 19.49
-     - 23.47
-     - 28.58
+     - 24.97
+     - 19.72
+     - 23.60
+     - 29.38
    * - S21 flatness, 24.0 to 24.25 GHz (dB)
      - 1.5 or less
      - 0.08
@@ -285,27 +285,27 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - Where
    * - S11, 24.0 to 24.25 GHz, 30 mismatch samples (dB)
      - -10 or less
-     - -13.9
+     - -13.5
      - typ, sample 26
    * - S22, 24.0 to 24.25 GHz, 30 mismatch samples (dB)
      - -10 or less
-     - -12.4
+     - -12.3
      - typ, sample 22
    * - Rollett K of one branch, 30 mismatch samples
      - above 1
-     - 1.136
-     - fast_cold, sample 19
+     - 1.060
+     - fast_cold, sample 6
    * - Last-collector amplitudes of the two branches at 24.125 GHz (dB)
      - within 1
-     - 0.72
+     - 0.47
      - typ
    * - Collector peak at -6 dBm output, 1.32 V, ENA low (V)
      - 1.5 or less
-     - 1.415
+     - 1.414
      - fast_cold
    * - Collector peak at -6 dBm output, 1.32 V, ENB low (V)
      - 1.5 or less
-     - 1.492
+     - 1.493
      - fast_cold
    * - Branch current with its enable low, share of its on current
      - 0.01 or less
@@ -337,7 +337,7 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - fast_cold
    * - Collector peak while VCC steps from 1.32 to 1.22 V and back, at -29.5 dBm input (V)
      - 1.5 or less
-     - 1.447
+     - 1.475
      - fast_cold
    * - Stage current with IREF open (uA)
      - 1 or less
@@ -348,7 +348,7 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - 3.0
      - slow_hot
 
-In 30 mismatch samples at slow_hot on the released core (``make mismatch``, not run again on the redrawn core), S21 at 24.125 GHz lay between 18.82 dB (sample 17) and 20.84 dB, with a mean of 19.94 dB.
+In 30 mismatch samples at slow_hot (``make mismatch``, ``doc/runs/mismatch_slow_hot.txt``, on this layout), S21 at 24.125 GHz lies between 18.58 dB (sample 14) and 20.81 dB, with a mean of 19.71 dB and a sigma of 0.57 dB.
 
 Behavioural model
 .................
@@ -367,28 +367,28 @@ The Verilog-A model (``model/branch.va``, user guide ``doc/model.rst``) is fitte
      - fast_cold
    * - S21 of the model at 24.125 GHz (dB)
      - \-
-     - 23.96
-     - 19.39
-     - 23.25
-     - 27.90
+     - 24.51
+     - 19.65
+     - 23.41
+     - 28.64
    * - S21 of the transistors in the same run (dB)
      - \-
-     - 24.41
-     - 19.49
-     - 23.47
-     - 28.58
+     - 24.97
+     - 19.72
+     - 23.60
+     - 29.38
    * - Model against transistors (dB)
      - 1 or less
-     - 0.45
-     - 0.099
-     - 0.22
-     - 0.68
+     - 0.46
+     - 0.075
+     - 0.19
+     - 0.74
    * - Gain drop with one branch off, the worse enable, model (dB)
      - 7 or less at typ, stretch
-     - 6.38
+     - 6.43
+     - 6.26
      - 6.17
-     - 6.05
-     - 6.58
+     - 6.64
 
 The long records were recorded on the released core, before the redraw and the wire estimate, and were not run again. They run the model at every corner, with one transistor run at typ beside each (``make compression``, ``make iip3`` and ``make single-branch``, recorded in ``doc/runs/`` and tabled in ``doc/records.rst``). Their main figures at 24.125 GHz:
 
@@ -472,7 +472,7 @@ Enables
    A low enable pulls its branch's mirror gate to VCC through a PMOS and its replica node to VSS through an NMOS. Neither switch is in the current path when the branch is on, because a series switch and the PMOS mirror together do not fit the 0.13 V left at 1.08 V and slow_cold. Each enable pin has a dpantenna to VCC at its inverter gate for the kit's antenna rules. The kit's model of the dantenna alternative has a transit time of 0.7 us, which stalled the transients.
 
 Wiring
-   The stage straps are plates of Metal4 to TopMetal2 over each stage's units, 53 mohm at DC, and each pad is stacked over as much area as its place allows. The base and collector wires stay narrow (a 2.4 um base bus of Metal1 and Metal2, and collector buses of 1.6 and 1.2 um Metal1 with Metal2 of 2.6 and 2.24 um where their current is largest), because wider ones added 40 to 81 fF to the collectors and detuned the tanks. Each stage's input block and C_M land on a via stack at the end of the base bus beside the units, and each unit's emitter rises to the ground strip through 32 Via1 and 40 Via2 cuts. Every path that carries DC is sized for the kit's current-density limit at its largest current over the corners.
+   The stage straps are plates of Metal4 to TopMetal2 over each stage's units, and each pad is stacked over as much area as its place allows. Each unit's emitter rises from the kit cell's Metal1, where the kit's LVS rules put the emitter terminal, through a Metal1 bridge with 32 Via1 cuts and a Metal2 pad with 40 Via2 cuts, so each stage's strap with its stacks is 110 to 116 mohm at DC. The base and collector wires stay narrow (a 2.4 um base bus of Metal1 and Metal2 with 3.4 um of Metal3 along it, and collector buses of 1.6 and 1.2 um Metal1 from the first unit on, with Metal2 of 2.6 and 2.24 um where their current is largest), because wider ones added 40 to 81 fF to the collectors and detuned the tanks. Each stage's input block and C_M land on a via stack at the end of the base bus beside the units and reach them through 0.26 to 0.30 ohm, against the 0.3 ohm that the per-terminal check allows, because the extraction merges the base net and no testbench can hold that resistance. Every path that carries DC is sized for the kit's current-density limit at its largest current over the corners, judged on the drawn nets with each layer of a stacked bus at its share by conductance.
 
 Plots
 -----

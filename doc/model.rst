@@ -89,39 +89,39 @@ The figures below come from the model bench at each corner in the run ``signoff 
      - Compression at the top step
      - Compression fit error
    * - typ
-     - 24.41 dB
-     - 23.96 dB
-     - 0.45 dB
-     - 6.38 dB
-     - 6.70 dB
-     - 2.00 dB
-     - 0.048 dB
+     - 24.97 dB
+     - 24.51 dB
+     - 0.46 dB
+     - 6.43 dB
+     - 6.75 dB
+     - 2.12 dB
+     - 0.064 dB
    * - slow_hot
-     - 19.49 dB
-     - 19.39 dB
-     - 0.099 dB
-     - 6.17 dB
-     - 6.28 dB
-     - 1.05 dB
-     - 0.017 dB
+     - 19.72 dB
+     - 19.65 dB
+     - 0.075 dB
+     - 6.26 dB
+     - 6.36 dB
+     - 1.12 dB
+     - 0.015 dB
    * - slow_cold
-     - 23.47 dB
-     - 23.25 dB
-     - 0.22 dB
-     - 6.05 dB
-     - 6.24 dB
-     - 2.16 dB
-     - 0.030 dB
+     - 23.60 dB
+     - 23.41 dB
+     - 0.19 dB
+     - 6.17 dB
+     - 6.33 dB
+     - 2.21 dB
+     - 0.033 dB
    * - fast_cold
-     - 28.58 dB
-     - 27.90 dB
-     - 0.68 dB
-     - 6.58 dB
-     - 6.97 dB
-     - 3.17 dB
-     - 0.23 dB
+     - 29.38 dB
+     - 28.64 dB
+     - 0.74 dB
+     - 6.64 dB
+     - 7.07 dB
+     - 3.55 dB
+     - 0.24 dB
 
-On the released core, before the wire estimate, the error was 0.017 to 0.047 dB at the four corners (commit f8d9f6f). With the estimate in the block runs it is 0.10 to 0.68 dB, the most at fast_cold. The cause was not looked into.
+On the released core, before the wire estimate, the error was 0.017 to 0.047 dB at the four corners (commit f8d9f6f). With the estimate of the tape-out repairs in the block runs it was 0.10 to 0.68 dB, and with the estimate from the drawn nets it is 0.075 to 0.74 dB, the most at fast_cold. The cause was not looked into.
 
 The drop with one branch off is the worse of ENA low and ENB low. In the run at f8d9f6f the drive sweep took 67 to 98 s a corner, and the sp runs, which run beside it two at a time, and the model run took 10 s or less each.
 
