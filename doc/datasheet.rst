@@ -115,7 +115,7 @@ Results
 Extracted core at every corner
 ..............................
 
-Every figure in the table below comes from the extracted core (Magic's capacitance extraction of the drawn core) with the wire estimate, each stage's ground link, the lumped inductors, the schematic hybrids and the supply lead. They were made by ``make datasheet`` at revision dab49fc, which ran ``signoff sim signoff/ba24.toml sp branch noise noise_band p1db power --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out build/signoff/datasheet``, and they are read from that run's printed figures. The same decks at the same corners in the CI run give the same figures. Each corner runs at its own supply and temperature, except the rows marked 1.32 V, which the p1db testbench runs again at 1.32 V for the collector limit. The specification column gives the specification's limit, and a dash marks a figure that has none.
+Every figure in the table below comes from the extracted core (Magic's capacitance extraction of the drawn core) with the wire estimate, each stage's ground link, the lumped inductors, the schematic hybrids and the supply lead. They were made by ``make datasheet DATASHEET_JOBS=6`` at revision c097694, which ran ``signoff sim signoff/ba24.toml sp branch noise noise_band p1db power --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 6 --out build/signoff/datasheet``, and they are read from that run's printed figures. The same decks at the same corners in the CI run give the same figures. Each corner runs at its own supply and temperature, except the rows marked 1.32 V, which the p1db testbench runs again at 1.32 V for the collector limit. The specification column gives the specification's limit, and a dash marks a figure that has none.
 
 .. list-table::
    :header-rows: 1
@@ -141,40 +141,40 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 29.38
    * - S21 flatness, 24.0 to 24.25 GHz (dB)
      - 1.5 or less
-     - 0.08
-     - 0.24
-     - 0.20
-     - 0.37
+     - 0.01
+     - 0.35
+     - 0.31
+     - 0.36
    * - S11, worst across 24.0 to 24.25 GHz (dB)
      - -10 or less
-     - -14.8
-     - -19.4
-     - -17.3
-     - -14.9
+     - -14.4
+     - -21.1
+     - -18.7
+     - -13.9
    * - S22, worst across 24.0 to 24.25 GHz (dB)
      - -10 or less
      - -12.7
-     - -13.9
-     - -13.4
-     - -13.1
+     - -14.2
+     - -13.8
+     - -12.8
    * - Rollett K, least from 0.1 to 60 GHz, whole amplifier
      - above 1
-     - 5.52 at 21.9 GHz
-     - 8.88 at 20.5 GHz
-     - 6.06 at 21.1 GHz
-     - 3.20 at 23.7 GHz
+     - 4.77 at 21.9 GHz
+     - 7.48 at 20.5 GHz
+     - 5.36 at 21.1 GHz
+     - 2.88 at 23.6 GHz
    * - B1, least from 0.1 to 60 GHz, whole amplifier (at 60 GHz)
      - above 0
      - 0.061
-     - 0.051
-     - 0.051
+     - 0.050
+     - 0.050
      - 0.077
    * - Rollett K, least from 0.1 to 60 GHz, one branch
      - above 1
-     - 1.77 at 21.2 GHz
-     - 2.62 at 19.7 GHz
-     - 1.96 at 20.3 GHz
-     - 1.22 at 23.1 GHz
+     - 1.56 at 21.5 GHz
+     - 2.21 at 19.9 GHz
+     - 1.77 at 20.5 GHz
+     - 1.13 at 23.3 GHz
    * - B1, least from 0.1 to 60 GHz, one branch (at 0.1 GHz)
      - above 0
      - 0.0025
@@ -183,73 +183,73 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 0.0017
    * - S21 of one branch between 50-ohm ports at 24.125 GHz (dB)
      - \-
-     - 27.48
-     - 22.99
-     - 26.77
-     - 31.80
+     - 28.14
+     - 23.42
+     - 27.10
+     - 32.67
    * - Noise figure at 24.125 GHz (dB)
      - 8 or less
-     - 5.11
-     - 6.37
-     - 4.75
-     - 3.85
+     - 5.03
+     - 6.28
+     - 4.72
+     - 3.78
    * - Noise figure, worst across 24.0 to 24.25 GHz (dB)
      - \-
-     - 5.13
-     - 6.37
-     - 4.76
-     - 3.85
+     - 5.04
+     - 6.29
+     - 4.72
+     - 3.78
    * - Small-signal gain of the transient sweep (dB)
      - \-
-     - 24.41
-     - 19.43
-     - 23.42
-     - 28.62
+     - 24.95
+     - 19.64
+     - 23.52
+     - 29.41
    * - Output P1dB at 24.125 GHz (dBm)
      - -6 or more at typ
-     - +1.67
-     - -0.12
-     - +0.34
-     - +2.94
+     - +1.97
+     - +0.01
+     - +0.48
+     - +3.49
    * - Input P1dB at 24.125 GHz (dBm)
      - \-
-     - -21.7
+     - -22.0
      - -18.6
-     - -22.1
-     - -24.7
+     - -22.0
+     - -24.9
    * - Output P1dB at 24.125 GHz, 1.32 V (dBm)
      - \-
-     - +1.93
-     - +0.56
-     - +1.06
-     - +2.94
+     - +2.23
+     - +0.71
+     - +1.18
+     - +3.49
    * - Collector peak at -6 dBm output, 1.32 V (V)
      - 1.5 or less
-     - 1.311
      - 1.308
-     - 1.308
-     - 1.312
+     - 1.310
+     - 1.309
+     - 1.310
    * - Output level at which a collector first reaches 1.5 V, 1.32 V (dBm)
      - \-
-     - +1.3
+     - +1.5
      - +1.0
      - +1.0
-     - +1.3
+     - +1.4
    * - Supply power, both branches on (mW)
      - 40 or less at typ
      - 35.0
-     - 30.0
+     - 30.1
      - 29.3
      - 40.2
    * - Stage currents in L_ce, first and last stage of each branch (mA)
      - \-
-     - 5.77, 6.44
-     - 5.49, 6.13
-     - 5.43, 5.99
-     - 6.06, 6.74
+     - 5.78, 6.45
+     - 5.50, 6.14
+     - 5.44, 5.99
+     - 6.07, 6.74
    * - Stage emitter current over replica current, first and last stage
      - \-
-     - 4.62, 4.57
+     - 4.62, 4.58
      - 4.55, 4.52
      - 4.53, 4.49
      - 4.77, 4.70
