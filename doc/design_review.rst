@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. A review of the released design (its netlists, layout script, drawn core and dynamic cases) added F1 to F9, a review of the revised plan added P1 to P5, and a review of the tape-out repairs and of the plan for the wire lists added T1 to T13 and Q1 to Q5, of which T1 to T5, T13 and Q1 are fixed in this design and listed here. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise, and results for F1 to Q1 from the extracted core with the wire estimate in the benches, in the CI run that the README names. The drawn-core figures of T1 to Q1 come from ``make drawn-checks`` in the same run.
+The plan of ba24 was reviewed before any circuit was designed, by reading and hand calculation against the kit's model cards. A second review of the plan added two cases later (S1, S2), and a review of the first cut, by reading its netlists and waveforms and by short runs on copies, added C1 to C7. A review of the released design (its netlists, layout script, drawn core and dynamic cases) added F1 to F9, a review of the revised plan added P1 to P5, and a review of the tape-out repairs and of the plan for the wire lists added T1 to T13 and Q1 to Q5, of which T1 to T5, T13 and Q1 are fixed in this design and listed here. Each finding below names the case that failed, its severity, the fix and the run that covers it. Results for R1 to S2 come from the schematic of the first cut, from ``signoff run signoff/ba24.toml`` or from ``make review``, which records its commands and output in ``doc/runs/``. Results for C1 to C7 come from the extracted core unless they say otherwise, results for F1 to P5 from the extracted core with the wire estimate of the tape-out repairs, in that design's CI run, and results for T1 to Q1 from the extracted core with the wire estimate from the drawn nets, in the CI run that the README names. The drawn-core figures of T1 to Q1 come from ``make drawn-checks`` in that run.
 
 Findings
 --------
@@ -229,7 +229,7 @@ The waveforms of the released design, before the redraw of the core, were read f
 Waveforms of the redrawn core
 -----------------------------
 
-The waveforms of the redrawn core were read from the run folders of the CI run that the README names, on the extracted core with the wire estimate in the benches: the p1db runs at typ (1.2 and 1.32 V) and at 1.32 V at the other corners, the p1db_single runs with ENA low and ENB low at every corner, the sp and branch sweeps from 0.1 to 60 GHz, and the enable, supply_step and iref_open transients. What they show:
+The waveforms of the redrawn core were read from the run folders of the CI run of the tape-out repairs, before the wire lists came from the drawn nets, on the extracted core with the wire estimate in the benches: the p1db runs at typ (1.2 and 1.32 V) and at 1.32 V at the other corners, the p1db_single runs with ENA low and ENB low at every corner, the sp and branch sweeps from 0.1 to 60 GHz, and the enable, supply_step and iref_open transients. What they show:
 
 - Swing and load. At -40 dBm input and typ, the last collectors swing 0.055 V (branch A) and 0.051 V (branch B) about 1.03 V, and the first collectors 0.011 and 0.009 V. Each branch delivers half of the -15.7 dBm output ahead of the combiner's loss, so its last collector sees about 75 ohm at the fundamental. At -20 dBm input the last collectors swing 0.46 V, down to 0.53 V, and at -15 dBm 0.62 V, down to 0.35 V, where the stage saturates.
 - One branch off. The disabled branch's collectors sit 3 mV below VCC and pick up at most 0.12 V from the hybrids at -15 dBm input. At 1.32 V and fast_cold the enabled branch's last collector passes 1.5 V at -27.4 dBm input with ENB low and at -26.7 dBm with ENA low, and reaches 1.74 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input level of -29.5 dBm in the integration limits keeps 2 dB from this case. With ENB low the gain is 0.7 to 1.8 dB lower than with ENA low (1.8 dB at fast_cold), because of the combiner's amplitude balance.
@@ -243,11 +243,11 @@ The waveforms of the redrawn core were read from the run folders of the CI run t
 Waveforms after the wire-list repairs
 -------------------------------------
 
-The waveforms of this layout were read from the run folders of the CI run that the README names, on the extracted core with the wire estimate from the drawn nets: the p1db runs at typ and at 1.32 V at every corner, the p1db_single runs with ENA low and ENB low, the sp and branch sweeps from 0.1 to 60 GHz, and the figures that the enable, supply_step and iref_open transients print. The p1db_single runs at fast_cold with ENA low and at typ with ENB low stopped in that run with 'timestep too small', and were read from ``signoff sim signoff/ba24.toml p1db_single --corner fast_cold,typ`` with the Gear integration that the bench now uses. What they show:
+The waveforms of this layout were read from the run folders of the CI run that the README names, on the extracted core with the wire estimate from the drawn nets: the p1db runs at typ and at 1.32 V at every corner, the p1db_single runs with ENA low and ENB low, the sp and branch sweeps from 0.1 to 60 GHz, and the figures that the enable, supply_step and iref_open transients print. The p1db_single runs use the Gear integration that the bench now has, because with the trapezoidal rule the runs at fast_cold with ENA low and at typ with ENB low stopped with 'timestep too small' on this layout. What they show:
 
 - Swing and load. At -40 dBm input and typ, the last collectors swing 0.057 V (branch A) and 0.054 V (branch B) about 1.03 V, and the first collectors 0.011 and 0.010 V. At -20 dBm input the last collectors swing 0.47 V, down to 0.51 V, and at -15 dBm 0.63 V, down to 0.32 V, where the stage saturates.
 - Full drive with both branches on. At 1.32 V and fast_cold the last collectors reach 1.48 V at -28 dBm input and pass 1.5 V one step later, and reach 1.78 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input of -29.5 dBm keeps 1.4 dB from this case.
-- One branch off. With ENB low at 1.32 V and fast_cold, the disabled branch's collectors sit within 5 mV of VCC and pick up at most 0.05 V at -15 dBm input. The enabled branch's last collector passes 1.5 V at -28.2 dBm input and reaches 1.78 V at -20 dBm. With ENB low the gain is 0.8 to 1.8 dB lower than with ENA low, because of the combiner's amplitude balance.
+- One branch off. With ENB low at 1.32 V and fast_cold, the disabled branch's collectors sit within 5 mV of VCC and pick up at most 0.05 V at -15 dBm input. The enabled branch's last collector passes 1.5 V at -28.2 dBm input and reaches 1.78 V at -20 dBm. With ENB low the gain is 0.7 to 1.8 dB lower than with ENA low, because of the combiner's amplitude balance.
 - Gain outside the band. The whole amplifier's S21 peaks at 23.1 GHz at slow_hot (20.40 dB, 0.65 dB above its value at 24.125 GHz), at 24.1 GHz at typ and at 25.4 GHz at fast_cold (30.40 dB), with a -3 dB width of 4.2 to 4.7 GHz. It is above 0 dB from about 12 GHz to 32 GHz at slow_hot and to 37 GHz at fast_cold, is -9.5 dB or less from 40 GHz and -29.4 dB or less from 48 GHz. One branch alone still gives 13.6 dB at 48 GHz and 7.9 dB at 60 GHz at fast_cold, which the hybrids filter in the amplifier.
 - Power-up and enable edges. The branch current settles to 1% in 761 to 873 ns after power-up and in 814 to 909 ns after an enable returns high, and falls below 1% about 11 ns after an enable goes low.
 - Supply steps. A 100 mV step with a 1 ns edge moves the stage currents by 53 to 61% (fast_cold the most), and the collectors stay at or below 1.475 V at -29.5 dBm input.

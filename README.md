@@ -76,7 +76,7 @@ The per-terminal check stands for what the wire include cannot hold. The extract
 
 The wire estimate weights every piece of a net by the current it carries, from the pin to the device terminals, and counts each unit's emitter stack from the kit cell's Metal1, where the kit's LVS rules put the emitter terminal. Each stage's strap with its units' stacks is 110 to 116 mohm at DC, so with the 15 mohm link each stage returns through 0.125 to 0.131 ohm, against the plan's 0.1 ohm. The base and collector wires are 1.24 ohm and 1.37 to 1.39 ohm from pin to units, because wider wires add capacitance to the resonant nodes. At slow_hot the estimate costs 1.46 dB of S21, 21.18 dB without it and 19.72 dB with it, against the plan's 0.3 dB (`doc/runs/wiring.txt`, `make wiring-record`, which records the sp, branch, noise and balance rows at every corner with the estimate and without it). In 30 mismatch samples at slow_hot the whole S21 is 18.58 dB at the least, with a mean of 19.71 dB and a sigma of 0.57 dB (`doc/runs/mismatch_slow_hot.txt`, `make mismatch`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows with the estimate of the layout before the repairs of the wire lists and was not run again.
 
-The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.5 dBm at typ, +1.4 dBm at fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.7 to +3.5 dBm at 1.32 V. With ENA low it is -3.3 to -2.9 dBm, and with ENB low -5.8 to -5.1 dBm. These come from the same run.
+The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.5 dBm at typ, +1.4 dBm at fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.7 to +3.5 dBm at 1.32 V. With ENA low it is -3.3 to -3.0 dBm, and with ENB low -5.8 to -5.1 dBm. These come from the same run.
 
 The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns.
 
@@ -124,7 +124,7 @@ make wiring
 make currents
 ```
 
-`.ci/run` installs the Python packages, runs the main command above at one bench (`make benches MAIN_BENCHES=power`) on its fresh clone and then runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone took CI_MINUTES minutes, with the model bench, both circuit faults, the drawn-core checks, their planted faults and the tests. Most of the time goes to the core's extraction, about 3 minutes for each configuration, run and fault, and to the P1dB and supply-step transients on the extracted core.
+`.ci/run` installs the Python packages, runs the main command above at one bench (`make benches MAIN_BENCHES=power`) on its fresh clone and then runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone (commit 8d6e2d2, with an empty HOME) took 21 minutes, with the model bench, both circuit faults, the drawn-core checks, their planted faults and the tests. Most of the time goes to the core's extraction, about 3 minutes for each configuration, run and fault, and to the P1dB and supply-step transients on the extracted core.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
