@@ -359,7 +359,7 @@ Mirror-image spread of the square counting
    The two branches are drawn as mirror images, but the square-counting extractor divides mirrored shapes differently. The density check reads their buses up to 0.26 apart in ratio on the layout before the repairs, and the wire estimate gives a2e and b2e 3.19 and 3.15 pH. The figures of both branches are printed, and the checks judge each on its own.
 
 One-branch transient stopped on the repaired layout
-   In the first CI run of the repaired layout, the p1db_single transient with ENA low at fast_cold and with ENB low at typ, both at 1.32 V, stopped with 'timestep too small' at the supply lead about 1 ns into the run, before the first input step, so rows ``vc_peak_ena_low`` and ``vc_peak_enb_low`` had no value there. The same deck had run on the layout before the landing's last change. The deck now integrates with Gear's method, as the enable and bias decks do, and all eight runs complete. At the corners where both methods ran, the collector peak at -6 dBm output moved by 3 mV or less and the limit level by up to 0.08 dB.
+   In the first CI run of the repaired layout, the p1db_single transient with ENA low at fast_cold and with ENB low at typ, both at 1.32 V, stopped with 'timestep too small' at the supply lead about 1 ns into the run, before the first input step, so rows ``vc_peak_ena_low`` and ``vc_peak_enb_low`` had no value there. The same deck had run on the layout before the landing's last change. The deck now integrates with Gear's method, as the enable and bias decks do, and all eight runs complete. At the corners where both methods ran, the collector peak at -6 dBm output moved by 3.4 mV or less and the output level at which a collector reaches 1.5 V by 0.11 dB or less (CI runs of commits 1d9ec56 and 8d6e2d2).
 
 Behavioural model
 -----------------
