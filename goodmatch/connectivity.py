@@ -21,7 +21,6 @@ STACK = ["poly", "cont", "m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5", "
 DEVICE_CELL = re.compile(r"^(npn13G2|cmim|rppd|pmos|nmos|dpantenna)(\$\d+)?$")
 NPN_LABELS = (63, 0)
 NPN_ROLES = {"E": "emitter", "B": "base", "C": "collector"}
-MIM = (36, 0)
 # Kit cap_cmim, capacitance per area
 CMIM_F_PER_UM2 = 1.5e-15
 PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2)}
@@ -159,7 +158,7 @@ def _rppd_ohm(layout, cell):
 
 
 def _cmim_farad(layout, cell):
-    area = _cell_shapes(layout, cell, MIM).area() * layout.dbu ** 2
+    area = _cell_shapes(layout, cell, EXTRA_LAYERS["mim"]).area() * layout.dbu ** 2
     return area * CMIM_F_PER_UM2 if area > 0 else None
 
 
@@ -331,15 +330,19 @@ def cut_areas(layout, cell):
     areas = {}
     for cut in CUTS:
         index = layout.find_layer(*LAYERS[cut])
-        if index is None:
-            continue
-        counts = {}
-        for polygon in kdb.Region(cell.begin_shapes_rec(index)).merged().each():
-            area = polygon.area()
-            counts[area] = counts.get(area, 0) + 1
-        if counts:
-            areas[cut] = max(counts, key=counts.get) * layout.dbu ** 2
+        if index is not None:
+            area = commonest_area(kdb.Region(cell.begin_shapes_rec(index)).merged(), layout.dbu)
+            if area:
+                areas[cut] = area
     return areas
+
+
+def commonest_area(region, dbu):
+    """Area, um2, of the commonest polygon of a region, or None for an empty one."""
+    counts = {}
+    for polygon in region.each():
+        counts[polygon.area()] = counts.get(polygon.area(), 0) + 1
+    return max(counts, key=counts.get) * dbu ** 2 if counts else None
 
 
 def technology(cut_area_um2):
@@ -460,12 +463,17 @@ class Network:
         The shares are normalised to 1 A in all, and the figure is the dissipated power
         per ampere squared, so it weights every element by the current it carries.
         """
+        return self.feed(shares, reference)[0]
+
+    def feed(self, shares, reference):
+        """The shared resistance of shared_resistance, with the node voltages and element currents at 1 A."""
         total = sum(shares.values())
         if total <= 0:
             raise DrawnError(f"{self.name}: the shares sum to {total}")
         currents = {port: value / total for port, value in shares.items()}
         voltages, flows = self.solve(currents, reference)
-        return float(sum(value * voltages[self._node(port)] for port, value in currents.items()))
+        ohm = float(sum(value * voltages[self._node(port)] for port, value in currents.items()))
+        return ohm, voltages, flows
 
 
 def extract_network(geometry, ports, dbu, name="net", cut_area_um2=None):
@@ -477,10 +485,8 @@ def extract_network(geometry, ports, dbu, name="net", cut_area_um2=None):
     if cut_area_um2 is None:
         cut_area_um2 = {}
         for cut in CUTS:
-            region = geometry.get(cut)
-            if region is not None and not region.is_empty():
-                areas = [polygon.area() for polygon in region.each()]
-                cut_area_um2[cut] = max(set(areas), key=areas.count) * dbu ** 2
+            if geometry.get(cut) is not None and not geometry[cut].is_empty():
+                cut_area_um2[cut] = commonest_area(geometry[cut], dbu)
     for cut, region in geometry.items():
         if cut in CUTS and not region.is_empty() and cut not in cut_area_um2:
             raise DrawnError(f"{name}: no cut area known for {cut}")

@@ -8,9 +8,9 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 import numpy
 
-from goodmatch.connectivity import Drawing, Groups, cut_areas, extract_network
+from goodmatch.connectivity import Drawing, Groups
 from goodmatch.currents import TABLE, CurrentError, class_key, read_table
-from goodmatch.drawn import CUTS, METALS, SHEET_OHM, DrawnError
+from goodmatch.drawn import METALS, SHEET_OHM, DrawnError
 
 # Process specification, "Maximum Current Densities", 11 years at 105 C
 # Each metal: (widest narrow line um, its current mA, mA per um above it)
@@ -274,8 +274,7 @@ def judge(name, network, regions, flows_ma, dbu):
 
 
 def _metal_rank(layer):
-    order = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-    return order.index(layer) if layer in order else -1
+    return METALS.index(layer) if layer in METALS else -1
 
 
 # Ports and their currents
@@ -357,24 +356,30 @@ def injections(ports, has_pin):
 # Trace each terminal's path
 
 def adjacency(network, flows):
-    """Each node's elements as (element, other node, current leaving the node through it)."""
+    """Each node's elements as (element, other node, current leaving the node through it, other node's place)."""
     adjacent = {}
     for index, element in enumerate(network.elements):
-        adjacent.setdefault(element.a, []).append((index, element.b, flows[index]))
-        adjacent.setdefault(element.b, []).append((index, element.a, -flows[index]))
+        places = [network.nodes[end]["box"].center() for end in (element.a, element.b)]
+        adjacent.setdefault(element.a, []).append((index, element.b, flows[index], places[1]))
+        adjacent.setdefault(element.b, []).append((index, element.a, -flows[index], places[0]))
     return adjacent
 
 
 def trace(adjacent, node, ends, downstream):
-    """Elements from a node to the first of the ends, following the largest current along the flow."""
+    """Elements from a node to the first of the ends, following the largest current along the flow.
+
+    The extractor numbers its nodes differently from run to run, so equal currents
+    are told apart by rounding and then by place, not by number.
+    """
     path, seen = [], {node}
     while not path or node not in ends:
-        choices = [(flow if downstream else -flow, index, other) for index, other, flow in adjacent.get(node, [])
+        choices = [(round(flow if downstream else -flow, 9), round(place.x, 4), round(place.y, 4), index, other)
+                   for index, other, flow, place in adjacent.get(node, [])
                    if other not in seen and math.isfinite(flow)]
         choices = [choice for choice in choices if choice[0] > 0]
         if not choices:
             return path, False
-        _, index, node = max(choices)
+        *_, index, node = max(choices)
         seen.add(node)
         path.append(index)
     return path, True
@@ -406,7 +411,7 @@ def worst_on_paths(network, currents, reference, flows_ma, pieces):
     return found
 
 
-def solve_net(drawing, name, ports, areas):
+def solve_net(drawing, name, ports):
     """The net's network, port currents (mA into the network), reference, element currents (mA) and pieces."""
     net = drawing.net(name)
     pin_names = sorted({pin.name for pin in net.pins})
@@ -416,9 +421,7 @@ def solve_net(drawing, name, ports, areas):
     currents, reference = injections(ports, bool(pin_names))
     reference = reference or pin_names[0]
 
-    # Extract with the cut areas found once for the layout, which the drawing would find again for every net
-    geometry = {layer: drawing.shapes(name, layer) for layer in METALS + CUTS}
-    network = extract_network(geometry, port_shapes, drawing.dbu, name, areas)
+    network = drawing.network(name, port_shapes)
     _, flows = network.solve({port: value * 1e-3 for port, value in currents.items()}, reference)
     flows_ma = flows * 1e3
     regions = {layer: drawing.shapes(name, layer) for layer in SHEET_OHM}
@@ -426,9 +429,9 @@ def solve_net(drawing, name, ports, areas):
     return network, currents, reference, flows_ma, pieces, unmeasured
 
 
-def check_net(drawing, name, ports, areas, out):
+def check_net(drawing, name, ports, out):
     """Solve one net, print its terminals' paths, and return (pieces, failures)."""
-    network, currents, reference, flows_ma, pieces, unmeasured = solve_net(drawing, name, ports, areas)
+    network, currents, reference, flows_ma, pieces, unmeasured = solve_net(drawing, name, ports)
     failures = len(unmeasured)
     for text in unmeasured:
         print(f"{name:6s} cannot be measured: {text}", file=out)
@@ -472,10 +475,9 @@ def check(gds, table_path=TABLE, out=None):
     print(f"{'net':6s} {'terminal':46s} {'mA':>8s}  {'worst piece on its path, mA, measure':52s} "
           f"{'limit mA':>8s} {'ratio':>6s}", file=out)
     everything = []
-    areas = cut_areas(drawing.layout, drawing.top)
     for name in sorted(ports):
         try:
-            pieces, count = check_net(drawing, name, ports[name], areas, out)
+            pieces, count = check_net(drawing, name, ports[name], out)
         except DrawnError as error:
             print(f"{name:6s} cannot be measured: {error}", file=out)
             failures += 1

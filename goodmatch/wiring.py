@@ -288,8 +288,7 @@ class Wire:
         self.kind = "strap" if pin.endswith("e") else "rf"
         network = drawing.network(self.net)
         shares = load_shares(self.loads)
-        voltages, flows = network.solve(shares, pin)
-        self.r_dc_ohm = float(sum(value * voltages[network.ports[port]] for port, value in shares.items()))
+        self.r_dc_ohm, voltages, flows = network.feed(shares, pin)
 
         # Weight every element by the square of its current
         heat = {}
