@@ -141,7 +141,7 @@ The datasheet for a designer who integrates ba24 is `doc/datasheet.rst`, and the
 | IREF | bias input | 100 uA into the macro, at least 0.2 V below VCC |
 | ENA, ENB | digital inputs | branch enables, active high, 1.2 V CMOS levels, each with an antenna diode to VCC, so never driven above VCC |
 
-The bias settles to within 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high (enable bench, every corner, in the CI run above). With IREF open, a 40 kohm sink holds each bias node at VSS (3 mV or less) and the stages carry only leakage, 56 pA or less (iref_open bench). Supply edges reach the stages through their collectors: a 100 mV VCC step with a 1 ns edge moves the stage currents by 53 to 61% at the four corners (supply_step bench), and an edge of 100 ns by 10% at fast_cold (supply_step bench on the schematic), so the supply should move no faster than about 1 mV/ns.
+The bias settles to within 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high (enable bench, every corner, in the CI run above). With IREF open, a 40 kohm sink holds each bias node at VSS (3 mV or less) and the stages carry only leakage, 56 pA or less (iref_open bench). Supply edges reach the stages through their collectors: a 100 mV VCC step with a 1 ns edge moves the stage currents by 53 to 61% at the four corners (supply_step bench), and an edge of 100 ns moved them by 10% at fast_cold on the schematic of the design before the wire lists came from the drawing (supply_step bench, not run again), so the supply should move no faster than about 1 mV/ns.
 
 Integration limits:
 
@@ -151,7 +151,7 @@ Integration limits:
 | Common ground, macro VSS to the port ground | 2 pH in every RF bench. On the released core, before the redraw and the wire estimate, 6 pH or less held K above 1 from 0.1 to 60 GHz at every corner and one branch alone held it from 0 to 4 pH | `make ground`, not run again on the redrawn core |
 | Each stage's ground link, its two VSS pads to the port ground | 3 pH and 15 mohm in every RF bench, so that with the drawn strap and the units' emitter stacks (110 to 116 mohm at DC) each stage returns through 0.125 to 0.131 ohm at DC | the benches' `integration.inc`, an assumption of the design |
 | Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -28.2 dBm with ENB low, -27.5 dBm with ENA low and -28.1 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
-| Supply steps | a 100 mV step with a 1 ns edge moves the stage currents by up to 61% for 10 to 25 ns, within 1% after about 150 ns, with the collectors at or below 1.475 V at -29.5 dBm input | the supply_step bench at every corner |
+| Supply steps | a 100 mV step with a 1 ns edge moves the stage currents by up to 61% for 8 to 25 ns, within 1% after about 150 ns, with the collectors at or below 1.475 V at -29.5 dBm input | the supply_step bench at every corner |
 
 The hybrids' shunt capacitors and terminations should return to the same ground as the stages' VSS pads. In the benches both return to the port ground, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. On the released core, with the core's ground apart from the hybrids' and ports' ground, K stayed above 1 from 0.1 to 150 GHz at every corner up to 15 pH (`make ground`, bench `core_ground_wide`, not run again on the redrawn core).
 
