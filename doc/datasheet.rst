@@ -105,7 +105,7 @@ Every figure of this datasheet was simulated with the supply lead and the ground
 
 Return the hybrids' shunt capacitors and terminations to the port ground, beside the stages' links. In the testbenches both return there, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. The common-ground limit above and the core-ground figures below were found with ``make ground`` on the released core, before the redraw and the wire estimate, and were not run again: with the core's ground apart from the hybrids' and ports' ground, K stayed above 1 from 0.1 to 150 GHz at every corner up to 15 pH. Each stage's strap from its emitters to its VSS pads is part of the wire estimate in every testbench (7.0 pH and 53 mohm).
 
-ENA and ENB are static. When one is low, that branch's mirror gate is pulled to VCC and its replica to VSS, so its stages carry no current, and the other branch carries on at the same current. The bias settles to within 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high (enable testbench, every corner), so you should allow 1 us before you rely on the gain. With IREF open, each bias node is held at VSS (3 mV or less) and the stages carry only leakage (56 pA or less). Keep supply steps slow, as Integration gives. With one branch off, the other still passes the signal through the hybrids, with less gain and less output swing. With ENB low the collector peak at -6 dBm output comes closest to the 1.5 V limit (see Results), because the output hybrid gives up about 3 dB of amplitude balance from RFOUT for its isolation, so branch A alone must swing harder for the same output.
+ENA and ENB are static. When one is low, that branch's mirror gate is pulled to VCC and its replica to VSS, so its stages carry no current, and the other branch carries on at the same current. The bias settles to within 1% in 761 to 873 ns after power-up and in 813 to 909 ns after an enable returns high (enable testbench, every corner), so you should allow 1 us before you rely on the gain. With IREF open, each bias node is held at VSS (3 mV or less) and the stages carry only leakage (56 pA or less). Keep supply steps slow, as Integration gives. With one branch off, the other still passes the signal through the hybrids, with less gain, less output swing and a poorer match at both ports. With ENB low the collector peak at -6 dBm output comes closest to the 1.5 V limit (see Results), because the output hybrid gives up about 3 dB of amplitude balance from RFOUT for its isolation, so branch A alone must swing harder for the same output.
 
 The collectors sit near VCC. At 1.32 V a collector can swing only about 0.18 V before it reaches the specification's 1.5 V, which stays under the 1.6 V vce_max of the kit's npn13G2 model card. This swing, not compression, sets the largest input level above.
 
@@ -445,7 +445,7 @@ The long records were recorded on the released core, before the redraw and the w
      - -3.56
      - -4.56 (see below)
 
-S11 and S22 stay at -12.1 dB or better across 24.0 to 24.25 GHz on the model with either enable low at every corner. In the last ``make single-branch`` the transistor P1dB run with ENB low at typ stopped with 'timestep too small' at the sweep's last point (-10 dBm input), so its figure above comes from the earlier run of the same case (revision 1ffd431, a deck with the sweep from -50 dBm that has since been folded into ``p1db_single``). The transistor IIP3 is read at -35 dBm a tone, where its third-order product rises only 2.67 dB per dB, so ``make iip3`` records that reading as failing its slope check. At -30 dBm a tone the model and the transistors agree on IIP3 within 0.1 dB (-12.45 and -12.46 dBm). The model's compression is a tanh limit fitted to branch A's drive sweep and used for both branches, and its AM-to-PM conversion is not modelled. Use the model at 24.0 to 24.25 GHz, where it is fitted, and not for stability.
+With either enable low, S11 and S22 are not held to the specification's -10 dB. The disabled branch's reflection no longer cancels at the ports, and on the extracted core the match fails -10 dB at fast_cold. The model reads this match better than the transistors do. In the last ``make single-branch`` the transistor P1dB run with ENB low at typ stopped with 'timestep too small' at the sweep's last point (-10 dBm input), so its figure above comes from the earlier run of the same case (revision 1ffd431, a deck with the sweep from -50 dBm that has since been folded into ``p1db_single``). The transistor IIP3 is read at -35 dBm a tone, where its third-order product rises only 2.67 dB per dB, so ``make iip3`` records that reading as failing its slope check. At -30 dBm a tone the model and the transistors agree on IIP3 within 0.1 dB (-12.45 and -12.46 dBm). The model's compression is a tanh limit fitted to branch A's drive sweep and used for both branches, and its AM-to-PM conversion is not modelled. Use the model for gain and compression at 24.0 to 24.25 GHz, where it is fitted, and not for the port match or stability.
 
 Design choices
 --------------
