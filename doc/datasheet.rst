@@ -445,7 +445,7 @@ The long records were recorded on the released core, before the redraw and the w
      - -3.56
      - -4.56 (see below)
 
-With either enable low, S11 and S22 are not held to the specification's -10 dB. The disabled branch's reflection no longer cancels at the ports, and on the extracted core the match fails -10 dB at fast_cold. The model reads this match better than the transistors do. In the last ``make single-branch`` the transistor P1dB run with ENB low at typ stopped with 'timestep too small' at the sweep's last point (-10 dBm input), so its figure above comes from the earlier run of the same case (revision 1ffd431, a deck with the sweep from -50 dBm that has since been folded into ``p1db_single``). The transistor IIP3 is read at -35 dBm a tone, where its third-order product rises only 2.67 dB per dB, so ``make iip3`` records that reading as failing its slope check. At -30 dBm a tone the model and the transistors agree on IIP3 within 0.1 dB (-12.45 and -12.46 dBm). The model's compression is a tanh limit fitted to branch A's drive sweep and used for both branches, and its AM-to-PM conversion is not modelled. Use the model for gain and compression at 24.0 to 24.25 GHz, where it is fitted, and not for the port match or stability.
+With either enable low, S11 and S22 are not held to the specification's -10 dB. The disabled branch's reflection no longer cancels at the ports, and on the extracted core the match fails -10 dB at fast_cold (the transistor sp runs with each enable low in the model bench). The model reads this match better than the transistors do. In the last ``make single-branch`` the transistor P1dB run with ENB low at typ stopped with 'timestep too small' at the sweep's last point (-10 dBm input), so its figure above comes from the earlier run of the same case (revision 1ffd431, a deck with the sweep from -50 dBm that has since been folded into ``p1db_single``). The transistor IIP3 is read at -35 dBm a tone, where its third-order product rises only 2.67 dB per dB, so ``make iip3`` records that reading as failing its slope check. At -30 dBm a tone the model and the transistors agree on IIP3 within 0.1 dB (-12.45 and -12.46 dBm). The model's compression is a tanh limit fitted to branch A's drive sweep and used for both branches, and its AM-to-PM conversion is not modelled. Use the model for gain and compression at 24.0 to 24.25 GHz, where it is fitted, and not for the port match or stability.
 
 Design choices
 --------------

@@ -213,10 +213,10 @@ Findings
      - The per-terminal check of T1 on each base net's resistance network, with its stated bound. The collector nets' entry terminals are printed but not bounded (C_M's collector plate 4.8 ohm in series with about 370 ohm of reactance, the de-Q head 3.2 ohm in series with 35 ohm).
      - As T1.
    * - D1
-     - The datasheet gave the model's S11 and S22 with either enable low, but the extracted core fails -10 dB at fast_cold.
+     - The datasheet gave the model's one-branch S11 and S22. On the transistors they fail -10 dB at fast_cold.
      - minor
      - The datasheet states the poorer match and limits the model's use.
-     - None, documents only.
+     - The model bench's transistor sp runs at fast_cold.
 
 Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V on the first cut, 0.25 V in the present ``make bias`` record), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.
 
