@@ -48,9 +48,9 @@ currents:
 	$(PYTHON) -m goodmatch.currents $(CURRENTS_RUN)/spec/dc_currents --out benches/dc_currents.csv
 
 # Own checks on the drawn core that the sign-off does not make: the committed
-# wire estimate and current table, current density, antenna rules and the feed
-# of each signal-entry terminal. The last three all run, and any failure fails
-# the target.
+# wire estimate and current table, current density, antenna rules, the kit's
+# wide-line spaces and the feed of each signal-entry terminal. The last four all
+# run, and any failure fails the target.
 drawn-checks: layout
 	$(PYTHON) -m goodmatch.wiring build/core.gds --out build/wiring.inc
 	@diff -u benches/wiring.inc build/wiring.inc || \
@@ -62,6 +62,7 @@ drawn-checks: layout
 	@status=0; \
 	  $(PYTHON) -m goodmatch.density build/core.gds || status=1; \
 	  $(PYTHON) -m goodmatch.antenna build/core.gds --dir build/antenna || status=1; \
+	  $(PYTHON) -m goodmatch.spacing build/core.gds || status=1; \
 	  $(PYTHON) -m goodmatch.feeds build/core.gds || status=1; \
 	  exit $$status
 

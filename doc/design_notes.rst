@@ -259,7 +259,7 @@ Slow_hot gain below 18 dB after the redraw
    With these tanks, leaving out the resistance of one group of wires at a time gave 18.41 dB without the base wires (a1b, a2b), 17.92 dB without the straps, 17.90 dB without the collector wires and 17.80 dB or less for every other group, and 18.78 dB with no wire resistance at all. The tanks alone could not close the gap, and the base wires could not be widened without adding the capacitance that the first redraw showed.
 
 Fifteen mirror outputs for the gain that the wiring costs
-   Each branch's PMOS mirror now has fifteen output units instead of fourteen, so the stages run about 7% above their former current. On the final layout, with the same estimate in both decks, S21 at slow_hot rose from 19.81 to 20.34 dB (sp, extracted core), and with the estimate of the final layout itself it is 19.49 dB, with one branch's K of 1.22 at fast_cold (``signoff sim signoff/ba24.toml sp branch --corner slow_hot,fast_cold``). Supply power at typ rose to 35.0 mW, the bias settles in 909 ns at slow_hot, and the bias tracks were widened to 0.88 um for their 1.5 mA. The 19.5 dB budget and the 0.3 dB budget for the wiring are still missed (S21 at slow_hot is 19.49 dB with the estimate and 21.86 dB without it in ``doc/runs/wiring.txt``, so the whole estimate costs 2.37 dB there) and stay in ``signoff/pending``.
+   Each branch's PMOS mirror now has fifteen output units instead of fourteen, so the stages run about 7% above their former current. On the final layout, with the same estimate in both decks, S21 at slow_hot rose from 19.81 to 20.34 dB (sp, extracted core), and with the estimate of the final layout itself it is 19.49 dB, with one branch's K of 1.22 at fast_cold (``signoff sim signoff/ba24.toml sp branch --corner slow_hot,fast_cold``). Supply power at typ rose to 35.0 mW, the bias settles in 909 ns at slow_hot, and the bias tracks were widened for their 1.5 mA (0.86 um now, entry "Wide-line spaces" below). The 19.5 dB budget and the 0.3 dB budget for the wiring are still missed (S21 at slow_hot is 19.49 dB with the estimate and 21.86 dB without it in ``doc/runs/wiring.txt``, so the whole estimate costs 2.37 dB there) and stay in ``signoff/pending``.
 
 Collector peak with ENB low close to its limit
    With the retuned tanks and the estimate, the p1db_single bench at fast_cold and 1.32 V put the highest collector at 1.496 V with ENB low and 1.419 V with ENA low at -6 dBm out, with fourteen mirror outputs. With fifteen the ENB case gives 1.492 V (CI run), because the larger current drops more in the last stage's 20 ohm feed. The row holds, but the plan's 1.46 V budget is not met. The release gave 1.479 V for the same case.
@@ -279,7 +279,7 @@ Landing too close to the input block
    The landing's TopMetal1 first sat 1.61 um from the second stage's input block top plate (TM1.b, 1.64 um). It now starts 2.2 um above that plate's MIM.
 
 Emitter via stacks above the kit cell
-   The kit's npn13G2 cell has its emitter terminal on Metal1. Its emitter window joins Metal1 directly in the kit's LVS rules (``connect(emwind_drw, metal1_con)``, ``libs.tech/klayout/tech/lvs/rule_decks/bjt_connections.lvs``, line 42) and in Magic's technology file (contact type nec between nemitter and metal1, ``libs.tech/magic/ihp-sg13g2.tech``, line 275), and the Metal2 pin (10/2) sits above the cell's eight Via1 cuts. The subcircuit joins its emitter pin straight to the VBIC device (``sg13g2_hbt_mod.lib``, line 48), whose re of 7.13 ohm times 4/Nx (line 98) is the device's own, so each stack is counted from the cell's Via1 cuts. Those eight cuts and the twelve Via2 cuts above them were 1.885 ohm a unit, 0.21 ohm a stage. Each stage and replica unit now has a Metal1 bridge between the cell's base and collector strips with 24 more Via1 cuts (32 in all) and a 5 x 1.9 um Metal2 pad with 40 Via2 cuts onto Metal3, 0.52 ohm a unit and 0.058 ohm a stage. With the 53 mohm strap and the 15 mohm link each stage returns through about 0.13 ohm.
+   The kit's npn13G2 cell has its emitter terminal on Metal1. Its emitter window joins Metal1 directly in the kit's LVS rules (``connect(emwind_drw, metal1_con)``, ``libs.tech/klayout/tech/lvs/rule_decks/bjt_connections.lvs``, line 42) and in Magic's technology file (contact type nec between nemitter and metal1, ``libs.tech/magic/ihp-sg13g2.tech``, line 275), and the Metal2 pin (10/2) sits above the cell's eight Via1 cuts. The subcircuit joins its emitter pin straight to the VBIC device (``sg13g2_hbt_mod.lib``, line 48), whose re of 7.13 ohm times 4/Nx (line 98) is the device's own, so each stack is counted from the cell's Via1 cuts. Those eight cuts and the twelve Via2 cuts above them were 1.885 ohm a unit, 0.21 ohm a stage. Each stage and replica unit now has a Metal1 bridge between the cell's base and collector strips with 24 more Via1 cuts (32 in all) and a 4.92 x 1.9 um Metal2 pad with 40 Via2 cuts onto Metal3, 0.52 ohm a unit and 0.058 ohm a stage. With the 53 mohm strap and the 15 mohm link each stage returns through about 0.13 ohm.
 
 Metal1 share of the collector buses
    A bus of Metal1 and Metal2 shares its current by conductance, so Metal1 carried 44% of it: 1.89 mA in 1.6 um of the upper bus (1.18 times its limit) and 1.51 mA in 1.2 um of the lower bus (1.26 times). Metal2 is now widened to 2.6 um over the upper bus and 2.24 um over the lower bus between the pad end and the first unit, and to 2.0 and 1.4 um up to the third unit column, where their currents are largest. Metal1 carries 0.88 and 0.85 of its limit there and at most 0.86 along the rest, and Metal2 at most 0.55. The density check from the drawn nets found Metal1 still over its limit between the pad and the first unit, which the entry "Collector Metal1 at the pad end" below repairs.
@@ -360,6 +360,9 @@ Mirror-image spread of the square counting
 
 One-branch transient stopped on the repaired layout
    In the first CI run of the repaired layout, the p1db_single transient with ENA low at fast_cold and with ENB low at typ, both at 1.32 V, stopped with 'timestep too small' at the supply lead about 1 ns into the run, before the first input step, so rows ``vc_peak_ena_low`` and ``vc_peak_enb_low`` had no value there. The same deck had run on the layout before the landing's last change. The deck now integrates with Gear's method, as the enable and bias decks do, and all eight runs complete. At the corners where both methods ran, the collector peak at -6 dBm output moved by 3.4 mV or less and the output level at which a collector reaches 1.5 V by 0.11 dB or less (CI runs of commits 1d9ec56 and 8d6e2d2).
+
+Wide-line spaces
+   The kit asks 0.22 um beside a Metal1 line wider than 0.3 um (M1.e) and 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um (Mn.e), wherever the two run side by side for more than 1 um. The kit's KLayout deck, which the sign-off DRC runs, reported no marker, yet 198 pairs on the core broke these rules. Each wide unit's Metal1 emitter bridge and its Metal2 and Metal3 pad stood 0.20 and 0.21 um from the unit's 0.4 um ring contacts. The pad's top edge stood 0.21 um from the ring rail above the upper row. The base bus's Metal2 stood 0.21 um from the lower-row collector link, the second stage's Metal4 and Metal5 bridge 0.21 um from the strap plate, and the two 0.88 um bias tracks of each npn group row 0.22 um apart. The cause was that the layout script spaced every line at the plain minimum, whatever its width. Now the bridge is 4.96 um wide and the pad 4.92 x 1.895 um, with the same 32 Via1 and 40 Via2 cuts. The base bus and the bridge keep 0.24 um, and the bias tracks are 0.86 um wide, 1.72 mA at the kit's limit. The wire estimate moved by 0.4 mohm at most, and the density check still passes. ``python3 -m goodmatch.spacing`` measures M1.e, M1.f, Mn.e and Mn.f on every metal up to Metal5 in ``make drawn-checks``.
 
 Behavioural model
 -----------------

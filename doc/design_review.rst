@@ -217,6 +217,11 @@ Findings
      - minor
      - The datasheet states the poorer match and limits the model's use.
      - The model bench's transistor sp runs at fast_cold.
+   * - D2
+     - 198 pairs of lines on the drawn core broke the kit's wide-line spaces, 0.20 to 0.22 um against 0.22 um on Metal1 (M1.e) and 0.24 um on Metal2 to Metal5 (Mn.e): the wide units' emitter stacks beside their ring contacts and the ring rail, the base buses beside the collector links, the second stages' Metal4 and Metal5 bridges beside the strap plates, and the bias tracks of the npn group. The kit's deck that the sign-off DRC runs reports none of them.
+     - blocker
+     - Those lines keep the wide-line space: the emitter bridge is 4.96 um wide and the pad 4.92 x 1.895 um with their cuts as before, the base bus and the bridge stand 0.24 um off, and the bias tracks are 0.86 um wide.
+     - ``python3 -m goodmatch.spacing`` in ``make drawn-checks``: no marker (198 on the layout before). ``tests/test_drawn_faults.py`` widens the emitter bridge on a copy and sees M1.e fail. ``signoff/pending`` holds the deck's silence as a 'tool:' row.
 
 Checked by the first review and found sound: the sizing values 0.233 nH, 0.330 nH and 0.318 pF, balanced S11 at the cap corners, IREF headroom at slow_cold (0.22 V on the first cut, 0.25 V in the present ``make bias`` record), supply power near 36 mW (32.2 mW in row ``pdc``), and the CI time.
 

@@ -55,6 +55,8 @@ CUTS = {"m1": ("v1", 0.19, 0.29, 0.05, 0.05), "m2": ("v2", 0.19, 0.29, 0.05, 0.0
         "m3": ("v3", 0.19, 0.29, 0.05, 0.05), "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
         "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
 GRID = 0.005
+# Metal2 to Metal5 space beside a line wider than 0.39 um over a run of more than 1 um (Mn.e)
+WIDE_SPACE = 0.24
 
 
 # Primitives
@@ -149,12 +151,14 @@ RING_TRIM = 0.75
 # The kit cell's eight Via1 cuts alone are 1.1 ohm, so a Metal1 bridge between
 # the cell's base and collector strips carries more Via1 cuts out to a Metal2
 # pad. Neither reaches past those strips, because emitter metal beside the base
-# and collector wiring added tens of fF to the tanks' nodes.
-EMITTER_BRIDGE = (-2.5, -0.785, 2.5, 0.77)
-EMITTER_PAD = (-2.49, -0.785, 2.49, 1.14)
+# and collector wiring added tens of fF to the tanks' nodes. Bridge and pad are
+# wide lines, so they keep the wide-line space (M1.e, Mn.e) from the ring stacks
+# at 2.7 um and from the ring rail above the upper row.
+EMITTER_BRIDGE = (-2.48, -0.785, 2.48, 0.77)
+EMITTER_PAD = (-2.46, -0.785, 2.46, 1.11)
 EMITTER_V1_COLUMNS = [0.59, 1.07, 1.55, 2.03]
 EMITTER_V1_ROWS = [-0.735 + 0.48 * j for j in range(0, 4)]
-EMITTER_V2_FIELD = (-2.39, -0.735, 2.39, 1.09)
+EMITTER_V2_FIELD = (-2.41, -0.735, 2.41, 1.06)
 
 
 def unit_box(x, y, area, flipped):
@@ -493,7 +497,7 @@ def base_landing(cell, y, lower_right, plate_end, xm, cm, mim_top, cin_right):
         cuts(cell, cut, inner + 0.05, bottom + 0.05, x2 - 0.05, top - 0.05, 0.19, 0.29)
     if cin_right < x2:
         bridge = box(cell, "m5", cin_right - 2.0, mim_top - 6.0, inner + 1.0,
-                     y - ROW_OFFSET - 3.6 - 0.21)
+                     y - ROW_OFFSET - 3.6 - WIDE_SPACE)
         keep_out(cell, *bridge, 0.5)
         # Metal4 under the bridge halves its sheet resistance
         stack(cell, bridge[0], bridge[1], inner, bridge[3], "m4", "m5")
@@ -568,13 +572,13 @@ def stage(cell, pins, sizes, name, y, order, link_x):
                                    points["base_tab"] - 0.6, points["cin_right"])
             # base bus on Metal1 and Metal2, clear of the lower-row collector link
             box(cell, "m1", 0, y - BASE_BUS_W / 2, landing[0] + 0.5, y + BASE_BUS_W / 2)
-            box(cell, "m2", COLLECTOR_LINK[1] + 0.21, y - BASE_BUS_W / 2, landing[0] + 0.5,
-                y + BASE_BUS_W / 2)
-            cuts(cell, "v1", COLLECTOR_LINK[1] + 0.26, y - BASE_BUS_W / 2 + 0.05,
+            bus_start = COLLECTOR_LINK[1] + WIDE_SPACE
+            box(cell, "m2", bus_start, y - BASE_BUS_W / 2, landing[0] + 0.5, y + BASE_BUS_W / 2)
+            cuts(cell, "v1", bus_start + 0.05, y - BASE_BUS_W / 2 + 0.05,
                  landing[0] - 0.35, y + BASE_BUS_W / 2 - 0.05, 0.19, 0.29)
             # Metal3 of the bus in a slot of the strip, with no strap Metal4 above it (below),
             # because the emitter's Metal3 or Metal4 right beside it adds several fF to the base
-            keep_out(cell, COLLECTOR_LINK[1] + 0.21, y - BUS_M3_HALF, landing[0], y + BUS_M3_HALF,
+            keep_out(cell, bus_start, y - BUS_M3_HALF, landing[0], y + BUS_M3_HALF,
                      STRIP_SLOT)
             box(cell, "m3", BUS_M3_START, y - BUS_M3_HALF, plate_end + 1.5, y + BUS_M3_HALF)
             cuts(cell, "v2", BUS_M3_START + 0.05, y - BASE_BUS_W / 2 + 0.05, landing[0] - 0.35,
@@ -895,7 +899,8 @@ def pmos_array(cell, x0, y0):
 COLLECTOR_TRACKS = ["gatea", "gateb", "biasa", "biasb"]
 BASE_TRACKS = ["iref", "basea", "baseb"]
 TRACK_PITCH = 1.1
-BIAS_TRACK_W = 0.88
+# a TRACK_PITCH less the wide-line space beside the neighbouring bias track
+BIAS_TRACK_W = 0.86
 GROUP_ROW_PITCH = 19.0
 
 

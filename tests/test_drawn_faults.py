@@ -2,8 +2,9 @@
 
 import re
 
-from goodmatch import antenna, density
+from goodmatch import antenna, density, spacing
 from tests.layout_copy import FAULTS, draw
+from tests.test_spacing import counts
 
 
 def test_narrow_vcc_bus_fails_the_density_check(tmp_path, capsys):
@@ -28,3 +29,15 @@ def test_missing_enable_diode_fails_the_antenna_check(tmp_path, capsys):
     assert sum(counts.values()) > 0 and all(rule.startswith("Ant.") for rule in counts)
     assert antenna.main([str(gds), "--dir", str(tmp_path / "antenna")]) == 1
     assert "antenna: FAIL" in capsys.readouterr().out
+
+
+def test_wide_emitter_bridge_fails_the_spacing_check(tmp_path, capsys):
+    gds, _ = draw(tmp_path, FAULTS / "emitter_bridge_space.patch")
+    status = spacing.main([str(gds)])
+    text = capsys.readouterr().out
+    print(text)
+    assert status == 1
+    found = counts(text)
+    assert len(found) == 10 and found["M1.e"] > 0
+    assert sum(found.values()) == found["M1.e"], "only the bridge was widened"
+    assert re.search(r"^  0\.200 um at ", text, re.M)

@@ -71,6 +71,7 @@ The project's own rows hold what the design reviews asked for, at every corner o
 | Current density of every DC path, at the largest current over the corners raised by 10% | `python3 -m goodmatch.density` | 17605 metal pieces and cut fields on 61 nets, the worst at 0.90 of the kit's limit (Metal2 of a lower-row collector bus, 2.52 mA in 1.40 um) |
 | Feed of each input block and C_M to its nine units, 0.3 ohm or less | `python3 -m goodmatch.feeds` | 0.262 to 0.296 ohm |
 | Antenna rules | `python3 -m goodmatch.antenna` (the kit's deck) | no marker |
+| The kit's wide-line spaces M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 | `python3 -m goodmatch.spacing` | no marker |
 
 The per-terminal check stands for what the wire include cannot hold. The extraction merges each base net into one node, so the resistance between an input block or C_M and the units it feeds would be in no bench. On the schematic, 1 ohm at every such plate costs 0.17 dB of S21 at slow_hot, so the bound leaves about 0.05 dB out.
 
@@ -80,7 +81,7 @@ The output level at which any collector first reaches 1.5 V at 1.32 V is printed
 
 The P1dB sweep steps the input by 1 dB from -40 dBm and holds each step for 1 ns.
 
-The core measures 435.1 x 405.0 um (0.176 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.118 mm2 (67%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap stopped short of the branch column) is caught by LVS. The crossings of the corners, the ground sweep and K and B1 to 150 GHz in `doc/runs/` were recorded on the released core before the redraw and were not run again. What is not met or not built yet is listed in `signoff/pending`.
+The core measures 435.1 x 405.0 um (0.176 mm2), of which the mirror, with its PMOS arrays, npn group, enable logic and replica resistors, takes 0.118 mm2 (67%), as `make layout` prints. `signoff run signoff/core.toml` holds the layout to the kit's KLayout DRC (zero errors) and to Magic and Netgen's LVS, and its layout fault (the replica strap stopped short of the branch column) is caught by LVS. That deck reports no marker for the kit's wide-line space rules even where they are broken, so `make check` measures them with `python3 -m goodmatch.spacing`, and the core meets them. The crossings of the corners, the ground sweep and K and B1 to 150 GHz in `doc/runs/` were recorded on the released core before the redraw and were not run again. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Status
 
@@ -88,6 +89,7 @@ This revision is not released. `signoff run signoff/ba24.toml` ends in SIGNOFF O
 
 - `ba24:spec:supply_step_current`: a 100 mV supply step with a 1 ns edge moves the stage currents by 53 to 61%. The collectors follow VCC and couple the edge into the base-bias nodes through the L_bc and interstage blocks, and three recorded attempts at the base-bias network did not fix it (`doc/design_notes.rst`).
 - `core_antenna` (tool): the sign-off DRC runs no antenna rules, so `make check` runs the kit's antenna deck in its place.
+- `core_wide_space` (tool): the kit's deck that the sign-off DRC runs reports no marker for the wide-line space rules M1.e, M1.f, Mn.e and Mn.f where they are broken, so `make check` measures them in its place (`python3 -m goodmatch.spacing`). The core meets them.
 - `wiring_budget` and `stage_return_budget`: the wiring costs 1.46 dB of S21 at slow_hot (21.18 dB without the estimate and 19.72 dB with it, `doc/runs/wiring.txt`) against the plan's 0.3 dB, and each stage returns through 0.125 to 0.131 ohm against the plan's 0.1 ohm. Neither is a row of the specification. The plan's worst-corner S21 of 19.5 dB (19.72 dB) and its least mismatch sample of 18.5 dB at slow_hot (18.58 dB) are met.
 - `core_fault_lvs_report` (tool): with the layout fault planted, LVS names only one of the two floating replica emitters of each branch. The fault is caught either way.
 - `branch_k_143ghz`: one branch alone between 50-ohm ports was potentially unstable near 143 GHz at fast_cold on the released core, outside the specification's 0.1 to 60 GHz, and `make out-of-band` has not been run on the redrawn core.
@@ -117,7 +119,7 @@ Run the tests, compile the model (`make model` writes `build/model/branch.osdi`)
 make check
 ```
 
-Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make (`make drawn-checks`). It estimates the wires again into `build/wiring.inc` and simulates the terminal currents again into `build/dc_currents.csv`, and fails if either differs from its committed copy. It then runs the current-density check, the kit's antenna deck and the per-terminal feed check on `build/core.gds`, and fails if any of them fails. Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate, then the current table, which depends on it, and commit both:
+Before the sign-off, `make check` runs the checks on the drawn core that `signoff` does not make (`make drawn-checks`). It estimates the wires again into `build/wiring.inc` and simulates the terminal currents again into `build/dc_currents.csv`, and fails if either differs from its committed copy. It then runs the current-density check, the kit's antenna deck, the wide-line space check and the per-terminal feed check on `build/core.gds`, and fails if any of them fails. Each of them fails on a missing or unreadable input. After a change to the layout, rewrite the estimate, then the current table, which depends on it, and commit both:
 
 ```
 make wiring
@@ -163,7 +165,7 @@ The hybrids' shunt capacitors and terminations should return to the same ground 
 | `model/` | `branch.va`, the Verilog-A branch of the behavioural model, compiled by `make model` |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `plot.py`, which makes the layout picture |
 | `benches/` | plain ngspice decks: `sp`, `branch`, `noise`, `p1db`, `power`, `enable`, `balance`, `p1db_single` (run with `ena_level=0` or `enb_level=0`), `supply_step` (100 mV VCC steps at the largest stated input) and `iref_open` (power-up with IREF open), the review benches `hybrid`, `stage`, `bias`, `core_ground` and `core_ground_wide` (the core alone behind the ground inductance, to 60 and 150 GHz), `sp_wide` and `branch_wide` (stability to 150 GHz), `noise_band` (the datasheet's noise curve), `two_tone` (the transistor two-tone run) and `dc_currents` (every core device's terminal currents on the schematic, for the density check; `dc_currents.csv` is its table, written by `make currents`). `supply.inc` (supply lead, IREF and enable levels), `ground.inc` (the common ground and the parameters of the wire estimate and the stage links), `wiring.inc` (the series R and L of every wire and ground strap of the drawn core, written by `make wiring`), `integration.inc` (each stage's off-core link from its VSS pads to the port ground) and `core.inc` (the core with both branches' inductors) are shared by the decks |
-| `goodmatch/` | Python package: `connectivity` (the drawn core's nets, device terminals and resistance networks), `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `feeds` (the per-terminal feed check), `currents` (the table of terminal currents), `antenna` (the kit's antenna rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
+| `goodmatch/` | Python package: `connectivity` (the drawn core's nets, device terminals and resistance networks), `wiring` (the wire estimate of the drawn core), `density` (current density of its DC paths), `feeds` (the per-terminal feed check), `currents` (the table of terminal currents), `antenna` (the kit's antenna rules on it), `spacing` (the kit's wide-line space rules on it), `supply` (the supply-step figures), `sizing` (hybrid and stage sizing), `rf` (S-parameter figures, K, B1, noise figure and P1dB from the decks' output), `model` (block runs, the model's fit and the model bench), `linearity` (two-tone intercepts and stepped compression), `records` (the long records on the model) and `datasheet` (the datasheet's plots) |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and `layout_copy.py`, which draws the core from a patched copy of the layout script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `review/` | review configurations run only from make targets: the crossings, the slow_hot mismatch run and the long records |
