@@ -3,7 +3,9 @@
 .include netlist/tanks.sp
 .include netlist/ba24.sp
 .include benches/supply.inc
-.option method=gear reltol=1e-4
+* Shunt every node with 1 Tohm, because the replica npn stalled the first time
+* step at slow_hot and 1.32 V and after the edge at fast_cold on the extracted core
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Step the macro's VCC pin by 100 mV with a 1 ns edge, up from 1.2 V and
 * below, down from 1.32 V, so that both levels stay within 1.08 to 1.32 V

@@ -361,6 +361,9 @@ Mirror-image spread of the square counting
 One-branch transient stopped on the repaired layout
    In the first CI run of the repaired layout, the p1db_single transient with ENA low at fast_cold and with ENB low at typ, both at 1.32 V, stopped with 'timestep too small' at the supply lead about 1 ns into the run, before the first input step, so rows ``vc_peak_ena_low`` and ``vc_peak_enb_low`` had no value there. The same deck had run on the layout before the landing's last change. The deck now integrates with Gear's method, as the enable and bias decks do, and all eight runs complete. At the corners where both methods ran, the collector peak at -6 dBm output moved by 3.4 mV or less and the output level at which a collector reaches 1.5 V by 0.11 dB or less (CI runs of commits 1d9ec56 and 8d6e2d2).
 
+Supply-step transient stopped on the spaced layout
+   In the first CI run of the layout with the wide-line spaces, the supply_step transient stopped with 'timestep too small' at the branch-B replica npn. It stopped at the first time step at slow_hot and 1.32 V, and at the 2 ns edge of the step back at fast_cold, so rows ``supply_step_current`` and ``supply_step_collector`` had no value there. The deck now shunts every node to ground with 1 Tohm (``rshunt=1e12``), and all eight runs complete. Where the deck without the shunt also ran, on that run's extracted netlists, the figures agree to five digits (0.559357 against 0.559356 at typ, for example).
+
 Wide-line spaces
    The kit asks 0.22 um beside a Metal1 line wider than 0.3 um (M1.e) and 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um (Mn.e), wherever the two run side by side for more than 1 um. The kit's KLayout deck, which the sign-off DRC runs, reported no marker, yet 198 pairs on the core broke these rules. Each wide unit's Metal1 emitter bridge and its Metal2 and Metal3 pad stood 0.20 and 0.21 um from the unit's 0.4 um ring contacts. The pad's top edge stood 0.21 um from the ring rail above the upper row. The base bus's Metal2 stood 0.21 um from the lower-row collector link, the second stage's Metal4 and Metal5 bridge 0.21 um from the strap plate, and the two 0.88 um bias tracks of each npn group row 0.22 um apart. The cause was that the layout script spaced every line at the plain minimum, whatever its width. Now the bridge is 4.96 um wide and the pad 4.92 x 1.895 um, with the same 32 Via1 and 40 Via2 cuts. The base bus and the bridge keep 0.24 um, and the bias tracks are 0.86 um wide, 1.72 mA at the kit's limit. The wire estimate moved by 0.4 mohm at most, and the density check still passes. ``python3 -m goodmatch.spacing`` measures M1.e, M1.f, Mn.e and Mn.f on every metal up to Metal5 in ``make drawn-checks``.
 
