@@ -100,7 +100,7 @@ Every figure of this datasheet was simulated with the supply lead and the ground
      - -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -28.2 dBm with ENB low, -27.5 dBm with ENA low and -28.1 dBm with both branches on, all at fast_cold
      - the p1db testbenches' ``vc_limit_dbm`` less their small-signal gain, at fast_cold
    * - Supply steps
-     - A 100 mV step of VCC with a 1 ns edge moves the stage currents by up to 61% for 8 to 25 ns (within 1% after about 150 ns), with the collectors at or below 1.475 V at -29.5 dBm input. A 100 ns edge moved them by 10% at fast_cold on the schematic of the design before the wire lists came from the drawing (not run again)
+     - A 100 mV step of VCC with a 1 ns edge moves the stage currents by up to 61% for 8 to 25 ns (within 1% after about 150 ns), with the collectors at or below 1.476 V at -29.5 dBm input. A 100 ns edge moved them by 10% at fast_cold on the schematic of the design before the wire lists came from the drawing (not run again)
      - the supply_step testbench at every corner (the 100 ns edge on the schematic)
 
 Return the hybrids' shunt capacitors and terminations to the port ground, beside the stages' links. In the testbenches both return there, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. The common-ground limit above and the core-ground figures below were found with ``make ground`` on the released core, before the redraw and the wire estimate, and were not run again: with the core's ground apart from the hybrids' and ports' ground, K stayed above 1 from 0.1 to 150 GHz at every corner up to 15 pH. Each stage's strap from its emitters to its VSS pads is part of the wire estimate in every testbench (7.0 pH and 53 mohm).
@@ -348,7 +348,7 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - 3.0
      - slow_hot
 
-In 30 mismatch samples at slow_hot (``make mismatch``, ``doc/runs/mismatch_slow_hot.txt``, on this layout), S21 at 24.125 GHz lies between 18.58 dB (sample 14) and 20.81 dB, with a mean of 19.71 dB and a sigma of 0.57 dB.
+In 30 mismatch samples at slow_hot (``make mismatch``, ``doc/runs/mismatch_slow_hot.txt``, on this layout), S21 at 24.125 GHz lies between 18.60 dB (sample 14) and 20.84 dB, with a mean of 19.74 dB and a sigma of 0.57 dB.
 
 Behavioural model
 .................

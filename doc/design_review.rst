@@ -258,8 +258,8 @@ The waveforms of this layout were read from the run folders of the CI run that t
 - Swing and load. At -40 dBm input and typ, the last collectors swing 0.057 V (branch A) and 0.054 V (branch B) about 1.03 V, and the first collectors 0.011 and 0.010 V. At -20 dBm input the last collectors swing 0.47 V, down to 0.51 V, and at -15 dBm 0.63 V, down to 0.32 V, where the stage saturates.
 - Full drive with both branches on. At 1.32 V and fast_cold the last collectors reach 1.48 V at -28 dBm input and pass 1.5 V one step later, and reach 1.78 V at -20 dBm, above the npn13G2 card's vce_max of 1.6 V. The largest input of -29.5 dBm keeps 1.4 dB from this case.
 - One branch off. With ENB low at 1.32 V and fast_cold, the disabled branch's collectors sit within 5 mV of VCC and pick up at most 0.05 V at -15 dBm input. The enabled branch's last collector passes 1.5 V at -28.2 dBm input and reaches 1.79 V at -20 dBm. With ENB low the gain is 0.7 to 1.8 dB lower than with ENA low, because of the combiner's amplitude balance.
-- Gain outside the band. The whole amplifier's S21 peaks at 23.1 GHz at slow_hot (20.40 dB, 0.65 dB above its value at 24.125 GHz), at 24.1 GHz at typ and at 25.4 GHz at fast_cold (30.40 dB), with a -3 dB width of 4.2 to 4.7 GHz. It is above 0 dB from about 12 GHz to 32 GHz at slow_hot and to 37 GHz at fast_cold, is -9.5 dB or less from 40 GHz and -29.4 dB or less from 48 GHz. One branch alone still gives 13.6 dB at 48 GHz and 7.9 dB at 60 GHz at fast_cold, which the hybrids filter in the amplifier.
+- Gain outside the band. The whole amplifier's S21 peaks at 23.1 GHz at slow_hot (20.42 dB, 0.67 dB above its value at 24.125 GHz), at 24.2 GHz at typ and at 25.4 GHz at fast_cold (30.43 dB), with a -3 dB width of 4.2 to 4.7 GHz. It is above 0 dB from about 12 GHz to 32 GHz at slow_hot and to 37 GHz at fast_cold, is -9.5 dB or less from 40 GHz and -29.3 dB or less from 48 GHz. One branch alone still gives 13.7 dB at 48 GHz and 8.0 dB at 60 GHz at fast_cold, which the hybrids filter in the amplifier.
 - Power-up and enable edges. The branch current settles to 1% in 761 to 873 ns after power-up and in 814 to 909 ns after an enable returns high, and falls below 1% about 11 ns after an enable goes low.
-- Supply steps. A 100 mV step with a 1 ns edge moves the stage currents by 53 to 61% (fast_cold the most), and the collectors stay at or below 1.475 V at -29.5 dBm input.
+- Supply steps. A 100 mV step with a 1 ns edge moves the stage currents by 53 to 61% (fast_cold the most), and the collectors stay at or below 1.476 V at -29.5 dBm input.
 - IREF open. The IREF pin rests at 109 to 122 mV, the base-bias nodes at 3.0 mV or less and each stage at 56 pA or less.
 - What the layout adds that no extraction shows. The wire estimate now takes every wire from the drawn nets, with each piece weighted by its current, but it gives each wire its own series resistance and inductance with the return under it, with no coupling between wires, no distributed delay and no substrate loss. Inside each base net the resistance from an input block or C_M to the units, 0.26 to 0.30 ohm, is in no bench (about 0.05 dB of S21). On the collector nets, C_M's collector plate reaches the units through 4.8 ohm, the de-Q head through 3.2 ohm and the L_bc block through 1.4 ohm, which no bench carries either. The square-counting extractor reads mirror-image shapes differently, so the two branches' strap inductances differ by about 1%. The stage links to the port ground (3 pH and 15 mohm each) are an assumption for the integrator to meet, and the inductors are lumped models with no mutual coupling and no self-resonance.

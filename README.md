@@ -22,20 +22,20 @@ The figures below come from the extracted core (Magic's capacitance extraction o
 
 | Figure | Specification | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| S21 at 24.125 GHz, typical | 18 dB or more | 24.97 dB | typ | sp | met |
-| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 24.97 dB | typ | sp | met |
-| S21 at 24.125 GHz | 18 dB or more | 19.72 dB | slow_hot | sp | met |
+| S21 at 24.125 GHz, typical | 18 dB or more | 24.99 dB | typ | sp | met |
+| S21 at 24.125 GHz, typical, stretch | 22 dB or more | 24.99 dB | typ | sp | met |
+| S21 at 24.125 GHz | 18 dB or more | 19.75 dB | slow_hot | sp | met |
 | S21 flatness, 24.0 to 24.25 GHz | 1.5 dB or less | 0.36 dB | fast_cold | sp | met |
 | S11, 24.0 to 24.25 GHz | -10 dB or less | -13.9 dB | fast_cold | sp | met |
 | S22, 24.0 to 24.25 GHz | -10 dB or less | -12.7 dB | typ | sp | met |
 | S11, 30 mismatch samples | -10 dB or less | -13.5 dB | typ, sample 26 | sp | met |
 | S22, 30 mismatch samples | -10 dB or less | -12.3 dB | typ, sample 22 | sp | met |
-| Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 2.88 (at 23.6 GHz) | fast_cold | sp | met |
+| Rollett K, 0.1 to 60 GHz, whole amplifier | above 1 | 2.86 (at 23.6 GHz) | fast_cold | sp | met |
 | B1, 0.1 to 60 GHz, whole amplifier | above 0 | 0.050 (at 60 GHz) | slow_hot | sp | met |
-| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.134 (at 23.3 GHz) | fast_cold | branch | met |
+| Rollett K, 0.1 to 60 GHz, one branch | above 1 | 1.131 (at 23.3 GHz) | fast_cold | branch | met |
 | B1, 0.1 to 60 GHz, one branch | above 0 | 0.0017 (at 0.1 GHz) | fast_cold | branch | met |
 | Noise figure at 24.125 GHz | 8 dB or less | 6.28 dB | slow_hot | noise | met |
-| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +1.97 dBm | typ | p1db | met |
+| Output P1dB at 24.125 GHz, typical | -6 dBm or more | +1.95 dBm | typ | p1db | met |
 | Collector peak at -6 dBm out, 1.32 V | 1.5 V or less | 1.310 V | slow_hot | p1db | met |
 | Supply power, typical | 40 mW or less | 35.0 mW | typ | power | met |
 | Model against transistors, S21 at 24.125 GHz (model fitted to the extracted core) | 1 dB or less | 0.74 dB | fast_cold | model | met |
@@ -45,10 +45,10 @@ The project's own rows hold what the design reviews asked for, at every corner o
 
 | Figure | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.47 dB | typ | balance | met |
+| Last-collector amplitudes of the two branches at 24.125 GHz | within 1 dB | 0.48 dB | typ | balance | met |
 | Collector peak at -6 dBm out, 1.32 V, ENA low | 1.5 V or less | 1.414 V | fast_cold | p1db_single | met |
 | Collector peak at -6 dBm out, 1.32 V, ENB low | 1.5 V or less | 1.493 V | fast_cold | p1db_single | met |
-| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.060 | sample 6 | branch | met |
+| One branch's K, 30 mismatch samples at fast_cold | above 1 | 1.057 | sample 6 | branch | met |
 | Branch current with its enable low, share of its on current | 0.01 or less | 7.6e-9 | slow_hot | enable | met |
 | Other branch's current while one enable is low, share | 0.97 to 1.03 | 1.001 | slow_cold | enable | met |
 | Branch current after its enable returns, share | 0.99 to 1.01 | 1.000 | every corner | enable | met |
@@ -56,7 +56,7 @@ The project's own rows hold what the design reviews asked for, at every corner o
 | Bias settled to 1% after power-up | 1000 ns or less | 873 ns | slow_hot | enable | met |
 | Bias settled to 1% after an enable returns high | 1000 ns or less | 909 ns | slow_hot | enable | met |
 | Stage current excursion after a 100 mV, 1 ns VCC step, at -29.5 dBm in | within 10% of settled | 61% | fast_cold | supply_step | not met, pending |
-| Collector peak while VCC steps from 1.32 to 1.22 V and back, at -29.5 dBm in | 1.5 V or less | 1.475 V | fast_cold | supply_step | met |
+| Collector peak while VCC steps from 1.32 to 1.22 V and back, at -29.5 dBm in | 1.5 V or less | 1.476 V | fast_cold | supply_step | met |
 | Stage current with IREF open | 1 uA or less | 5.6e-5 uA | slow_hot | iref_open | met |
 | Base-bias node with IREF open | 20 mV or less | 3.0 mV | slow_hot | iref_open | met |
 | First stage's emitter current over its replica's | 4.14 to 4.86 | 4.77 | fast_cold | power | met |
@@ -68,14 +68,14 @@ The project's own rows hold what the design reviews asked for, at every corner o
 |---|---|---|
 | Wire estimate | `python3 -m goodmatch.wiring` | equal to the committed `benches/wiring.inc` |
 | Terminal currents | the `dc_currents` bench and `python3 -m goodmatch.currents` | equal to the committed `benches/dc_currents.csv` |
-| Current density of every DC path, at the largest current over the corners raised by 10% | `python3 -m goodmatch.density` | 17605 metal pieces and cut fields on 61 nets, the worst at 0.90 of the kit's limit (Metal2 of a lower-row collector bus, 2.52 mA in 1.40 um) |
+| Current density of every DC path, at the largest current over the corners raised by 10% | `python3 -m goodmatch.density` | 17603 metal pieces and cut fields on 61 nets, the worst at 0.90 of the kit's limit (Metal2 of a lower-row collector bus, 2.52 mA in 1.40 um) |
 | Feed of each input block and C_M to its nine units, 0.3 ohm or less | `python3 -m goodmatch.feeds` | 0.262 to 0.296 ohm |
 | Antenna rules | `python3 -m goodmatch.antenna` (the kit's deck) | no marker |
 | The kit's wide-line spaces M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 | `python3 -m goodmatch.spacing` | no marker |
 
 The per-terminal check stands for what the wire include cannot hold. The extraction merges each base net into one node, so the resistance between an input block or C_M and the units it feeds would be in no bench. On the schematic, 1 ohm at every such plate costs 0.17 dB of S21 at slow_hot, so the bound leaves about 0.05 dB out.
 
-The wire estimate weights every piece of a net by the current it carries, from the pin to the device terminals, and counts each unit's emitter stack from the kit cell's Metal1, where the kit's LVS rules put the emitter terminal. Each stage's strap with its units' stacks is 110 to 116 mohm at DC, so with the 15 mohm link each stage returns through 0.125 to 0.131 ohm, against the plan's 0.1 ohm. The base and collector wires are 1.24 ohm and 1.37 to 1.39 ohm from pin to units, because wider wires add capacitance to the resonant nodes. At slow_hot the estimate costs 1.46 dB of S21, 21.18 dB without it and 19.72 dB with it, against the plan's 0.3 dB (`doc/runs/wiring.txt`, `make wiring-record`, which records the sp, branch, noise and balance rows at every corner with the estimate and without it). In 30 mismatch samples at slow_hot the whole S21 is 18.58 dB at the least, with a mean of 19.71 dB and a sigma of 0.57 dB (`doc/runs/mismatch_slow_hot.txt`, `make mismatch`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows with the estimate of the layout before the repairs of the wire lists and was not run again.
+The wire estimate weights every piece of a net by the current it carries, from the pin to the device terminals, and counts each unit's emitter stack from the kit cell's Metal1, where the kit's LVS rules put the emitter terminal. Each stage's strap with its units' stacks is 110 to 116 mohm at DC, so with the 15 mohm link each stage returns through 0.125 to 0.131 ohm, against the plan's 0.1 ohm. The base and collector wires are 1.24 ohm and 1.37 to 1.39 ohm from pin to units, because wider wires add capacitance to the resonant nodes. At slow_hot the estimate costs 1.46 dB of S21, 21.21 dB without it and 19.75 dB with it, against the plan's 0.3 dB (`doc/runs/wiring.txt`, `make wiring-record`, which records the sp, branch, noise and balance rows at every corner with the estimate and without it). In 30 mismatch samples at slow_hot the whole S21 is 18.60 dB at the least, with a mean of 19.74 dB and a sigma of 0.57 dB (`doc/runs/mismatch_slow_hot.txt`, `make mismatch`). `doc/runs/wiring_transients.txt` records the p1db, p1db_single and power rows with the estimate of the layout before the repairs of the wire lists and was not run again.
 
 The output level at which any collector first reaches 1.5 V at 1.32 V is printed by the p1db benches as `vc_limit_dbm` and has no limit. With both branches on it is +1.5 dBm at typ, +1.4 dBm at fast_cold and +1.0 dBm at slow_hot and slow_cold, against an output P1dB of +0.7 to +3.5 dBm at 1.32 V. With ENA low it is -3.3 to -3.0 dBm, and with ENB low -5.8 to -5.1 dBm. These come from the same run.
 
@@ -90,7 +90,7 @@ This revision is not released. `signoff run signoff/ba24.toml` ends in SIGNOFF O
 - `ba24:spec:supply_step_current`: a 100 mV supply step with a 1 ns edge moves the stage currents by 53 to 61%. The collectors follow VCC and couple the edge into the base-bias nodes through the L_bc and interstage blocks, and three recorded attempts at the base-bias network did not fix it (`doc/design_notes.rst`).
 - `core_antenna` (tool): the sign-off DRC runs no antenna rules, so `make check` runs the kit's antenna deck in its place.
 - `core_wide_space` (tool): the kit's deck that the sign-off DRC runs reports no marker for the wide-line space rules M1.e, M1.f, Mn.e and Mn.f where they are broken, so `make check` measures them in its place (`python3 -m goodmatch.spacing`). The core meets them.
-- `wiring_budget` and `stage_return_budget`: the wiring costs 1.46 dB of S21 at slow_hot (21.18 dB without the estimate and 19.72 dB with it, `doc/runs/wiring.txt`) against the plan's 0.3 dB, and each stage returns through 0.125 to 0.131 ohm against the plan's 0.1 ohm. Neither is a row of the specification. The plan's worst-corner S21 of 19.5 dB (19.72 dB) and its least mismatch sample of 18.5 dB at slow_hot (18.58 dB) are met.
+- `wiring_budget` and `stage_return_budget`: the wiring costs 1.46 dB of S21 at slow_hot (21.21 dB without the estimate and 19.75 dB with it, `doc/runs/wiring.txt`) against the plan's 0.3 dB, and each stage returns through 0.125 to 0.131 ohm against the plan's 0.1 ohm. Neither is a row of the specification. The plan's worst-corner S21 of 19.5 dB (19.75 dB) and its least mismatch sample of 18.5 dB at slow_hot (18.60 dB) are met.
 - `core_fault_lvs_report` (tool): with the layout fault planted, LVS names only one of the two floating replica emitters of each branch. The fault is caught either way.
 - `branch_k_143ghz`: one branch alone between 50-ohm ports was potentially unstable near 143 GHz at fast_cold on the released core, outside the specification's 0.1 to 60 GHz, and `make out-of-band` has not been run on the redrawn core.
 - `two_tone_im3_slope` and `single_branch_enb_p1db`: the long records on the released core left the transistor IIP3 and the ENB-low P1dB beside the model's uncertain. They were not run again. The p1db_single bench now integrates with Gear's method, because the trapezoidal rule stopped with 'timestep too small' at 1.32 V with one branch off on this layout.
@@ -126,7 +126,7 @@ make wiring
 make currents
 ```
 
-`.ci/run` installs the Python packages, runs the main command above at one bench (`make benches MAIN_BENCHES=power`) on its fresh clone and then runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone (commit 8e361f5, with an empty HOME) took 20 minutes, with the model bench, both circuit faults, the drawn-core checks, their planted faults and the tests. Most of the time goes to the core's extraction, about 3 minutes for each configuration, run and fault, and to the P1dB and supply-step transients on the extracted core.
+`.ci/run` installs the Python packages, runs the main command above at one bench (`make benches MAIN_BENCHES=power`) on its fresh clone and then runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone (commit 63cfdb5, with an empty HOME) took 27 minutes, with the model bench, both circuit faults, the drawn-core checks, their planted faults and the tests. Most of the time goes to the core's extraction, about 3 minutes for each configuration, run and fault, and to the P1dB and supply-step transients on the extracted core.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -153,7 +153,7 @@ Integration limits:
 | Common ground, macro VSS to the port ground | 2 pH in every RF bench. On the released core, before the redraw and the wire estimate, 6 pH or less held K above 1 from 0.1 to 60 GHz at every corner and one branch alone held it from 0 to 4 pH | `make ground`, not run again on the redrawn core |
 | Each stage's ground link, its two VSS pads to the port ground | 3 pH and 15 mohm in every RF bench, so that with the drawn strap and the units' emitter stacks (110 to 116 mohm at DC) each stage returns through 0.125 to 0.131 ohm at DC | the benches' `integration.inc`, an assumption of the design |
 | Largest input level | -29.5 dBm at RFIN keeps every collector at or below 1.5 V at 1.32 V, at every corner and with either branch off. The limit is -28.2 dBm with ENB low, -27.5 dBm with ENA low and -28.1 dBm with both branches on, all at fast_cold | the p1db benches' `vc_limit_dbm` less their small-signal gain, at fast_cold |
-| Supply steps | a 100 mV step with a 1 ns edge moves the stage currents by up to 61% for 8 to 25 ns, within 1% after about 150 ns, with the collectors at or below 1.475 V at -29.5 dBm input | the supply_step bench at every corner |
+| Supply steps | a 100 mV step with a 1 ns edge moves the stage currents by up to 61% for 8 to 25 ns, within 1% after about 150 ns, with the collectors at or below 1.476 V at -29.5 dBm input | the supply_step bench at every corner |
 
 The hybrids' shunt capacitors and terminations should return to the same ground as the stages' VSS pads. In the benches both return to the port ground, and the macro's VSS reaches it through the common ground. With the hybrids on the macro's VSS instead, 2 pH of common ground puts the two branches 3.7 dB apart at fast_cold. On the released core, with the core's ground apart from the hybrids' and ports' ground, K stayed above 1 from 0.1 to 150 GHz at every corner up to 15 pH (`make ground`, bench `core_ground_wide`, not run again on the redrawn core).
 
