@@ -293,11 +293,11 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - typ, sample 22
    * - Rollett K of one branch, 30 mismatch samples
      - above 1
-     - 1.060
+     - 1.057
      - fast_cold, sample 6
    * - Last-collector amplitudes of the two branches at 24.125 GHz (dB)
      - within 1
-     - 0.47
+     - 0.48
      - typ
    * - Collector peak at -6 dBm output, 1.32 V, ENA low (V)
      - 1.5 or less
@@ -337,7 +337,7 @@ The following figures come from the run ``signoff run signoff/ba24.toml`` that `
      - fast_cold
    * - Collector peak while VCC steps from 1.32 to 1.22 V and back, at -29.5 dBm input (V)
      - 1.5 or less
-     - 1.475
+     - 1.476
      - fast_cold
    * - Stage current with IREF open (uA)
      - 1 or less
@@ -367,27 +367,27 @@ The Verilog-A model (``model/branch.va``, user guide ``doc/model.rst``) is fitte
      - fast_cold
    * - S21 of the model at 24.125 GHz (dB)
      - \-
-     - 24.51
-     - 19.65
-     - 23.41
+     - 24.53
+     - 19.67
+     - 23.44
      - 28.64
    * - S21 of the transistors in the same run (dB)
      - \-
-     - 24.97
-     - 19.72
-     - 23.60
+     - 24.99
+     - 19.75
+     - 23.63
      - 29.38
    * - Model against transistors (dB)
      - 1 or less
      - 0.46
-     - 0.075
+     - 0.076
      - 0.19
      - 0.74
    * - Gain drop with one branch off, the worse enable, model (dB)
      - 7 or less at typ, stretch
      - 6.43
      - 6.26
-     - 6.17
+     - 6.16
      - 6.64
 
 The long records were recorded on the released core, before the redraw and the wire estimate, and were not run again. They run the model at every corner, with one transistor run at typ beside each (``make compression``, ``make iip3`` and ``make single-branch``, recorded in ``doc/runs/`` and tabled in ``doc/records.rst``). Their main figures at 24.125 GHz:

@@ -89,39 +89,39 @@ The figures below come from the model bench at each corner in the run ``signoff 
      - Compression at the top step
      - Compression fit error
    * - typ
-     - 24.97 dB
-     - 24.51 dB
+     - 24.99 dB
+     - 24.53 dB
      - 0.46 dB
      - 6.43 dB
      - 6.75 dB
      - 2.12 dB
      - 0.064 dB
    * - slow_hot
-     - 19.72 dB
-     - 19.65 dB
-     - 0.075 dB
+     - 19.75 dB
+     - 19.67 dB
+     - 0.076 dB
      - 6.26 dB
      - 6.36 dB
-     - 1.12 dB
+     - 1.13 dB
      - 0.015 dB
    * - slow_cold
-     - 23.60 dB
-     - 23.41 dB
+     - 23.63 dB
+     - 23.44 dB
      - 0.19 dB
-     - 6.17 dB
+     - 6.16 dB
      - 6.33 dB
      - 2.21 dB
-     - 0.033 dB
+     - 0.030 dB
    * - fast_cold
      - 29.38 dB
      - 28.64 dB
      - 0.74 dB
      - 6.64 dB
      - 7.07 dB
-     - 3.55 dB
-     - 0.24 dB
+     - 3.54 dB
+     - 0.23 dB
 
-On the released core, before the wire estimate, the error was 0.017 to 0.047 dB at the four corners (commit f8d9f6f). With the estimate of the tape-out repairs in the block runs it was 0.10 to 0.68 dB, and with the estimate from the drawn nets it is 0.075 to 0.74 dB, the most at fast_cold. The cause was not looked into.
+On the released core, before the wire estimate, the error was 0.017 to 0.047 dB at the four corners (commit f8d9f6f). With the estimate of the tape-out repairs in the block runs it was 0.10 to 0.68 dB, and with the estimate from the drawn nets it is 0.076 to 0.74 dB, the most at fast_cold. The cause was not looked into.
 
 The drop with one branch off is the worse of ENA low and ENB low. In the run at f8d9f6f the drive sweep took 67 to 98 s a corner, and the sp runs, which run beside it two at a time, and the model run took 10 s or less each.
 
