@@ -115,7 +115,7 @@ Results
 Extracted core at every corner
 ..............................
 
-Every figure in the table below comes from the extracted core (Magic's capacitance extraction of the drawn core) with the wire estimate, each stage's ground link, the lumped inductors, the schematic hybrids and the supply lead. They were made by ``make datasheet DATASHEET_JOBS=6`` at revision c097694, which ran ``signoff sim signoff/ba24.toml sp branch noise noise_band p1db power --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 6 --out build/signoff/datasheet``, and they are read from that run's printed figures. The same decks at the same corners in the CI run give the same figures. Each corner runs at its own supply and temperature, except the rows marked 1.32 V, which the p1db testbench runs again at 1.32 V for the collector limit. The specification column gives the specification's limit, and a dash marks a figure that has none.
+Every figure in the table below comes from the extracted core (Magic's capacitance extraction of the drawn core) with the wire estimate, each stage's ground link, the lumped inductors, the schematic hybrids and the supply lead. They were made by ``make datasheet`` at revision 9a4c269, which ran ``signoff sim signoff/ba24.toml sp branch noise noise_band p1db power --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out build/signoff/datasheet``, and they are read from that run's printed figures. The same decks at the same corners in the CI run give the same figures. Each corner runs at its own supply and temperature, except the rows marked 1.32 V, which the p1db testbench runs again at 1.32 V for the collector limit. The specification column gives the specification's limit, and a dash marks a figure that has none.
 
 .. list-table::
    :header-rows: 1
@@ -135,21 +135,21 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 1.32 V
    * - S21 at 24.125 GHz (dB)
      - 18 or more
-     - 24.97
-     - 19.72
-     - 23.60
+     - 24.99
+     - 19.75
+     - 23.63
      - 29.38
    * - S21 flatness, 24.0 to 24.25 GHz (dB)
      - 1.5 or less
-     - 0.01
-     - 0.35
-     - 0.31
+     - 0.02
+     - 0.34
+     - 0.30
      - 0.36
    * - S11, worst across 24.0 to 24.25 GHz (dB)
      - -10 or less
      - -14.4
-     - -21.1
-     - -18.7
+     - -21.0
+     - -18.6
      - -13.9
    * - S22, worst across 24.0 to 24.25 GHz (dB)
      - -10 or less
@@ -159,10 +159,10 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - -12.8
    * - Rollett K, least from 0.1 to 60 GHz, whole amplifier
      - above 1
-     - 4.77 at 21.9 GHz
-     - 7.48 at 20.5 GHz
-     - 5.36 at 21.1 GHz
-     - 2.88 at 23.6 GHz
+     - 4.75 at 21.9 GHz
+     - 7.45 at 20.5 GHz
+     - 5.33 at 21.1 GHz
+     - 2.86 at 23.6 GHz
    * - B1, least from 0.1 to 60 GHz, whole amplifier (at 60 GHz)
      - above 0
      - 0.061
@@ -171,9 +171,9 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 0.077
    * - Rollett K, least from 0.1 to 60 GHz, one branch
      - above 1
-     - 1.56 at 21.5 GHz
-     - 2.21 at 19.9 GHz
-     - 1.77 at 20.5 GHz
+     - 1.55 at 21.5 GHz
+     - 2.21 at 20.0 GHz
+     - 1.77 at 20.6 GHz
      - 1.13 at 23.3 GHz
    * - B1, least from 0.1 to 60 GHz, one branch (at 0.1 GHz)
      - above 0
@@ -183,51 +183,51 @@ Every figure in the table below comes from the extracted core (Magic's capacitan
      - 0.0017
    * - S21 of one branch between 50-ohm ports at 24.125 GHz (dB)
      - \-
-     - 28.14
-     - 23.42
-     - 27.10
+     - 28.16
+     - 23.44
+     - 27.12
      - 32.67
    * - Noise figure at 24.125 GHz (dB)
      - 8 or less
-     - 5.03
+     - 5.02
      - 6.28
      - 4.72
      - 3.78
    * - Noise figure, worst across 24.0 to 24.25 GHz (dB)
      - \-
-     - 5.04
+     - 5.03
      - 6.29
      - 4.72
      - 3.78
    * - Small-signal gain of the transient sweep (dB)
      - \-
-     - 24.95
-     - 19.64
-     - 23.52
+     - 24.97
+     - 19.67
+     - 23.55
      - 29.41
    * - Output P1dB at 24.125 GHz (dBm)
      - -6 or more at typ
-     - +1.97
+     - +1.95
      - +0.01
      - +0.48
-     - +3.49
+     - +3.50
    * - Input P1dB at 24.125 GHz (dBm)
      - \-
      - -22.0
-     - -18.6
-     - -22.0
+     - -18.7
+     - -22.1
      - -24.9
    * - Output P1dB at 24.125 GHz, 1.32 V (dBm)
      - \-
      - +2.23
-     - +0.71
+     - +0.70
      - +1.18
-     - +3.49
+     - +3.50
    * - Collector peak at -6 dBm output, 1.32 V (V)
      - 1.5 or less
      - 1.308
      - 1.310
-     - 1.309
+     - 1.308
      - 1.310
    * - Output level at which a collector first reaches 1.5 V, 1.32 V (dBm)
      - \-
@@ -503,7 +503,7 @@ To draw the plots again, run::
 
    make datasheet
 
-It draws the core, runs the testbenches into ``build/signoff/datasheet`` with four jobs (``DATASHEET_JOBS`` sets the number) and writes ``doc/datasheet/*.png``. It needs matplotlib 3 and stops with a message when matplotlib is missing. The run at c097694 with six jobs took about 6 minutes, most of it in the eight p1db transients, because the testbench runs at each corner's own supply and again at 1.32 V for the collector-peak row.
+It draws the core, runs the testbenches into ``build/signoff/datasheet`` with four jobs (``DATASHEET_JOBS`` sets the number) and writes ``doc/datasheet/*.png``. It needs matplotlib 3 and stops with a message when matplotlib is missing. The run at 9a4c269 with four jobs took about 7.5 minutes, most of it in the eight p1db transients, because the testbench runs at each corner's own supply and again at 1.32 V for the collector-peak row.
 
 Not covered
 -----------
