@@ -2,25 +2,23 @@
 
 import argparse
 import collections
-import os
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from goodmatch.drawn import DrawnError, kit_klayout
+
 # The kit's deck takes about 10 s on the core
 TIMEOUT_S = 600
 
 
-class ReportError(ValueError):
+class ReportError(DrawnError):
     """An antenna run that did not finish or left no readable report."""
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReportError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    path = kit_klayout() / "tech" / "drc" / "run_drc.py"
     if not path.is_file():
         raise ReportError(f"{path}: the kit's DRC runner is missing")
     return path
@@ -85,7 +83,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         counts = run(arguments.gds, arguments.dir)
-    except ReportError as error:
+    except DrawnError as error:
         print(f"antenna: FAIL, {error}")
         return 1
     for rule, count in sorted(counts.items()):

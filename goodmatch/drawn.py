@@ -1,5 +1,6 @@
 """Drawn core geometry and the kit's wiring figures"""
 
+import os
 from pathlib import Path
 
 import klayout.db as kdb
@@ -43,6 +44,14 @@ def top_um(metal):
 
 class DrawnError(ValueError):
     """A layout that is missing, incomplete or does not fit the drawn geometry."""
+
+
+def kit_klayout():
+    """The kit's KLayout folder, which holds its DRC decks and rule values."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DrawnError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
 def read_layout(path, top=TOP_CELL):

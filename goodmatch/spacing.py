@@ -2,13 +2,11 @@
 
 import argparse
 import json
-import os
 import sys
-from pathlib import Path
 
 import klayout.db as kdb
 
-from goodmatch.drawn import LAYERS, DrawnError, read_layout
+from goodmatch.drawn import LAYERS, DrawnError, kit_klayout, read_layout
 
 # Measured here because the kit's deck states these rules but reports no marker
 # where they are broken. Metals covered, with the rule family of each
@@ -20,10 +18,7 @@ SHOWN = 5
 
 def rule_values():
     """Each rule's (space, width, run) in um: the kit's technology file, its deck's defaults for what that lacks."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DrawnError("PDK_ROOT is not set")
-    klayout = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    klayout = kit_klayout()
     values = {}
     for path in (klayout / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json",
                  klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"):

@@ -55,7 +55,9 @@ CUTS = {"m1": ("v1", 0.19, 0.29, 0.05, 0.05), "m2": ("v2", 0.19, 0.29, 0.05, 0.0
         "m3": ("v3", 0.19, 0.29, 0.05, 0.05), "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
         "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
 GRID = 0.005
-# Metal2 to Metal5 space beside a line wider than 0.39 um over a run of more than 1 um (Mn.e)
+# Space beside a line wider than 0.3 um (Metal1, M1.e) or 0.39 um (Metal2 to
+# Metal5, Mn.e) over a run of more than 1 um
+M1_WIDE_SPACE = 0.22
 WIDE_SPACE = 0.24
 
 
@@ -143,6 +145,9 @@ mos_cells = {}
 
 
 ISLAND = (4.9, 8.0)
+# centre line of the substrate ring's contact columns, and their width
+RING = 2.9
+RING_CONTACT_W = 0.4
 # ring contacts stop short on the base side, to leave room for a wide base bus
 RING_TRIM = 0.75
 
@@ -152,13 +157,15 @@ RING_TRIM = 0.75
 # the cell's base and collector strips carries more Via1 cuts out to a Metal2
 # pad. Neither reaches past those strips, because emitter metal beside the base
 # and collector wiring added tens of fF to the tanks' nodes. Bridge and pad are
-# wide lines, so they keep the wide-line space (M1.e, Mn.e) from the ring stacks
-# at 2.7 um and from the ring rail above the upper row.
-EMITTER_BRIDGE = (-2.48, -0.785, 2.48, 0.77)
-EMITTER_PAD = (-2.46, -0.785, 2.46, 1.11)
+# wide lines, so they keep the wide-line space from the ring stacks, and the
+# pad's top from the ring rail above the upper row.
+BRIDGE_X = RING - RING_CONTACT_W / 2 - M1_WIDE_SPACE
+PAD_X = RING - RING_CONTACT_W / 2 - WIDE_SPACE
+EMITTER_BRIDGE = (-BRIDGE_X, -0.785, BRIDGE_X, 0.77)
+EMITTER_PAD = (-PAD_X, -0.785, PAD_X, 1.11)
 EMITTER_V1_COLUMNS = [0.59, 1.07, 1.55, 2.03]
 EMITTER_V1_ROWS = [-0.735 + 0.48 * j for j in range(0, 4)]
-EMITTER_V2_FIELD = (-2.41, -0.735, 2.41, 1.06)
+EMITTER_V2_FIELD = (-PAD_X + 0.05, -0.735, PAD_X - 0.05, 1.06)
 
 
 def unit_box(x, y, area, flipped):
@@ -206,10 +213,11 @@ def npn(cell, x, y, emitter="m3", flipped=False, ring="m3", wide=False):
     A flipped unit is mirrored about its centre line, base towards +y.
     """
     place(cell, npn_cell, x, y, 0, flipped)
-    low, high = (-3.35, 2.9 - RING_TRIM) if flipped else (-2.9 + RING_TRIM, 3.35)
+    low, high = (-3.35, RING - RING_TRIM) if flipped else (-RING + RING_TRIM, 3.35)
+    half = RING_CONTACT_W / 2
     for side in (-1, 1):
-        contacts(cell, x + side * 2.9 - 0.2, y + low, x + side * 2.9 + 0.2, y + high)
-        stack(cell, x + side * 2.9 - 0.2, y + low + 0.3, x + side * 2.9 + 0.2, y + high - 0.3,
+        contacts(cell, x + side * RING - half, y + low, x + side * RING + half, y + high)
+        stack(cell, x + side * RING - half, y + low + 0.3, x + side * RING + half, y + high - 0.3,
               "m1", ring)
     if wide:
         wide_emitter(cell, x, y, flipped)
@@ -899,8 +907,7 @@ def pmos_array(cell, x0, y0):
 COLLECTOR_TRACKS = ["gatea", "gateb", "biasa", "biasb"]
 BASE_TRACKS = ["iref", "basea", "baseb"]
 TRACK_PITCH = 1.1
-# a TRACK_PITCH less the wide-line space beside the neighbouring bias track
-BIAS_TRACK_W = 0.86
+BIAS_TRACK_W = TRACK_PITCH - WIDE_SPACE
 GROUP_ROW_PITCH = 19.0
 
 
