@@ -111,7 +111,7 @@ Run the main benches (sp, branch, noise, p1db, power and the model bench) at the
 make benches
 ```
 
-`make benches` draws the core and compiles the model first, then runs every bench in one `signoff sim` call, so the core is extracted once, and prints the run's table of rows. `MAIN_BENCHES=power` runs one bench, and `BENCH_JOBS` sets the cores (2 by default). On a fresh clone, `make install` and `make benches` took 6.5 minutes with two cores while other jobs ran on the machine.
+`make benches` draws the core and compiles the model first, then runs every bench in one `signoff sim` call, so the core is extracted once, and prints the run's table of rows. `MAIN_BENCHES=power` runs one bench, and `BENCH_JOBS` sets the cores (2 by default). On a fresh clone of commit 64ad418 with an empty HOME, `make install` and `make benches` took about 5 minutes with two cores.
 
 Run the tests, compile the model (`make model` writes `build/model/branch.osdi`), draw the core (`make layout` writes `build/core.gds`) and sign off every configuration in `signoff/` (`ba24.toml` for the whole amplifier, `core.toml` for the drawn core with its DRC, LVS and extraction):
 
@@ -126,7 +126,7 @@ make wiring
 make currents
 ```
 
-`.ci/run` installs the Python packages, runs the main command above at one bench (`make benches MAIN_BENCHES=power`) on its fresh clone and then runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone (commit 63cfdb5, with an empty HOME) took 27 minutes, with the model bench, both circuit faults, the drawn-core checks, their planted faults and the tests. Most of the time goes to the core's extraction, about 3 minutes for each configuration, run and fault, and to the P1dB and supply-step transients on the extracted core.
+`.ci/run` installs the Python packages, runs the main command above at one bench (`make benches MAIN_BENCHES=power`) on its fresh clone and then runs `make check`. On 8 cores with nothing else running, the last run on a fresh clone (commit 64ad418, with an empty HOME) took 21 minutes, with the model bench, both circuit faults, the drawn-core checks, their planted faults and the tests. Most of the time goes to the core's extraction, about 3 minutes for each configuration, run and fault, and to the P1dB and supply-step transients on the extracted core.
 
 `make plot` redraws `doc/core_layout.png` from the layout. `make review` runs the review benches (hybrid, stage, bias and power) at every corner and records their output in `doc/runs/`. `make crossings`, `make ground`, `make out-of-band` and `make mismatch` record the runs that CI leaves out: each block's shortest bench at the crossings of the corners (configuration `review/crossings.toml`), a sweep of the ground inductance, K and B1 to 150 GHz, and 30 mismatch samples of S21 at slow_hot (`review/mismatch.toml`). `make compression`, `make iip3` and `make single-branch` fit the behavioural model at every corner and record, in `doc/runs/`, its compression sweep, its two-tone IIP3 and OIP3 and the single-branch case, each with one transistor run at typ beside it (configuration `review/records.toml`, guide in `doc/records.rst`). `make datasheet` runs the sp, branch, noise, noise_band, p1db and power benches at every corner into `build/signoff/datasheet` and draws `doc/datasheet/*.png` from that run. `signoff sim signoff/ba24.toml BENCH --corner CORNER` runs one bench at one corner.
 
